@@ -1,0 +1,44 @@
+PYTHON := .venv/bin/python
+CONFIG := signoff/mercer_quad.toml
+BENCHES := vco pfdcp quad loop
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
+.PHONY: all setup tables typical test pytest signoff lock clean
+
+all: typical
+
+.venv/stamp: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: .venv/stamp
+
+# SIZING TABLES
+tables: setup
+	$(PYTHON) -m tables.gmid
+	$(PYTHON) -m tables.delay
+
+# MAIN JOB AT TYPICAL
+typical: tables
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at tt"; \
+		signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: tables
+	signoff run $(CONFIG)
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest signoff
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

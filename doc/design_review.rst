@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and got only the requirements and the plan.
+Each fault below was shown with a failing case and recomputed, and the plan was changed without easing a requirement.
+A second reading of the plan added the cases R2-1 to R2-5.
+The last column names the test or run that covers each case, and says plainly where that test is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - A lock detector that counts fb edges in 64-cycle windows cannot resolve a band, because one count is 50 MHz at the oscillator. A dead pump, a railed vctrl or an override six codes off still reads 64 +- 1 and shows lock. A 3-count calibration check passed a target 17 MHz beyond the slowest band.
+     - blocks rows
+     - Lock is judged by phase. lock_win flags UP or DN pulses wider than 0.5 ns and vwin flags vctrl outside vdd/2 +- 0.4 V. Lock needs 256 clean cycles with vctrl inside the window, loss of lock is 16 flagged cycles, vctrl outside or a missing clock. Calibration fails beyond 2 counts or without lock 10 us after release.
+     - lock_win and vwin cells and their benches. The logic bench cases (dead pump, target beyond code 63, override six codes off, 25 MHz drift) are not built yet.
+   * - DR-02
+     - When the reference stops, DN rails vctrl within a microsecond, while lock, hold and pfd_en are clocked by the missing reference, so lock stays high.
+     - unsafe mode
+     - A watchdog in the fb domain drops lock and pfd_en and raises hold asynchronously, and sets lol. The ref-domain flops restart through a synchroniser when the reference returns.
+     - Logic bench case with a 20 us reference outage. Not built yet.
+   * - DR-03
+     - ref sampled in the fb domain is constant in lock, because both rising edges coincide, so the watchdog would trip every few microseconds.
+     - blocks a row
+     - The reference crosses into the fb domain as a toggle. R2-4 tightens this to ref divided by four.
+     - Logic bench, 10^5 locked cycles with 0 and +-20 ps skew. Not built yet.
+   * - DR-04
+     - The first race started 8 cycles after reset, before the bias and oscillator settle, lost about 90 counts at 97.5 MHz, and ended 11 counts off. Nothing checked that fb was running.
+     - blocks a row
+     - Wait for fb present plus 100 cycles before the first trial. An fb that never starts or stalls gives cal_fail or lol and clears busy.
+     - Logic bench cases with a late oscillator at 97.5, 100 and 102.5 MHz and with none. Not built yet.
+   * - DR-05
+     - Keep-if-fast search always ends on the slowest fast band, so its error is one-sided, up to a step plus a count. At ff_cold the lock point sat 69 mV outside a fixed window.
+     - degrades margin
+     - Keep the counts of the final band and the next slower one and choose the one nearer 512 (+-11 MHz). The window is vdd/2 +- 0.4 V at every supply, centred on the hold voltage.
+     - vwin takes its thresholds from a ladder on vdd. The pfdcp bench sweeps vdd/2 +- 0.4 V. The model runs with targets past a band edge are not built yet.
+   * - DR-06
+     - Icp 300 uA, R 33 kohm, C1 9 pF and C2 0.35 pF give 3.71 MHz, and the planned gain spread of x1.65 reaches 6.26 MHz, above the 6 MHz limit.
+     - blocks a row
+     - R 30 kohm, C1 10 pF, C2 0.38 pF, Icp 300 uA (3.4 MHz, 1.3 dB). Loop gain may span x0.6 to x1.7. The pump reference follows the filter resistor (R2-2).
+     - lf and cp cells at these values. Bandwidth and peaking at every corner and band come from the loop model, which is not built yet.
+   * - DR-07
+     - A ten-cycle transistor run started at the fitted 3.2 GHz point drifts 3 ps a cycle per MHz of fit error, and the fb phase after the pre-roll is not aligned to ref.
+     - blocks a row
+     - Measure the oscillator over the last 10 ns of the pre-roll, place the first reference edge on the fb edge seen there, and judge the difference of a plain and a 50 ps stepped run from the same start. One maximum step of a hundredth of the oscillator period in both the vco bench and the deck.
+     - The loop bench, which prints the plain run's drift, the count of every cycle and the correction sign. Model agreement waits for the model.
+   * - DR-08
+     - Band curves at three points understate the mid-rail gain, and the settling run leaves the window.
+     - degrades margin
+     - Every band at five or more points of the window, and the preset band from 0 V to vdd in 0.1 V steps. The settling run fails if vctrl leaves the fitted range.
+     - vco bench and loop bench.
+   * - DR-09
+     - With a quadrature sigma of 1.5 degrees a fixed 20-sample seed set fails 4 degrees 37 to 46 % of the time.
+     - degrades margin
+     - Budget sigma at or under 1.0 degree per phase, nominal error at or under 0.5 degree.
+     - quad bench under 20 mismatch samples. The 100-sample make target is not built yet.
+   * - DR-10
+     - Spine converters budgeted at 2 mW each cannot drive 250 fF at 1.6 GHz with their taper.
+     - minor
+     - 3 mW per spine converter and 1 mW per divider converter, 25.2 mW in all.
+     - The quad bench prints each converter's power. The summed power row waits for the model bench.
+   * - R2-1
+     - The drawn divider and buffers are never checked as a layout. The only configuration is of kind models, so a layout with an LVS mismatch or 6 degrees of I-to-Q coupling passes every row.
+     - blocks rows
+     - A configuration of kind analog for cml_div2 and its converters, with quadrature and duty judged on the extracted netlist, which the loop deck then uses.
+     - Not built yet. The layout is listed in signoff/pending.
+   * - R2-2
+     - The corners pair hot with high R and cold with low R, so the mobility and resistor drifts cancel. A hot chip with low R reaches about 7 MHz and a cold one with high R about 1.8 MHz.
+     - blocks a row
+     - The pump reference is a voltage proportional to vdd forced across res_high_po, so Icp R of the filter keeps its value over temperature and resistor corner.
+     - The bias bench prints Icp R at -20 and 100 C. Bandwidth rows at the crossed corners need the model and are not built yet.
+   * - R2-3
+     - A band chosen cold may not hold lock hot, because the search leaves only 0.13 V of window and a loaded tank drifts more than 14 ppm/C.
+     - blocks a row
+     - A bench that keeps each chosen code across the temperature and supply ranges, and a tuning range sized for the measured drift plus the 11 MHz search error.
+     - Not built yet. Listed in signoff/pending.
+   * - R2-4
+     - In lock the fb domain samples ref/2 at a fixed phase, and where that phase sits on a transition, eight cycles without a toggle come within microseconds, so the watchdog trips on a good reference.
+     - blocks a row
+     - The reference enters the fb domain divided by four, so each level lasts two cycles and always has one safe sample, and fb presence in the ref domain likewise.
+     - Logic bench. Not built yet, and the rule is kept with the logic's pending row.
+   * - R2-5
+     - When clr and the sample of wide share a reference phase, either the clear covers the UP pulse or erases wide before it is read, so a 1 ns error reads clean.
+     - blocks a row
+     - lock_win holds two detectors. The logic samples wide at the falling edge of ref and toggles clr right after it. While clr is low, one detector collects and the other is held clear, and the roles swap each cycle, so no clear overlaps a pulse.
+     - lock_win bench with a 1.0 ns and a 0.2 ns pulse under the alternating clr.

@@ -1,0 +1,159 @@
+import dataclasses
+import os
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ROOT
+
+LEAVES = ["bias", "coil", "vco", "cml_div2", "cml2cmos", "tspc_div2", "tspc_cnt8", "retime_ff",
+          "pfd", "lock_win", "vwin", "cp", "lf"]
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    params: tuple = ()
+
+    def param(self, name, default=None):
+        return dict(self.params).get(name, default)
+
+
+def corners():
+    """The locked corners, for runs outside signoff."""
+    table = tomllib.loads((ROOT / "signoff/mercer_quad.limits.toml").read_text())
+    return {entry["name"]: Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], entry.get("res", "typ"),
+                                  entry.get("cap", "typ"), tuple(entry.get("params", {}).items())) for entry in table["corner"]}
+
+
+def corner():
+    """The corner of this run: signoff's environment, else MERCER_CORNER (default tt)."""
+    if "SIGNOFF_CORNER" in os.environ:
+        known = corners().get(os.environ["SIGNOFF_CORNER"])
+        params = tuple((name, float(os.environ[f"SIGNOFF_{name.upper()}"])) for name, _ in (known.params if known else ())
+                       if f"SIGNOFF_{name.upper()}" in os.environ)
+        return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_RES", "typ"), os.environ.get("SIGNOFF_CAP", "typ"), params)
+    name = os.environ.get("MERCER_CORNER", "tt")
+    if name not in corners():
+        raise SimulationError(f"unknown corner {name}")
+    return corners()[name]
+
+
+def seeded():
+    return bool(os.environ.get("SIGNOFF_SEED"))
+
+
+def _section(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise SimulationError(f"no section {name} in {path}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header(this=None):
+    """Model and corner lines. Under signoff its own header is included as it is."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"'
+    this = this or corner()
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    text = "\n".join(_section(library, this.process))
+    if this.res != "typ":
+        text = text.replace("res_nom", f"res_{this.res}").replace("cap_nom", f"cap_{this.cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{this.res}__cap_{this.cap}")
+    lines = [text, f".temp {this.temp}", f".param vdd={this.vdd}"] + [f".param {name}={value}" for name, value in this.params]
+    return "\n".join(lines)
+
+
+def netlist(leaves=LEAVES):
+    """The leaf cells: signoff's netlist of them where it gives one, else the schematics."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
+    return "\n".join(f'.include "{ROOT / "cells" / (leaf + ".sp")}"' for leaf in leaves)
+
+
+def folder(bench):
+    """One run folder a bench and corner: signoff's where it gives one."""
+    if "SIGNOFF_DIR" in os.environ:
+        place = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        place = ROOT / "build" / "work" / bench / corner().name
+    place.mkdir(parents=True, exist_ok=True)
+    return place
+
+
+def _spiceinit():
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return {}
+    place = ROOT / "build" / "work" / "spiceinit"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    return {"SPICE_USERINIT_DIR": str(place)}
+
+
+def run(body, name, place, title=None, leaves=LEAVES, top=(), minutes=30):
+    """Run one deck in place; returns the log text, and raises on any ngspice error."""
+    place = Path(place)
+    place.mkdir(parents=True, exist_ok=True)
+    includes = [f'.include "{ROOT / path}"' for path in top]
+    deck = "\n".join([f"* {title or name}", header(), netlist(leaves), *includes, body, ".end", ""])
+    (place / f"{name}.sp").write_text(deck)
+    environment = os.environ | _spiceinit() | {"OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, env=environment, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (place / f"{name}.log").write_text(log)
+    found = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if found or done.returncode:
+        raise SimulationError(f"{name}: ngspice failed in {place}: {(found or [f'exit {done.returncode}'])[0]}")
+    return log
+
+
+def values(log):
+    """Lines 'name = number' that meas and print write, the last of each name."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log):
+        found[name.lower()] = float(number)
+    for name in re.findall(r"(?mi)^\s*(\w+)\s*=\s*failed", log):
+        found.pop(name.lower(), None)
+    return found
+
+
+def workers():
+    """ngspice runs at once: one under a mismatch sample, else the cores shared by the three corners."""
+    return 1 if seeded() else max(1, int(os.environ.get("MERCER_JOBS", (os.cpu_count() or 2) // 3)))
+
+
+def parallel(function, items):
+    with ThreadPoolExecutor(workers()) as pool:
+        return list(pool.map(function, items))
+
+
+def emit(name, value):
+    """A figure as signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from mercer import measure
+
+
+def square(frequency, duty=0.5, delay=0.0, stop=20e-9, points=20001, high=1.8):
+    time = np.linspace(0, stop, points)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where(phase < duty, high, 0.0)
+
+
+def test_crossings_interpolate_a_ramp():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 2.0, 0.0])
+    assert measure.crossings(time, value, 0.5) == pytest.approx([0.25])
+    assert measure.crossings(time, value, 0.5, "fall") == pytest.approx([1.75])
+
+
+def test_frequency_of_a_known_sine():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.sin(2 * np.pi * 1.6e9 * time)
+    assert measure.frequency(time, value, 0.0) == pytest.approx(1.6e9, rel=1e-4)
+    assert measure.frequency(time, value, 0.0, start=5e-9) == pytest.approx(1.6e9, rel=1e-4)
+
+
+def test_duty_tells_high_from_low():
+    time, value = square(1e9, duty=0.3)
+    assert measure.duty(time, value, 0.9) == pytest.approx(0.3, abs=0.005)
+    assert measure.duty(time, 1.8 - value, 0.9) == pytest.approx(0.7, abs=0.005)
+
+
+def test_phase_of_delayed_edges():
+    period = 1 / 1.6e9
+    time, first = square(1.6e9)
+    _, second = square(1.6e9, delay=period / 4)
+    _, third = square(1.6e9, delay=3 * period / 4)
+    reference = measure.crossings(time, first, 0.9)
+    assert measure.phase_deg(reference, measure.crossings(time, second, 0.9), period) == pytest.approx(90, abs=0.5)
+    assert measure.phase_deg(reference, measure.crossings(time, third, 0.9), period) == pytest.approx(270, abs=0.5)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0], [0.0, float("nan")]),
+    ([0.0, 1.0, 0.5], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0], [0.0]),
+    ([], []),
+])
+def test_garbled_waveforms_raise(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, value, 0.5)
+
+
+def test_too_few_edges_raise():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.sin(2 * np.pi * 1e9 * time), 0.0)
+
+
+def test_missing_and_garbled_files_raise(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(garbled, 2)
+    good = tmp_path / "good.txt"
+    good.write_text("0 1\n1 2\n2 3\n")
+    assert measure.read_columns(good, 2).shape == (3, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(good, 4)
