@@ -1,0 +1,98 @@
+import re
+import subprocess
+
+import pytest
+
+from mercer import ROOT
+
+PERIOD = 625e-12
+SUPPLY = 1.8
+EDGE = 30e-12
+
+
+def control_block():
+    text = (ROOT / "benches/quad.sp").read_text()
+    match = re.search(r"^\.control$.*?^\.endc$", text, re.S | re.M)
+    assert match, "benches/quad.sp has no control block"
+    return match[0]
+
+
+def phase_source(name, degrees, duty, until=None):
+    delay = 1e-9 + degrees / 360 * PERIOD
+    high = duty * PERIOD - EDGE
+    if until is None:
+        return f"v{name} {name} 0 pulse(0 {SUPPLY} {delay:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD:.6e})"
+    points = ["0 0"]
+    start = delay
+    while start + PERIOD < until:
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {SUPPLY}", f"{start + EDGE + high:.6e} {SUPPLY}",
+                   f"{start + 2 * EDGE + high:.6e} 0"]
+        start += PERIOD
+    return f"v{name} {name} 0 pwl({' '.join(points)})"
+
+
+def run_measure(tmp_path, phases, divider_load=1000.0):
+    """Runs the deck's own measurement on ideal phases given as {name: (degrees, duty)}."""
+    lines = ["* quad measurement check", f".param vdd={SUPPLY}", f"vsupply vdd 0 {SUPPLY}", "rsupply vdd 0 1k",
+             f"vdivider vdddiv 0 {SUPPLY}", f"rdivider vdddiv 0 {divider_load}"]
+    for name in ["vconv0", "vconv90", "vconv180", "vconv270", "vconvclk", "vconvdummy"]:
+        lines += [f"{name} {name}n 0 {SUPPLY}", f"r{name} {name}n 0 2k"]
+    for name, (degrees, duty, *until) in phases.items():
+        lines += [phase_source(name, degrees, duty, *until) if degrees is not None else f"v{name} {name} 0 0",
+                  f"r{name} {name} 0 1meg"]
+    deck = "\n".join(lines + [control_block(), ".end", ""])
+    (tmp_path / "check.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    figures = {}
+    for name, number in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log):
+        figures.setdefault(name, []).append(float(number))
+    return figures, log
+
+
+def test_known_phases_and_duty(tmp_path):
+    figures, _ = run_measure(tmp_path, {"ph0": (0, 0.40), "ph90": (95, 0.50), "ph180": (180, 0.60), "ph270": (266, 0.45)})
+    assert figures["ph0_frequency_ghz"] == pytest.approx([1.6], abs=1e-3)
+    assert figures["phase_error_deg"] == pytest.approx([1 / 3, 5, 0, 4], abs=0.05)
+    assert figures["duty_pct"] == pytest.approx([40, 50, 60, 45], abs=0.1)
+
+
+def test_errors_are_magnitudes_either_way(tmp_path):
+    late, _ = run_measure(tmp_path, {"ph0": (0, 0.5), "ph90": (93, 0.5), "ph180": (180, 0.5), "ph270": (270, 0.5)})
+    early, _ = run_measure(tmp_path, {"ph0": (0, 0.5), "ph90": (87, 0.5), "ph180": (180, 0.5), "ph270": (270, 0.5)})
+    assert late["phase_error_deg"] == pytest.approx([1, 3, 0, 0], abs=0.05)
+    assert early["phase_error_deg"] == pytest.approx([1, 3, 0, 0], abs=0.05)
+
+
+def test_swapped_phases_are_caught(tmp_path):
+    figures, _ = run_measure(tmp_path, {"ph0": (0, 0.5), "ph90": (270, 0.5), "ph180": (180, 0.5), "ph270": (90, 0.5)})
+    assert figures["phase_error_deg"][1] == pytest.approx(180, abs=0.1)
+    assert figures["phase_error_deg"][3] == pytest.approx(180, abs=0.1)
+
+
+def test_power_sign_and_scale(tmp_path):
+    figures, _ = run_measure(tmp_path, {"ph0": (0, 0.5), "ph90": (90, 0.5), "ph180": (180, 0.5), "ph270": (270, 0.5)})
+    assert figures["cml_div2_power_mw"] == pytest.approx([SUPPLY ** 2 / 1000 * 1000], rel=1e-3)
+    assert figures["conv_power_mw"] == pytest.approx([SUPPLY ** 2 / 2000 * 1000] * 4, rel=1e-3)
+    assert figures["div_conv_power_mw"] == pytest.approx([SUPPLY ** 2 / 2000 * 1000] * 2, rel=1e-3)
+
+
+def test_missing_phase_prints_no_figures(tmp_path):
+    figures, log = run_measure(tmp_path, {"ph0": (0, 0.5), "ph90": (None, 0.5), "ph180": (180, 0.5), "ph270": (270, 0.5)})
+    assert "phase_error_deg" not in figures
+    assert "duty_pct" not in figures
+    assert "edge of a phase is missing" in log
+
+
+def test_missing_reference_prints_no_figures(tmp_path):
+    figures, log = run_measure(tmp_path, {"ph0": (None, 0.5), "ph90": (90, 0.5), "ph180": (180, 0.5), "ph270": (270, 0.5)})
+    assert "phase_error_deg" not in figures
+    assert "edge of a phase is missing" in log
+
+
+def test_phase_that_stops_in_the_window_prints_no_figures(tmp_path):
+    figures, log = run_measure(tmp_path, {"ph0": (0, 0.5), "ph90": (90, 0.5), "ph180": (180, 0.5),
+                                          "ph270": (270, 0.5, 11e-9)})
+    assert "phase_error_deg" not in figures
+    assert "duty_pct" not in figures
+    assert "edge of a phase is missing" in log
