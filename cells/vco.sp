@@ -1,0 +1,93 @@
+.subckt vco vdd vss ta tb vctrl b5 b4 b3 b2 b1 b0 ib
+
+* BIAS
+xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at 5 uA/um, gm/ID near 12.5 at L 0.5 (tables), long L for the mirror ratio
+xrfilter ib gate vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm, with cfilter a 2.9 MHz pole against bias noise
+xcfilter gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF filter capacitor
+xmtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=456 l=0.5 nf=114 ad=66.12 as=67.28 pd=489.06 ps=497.64 $ 114 fingers of the diode, 2.5 mA in oscillation, Vdsat 0.13 V under a 0.2 V tail node
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shorts the tail node at the second harmonic
+cwtail tail vss 15f $ wire estimate
+cwgate gate vss 5f $ wire estimate
+
+* CORE
+xmn1 ta tb tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ 7.8 uA/um, gm/ID near 15 (tables), gm with mp three times the tank loss
+xmn2 tb ta tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ 7.8 uA/um, gm/ID near 15 (tables), gm with mp three times the tank loss
+xmp1 ta tb vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ 5 uA/um, gm/ID near 10.5 (tables), wide to hold the tank common mode near 0.97 V
+xmp2 tb ta vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ 5 uA/um, gm/ID near 10.5 (tables), wide to hold the tank common mode near 0.97 V
+cwta ta vss 15f $ wire estimate
+cwtb tb vss 15f $ wire estimate
+
+* FIXED CAPACITANCE
+xcfixed ta tb sky130_fd_pr__cap_mim_m3_1 w=14.72 l=14.72 $ 0.44 pF differential, places code 0 at 3.52 GHz at tt
+
+* VARACTORS
+xmva vss ta vss vctrl sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=45 ad=6.67 as=6.67 pd=59.34 ps=59.34 $ 45/0.5 for about 55 MHz/V, source and drain on vss so the channel never inverts
+xmvb vss tb vss vctrl sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=45 ad=6.67 as=6.67 pd=59.34 ps=59.34 $ 45/0.5 for about 55 MHz/V, source and drain on vss so the channel never inverts
+
+* CAPACITOR BANK
+xrplatetop vdd plate vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 81 kohm, with xrplatebottom holds the open plates near 0.6 vdd
+xrplatebottom plate vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 101 kohm, 10 uA through the divider
+xcplate plate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the plate bias against the bank's ripple
+cwplate plate vss 10f $ wire estimate
+xcap5a ta bot5a sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=32 mult=32 $ units of 19 fF, one band step near 10 MHz at tt
+xcap5b tb bot5b sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=32 mult=32 $ units of 19 fF, one band step near 10 MHz at tt
+xmsw5 bot5a b5 bot5b vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ 5 um a unit, 160 ohm on for a unit Q near 35, off ratio near 0.25
+xr5a bot5a off5 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xr5b bot5b off5 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xminvn5 off5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, drives only the bias resistors
+xminvp5 off5 b5 plate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum size, drives only the bias resistors
+cwbot5a bot5a vss 8f $ wire estimate
+cwbot5b bot5b vss 8f $ wire estimate
+cwoff5 off5 vss 3f $ wire estimate
+xcap4a ta bot4a sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=16 mult=16 $ units of 19 fF, one band step near 10 MHz at tt
+xcap4b tb bot4b sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=16 mult=16 $ units of 19 fF, one band step near 10 MHz at tt
+xmsw4 bot4a b4 bot4b vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 5 um a unit, 160 ohm on for a unit Q near 35, off ratio near 0.25
+xr4a bot4a off4 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xr4b bot4b off4 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xminvn4 off4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, drives only the bias resistors
+xminvp4 off4 b4 plate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum size, drives only the bias resistors
+cwbot4a bot4a vss 4f $ wire estimate
+cwbot4b bot4b vss 4f $ wire estimate
+cwoff4 off4 vss 3f $ wire estimate
+xcap3a ta bot3a sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=8 mult=8 $ units of 19 fF, one band step near 10 MHz at tt
+xcap3b tb bot3b sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=8 mult=8 $ units of 19 fF, one band step near 10 MHz at tt
+xmsw3 bot3a b3 bot3b vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 5 um a unit, 160 ohm on for a unit Q near 35, off ratio near 0.25
+xr3a bot3a off3 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xr3b bot3b off3 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xminvn3 off3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, drives only the bias resistors
+xminvp3 off3 b3 plate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum size, drives only the bias resistors
+cwbot3a bot3a vss 2f $ wire estimate
+cwbot3b bot3b vss 2f $ wire estimate
+cwoff3 off3 vss 3f $ wire estimate
+xcap2a ta bot2a sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=4 mult=4 $ units of 19 fF, one band step near 10 MHz at tt
+xcap2b tb bot2b sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=4 mult=4 $ units of 19 fF, one band step near 10 MHz at tt
+xmsw2 bot2a b2 bot2b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 5 um a unit, 160 ohm on for a unit Q near 35, off ratio near 0.25
+xr2a bot2a off2 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xr2b bot2b off2 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xminvn2 off2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, drives only the bias resistors
+xminvp2 off2 b2 plate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum size, drives only the bias resistors
+cwbot2a bot2a vss 1f $ wire estimate
+cwbot2b bot2b vss 1f $ wire estimate
+cwoff2 off2 vss 3f $ wire estimate
+xcap1a ta bot1a sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=2 mult=2 $ units of 19 fF, one band step near 10 MHz at tt
+xcap1b tb bot1b sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=2 mult=2 $ units of 19 fF, one band step near 10 MHz at tt
+xmsw1 bot1a b1 bot1b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 5 um a unit, 160 ohm on for a unit Q near 35, off ratio near 0.25
+xr1a bot1a off1 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xr1b bot1b off1 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xminvn1 off1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, drives only the bias resistors
+xminvp1 off1 b1 plate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum size, drives only the bias resistors
+cwbot1a bot1a vss 0.5f $ wire estimate
+cwbot1b bot1b vss 0.5f $ wire estimate
+cwoff1 off1 vss 3f $ wire estimate
+xcap0a ta bot0a sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=1 mult=1 $ units of 19 fF, one band step near 10 MHz at tt
+xcap0b tb bot0b sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 m=1 mult=1 $ units of 19 fF, one band step near 10 MHz at tt
+xmsw0 bot0a b0 bot0b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 um a unit, 160 ohm on for a unit Q near 35, off ratio near 0.25
+xr0a bot0a off0 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xr0b bot0b off0 vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kohm bottom plate bias, far above the plate reactance
+xminvn0 off0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, drives only the bias resistors
+xminvp0 off0 b0 plate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum size, drives only the bias resistors
+cwbot0a bot0a vss 0.5f $ wire estimate
+cwbot0b bot0b vss 0.5f $ wire estimate
+cwoff0 off0 vss 3f $ wire estimate
+
+.ends vco

@@ -1,0 +1,186 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import ROOT, measure, sim
+
+TEMPLATE = ROOT / "benches" / "vco_bands.sp"
+LEAVES = ["vco", "coil", "bias", "cml_div2"]
+BITS = 6
+CODES = 2 ** BITS
+MID_CODE = CODES // 2
+WINDOW = 0.4  # tuning window is vdd/2 +- this
+WINDOW_POINTS = 5
+MAX_STEP = 3.1e-12  # a hundredth of the period at 3.2 GHz
+STOP = 10e-9
+SAVE_FROM = 5e-9
+PERIODS = 12
+SETTLED = 0.03  # largest amplitude change across the measured periods
+MIN_AMPLITUDE = 0.2
+
+
+# ARITHMETIC
+
+def window(vdd):
+    """Tuning voltages of the window, both ends included."""
+    return np.linspace(vdd / 2 - WINDOW, vdd / 2 + WINDOW, WINDOW_POINTS)
+
+
+def _grid(curves):
+    curves = np.asarray(curves, float)
+    if curves.ndim != 2 or curves.shape[0] < 2 or curves.shape[1] < 2 or not np.all(np.isfinite(curves)):
+        raise ValueError("curves must be a finite (bands, points) array with two or more of each")
+    return curves
+
+
+def kvco(vctrl, curves):
+    """Secant gains between neighbouring tuning points, (bands, points - 1), in Hz/V."""
+    vctrl, curves = np.asarray(vctrl, float), _grid(curves)
+    if vctrl.shape != curves.shape[1:] or np.any(np.diff(vctrl) <= 0):
+        raise ValueError("tuning voltages must rise and match the curves")
+    return np.diff(curves, axis=1) / np.diff(vctrl)
+
+
+def band_steps(curves):
+    """Step from each band to the next slower one, the mean over the tuning points (Hz)."""
+    curves = _grid(curves)
+    return np.mean(curves[:-1] - curves[1:], axis=1)
+
+
+def overlap_steps(curves):
+    """Overlap of each adjacent pair of bands, in band steps.
+
+    Code k is faster than code k + 1. Inside the window, band k reaches down to the lowest
+    frequency of its curve and band k + 1 up to the highest of its own. Their overlap is the
+    top of the slower band less the bottom of the faster one, divided by the local step, the
+    mean distance between the two curves at equal tuning voltage. A gap is negative.
+    """
+    curves = _grid(curves)
+    steps = band_steps(curves)
+    if np.any(steps <= 0):
+        raise ValueError(f"band order broken after code {int(np.argmin(steps))}")
+    return (curves[1:].max(axis=1) - curves[:-1].min(axis=1)) / steps
+
+
+def summary(vctrl, curves):
+    """The bench's figures from the window curves, (codes, points) in Hz."""
+    curves = _grid(curves)
+    gains, steps = kvco(vctrl, curves), band_steps(curves)
+    return {"f_low_ghz": curves.min() / 1e9, "f_high_ghz": curves.max() / 1e9,
+            "overlap_steps": overlap_steps(curves).min(),
+            "kvco_min_mhz_v": gains.min() / 1e6, "kvco_max_mhz_v": gains.max() / 1e6,
+            "band_step_min_mhz": steps.min() / 1e6, "band_step_max_mhz": steps.max() / 1e6}
+
+
+def oscillation(time, difference, current, periods=PERIODS):
+    """Frequency (Hz), differential peak (V) and mean supply current (A) over the last whole periods."""
+    time, difference, current = (np.asarray(array, float) for array in (time, difference, current))
+    edges = measure.crossings(time, difference, 0.0)
+    if len(edges) < periods + 1:
+        raise measure.MeasureError(f"{len(edges)} rising edges, {periods + 1} needed: no oscillation")
+    first, last = edges[-periods - 1], edges[-1]
+    inside = (time >= first) & (time <= last)
+    middle = edges[-periods // 2 - 1]
+    halves = [(time >= start) & (time <= stop) for start, stop in ((first, middle), (middle, last))]
+    early, late = (np.ptp(difference[half]) / 2 for half in halves)
+    if late < MIN_AMPLITUDE:
+        raise measure.MeasureError(f"differential peak {late:.3g} V: no oscillation")
+    if abs(late - early) > SETTLED * late:
+        raise measure.MeasureError(f"amplitude still moving, {early:.3g} V then {late:.3g} V")
+    kept = time[inside]
+    mean = np.trapezoid(current[inside], kept) / (kept[-1] - kept[0])
+    return periods / (last - first), late, mean
+
+
+def point(path):
+    """oscillation() of one wrdata file of v(ta), v(tb) and i(vcore)."""
+    data = measure.read_columns(path, 6)
+    return oscillation(data[:, 0], data[:, 1] - data[:, 3], -data[:, 5])
+
+
+# SIMULATION
+
+def _code_lines(code):
+    return [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(BITS)]
+
+
+def _control(points):
+    lines = []
+    for index, (code, vctrl) in enumerate(points):
+        if not 0 <= code < CODES:
+            raise ValueError(f"band code {code} outside 0 to {CODES - 1}")
+        lines += _code_lines(code)
+        lines += [f"alterparam vtune={vctrl:.6g}", "reset", f"tran {MAX_STEP:g} {STOP:g} {SAVE_FROM:g} {MAX_STEP:g}",
+                  f"wrdata point{index}.txt v(ta) v(tb) i(vcore)", "destroy all"]
+    return "\n".join(lines)
+
+
+def _batch(job):
+    points, place, template = job
+    deck = Path(template).read_text().replace("{points}", _control(points))
+    sim.run(deck, "vco_bands", place, title="vco_bands", leaves=LEAVES)
+    return [point(Path(place) / f"point{index}.txt") for index in range(len(points))]
+
+
+def simulate(points, folder=None, template=TEMPLATE):
+    """(frequency, peak, current) for each (code, vctrl), in batches across the workers."""
+    points = [(int(code), float(vctrl)) for code, vctrl in points]
+    place = Path(folder) if folder else sim.folder("vco")
+    count = max(1, min(sim.workers(), len(points)))
+    batches = [points[start::count] for start in range(count)]
+    jobs = [(batch, place / f"batch{index}", template) for index, batch in enumerate(batches)]
+    found = sim.parallel(_batch, jobs)
+    results = [None] * len(points)
+    for start, batch in enumerate(found):
+        results[start::count] = batch
+    return results
+
+
+def frequencies(points, folder=None):
+    """Oscillator frequencies (Hz) at (band code, vctrl) points; raises where one does not oscillate."""
+    return [float(frequency) for frequency, _, _ in simulate(points, folder)]
+
+
+def curve_voltages(vdd, step=0.1):
+    """0 V to vdd in steps of step; the last step ends on vdd and is between half and one and a half steps."""
+    if not 0 < step < vdd:
+        raise ValueError(f"step {step} V does not fit a supply of {vdd} V")
+    grid = np.round(np.arange(0.0, vdd, step), 6)
+    if vdd - grid[-1] < step / 2:
+        grid = grid[:-1]
+    return np.append(grid, vdd)
+
+
+def band_curve(band_code, step=0.1):
+    """One band from 0 V to vdd in steps of step volts: (vctrl array, Hz array)."""
+    vctrl = curve_voltages(sim.corner().vdd, step)
+    place = sim.folder("vco") / f"curve{band_code}"
+    return vctrl, np.array(frequencies([(band_code, value) for value in vctrl], place))
+
+
+# BENCH
+
+def main():
+    vdd = sim.corner().vdd
+    vctrl = window(vdd)
+    points = [(code, value) for code in range(CODES) for value in vctrl]
+    try:
+        results = simulate(points)
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        return 1
+    curves = np.array([frequency for frequency, _, _ in results]).reshape(CODES, WINDOW_POINTS)
+    for name, value in summary(vctrl, curves).items():
+        sim.emit(name, value)
+    _, peak, current = results[MID_CODE * WINDOW_POINTS + WINDOW_POINTS // 2]
+    sim.emit("amplitude_v", peak)
+    sim.emit("vco_power_mw", current * vdd * 1e3)
+    table = np.column_stack([np.repeat(np.arange(CODES), WINDOW_POINTS), np.tile(vctrl, CODES), curves.ravel()])
+    np.savetxt(sim.folder("vco") / "bands.csv", table, fmt=["%d", "%.4f", "%.6e"], delimiter=",",
+               header="code,vctrl_v,frequency_hz", comments="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+import numpy as np
+import pytest
+
+from mercer.bench import vco
+from mercer.measure import MeasureError
+
+
+def tank(frequency=3.2e9, peak=0.6, current=2.5e-3, growth=0.0, span=6e-9, step=1e-12):
+    time = np.arange(0.0, span, step)
+    envelope = peak * np.exp(growth * (time - span))
+    return time, envelope * np.sin(2 * np.pi * frequency * time), np.full_like(time, current)
+
+
+def linear_bands(tops, bottoms, vctrl=(0.5, 0.7, 0.9, 1.1, 1.3)):
+    return np.array([np.linspace(bottom, top, len(vctrl)) for top, bottom in zip(tops, bottoms)])
+
+
+# OSCILLATION
+
+def test_oscillation_reads_frequency_peak_and_current():
+    frequency, peak, current = vco.oscillation(*tank())
+    assert frequency == pytest.approx(3.2e9, rel=1e-4)
+    assert peak == pytest.approx(0.6, rel=1e-3)
+    assert current == pytest.approx(2.5e-3, rel=1e-6)
+
+
+def test_oscillation_tells_bands_apart():
+    slow, _, _ = vco.oscillation(*tank(frequency=2.9e9))
+    fast, _, _ = vco.oscillation(*tank(frequency=3.5e9))
+    assert slow == pytest.approx(2.9e9, rel=1e-4) and fast == pytest.approx(3.5e9, rel=1e-4)
+
+
+def test_oscillation_rejects_a_quiet_tank():
+    time, difference, current = tank(peak=0.01)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        vco.oscillation(time, difference, current)
+
+
+def test_oscillation_rejects_a_growing_amplitude():
+    with pytest.raises(MeasureError, match="still moving"):
+        vco.oscillation(*tank(growth=2e8))
+
+
+def test_oscillation_rejects_a_short_record():
+    with pytest.raises(MeasureError):
+        vco.oscillation(*tank(span=1e-9))
+
+
+def test_oscillation_rejects_nan():
+    time, difference, current = tank()
+    difference[100] = np.nan
+    with pytest.raises(MeasureError):
+        vco.oscillation(time, difference, current)
+
+
+def test_point_reads_a_wrdata_file(tmp_path):
+    time, difference, current = tank(frequency=3.1e9)
+    columns = np.column_stack([time, 0.9 + difference / 2, time, 0.9 - difference / 2, time, -current])
+    np.savetxt(tmp_path / "point0.txt", columns)
+    frequency, peak, supply = vco.point(tmp_path / "point0.txt")
+    assert frequency == pytest.approx(3.1e9, rel=1e-4)
+    assert peak == pytest.approx(0.6, rel=1e-3)
+    assert supply == pytest.approx(2.5e-3, rel=1e-6)
+
+
+def test_point_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        vco.point(tmp_path / "absent.txt")
+    (tmp_path / "garbled.txt").write_text("0 0.9 0 0.9\n1e-12 oops 1e-12 0.9\n")
+    with pytest.raises(MeasureError):
+        vco.point(tmp_path / "garbled.txt")
+
+
+# ARITHMETIC
+
+def test_window_includes_both_ends():
+    assert vco.window(1.71) == pytest.approx([0.455, 0.655, 0.855, 1.055, 1.255])
+    assert vco.window(1.89)[[0, -1]] == pytest.approx([0.545, 1.345])
+
+
+def test_kvco_has_the_sign_and_size_of_the_slope():
+    vctrl = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    rising = 3.2e9 + 55e6 * (vctrl - 0.9)
+    falling = 3.2e9 - 30e6 * (vctrl - 0.9)
+    gains = vco.kvco(vctrl, [rising, falling])
+    assert gains[0] == pytest.approx(55e6) and gains[1] == pytest.approx(-30e6)
+
+
+def test_kvco_rejects_unordered_or_mismatched_voltages():
+    with pytest.raises(ValueError):
+        vco.kvco([0.5, 0.9, 0.7], [[1, 2, 3], [1, 2, 3]])
+    with pytest.raises(ValueError):
+        vco.kvco([0.5, 0.9], [[1, 2, 3], [1, 2, 3]])
+
+
+def test_band_steps_are_positive_for_a_slower_next_band():
+    curves = linear_bands([3.34e9, 3.33e9, 3.31e9], [3.30e9, 3.29e9, 3.27e9])
+    assert vco.band_steps(curves) == pytest.approx([10e6, 20e6])
+
+
+def test_overlap_in_steps():
+    curves = linear_bands([3.34e9, 3.33e9], [3.30e9, 3.29e9])
+    assert vco.overlap_steps(curves) == pytest.approx([3.0])
+
+
+def test_a_gap_is_negative():
+    curves = linear_bands([3.34e9, 3.29e9], [3.30e9, 3.25e9])
+    assert vco.overlap_steps(curves) == pytest.approx([-0.2])
+
+
+def test_summary_picks_the_worst_pair_in_either_order():
+    vctrl = [0.5, 0.7, 0.9, 1.1, 1.3]
+    gap_last = linear_bands([3.42e9, 3.41e9, 3.38e9], [3.40e9, 3.39e9, 3.36e9])
+    gap_first = linear_bands([3.42e9, 3.39e9, 3.38e9], [3.40e9, 3.37e9, 3.36e9])
+    assert vco.overlap_steps(gap_last) == pytest.approx([1.0, -1 / 3])
+    assert vco.overlap_steps(gap_first) == pytest.approx([-1 / 3, 1.0])
+    assert vco.summary(vctrl, gap_last)["overlap_steps"] == pytest.approx(-1 / 3)
+    assert vco.summary(vctrl, gap_first)["overlap_steps"] == pytest.approx(-1 / 3)
+    figures = vco.summary(vctrl, gap_last)
+    assert figures["f_low_ghz"] == pytest.approx(3.36) and figures["f_high_ghz"] == pytest.approx(3.42)
+
+
+def test_summary_gains_and_steps():
+    vctrl = [0.5, 0.7, 0.9, 1.1, 1.3]
+    figures = vco.summary(vctrl, linear_bands([3.34e9, 3.32e9, 3.31e9], [3.30e9, 3.28e9, 3.27e9]))
+    assert figures["kvco_min_mhz_v"] == pytest.approx(50) and figures["kvco_max_mhz_v"] == pytest.approx(50)
+    assert figures["band_step_min_mhz"] == pytest.approx(10) and figures["band_step_max_mhz"] == pytest.approx(20)
+
+
+def test_broken_band_order_raises():
+    with pytest.raises(ValueError, match="band order"):
+        vco.overlap_steps(linear_bands([3.30e9, 3.34e9], [3.26e9, 3.30e9]))
+
+
+def test_garbled_curves_raise():
+    with pytest.raises(ValueError):
+        vco.overlap_steps([3.3e9, 3.2e9])
+    with pytest.raises(ValueError):
+        vco.overlap_steps([[3.3e9, np.nan], [3.2e9, 3.25e9]])
+
+
+def test_curve_voltages_end_on_the_supply():
+    assert vco.curve_voltages(1.8) == pytest.approx(np.arange(0, 1.85, 0.1))
+    assert vco.curve_voltages(1.71)[-3:] == pytest.approx([1.5, 1.6, 1.71])
+    assert vco.curve_voltages(1.89)[-3:] == pytest.approx([1.7, 1.8, 1.89])
+    assert vco.curve_voltages(1.8, 0.2)[[0, 1, -1]] == pytest.approx([0.0, 0.2, 1.8])
+
+
+def test_curve_voltages_reject_a_step_past_the_supply():
+    with pytest.raises(ValueError):
+        vco.curve_voltages(1.8, 2.0)
+    with pytest.raises(ValueError):
+        vco.curve_voltages(1.8, 0.0)
+
+
+# DECK
+
+def test_control_sets_the_code_bits():
+    text = vco._control([(37, 0.9)])
+    assert "alterparam code5=1" in text and "alterparam code4=0" in text
+    assert "alterparam code2=1" in text and "alterparam code1=0" in text and "alterparam code0=1" in text
+    assert "alterparam vtune=0.9" in text and "wrdata point0.txt" in text
+
+
+def test_control_rejects_a_code_outside_the_bank():
+    with pytest.raises(ValueError):
+        vco._control([(64, 0.9)])
+    with pytest.raises(ValueError):
+        vco._control([(-1, 0.9)])
