@@ -1,0 +1,152 @@
+.subckt cp vdd vss up upb dn dnb vctrl ib i2 i1 i0
+
+* NMOS REFERENCE AND CASCODE BIAS
+xrbn ib ngate vss sky130_fd_pr__res_high_po w=0.69 l=29.26 $ ib R sets the sink drains near 0.22 V, low-voltage cascode
+xmnrefc ngate ib nrefs vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cascode at the unit density
+xmnref nrefs ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at the unit sink density, gm/ID 13
+cwngate ngate vss 4f $ wire estimate
+cwnrefs nrefs vss 1f $ wire estimate
+
+* PMOS REFERENCE AND CASCODE BIAS
+xmnpb vbpc ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA copy of ib
+xrbp pref vbpc vss sky130_fd_pr__res_high_po w=0.69 l=24.33 $ IR sets the source drains near vdd - 0.25 V
+xmpprefc pref vbpc prefs vdd sky130_fd_pr__pfet_01v8 w=15.47 l=0.25 ad=4.4863 as=4.4863 pd=31.52 ps=31.52 $ cascode at the unit density
+xmppref prefs pref vdd vdd sky130_fd_pr__pfet_01v8 w=15.47 l=0.25 ad=4.4863 as=4.4863 pd=31.52 ps=31.52 $ 20 uA at the unit source density
+cwvbpc vbpc vss 3f $ wire estimate
+cwpref pref vss 3f $ wire estimate
+cwprefs prefs vss 1f $ wire estimate
+
+* UNITY BUFFER ON THE DUMMY NODE
+* Both input pairs have both sides folded into vx, so the output current is zero at balance whichever pair works.
+* Any UP and DN difference while steered to vx becomes a vx offset of that difference over this stage's gm, and each edge then shares the cascode drain charge across that offset, so the stage runs at 25 uA a pair.
+xmnt1 t1n ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 uA tail
+xmn1a f1 vctrl t1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20 at 12 uA, covers the upper window
+xmn1b vx vx t1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mn1a
+xmpf1 f1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ 30 uA fold source
+xmpf1c nf1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ fold cascode
+xmnf1 nf1 nf1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes the fold current, long for matching
+xmnf1o vx nf1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches mnf1
+xmpx1 x1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ 30 uA, cancels the fold source at vx
+xmpx1c vx vbpc x1 vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ cascode, as mpf1c
+xmpt1 t1p pref vdd vdd sky130_fd_pr__pfet_01v8 w=19.33 l=0.25 ad=5.6057 as=5.6057 pd=39.24 ps=39.24 $ 25 uA tail from pref
+xmp1c nm1 vctrl t1p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 20 at 12 uA, covers the lower window
+xmp1d vx vx t1p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches mp1c
+xmnm1 nm1 nm1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror, long for low offset
+xmnm1o vx nm1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches mnm1
+xcvx vx vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the dummy node through a switching edge
+cwt1n t1n vss 2f $ wire estimate
+cwt1p t1p vss 2f $ wire estimate
+cwf1 f1 vss 2f $ wire estimate
+cwnf1 nf1 vss 2f $ wire estimate
+cwx1 x1 vss 2f $ wire estimate
+cwnm1 nm1 vss 2f $ wire estimate
+cwvx vx vss 2f $ wire estimate
+
+* REPLICA AMPLIFIER
+* The amplifier steers current into the pgate diode, so pgate stays a low-impedance node and vrep's cap sets the one dominant pole.
+xmpgd pgs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ 30 uA at the unit source density
+xmpgdc pgate vbpc pgs vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ cascode keeps the diode at the sources' drain voltage
+xmnpgc pgate ib pgn vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ cascode holds the base current against pgate
+xmnpg pgn ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA base current of the pgate diode
+xmnt2 t2n ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail, half of the reference
+xmn2a vdd vrep t2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 5 uA, covers the upper window
+xmn2b f2 vctrl t2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches mn2a
+xmpf2 f2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.25 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ 15 uA fold source
+xmpf2c pgate vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.25 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ fold cascode, sources into pgate as vrep rises
+xmpt2 t2p pref vdd vdd sky130_fd_pr__pfet_01v8 w=7.73 l=0.25 ad=2.2417 as=2.2417 pd=16.04 ps=16.04 $ 10 uA tail from pref
+xmp2c vss vctrl t2p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20 at 5 uA, covers the lower window
+xmp2d nm2 vrep t2p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mp2c
+xmnm2 nm2 nm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ folds the pmos pair's current
+xmnm2o pgate nm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks less from pgate as vrep rises
+xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the replica loop
+cwpgate pgate vss 2f $ wire estimate
+cwt2n t2n vss 2f $ wire estimate
+cwt2p t2p vss 2f $ wire estimate
+cwf2 f2 vss 2f $ wire estimate
+cwnm2 nm2 vss 2f $ wire estimate
+cwvrep vrep vss 2f $ wire estimate
+cwpgs pgs vss 2f $ wire estimate
+cwpgn pgn vss 2f $ wire estimate
+
+* REPLICA BRANCH, ONE UNIT
+xmpr rps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ unit source, 75 uA at gm/ID 14
+xmprc rpd vbpc rps vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ unit cascode, gm/ID 14
+xmprs vrep vss rpd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of the main switch, as code 3 carries four units
+xmprsn vrep vdd rpd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nmos half of the always-on gate
+xmnrs vrep vdd rnd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of the main switch, as code 3 carries four units
+xmnrsp vrep vss rnd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half of the always-on gate
+xmnrc rnd ib rns vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit cascode, gm/ID 12
+xmnr rns ngate vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.5 nf=4 ad=3.306 as=3.306 pd=24.54 ps=24.54 $ unit sink, 75 uA at 5 uA/um
+cwrps rps vss 1f $ wire estimate
+cwrpd rpd vss 1f $ wire estimate
+cwrnd rnd vss 1f $ wire estimate
+cwrns rns vss 1f $ wire estimate
+
+* CODE INVERTERS
+xmni0 i0b i0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
+xmpi0 i0b i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
+cwi0b i0b vss 1f $ wire estimate
+xmni1 i1b i1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
+xmpi1 i1b i1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
+cwi1b i1b vss 1f $ wire estimate
+xmni2 i2b i2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
+xmpi2 i2b i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
+cwi2b i2b vss 1f $ wire estimate
+
+* SOURCE AND SINK SEGMENTS, 1 + 1 + 2 + 4 UNITS
+xmps0 ps0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit source, 75 uA each at gm/ID 14
+xmpc0 pd vbpc ps0 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit cascode, gm/ID 14
+xmnc0 nd ib ns0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit cascode, gm/ID 12
+xmns0 ns0 ngate vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.5 nf=4 ad=3.306 as=3.306 pd=24.54 ps=24.54 $ 1 unit sink, 75 uA each at 5 uA/um
+cwps0 ps0 vss 2f $ wire estimate
+cwns0 ns0 vss 2f $ wire estimate
+xmngs1 gn1 i0 ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the sink gate, no dc current
+xmngo1 gn1 i0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
+xmpgs1 gp1 i0b pgate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the source gate, no dc current
+xmpgo1 gp1 i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
+cwgn1 gn1 vss 2f $ wire estimate
+cwgp1 gp1 vss 2f $ wire estimate
+xmps1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit source, 75 uA each at gm/ID 14
+xmpc1 pd vbpc ps1 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit cascode, gm/ID 14
+xmnc1 nd ib ns1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit cascode, gm/ID 12
+xmns1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.5 nf=4 ad=3.306 as=3.306 pd=24.54 ps=24.54 $ 1 unit sink, 75 uA each at 5 uA/um
+cwps1 ps1 vss 2f $ wire estimate
+cwns1 ns1 vss 2f $ wire estimate
+xmngs2 gn2 i1 ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the sink gate, no dc current
+xmngo2 gn2 i1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
+xmpgs2 gp2 i1b pgate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the source gate, no dc current
+xmpgo2 gp2 i1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
+cwgn2 gn2 vss 2f $ wire estimate
+cwgp2 gp2 vss 2f $ wire estimate
+xmps2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=0.25 nf=4 ad=25.23 as=25.23 pd=175.74 ps=175.74 $ 2 unit source, 75 uA each at gm/ID 14
+xmpc2 pd vbpc ps2 vdd sky130_fd_pr__pfet_01v8 w=116 l=0.25 nf=4 ad=25.23 as=25.23 pd=175.74 ps=175.74 $ 2 unit cascode, gm/ID 14
+xmnc2 nd ib ns2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 2 unit cascode, gm/ID 12
+xmns2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=30.4 l=0.5 nf=8 ad=5.51 as=5.51 pd=40.9 ps=40.9 $ 2 unit sink, 75 uA each at 5 uA/um
+cwps2 ps2 vss 2f $ wire estimate
+cwns2 ns2 vss 2f $ wire estimate
+xmngs3 gn3 i2 ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the sink gate, no dc current
+xmngo3 gn3 i2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
+xmpgs3 gp3 i2b pgate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the source gate, no dc current
+xmpgo3 gp3 i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
+cwgn3 gn3 vss 2f $ wire estimate
+cwgp3 gp3 vss 2f $ wire estimate
+xmps3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=232 l=0.25 nf=8 ad=42.05 as=42.05 pd=292.9 ps=292.9 $ 4 unit source, 75 uA each at gm/ID 14
+xmpc3 pd vbpc ps3 vdd sky130_fd_pr__pfet_01v8 w=232 l=0.25 nf=8 ad=42.05 as=42.05 pd=292.9 ps=292.9 $ 4 unit cascode, gm/ID 14
+xmnc3 nd ib ns3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ 4 unit cascode, gm/ID 12
+xmns3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=60.8 l=0.5 nf=16 ad=9.918 as=9.918 pd=73.62 ps=73.62 $ 4 unit sink, 75 uA each at 5 uA/um
+cwps3 ps3 vss 2f $ wire estimate
+cwns3 ns3 vss 2f $ wire estimate
+cwpd pd vss 5f $ wire estimate
+cwnd nd vss 5f $ wire estimate
+
+* STEERING SWITCHES
+* Each switch is a transmission gate, so its turn-on and turn-off sit near mid-rail at both ends of the window.
+xmpso vctrl upb pd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ UP to vctrl, conducts at the low end of the window
+xmnso vctrl up pd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ UP to vctrl, conducts at the high end
+xmpsd vx up pd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches mpso
+xmnsd vx upb pd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches mnso
+xmnto vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ DN from vctrl, conducts at the low end
+xmpto vctrl dnb nd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ DN from vctrl, conducts at the high end
+xmntd vx dnb nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches mnto
+xmptd vx dn nd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches mpto
+.ends cp

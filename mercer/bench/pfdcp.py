@@ -1,0 +1,321 @@
+import os
+import re
+import subprocess
+import sys
+import threading
+
+import numpy as np
+
+from .. import ROOT, sim
+
+DECK = ROOT / "benches" / "pfdcp.sp"
+CELLS = ["pfd", "cp", "lf", "bias"]
+
+C1 = 10e-12                  # filter caps, nominal; only their ratio moves the zero
+C2 = 0.38e-12
+PERIOD = 10e-9
+START = 2e-9
+WARM_CYCLES = 1
+CYCLES = 2                   # cycles over which the net charge is read
+MAX_STEP = 10e-12            # coarser steps leave about 1 fC of numerical noise per cycle
+STEPS = 12                   # bound of the skew search
+RESOLUTION = 0.1e-12         # search stops once the zero is known this well
+SLOPE = 300e-6               # nominal Icp, charge per cycle per second of skew
+OVERSHOOT = 1.2
+POINTS = 5
+MARKER = "pfdcp_done"
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+# ARITHMETIC
+
+def window(vdd, count=POINTS):
+    """vctrl points across vdd/2 +- 0.4 V, both ends included."""
+    if count < 2:
+        raise ValueError("a window needs two or more points")
+    return np.linspace(vdd / 2 - 0.4, vdd / 2 + 0.4, count)
+
+
+def filter_charge(v_ctrl, v_c1, c1=C1, c2=C2):
+    """Total charge on C1 and C2 from their voltages."""
+    v_ctrl, v_c1 = np.asarray(v_ctrl, float), np.asarray(v_c1, float)
+    if v_ctrl.shape != v_c1.shape or not (np.all(np.isfinite(v_ctrl)) and np.all(np.isfinite(v_c1))):
+        raise ValueError("cap voltages must be finite arrays of one shape")
+    return c1 * v_c1 + c2 * v_ctrl
+
+
+def charge_per_cycle(v_ctrl, v_c1, c1=C1, c2=C2):
+    """Mean net charge per cycle from the cap voltages sampled once a cycle, between pump pulses."""
+    charge = filter_charge(v_ctrl, v_c1, c1, c2)
+    if charge.ndim != 1 or len(charge) < 2:
+        raise ValueError("two or more samples, one a cycle, are needed")
+    return float((charge[-1] - charge[0]) / (len(charge) - 1))
+
+
+def next_skew(samples, slope=SLOPE):
+    """Next skew to try from (skew, charge) samples of a charge that rises with skew.
+
+    With both signs seen, it takes the secant zero of the nearest pair around the zero (the midpoint should rounding
+    put it outside). With one sign only, it steps by the charge over the nominal slope, at least doubling the last
+
+    """
+    if not samples:
+        return 0.0
+    skews = np.array([skew for skew, _ in samples], float)
+    charges = np.array([charge for _, charge in samples], float)
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))) or slope <= 0:
+        raise ValueError("samples and slope must be finite, slope positive")
+    below, above = charges < 0, charges > 0
+    if np.any(charges == 0):
+        return float(skews[charges == 0][0])
+    if np.any(below) and np.any(above):
+        low = np.max(skews[below])
+        high = np.min(skews[above])
+        if low > high:
+            raise SearchError("charge falls with skew: the samples are not monotonic")
+        q_low = charges[below][np.argmax(skews[below])]
+        q_high = charges[above][np.argmin(skews[above])]
+        guess = low - q_low * (high - low) / (q_high - q_low)
+        return float(guess if low < guess < high else (low + high) / 2)
+    step = -OVERSHOOT * charges[-1] / slope
+    if len(samples) > 1 and charges[-1] != charges[-2]:
+        secant = -OVERSHOOT * charges[-1] * (skews[-1] - skews[-2]) / (charges[-1] - charges[-2])
+        step = secant if secant * step > 0 else step
+    return float(skews[-1] + step)
+
+
+def bracket_width(samples):
+    """Width of the narrowest bracket around the zero, inf when no sign change is seen yet."""
+    below = [skew for skew, charge in samples if charge < 0]
+    above = [skew for skew, charge in samples if charge > 0]
+    if any(charge == 0 for _, charge in samples):
+        return 0.0
+    if not below or not above:
+        return np.inf
+    return min(above) - max(below)
+
+
+def converged(samples, slope=SLOPE, resolution=RESOLUTION):
+    """True once the zero is bracketed and either the bracket or the last charge is worth under the resolution."""
+    width = bracket_width(samples)
+    return width <= resolution or (width < np.inf and abs(samples[-1][1]) / slope < resolution)
+
+
+def zero_skew(samples):
+    """Best zero of the charge: the secant zero of the narrowest bracket. Raises when no bracket was found."""
+    if not samples:
+        raise SearchError("no samples")
+    if bracket_width(samples) == np.inf:
+        raise SearchError("the search never saw both signs of charge")
+    return next_skew(samples) if bracket_width(samples) > 0 else [skew for skew, charge in samples if charge == 0][0]
+
+
+def worst(errors):
+    """Largest magnitude of the signed errors."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a non-empty finite list")
+    return float(np.max(np.abs(errors)))
+
+
+def span(errors):
+    """Max minus min of the signed errors across the window."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("a span needs two or more finite errors")
+    return float(np.max(errors) - np.min(errors))
+
+
+# NGSPICE SESSION
+
+def _body(path):
+    return "\n".join(line for line in path.read_text().split("\n")[1:] if line.strip().lower() != ".end")
+
+
+class Session:
+    """One ngspice process fed command by command, so the search decides each step between transients."""
+
+    def __init__(self, body, name, place, leaves=CELLS, minutes=10):
+        place.mkdir(parents=True, exist_ok=True)
+        deck = "\n".join([f"* {name}", sim.header(), sim.netlist(leaves), body, ".end", ""])
+        (place / f"{name}.sp").write_text(deck)
+        self.log_path = place / f"{name}.log"
+        self.log = []
+        self.name = name
+        environment = os.environ | sim._spiceinit() | {"OMP_NUM_THREADS": "1"}
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=place, env=environment, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.timer = threading.Timer(minutes * 60, self.process.kill)
+        self.timer.start()
+
+    def command(self, text):
+        """Send commands, wait for their output, and raise on any ngspice error."""
+        self.process.stdin.write(f"{text}\necho {MARKER}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self._write()
+                raise sim.SimulationError(f"{self.name}: ngspice stopped, see {self.log_path}")
+            if line.strip() == MARKER:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.append(output)
+        found = [line.strip() for line in lines if sim.ERROR.search(line)]
+        if found:
+            self._write()
+            raise sim.SimulationError(f"{self.name}: {found[0]}")
+        return output
+
+    def _write(self):
+        self.log_path.write_text("".join(self.log))
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        finally:
+            self.timer.cancel()
+            self._write()
+
+
+# STATIC PHASE ERROR
+
+def _measures(log):
+    """meas results, 'name = number' with or without the from/to tail."""
+    return {name.lower(): float(number) for name, number in
+            re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", log)}
+
+
+def _sample_times():
+    return [START + (WARM_CYCLES + k + 0.5) * PERIOD for k in range(CYCLES + 1)]
+
+
+def _transient(session, skew):
+    times = _sample_times()
+    stop = times[-1] + 0.2e-9
+    lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {stop:.6e} 0 {MAX_STEP:.6e}"]
+    for k, time in enumerate(times):
+        lines.append(f"meas tran vctrl_{k} find v(vctrl) at={time:.6e}")
+        lines.append(f"meas tran vc1_{k} find v(xlf.c1) at={time:.6e}")
+    lines.append(f"meas tran ipower avg i(vpower) from={times[0]:.6e} to={times[-1]:.6e}")
+    lines.append("destroy all")
+    numbers = _measures(session.command("\n".join(lines)))
+    try:
+        v_ctrl = [numbers[f"vctrl_{k}"] for k in range(len(times))]
+        v_c1 = [numbers[f"vc1_{k}"] for k in range(len(times))]
+        power = -numbers["ipower"]
+    except KeyError as missing:
+        raise sim.SimulationError(f"{session.name}: measure {missing} failed") from None
+    return charge_per_cycle(v_ctrl, v_c1), power
+
+
+def _search(point, index, place):
+    session = Session(_body(DECK), f"point{index}", place)
+    try:
+        session.command(f"alterparam point={point:.6f}")
+        samples, power = [], None
+        for _ in range(STEPS):
+            skew = next_skew(samples)
+            charge, power = _transient(session, skew)
+            samples.append((skew, charge))
+            if converged(samples):
+                break
+    finally:
+        session.close()
+    return zero_skew(samples), power, samples
+
+
+def static_phase_error(points=None, folder=None, details=False):
+    """Zero-charge skew (s) at each vctrl point, positive when ref leads fb.
+
+    A positive result means the loop settles with the reference edge ahead of the divided edge, which is what an
+    UP current weaker than DN asks for. Points default to five across vdd/2 +- 0.4 V.
+    """
+    vdd = sim.corner().vdd
+    points = window(vdd) if points is None else np.asarray(points, float)
+    place = sim.folder("pfdcp") / "phase" if folder is None else folder
+    results = sim.parallel(lambda item: _search(item[1], item[0], place), list(enumerate(points)))
+    skews = np.array([result[0] for result in results])
+    if details:
+        return points, skews, [result[1] for result in results], [result[2] for result in results]
+    return skews
+
+
+# PUMP CURRENTS
+
+PUMP = """.param point={vdd/2} upon=1 dnon=0
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vout vctrl 0 {point}
+vup up 0 {vdd*upon}
+vupb upb 0 {vdd*(1-upon)}
+vdn dn 0 {vdd*dnon}
+vdnb dnb 0 {vdd*(1-dnon)}
+vi2 i2 0 {vdd*code2}
+vi1 i1 0 {vdd*code1}
+vi0 i0 0 {vdd*code0}
+.param code2=0 code1=1 code0=1
+xbias vdd 0 en ib_vco ib_cp ib_cml ib_buf bias
+xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode like the blocks' own
+xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode like the blocks' own
+xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode like the blocks' own
+xcp vdd 0 up upb dn dnb vctrl ib_cp i2 i1 i0 cp
+"""
+
+
+def _pump_control(points, code):
+    lines = [".control", f"alterparam code2={code >> 2 & 1}", f"alterparam code1={code >> 1 & 1}",
+             f"alterparam code0={code & 1}"]
+    for index, point in enumerate(points):
+        for name, upon in [("up", 1), ("dn", 0)]:
+            lines += [f"alterparam point={point:.6f}", f"alterparam upon={upon}", f"alterparam dnon={1 - upon}",
+                      "reset", "op", f"let {name}_{index} = {'' if upon else '-'}i(vout)", f"print {name}_{index}",
+                      "destroy all"]
+    return "\n".join(lines + [".endc"])
+
+
+def pump_currents(points=None, folder=None, code=3):
+    """UP and DN currents (A, both positive) of the pump alone at each vctrl point, held by a source.
+
+    Points default to 0 V to vdd in 0.1 V steps. Returns (points, up, dn) arrays.
+    """
+    vdd = sim.corner().vdd
+    points = np.round(np.arange(0, vdd + 1e-9, 0.1), 6) if points is None else np.asarray(points, float)
+    place = sim.folder("pfdcp") / "pump" if folder is None else folder
+    log = sim.run(PUMP + _pump_control(points, code), f"pump{code}", place, leaves=["cp", "bias"])
+    numbers = sim.values(log)
+    try:
+        up = np.array([numbers[f"up_{index}"] for index in range(len(points))])
+        dn = np.array([numbers[f"dn_{index}"] for index in range(len(points))])
+    except KeyError as missing:
+        raise sim.SimulationError(f"pump currents: {missing} missing from the log") from None
+    return points, up, dn
+
+
+def main():
+    vdd = sim.corner().vdd
+    points, skews, powers, _ = static_phase_error(details=True)
+    for skew in skews:
+        sim.emit("phase_error_ps", abs(skew) * 1e12)
+    sim.emit("phase_error_span_ps", span(skews) * 1e12)
+    for point, skew in zip(points, skews):
+        print(f"signed error at vctrl {point:.3f} V: {skew * 1e12:+.2f} ps", flush=True)
+    _, up, dn = pump_currents([vdd / 2])
+    sim.emit("up_ua", up[0] * 1e6)
+    sim.emit("dn_ua", dn[0] * 1e6)
+    sim.emit("pfd_cp_power_mw", powers[len(powers) // 2] * vdd * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, SearchError, ValueError) as error:
+        print(f"pfdcp: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,131 @@
+import numpy as np
+import pytest
+
+from mercer.bench import pfdcp
+
+
+# FILTER CHARGE
+
+def test_filter_charge_weights_each_cap():
+    assert pfdcp.filter_charge(1.0, 0.0) == pytest.approx(0.38e-12)
+    assert pfdcp.filter_charge(0.0, 1.0) == pytest.approx(10e-12)
+
+
+def test_charge_per_cycle_of_a_known_ramp():
+    cycles = np.arange(4)
+    rising = pfdcp.charge_per_cycle(0.9 + 0.3e-3 * cycles, 0.9 + 0.3e-3 * cycles)
+    assert rising == pytest.approx(0.3e-3 * 10.38e-12, rel=1e-9)
+    falling = pfdcp.charge_per_cycle(0.9 - 0.3e-3 * cycles, 0.9 - 0.3e-3 * cycles)
+    assert falling == pytest.approx(-rising, rel=1e-9)
+
+
+def test_charge_per_cycle_counts_cycles_not_samples():
+    assert pfdcp.charge_per_cycle([0.0, 0.0, 0.0], [0.0, 1e-3, 2e-3]) == pytest.approx(10e-15)
+
+
+@pytest.mark.parametrize("v_ctrl, v_c1", [([0.9], [0.9]), ([0.9, 0.9], [0.9]), ([0.9, np.nan], [0.9, 0.9]),
+                                          ([], [])])
+def test_charge_per_cycle_refuses_bad_samples(v_ctrl, v_c1):
+    with pytest.raises(ValueError):
+        pfdcp.charge_per_cycle(v_ctrl, v_c1)
+
+
+# SKEW SEARCH
+
+def _search(zero, slope=380e-6, offset=0.0):
+    samples = []
+    for _ in range(pfdcp.STEPS):
+        skew = pfdcp.next_skew(samples)
+        samples.append((skew, slope * (skew - zero) + offset * (skew - zero) ** 2))
+        if pfdcp.converged(samples):
+            break
+    return samples
+
+
+@pytest.mark.parametrize("zero", [-37e-12, -5.7e-12, 0.4e-12, 22e-12, 140e-12])
+def test_search_finds_the_zero_of_a_line(zero):
+    samples = _search(zero)
+    assert pfdcp.converged(samples)
+    assert pfdcp.zero_skew(samples) == pytest.approx(zero, abs=0.1e-12)
+    assert len(samples) <= 6
+
+
+def test_search_finds_the_zero_of_a_curve():
+    samples = _search(18e-12, offset=2e6)
+    assert pfdcp.zero_skew(samples) == pytest.approx(18e-12, abs=0.1e-12)
+
+
+def test_next_skew_takes_the_inner_bracket_in_any_order():
+    samples = [(-20e-12, -2e-15), (10e-12, 1e-15), (-10e-12, -1e-15), (30e-12, 3e-15)]
+    assert pfdcp.next_skew(samples) == pytest.approx(0.0, abs=1e-18)
+    assert pfdcp.next_skew(samples[::-1]) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_next_skew_steps_against_the_charge():
+    assert pfdcp.next_skew([(0.0, 3e-15)]) < 0
+    assert pfdcp.next_skew([(0.0, -3e-15)]) > 0
+    assert pfdcp.next_skew([(0.0, 3e-15)]) == pytest.approx(-1.2 * 3e-15 / pfdcp.SLOPE)
+
+
+def test_next_skew_refuses_a_falling_charge():
+    with pytest.raises(pfdcp.SearchError):
+        pfdcp.next_skew([(-10e-12, 1e-15), (10e-12, -1e-15)])
+
+
+def test_next_skew_refuses_nan():
+    with pytest.raises(ValueError):
+        pfdcp.next_skew([(0.0, np.nan)])
+
+
+def test_zero_skew_needs_a_bracket():
+    with pytest.raises(pfdcp.SearchError):
+        pfdcp.zero_skew([(0.0, 1e-15), (-5e-12, 0.5e-15)])
+    with pytest.raises(pfdcp.SearchError):
+        pfdcp.zero_skew([])
+
+
+def test_converged_only_with_a_bracket():
+    assert not pfdcp.converged([(0.0, 1e-20)])
+    assert pfdcp.converged([(0.0, 1e-15), (-3e-12, -1e-20)])
+    assert not pfdcp.converged([(0.0, 1e-15), (-3e-12, -0.5e-15)])
+
+
+# WORST AND SPAN
+
+def test_worst_is_the_largest_magnitude_in_any_order():
+    assert pfdcp.worst([-30e-12, 10e-12]) == pytest.approx(30e-12)
+    assert pfdcp.worst([10e-12, -30e-12]) == pytest.approx(30e-12)
+    assert pfdcp.worst([12e-12, 4e-12]) == pytest.approx(12e-12)
+
+
+def test_span_is_max_minus_min_in_any_order():
+    assert pfdcp.span([-5e-12, 3e-12, 1e-12]) == pytest.approx(8e-12)
+    assert pfdcp.span([3e-12, 1e-12, -5e-12]) == pytest.approx(8e-12)
+
+
+@pytest.mark.parametrize("function, errors", [(pfdcp.worst, []), (pfdcp.span, [1e-12]), (pfdcp.span, [0.0, np.inf]),
+                                              (pfdcp.worst, [np.nan])])
+def test_worst_and_span_refuse_bad_input(function, errors):
+    with pytest.raises(ValueError):
+        function(errors)
+
+
+# WINDOW AND LOG
+
+def test_window_includes_both_ends():
+    points = pfdcp.window(1.71)
+    assert points[0] == pytest.approx(0.455)
+    assert points[-1] == pytest.approx(1.255)
+    assert len(points) == pfdcp.POINTS
+    with pytest.raises(ValueError):
+        pfdcp.window(1.8, 1)
+
+
+def test_measures_reads_meas_lines_with_and_without_tails():
+    log = ("vctrl_0              =  9.066523e-01\n"
+           "ipower              =  -5.063098e-04 from=  2.700000e-08 to=  5.700000e-08\n"
+           "ngspice 22 -> meas tran x find v(a) at=1n\n")
+    numbers = pfdcp._measures(log)
+    assert numbers["vctrl_0"] == pytest.approx(0.9066523)
+    assert numbers["ipower"] == pytest.approx(-5.063098e-4)
+    assert "x" not in numbers
