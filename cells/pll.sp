@@ -1,0 +1,68 @@
+.subckt pll vdd vss en rstb ref pfd_en hold b5 b4 b3 b2 b1 b0 i2 i1 i0 r2 r1 r0 clr ph0 ph90 ph180 ph270 fb wide above below vctrl
+
+* BIAS
+xbias vdd vss en ib_vco ib_cp ib_cml ib_buf bias
+
+* OSCILLATOR
+xcoil ta tb vss coil
+xvco vdd vss ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco
+
+* QUADRATURE DIVIDER
+xquad vdd vss ta tb ip in qp qn ib_cml cml_div2
+
+* CONVERTERS
+* The bias cell sources 6 x 20 uA on ib_buf, and the six equal input diodes of the
+* converters share it, so all six ib ports sit on the one net.
+xbuf0 vdd vss ip in spine0 ib_buf cml2cmos
+xbuf90 vdd vss qp qn spine90 ib_buf cml2cmos
+xbuf180 vdd vss in ip spine180 ib_buf cml2cmos
+xbuf270 vdd vss qn qp spine270 ib_buf cml2cmos
+xbufclk vdd vss ip in clk ib_buf cml2cmos
+xbufdummy vdd vss qp qn dummy ib_buf cml2cmos
+
+* SPINE MODEL
+* Receiver wiring, not drawn here: 1 mm of met3 per phase, 50 ohm and 250 fF in three sections.
+rspine0a spine0 spine0m1 16.67 $ spine model, a third of 50 ohm
+cspine0a spine0m1 vss 83.3f $ spine model, a third of 250 fF
+rspine0b spine0m1 spine0m2 16.67 $ spine model
+cspine0b spine0m2 vss 83.3f $ spine model
+rspine0c spine0m2 ph0 16.67 $ spine model
+cspine0c ph0 vss 83.3f $ spine model
+rspine90a spine90 spine90m1 16.67 $ spine model, a third of 50 ohm
+cspine90a spine90m1 vss 83.3f $ spine model, a third of 250 fF
+rspine90b spine90m1 spine90m2 16.67 $ spine model
+cspine90b spine90m2 vss 83.3f $ spine model
+rspine90c spine90m2 ph90 16.67 $ spine model
+cspine90c ph90 vss 83.3f $ spine model
+rspine180a spine180 spine180m1 16.67 $ spine model, a third of 50 ohm
+cspine180a spine180m1 vss 83.3f $ spine model, a third of 250 fF
+rspine180b spine180m1 spine180m2 16.67 $ spine model
+cspine180b spine180m2 vss 83.3f $ spine model
+rspine180c spine180m2 ph180 16.67 $ spine model
+cspine180c ph180 vss 83.3f $ spine model
+rspine270a spine270 spine270m1 16.67 $ spine model, a third of 50 ohm
+cspine270a spine270m1 vss 83.3f $ spine model, a third of 250 fF
+rspine270b spine270m1 spine270m2 16.67 $ spine model
+cspine270b spine270m2 vss 83.3f $ spine model
+rspine270c spine270m2 ph270 16.67 $ spine model
+cspine270c ph270 vss 83.3f $ spine model
+
+* DUMMY LOAD
+* Stands for the divider clock's load on the Q converter, so I and Q see equal loads.
+cdummy dummy vss 20f $ spine model of the divider clock net, 9 um of clk gate in tspc_div2 and retime_ff at 1.8 fF/um plus 4 fF of wire
+
+* FEEDBACK DIVIDER
+xdiv2 vdd vss clk rstb clk800 tspc_div2
+xcount vdd vss clk800 rstb clk100 tspc_cnt8
+xretime vdd vss clk clk100 fb retime_ff
+
+* DETECTOR, PUMP AND FILTER
+xpfd vdd vss ref fb pfd_en up upb dn dnb pfd
+xcp vdd vss up upb dn dnb vctrl ib_cp i2 i1 i0 cp
+xlf vdd vss vctrl r2 r1 r0 hold lf
+
+* MONITORS
+xlock vdd vss up dn clr wide lock_win
+xwindow vdd vss vctrl above below vwin
+
+.ends pll
