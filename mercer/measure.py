@@ -27,6 +27,16 @@ def _checked(time, value):
     return time, value
 
 
+def edge_times(values, name):
+    """A strictly rising, finite 1-D array of edge times; anything else raises."""
+    edges = np.asarray(values, float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} must be a finite 1-D list of times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} must rise strictly")
+    return edges
+
+
 def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level, linearly interpolated, for edge 'rise' or 'fall'."""
     time, value = _checked(time, value)

@@ -104,13 +104,19 @@ def folder(bench):
     return place
 
 
+def environment():
+    """The environment of an ngspice run: signoff's start-up file where it gives one, else the project's."""
+    added = {"OMP_NUM_THREADS": "1"}
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        place = ROOT / "build" / "work" / "spiceinit"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        added["SPICE_USERINIT_DIR"] = str(place)
+    return os.environ | added
+
+
 def _spiceinit():
-    if "SPICE_USERINIT_DIR" in os.environ:
-        return {}
-    place = ROOT / "build" / "work" / "spiceinit"
-    place.mkdir(parents=True, exist_ok=True)
-    (place / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return {"SPICE_USERINIT_DIR": str(place)}
+    return {name: value for name, value in environment().items() if name == "SPICE_USERINIT_DIR"}
 
 
 def run(body, name, place, title=None, leaves=LEAVES, top=(), minutes=30):
@@ -120,9 +126,8 @@ def run(body, name, place, title=None, leaves=LEAVES, top=(), minutes=30):
     includes = [f'.include "{ROOT / path}"' for path in top]
     deck = "\n".join([f"* {title or name}", header(), netlist(leaves), *includes, body, ".end", ""])
     (place / f"{name}.sp").write_text(deck)
-    environment = os.environ | _spiceinit() | {"OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, env=environment, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, env=environment(), capture_output=True, text=True,
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
@@ -137,7 +142,7 @@ def run(body, name, place, title=None, leaves=LEAVES, top=(), minutes=30):
 def values(log):
     """Lines 'name = number' that meas and print write, the last of each name."""
     found = {}
-    for name, number in re.findall(r"(?m)^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log):
+    for name, number in re.findall(r"(?m)^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|targ|trig|with)\b.*)?\s*$", log):
         found[name.lower()] = float(number)
     for name in re.findall(r"(?mi)^\s*(\w+)\s*=\s*failed", log):
         found.pop(name.lower(), None)

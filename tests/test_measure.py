@@ -69,3 +69,10 @@ def test_missing_and_garbled_files_raise(tmp_path):
     assert measure.read_columns(good, 2).shape == (3, 2)
     with pytest.raises(measure.MeasureError):
         measure.read_columns(good, 4)
+
+
+def test_edge_times_must_rise():
+    assert list(measure.edge_times([1.0, 2.0], "edges")) == [1.0, 2.0]
+    for garbled in ([2.0, 1.0], [1.0, 1.0], [[1.0, 2.0]], [1.0, float("nan")]):
+        with pytest.raises(measure.MeasureError):
+            measure.edge_times(garbled, "edges")

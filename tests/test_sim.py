@@ -30,3 +30,8 @@ def test_unknown_corner_fails(monkeypatch):
 def test_values_drop_failed_measures():
     log = "freq = 3.2e9\nwidth = failed\nwidth = 1e-9\nwidth = failed\n"
     assert sim.values(log) == {"freq": 3.2e9}
+
+
+def test_values_read_measures_with_their_windows():
+    log = "tper = 3.125e-10 targ= 1.2e-08 trig= 1.16875e-08\nduty = 0.5 from= 1e-09 to= 2e-09\n"
+    assert sim.values(log) == {"tper": 3.125e-10, "duty": 0.5}

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from mercer import sim
-from mercer.measure import MeasureError, crossings, duty, read_columns
+from mercer.measure import MeasureError, crossings, duty, edge_times, read_columns
 
 LEAVES = ["cml2cmos", "tspc_div2", "tspc_cnt8", "retime_ff"]
 CLOCK_HZ = 1.6e9
@@ -31,18 +31,9 @@ ILLEGAL = [state for state in
 
 # TIMING ARITHMETIC
 
-def _edges(values, name):
-    edges = np.asarray(values, float)
-    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
-        raise MeasureError(f"{name} must be a finite 1-D list of times")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError(f"{name} must rise strictly")
-    return edges
-
-
 def clock_counts(clock_edges, output_edges):
     """Clock edges inside each output cycle, from one output edge up to the next."""
-    clock_edges, output_edges = _edges(clock_edges, "clock edges"), _edges(output_edges, "output edges")
+    clock_edges, output_edges = edge_times(clock_edges, "clock edges"), edge_times(output_edges, "output edges")
     if len(output_edges) < 2:
         raise MeasureError("fewer than two output edges, so no whole output cycle")
     if len(clock_edges) == 0 or clock_edges[0] > output_edges[0] or clock_edges[-1] < output_edges[-1]:
@@ -53,7 +44,7 @@ def clock_counts(clock_edges, output_edges):
 
 def launch_delays(clock_edges, output_edges):
     """Delay of each output edge after the last clock edge before it."""
-    clock_edges, output_edges = _edges(clock_edges, "clock edges"), _edges(output_edges, "output edges")
+    clock_edges, output_edges = edge_times(clock_edges, "clock edges"), edge_times(output_edges, "output edges")
     places = np.searchsorted(clock_edges, output_edges) - 1
     if len(output_edges) == 0 or np.any(places < 0):
         raise MeasureError("an output edge has no clock edge before it")
@@ -62,7 +53,7 @@ def launch_delays(clock_edges, output_edges):
 
 def margins(data_edges, clock_edges):
     """Worst setup (data edge to the next sampling edge) and hold (last sampling edge to data edge)."""
-    data_edges, clock_edges = _edges(data_edges, "data edges"), _edges(clock_edges, "clock edges")
+    data_edges, clock_edges = edge_times(data_edges, "data edges"), edge_times(clock_edges, "clock edges")
     places = np.searchsorted(clock_edges, data_edges)
     if len(data_edges) == 0 or np.any(places == 0) or np.any(places >= len(clock_edges)):
         raise MeasureError("a data edge is not bracketed by sampling edges")
@@ -98,7 +89,7 @@ def transition_times(time, value, low, high):
 
 def cycles_after_release(clock_edges, release, output_edges):
     """Clock edges from the reset release up to and including the first output edge after it."""
-    clock_edges, output_edges = _edges(clock_edges, "clock edges"), _edges(output_edges, "output edges")
+    clock_edges, output_edges = edge_times(clock_edges, "clock edges"), edge_times(output_edges, "output edges")
     later = output_edges[output_edges > release]
     if len(later) == 0:
         raise MeasureError("no output edge after the reset release")

@@ -1,15 +1,6 @@
 import numpy as np
 
-from ..measure import MeasureError
-
-
-def _edges(times, name):
-    times = np.asarray(times, float)
-    if times.ndim != 1 or not np.all(np.isfinite(times)):
-        raise MeasureError(f"{name} edges must be a finite 1-D array")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError(f"{name} edges must rise strictly")
-    return times
+from ..measure import MeasureError, edge_times
 
 
 def pair_edges(reference, feedback, period):
@@ -18,7 +9,7 @@ def pair_edges(reference, feedback, period):
     Returns (reference times, feedback times) of the pairs, in order. A reference edge
     without such a feedback edge ends the pairing, so the pairs are always consecutive.
     """
-    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
+    reference, feedback = edge_times(reference, "reference edges"), edge_times(feedback, "feedback edges")
     if not period > 0:
         raise MeasureError("period must be positive")
     paired_reference, paired_feedback = [], []
@@ -48,7 +39,7 @@ def counts_per_cycle(divided, oscillator):
     period, to half a period away from the oscillator edges on average. A common shift keeps a
     missed or extra oscillator cycle in the count.
     """
-    divided, oscillator = _edges(divided, "divided"), _edges(oscillator, "oscillator")
+    divided, oscillator = edge_times(divided, "divided edges"), edge_times(oscillator, "oscillator edges")
     if len(divided) < 2:
         raise MeasureError("fewer than two divided edges, so no whole cycle")
     index = np.searchsorted(oscillator, divided, side="right")
