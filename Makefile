@@ -1,9 +1,11 @@
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON := .venv/bin/python
 CONFIG := signoff/mercer_quad.toml
 BENCHES := vco pfdcp quad loop
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup tables typical test pytest signoff lock clean
+.PHONY: all setup tables typical test pytest signoff lock quad-mismatch clean
 
 all: typical
 
@@ -39,6 +41,11 @@ test: pytest signoff
 
 lock:
 	signoff lock
+
+# LONG SWEEPS, RECORDED IN runs/
+quad-mismatch: tables
+	mkdir -p runs
+	signoff sim $(CONFIG) quad --corner tt --samples 100 --out build/sweeps/quad-mismatch 2>&1 | tee runs/quad-mismatch.txt
 
 clean:
 	rm -rf build

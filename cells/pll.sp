@@ -48,8 +48,10 @@ rspine270c spine270m2 ph270 16.67 $ spine model
 cspine270c ph270 vss 83.3f $ spine model
 
 * DUMMY LOAD
-* Stands for the divider clock's load on the Q converter, so I and Q see equal loads.
-cdummy dummy vss 20f $ spine model of the divider clock net, 9 um of clk gate in tspc_div2 and retime_ff at 1.8 fF/um plus 4 fF of wire
+* Copies of the divider clock's two loads on the Q converter, so I and Q see equal loads.
+* The copy of the divider is held in reset and the copy of the flop samples vss, so neither toggles.
+xdummydiv vdd vss dummy vss dummy800 tspc_div2
+xdummyflop vdd vss dummy vss dummyfb retime_ff
 
 * FEEDBACK DIVIDER
 xdiv2 vdd vss clk rstb clk800 tspc_div2
