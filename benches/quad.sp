@@ -15,15 +15,19 @@ vconvdummy vddcdummy 0 {vdd}
 xbias vdd 0 vdd ibvco ibcp ibcml ibbuf bias
 xsinkcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* OSCILLATOR AT MID BAND, TUNING AT MID-RAIL
+* OSCILLATOR NEAR 3.2 GHZ, TUNING AT MID-RAIL
+* The band is the one the loop bench's search picks for 3.2 GHz at each corner (27 at tt,
+* 12 at ss_hot, 46 at ff_cold), so the phases are judged at the operating frequency. The
+* corners are told apart by their coil scale, the only parameter they carry.
+.param band={coil_l_scale > 1.01 ? 12 : (coil_l_scale < 0.99 ? 46 : 27)}
 vtune tune 0 {vdd/2}
 rtune tune vctrl 4k
-vb5 b5 0 {vdd}
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+vb5 b5 0 {vdd*(floor(band/32)-2*floor(band/64))}
+vb4 b4 0 {vdd*(floor(band/16)-2*floor(band/32))}
+vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb0 b0 0 {vdd*(band-2*floor(band/2))}
 xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco
 xcoil ta tb 0 coil
 
