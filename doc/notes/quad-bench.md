@@ -1,6 +1,6 @@
 # quad bench
 
-benches/quad.sp holds the transistor oscillator and coil at mid band (code 32, vctrl at vdd/2 through 4 kohm), the bias cell, cml_div2, the six converters on the shared ib_buf net, the four spines, and a tspc_div2 with a retime_ff on the divider clock. The dummy converter on Q drives a second copy of that load, so I and Q are loaded alike. Each converter and the divider have their own supply source.
+benches/quad.sp holds the transistor oscillator and coil in the band that the loop bench picks for 3.2 GHz at each corner (code 27 at tt, 12 at ss_hot, 46 at ff_cold, with vctrl at vdd/2 through 4 kohm), the bias cell, cml_div2, the six converters on the shared ib_buf net, the four spines, and a tspc_div2 with a retime_ff on the divider clock. The dummy converter on Q drives a second copy of that load, so I and Q are loaded alike. Each converter and the divider have their own supply source.
 
 A differential kick of 0.4 V starts the tank, which reaches full swing within 1.5 ns. The run lasts 16 ns with method=trap and a 3.1 ps maximum step, and takes 20 to 35 s. The window starts at 8 ns, eight time constants of the divider's clock coupling and of the converters' trip-point loops after the kick, and covers ten periods of ph0.
 
@@ -19,7 +19,7 @@ Every edge is taken at the spine end (the far node of the three-section ladder).
 
 ## Results
 
-Schematic, quad bench, nominal devices, run by `signoff sim` at each corner:
+Schematic, quad bench, nominal devices, run by `signoff sim` at each corner with the band at code 32 for every corner, before the bench took the band of each corner:
 
 | Corner | ph0 (GHz) | phase_error_deg | duty_pct | cml_div2_power_mw | conv_power_mw | div_conv_power_mw |
 |---|---|---|---|---|---|---|
@@ -58,3 +58,5 @@ The I crossing follows the rising tank crossing, and Q follows the falling one. 
 
 - The spine converters take 3.25 to 3.39 mW and the divider converters 2.03 to 2.07 mW at tt, over the 3 mW and 1 mW planned. The six converters together take 17.4 mW at tt against 14 mW.
 - The 20-sample mismatch figures above were taken outside signoff. The full signoff row (`--samples 20`) has not been run on the final cells.
+
+With the band of each corner, `signoff sim signoff/mercer_quad.toml quad --corner ss_hot` gives ph0 at 1.598 GHz, phase errors from 0.10 to 0.31 degrees and duty from 49.41 to 49.45 % on nominal devices, and over 20 mismatch samples at that corner a worst phase error of 1.91 degrees and duty from 48.85 to 49.78 %.
