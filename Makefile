@@ -5,7 +5,7 @@ CONFIG := signoff/mercer_quad.toml
 BENCHES := vco pfdcp quad loop
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup tables typical test pytest signoff lock quad-mismatch clean
+.PHONY: all setup tables typical test pytest signoff lock quad-mismatch crossings clean
 
 all: typical
 
@@ -43,6 +43,17 @@ lock:
 	signoff lock
 
 # LONG SWEEPS, RECORDED IN runs/
+# Slow and cold, and fast and hot at low supply, for each block's shortest bench.
+CROSSINGS := "ss_hot --at temp=-20" "ff_cold --at vdd=1.71 --at temp=100"
+CROSSING_BENCHES := bias vwin lockwin divider pfdcp quad
+
+crossings: tables
+	mkdir -p runs
+	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+		echo "== $$bench at $$crossing"; \
+		signoff sim $(CONFIG) $$bench --corner $$crossing --samples 0 --out build/sweeps/crossings-$$bench; \
+	done; done 2>&1 | tee runs/crossings.txt
+
 quad-mismatch: tables
 	mkdir -p runs
 	signoff sim $(CONFIG) quad --corner tt --samples 100 --out build/sweeps/quad-mismatch 2>&1 | tee runs/quad-mismatch.txt
