@@ -59,7 +59,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - With a quadrature sigma of 1.5 degrees a fixed 20-sample seed set fails 4 degrees 37 to 46 % of the time.
      - degrades margin
      - Budget sigma at or under 1.0 degree per phase, nominal error at or under 0.5 degree.
-     - quad bench under 20 mismatch samples. The 100-sample make target is not built yet.
+     - quad bench under 20 mismatch samples. `make quad-mismatch` runs 100 samples into runs/, and its result is not recorded yet.
    * - DR-10
      - Spine converters budgeted at 2 mW each cannot drive 250 fF at 1.6 GHz with their taper.
      - minor
@@ -74,7 +74,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - The corners pair hot with high R and cold with low R, so the mobility and resistor drifts cancel. A hot chip with low R reaches about 7 MHz and a cold one with high R about 1.8 MHz.
      - blocks a row
      - The pump reference is a voltage proportional to vdd forced across res_high_po, so Icp R of the filter keeps its value over temperature and resistor corner.
-     - The bias bench prints Icp R at -20 and 100 C. Bandwidth rows at the crossed corners need the model and are not built yet.
+     - The project row pump_reference_tracking holds the spread of Icp R from -20 to 100 C under 2 % at every corner (bias bench). Bandwidth rows at the crossed corners need the model and are not built yet.
    * - R2-3
      - A band chosen cold may not hold lock hot, because the search leaves only 0.13 V of window and a loaded tank drifts more than 14 ppm/C.
      - blocks a row
@@ -89,4 +89,4 @@ The last column names the test or run that covers each case, and says plainly wh
      - When clr and the sample of wide share a reference phase, either the clear covers the UP pulse or erases wide before it is read, so a 1 ns error reads clean.
      - blocks a row
      - lock_win holds two detectors. The logic samples wide at the falling edge of ref and toggles clr right after it. While clr is low, one detector collects and the other is held clear, and the roles swap each cycle, so no clear overlaps a pulse.
-     - lock_win bench with a 1.0 ns and a 0.2 ns pulse under the alternating clr.
+     - The project rows lock_win_sets and lock_win_clear (lockwin bench, a 1.0 ns and a 0.2 ns pulse under the alternating clr) at every corner. The logic that drives clr is not built yet.
