@@ -20,9 +20,16 @@ cwtb tb vss 15f $ wire estimate
 * FIXED CAPACITANCE
 xcfixed ta tb sky130_fd_pr__cap_mim_m3_1 w=14.72 l=14.72 $ 0.44 pF differential, places code 0 at 3.52 GHz at tt
 
+* TUNING ISOLATION
+* The varactors' nonlinear charge puts a 6.4 GHz current on their wells. It is shunted here by a
+* local RC so that it does not reach the filter's C2 and the pump output on vctrl.
+xrtune vctrl tune vss sky130_fd_pr__res_high_po w=0.35 l=2 $ 3 kohm, with xctune and the wells a pole of 110 to 260 MHz across the window and corners, at most 1.3 degree at the 2.4 MHz crossover
+xctune tune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, shunts the 6.4 GHz well current, kept small because it adds to C2 at loop frequencies
+cwtune tune vss 5f $ wire estimate
+
 * VARACTORS
-xmva vss ta vss vctrl sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=45 ad=6.67 as=6.67 pd=59.34 ps=59.34 $ 45/0.5 for about 55 MHz/V, source and drain on vss so the channel never inverts
-xmvb vss tb vss vctrl sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=45 ad=6.67 as=6.67 pd=59.34 ps=59.34 $ 45/0.5 for about 55 MHz/V, source and drain on vss so the channel never inverts
+xmva vss ta vss tune sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=45 ad=6.67 as=6.67 pd=59.34 ps=59.34 $ 45/0.5 for about 55 MHz/V, source and drain on vss so the channel never inverts
+xmvb vss tb vss tune sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=45 ad=6.67 as=6.67 pd=59.34 ps=59.34 $ 45/0.5 for about 55 MHz/V, source and drain on vss so the channel never inverts
 
 * CAPACITOR BANK
 xrplatetop vdd plate vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 81 kohm, with xrplatebottom holds the open plates near 0.6 vdd

@@ -167,3 +167,22 @@ def test_control_rejects_a_code_outside_the_bank():
         vco._control([(64, 0.9)])
     with pytest.raises(ValueError):
         vco._control([(-1, 0.9)])
+
+
+# TUNING RIPPLE
+
+def test_ripple_of_a_sine_on_a_ramp():
+    time = np.linspace(0, 10e-9, 20001)
+    value = 0.85 + 1e6 * time + 0.004 * np.sin(2 * np.pi * 6.4e9 * time)
+    peak, line = vco.ripple(time, value)
+    assert peak == pytest.approx(0.008, rel=0.05)
+    assert line == pytest.approx(6.4e9, rel=0.02)
+    doubled, _ = vco.ripple(time, 0.85 + 0.008 * np.sin(2 * np.pi * 6.4e9 * time))
+    assert doubled == pytest.approx(2 * peak, rel=0.05)
+
+
+def test_ripple_refuses_garbled_waveforms():
+    with pytest.raises(MeasureError):
+        vco.ripple(np.linspace(0, 1e-9, 8), np.zeros(8))
+    with pytest.raises(MeasureError):
+        vco.ripple(np.linspace(0, 1e-9, 32), np.full(32, np.nan))

@@ -159,6 +159,77 @@ def band_curve(band_code, step=0.1):
     return vctrl, np.array(frequencies([(band_code, value) for value in vctrl], place))
 
 
+# TUNING RIPPLE
+# The filter cell replaces the bench's 4 kohm feed, held with hold low and its capacitors preset,
+# and no pump is placed, so vctrl moves only by what the oscillator injects.
+
+RIPPLE_STOP = 30e-9
+RIPPLE_FROM = 20e-9
+RIPPLE_DECK = """\
+vsupply vdd 0 {{vdd}}
+vcore vddcore 0 {{vdd}}
+xbias vdd 0 vdd ibvco ibcp ibcml ibbuf bias
+xsinkcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsinkbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+{bits}
+vhold hold 0 0
+vr2 r2 0 0
+vr1 r1 0 {{vdd}}
+vr0 r0 0 {{vdd}}
+xlf vdd 0 vctrl r2 r1 r0 hold lf
+xvco vddcore 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco
+xcoil ta tb 0 coil
+xdivider vdd 0 ta tb ip in qp qn ibcml cml_div2
+cip ip 0 20f
+cin in 0 20f
+cqp qp 0 20f
+cqn qn 0 20f
+.ic v(vctrl)={vctrl} v(xlf.c1)={vctrl} v(ta)={{vdd/2+0.2}} v(tb)={{vdd/2-0.2}}
+.options method=trap
+.control
+tran {step:g} {stop:g} {start:g} {step:g}
+wrdata ripple.txt v(ta) v(tb) v(vctrl)
+.endc
+"""
+
+
+def ripple(time, value):
+    """Peak-to-peak (V) about a straight-line trend, and the frequency (Hz) of the largest spectral line."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 16 or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("ripple needs equal, finite waveforms of 16 or more points")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise strictly")
+    grid = np.linspace(time[0], time[-1], 2 ** int(np.ceil(np.log2(len(time)))))
+    sampled = np.interp(grid, time, value)
+    residual = sampled - np.polyval(np.polyfit(grid, sampled, 1), grid)
+    spectrum = np.abs(np.fft.rfft(residual * np.hanning(len(grid))))
+    lines = np.fft.rfftfreq(len(grid), grid[1] - grid[0])
+    return float(np.ptp(residual)), float(lines[1 + np.argmax(spectrum[1:])])
+
+
+def tuning_ripple(code, vctrl, place):
+    """Ripple on vctrl with the filter cell as its load: (peak-to-peak V, main frequency Hz, oscillator Hz)."""
+    bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(BITS))
+    deck = RIPPLE_DECK.format(bits=bits, vctrl=f"{vctrl:.6g}", step=MAX_STEP, stop=RIPPLE_STOP, start=RIPPLE_FROM)
+    sim.run(deck, "vco_ripple", place, title="vco_ripple", leaves=LEAVES + ["lf"])
+    data = measure.read_columns(Path(place) / "ripple.txt", 6)
+    peak, line = ripple(data[:, 0], data[:, 5])
+    return peak, line, measure.frequency(data[:, 0], data[:, 1] - data[:, 3], 0.0)
+
+
+def ripple_main(code, vctrl):
+    try:
+        peak, line, oscillator = tuning_ripple(code, vctrl, sim.folder("vco-ripple") / f"ripple{code}")
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"vco ripple failed: {error}", file=sys.stderr)
+        return 1
+    sim.emit("ripple_mv", peak * 1e3)
+    sim.emit("ripple_line_ghz", line / 1e9)
+    sim.emit("oscillator_ghz", oscillator / 1e9)
+    return 0
+
+
 # BENCH
 
 def main():
@@ -183,4 +254,6 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["ripple"]:
+        sys.exit(ripple_main(int(sys.argv[2]), float(sys.argv[3])))
     sys.exit(main())
