@@ -23,6 +23,7 @@ xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 
 * CLOCKS
 * Each clock passes a 100 ohm source into two kit inverters, as the retiming flop and the reference pad would drive it.
+* These inverters get mismatch too, so the skew is read where ref and fb reach the pfd, not at the sources.
 vref refsrc 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 vfb fbsrc 0 pulse(0 {vdd} {start+skew} {edge} {edge} {period/2-edge} {period})
 rref refsrc refin 100

@@ -3,12 +3,12 @@
 * NMOS REFERENCE AND CASCODE BIAS
 xrbn ib ngate vss sky130_fd_pr__res_high_po w=0.69 l=29.26 $ ib R sets the sink drains near 0.22 V, low-voltage cascode
 xmnrefc ngate ib nrefs vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cascode at the unit density
-xmnref nrefs ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at the unit sink density, gm/ID 13
+xmnref nrefs ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 uA at the unit sink density, gm/ID 13, L 1.5 as the sinks
 cwngate ngate vss 4f $ wire estimate
 cwnrefs nrefs vss 1f $ wire estimate
 
 * PMOS REFERENCE AND CASCODE BIAS
-xmnpb vbpc ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA copy of ib
+xmnpb vbpc ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 uA copy of ib
 xrbp pref vbpc vss sky130_fd_pr__res_high_po w=0.69 l=24.33 $ IR sets the source drains near vdd - 0.25 V
 xmpprefc pref vbpc prefs vdd sky130_fd_pr__pfet_01v8 w=15.47 l=0.25 ad=4.4863 as=4.4863 pd=31.52 ps=31.52 $ cascode at the unit density
 xmppref prefs pref vdd vdd sky130_fd_pr__pfet_01v8 w=15.47 l=0.25 ad=4.4863 as=4.4863 pd=31.52 ps=31.52 $ 20 uA at the unit source density
@@ -19,7 +19,7 @@ cwprefs prefs vss 1f $ wire estimate
 * UNITY BUFFER ON THE DUMMY NODE
 * Both input pairs have both sides folded into vx, so the output current is zero at balance whichever pair works.
 * Any UP and DN difference while steered to vx becomes a vx offset of that difference over this stage's gm, and each edge then shares the cascode drain charge across that offset, so the stage runs at 25 uA a pair.
-xmnt1 t1n ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 uA tail
+xmnt1 t1n ngate vss vss sky130_fd_pr__nfet_01v8 w=15 l=1.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 25 uA tail
 xmn1a f1 vctrl t1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20 at 12 uA, covers the upper window
 xmn1b vx vx t1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mn1a
 xmpf1 f1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ 30 uA fold source
@@ -44,11 +44,11 @@ cwvx vx vss 2f $ wire estimate
 
 * REPLICA AMPLIFIER
 * The amplifier steers current into the pgate diode, so pgate stays a low-impedance node and vrep's cap sets the one dominant pole.
-xmpgd pgs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ 30 uA at the unit source density
+xmpgd pgs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=69.6 l=0.75 nf=3 ad=13.46 as=13.46 pd=93.96 ps=93.96 $ 30 uA at the unit source density, L as the sources
 xmpgdc pgate vbpc pgs vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ cascode keeps the diode at the sources' drain voltage
 xmnpgc pgate ib pgn vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ cascode holds the base current against pgate
-xmnpg pgn ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA base current of the pgate diode
-xmnt2 t2n ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail, half of the reference
+xmnpg pgn ngate vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 40 uA base current of the pgate diode
+xmnt2 t2n ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 10 uA tail, half of the reference
 xmn2a vdd vrep t2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 5 uA, covers the upper window
 xmn2b f2 vctrl t2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches mn2a
 xmpf2 f2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.25 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ 15 uA fold source
@@ -69,14 +69,14 @@ cwpgs pgs vss 2f $ wire estimate
 cwpgn pgn vss 2f $ wire estimate
 
 * REPLICA BRANCH, ONE UNIT
-xmpr rps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ unit source, 75 uA at gm/ID 14
+xmpr rps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=174 l=0.75 nf=6 ad=33.64 as=33.64 pd=234.3 ps=234.3 $ unit source, 75 uA at gm/ID 14, 29 um fingers as the main units
 xmprc rpd vbpc rps vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ unit cascode, gm/ID 14
 xmprs vrep vss rpd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of the main switch, as code 3 carries four units
 xmprsn vrep vdd rpd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nmos half of the always-on gate
 xmnrs vrep vdd rnd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of the main switch, as code 3 carries four units
 xmnrsp vrep vss rnd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half of the always-on gate
 xmnrc rnd ib rns vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit cascode, gm/ID 12
-xmnr rns ngate vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.5 nf=4 ad=3.306 as=3.306 pd=24.54 ps=24.54 $ unit sink, 75 uA at 5 uA/um
+xmnr rns ngate vss vss sky130_fd_pr__nfet_01v8 w=45.6 l=1.5 nf=12 ad=7.714 as=7.714 pd=57.26 ps=57.26 $ unit sink, 75 uA at gm/ID 13, 3.8 um fingers as the main units
 cwrps rps vss 1f $ wire estimate
 cwrpd rpd vss 1f $ wire estimate
 cwrnd rnd vss 1f $ wire estimate
@@ -94,10 +94,12 @@ xmpi2 i2b i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 cwi2b i2b vss 1f $ wire estimate
 
 * SOURCE AND SINK SEGMENTS, 1 + 1 + 2 + 4 UNITS
-xmps0 ps0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit source, 75 uA each at gm/ID 14
+* Each unit must match the replica unit to a fraction of a percent. A microampere of UP and DN difference moves the
+* static phase error by about 5 ps, a third over the pulse and the rest through the vx offset that it causes.
+xmps0 ps0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=174 l=0.75 nf=6 ad=33.64 as=33.64 pd=234.3 ps=234.3 $ 1 unit source, 75 uA at gm/ID 14 (pfet L 0.5 and 1 rows), 130 um2 so UP matches the replica within 0.7 % sigma
 xmpc0 pd vbpc ps0 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit cascode, gm/ID 14
 xmnc0 nd ib ns0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit cascode, gm/ID 12
-xmns0 ns0 ngate vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.5 nf=4 ad=3.306 as=3.306 pd=24.54 ps=24.54 $ 1 unit sink, 75 uA each at 5 uA/um
+xmns0 ns0 ngate vss vss sky130_fd_pr__nfet_01v8 w=45.6 l=1.5 nf=12 ad=7.714 as=7.714 pd=57.26 ps=57.26 $ 1 unit sink, 75 uA at gm/ID 13 (nfet L 1 and 2 rows), 68 um2 so DN matches the replica within 0.5 % sigma
 cwps0 ps0 vss 2f $ wire estimate
 cwns0 ns0 vss 2f $ wire estimate
 xmngs1 gn1 i0 ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the sink gate, no dc current
@@ -106,10 +108,10 @@ xmpgs1 gp1 i0b pgate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmpgo1 gp1 i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
 cwgn1 gn1 vss 2f $ wire estimate
 cwgp1 gp1 vss 2f $ wire estimate
-xmps1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit source, 75 uA each at gm/ID 14
+xmps1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=174 l=0.75 nf=6 ad=33.64 as=33.64 pd=234.3 ps=234.3 $ 1 unit source, as mps0
 xmpc1 pd vbpc ps1 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit cascode, gm/ID 14
 xmnc1 nd ib ns1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit cascode, gm/ID 12
-xmns1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.5 nf=4 ad=3.306 as=3.306 pd=24.54 ps=24.54 $ 1 unit sink, 75 uA each at 5 uA/um
+xmns1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=45.6 l=1.5 nf=12 ad=7.714 as=7.714 pd=57.26 ps=57.26 $ 1 unit sink, as mns0
 cwps1 ps1 vss 2f $ wire estimate
 cwns1 ns1 vss 2f $ wire estimate
 xmngs2 gn2 i1 ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the sink gate, no dc current
@@ -118,10 +120,10 @@ xmpgs2 gp2 i1b pgate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmpgo2 gp2 i1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
 cwgn2 gn2 vss 2f $ wire estimate
 cwgp2 gp2 vss 2f $ wire estimate
-xmps2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=0.25 nf=4 ad=25.23 as=25.23 pd=175.74 ps=175.74 $ 2 unit source, 75 uA each at gm/ID 14
+xmps2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=348 l=0.75 nf=12 ad=58.87 as=58.87 pd=410.1 ps=410.1 $ 2 unit source, as mps0
 xmpc2 pd vbpc ps2 vdd sky130_fd_pr__pfet_01v8 w=116 l=0.25 nf=4 ad=25.23 as=25.23 pd=175.74 ps=175.74 $ 2 unit cascode, gm/ID 14
 xmnc2 nd ib ns2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 2 unit cascode, gm/ID 12
-xmns2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=30.4 l=0.5 nf=8 ad=5.51 as=5.51 pd=40.9 ps=40.9 $ 2 unit sink, 75 uA each at 5 uA/um
+xmns2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=91.2 l=1.5 nf=24 ad=14.33 as=14.33 pd=106.3 ps=106.3 $ 2 unit sink, as mns0
 cwps2 ps2 vss 2f $ wire estimate
 cwns2 ns2 vss 2f $ wire estimate
 xmngs3 gn3 i2 ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the sink gate, no dc current
@@ -130,10 +132,10 @@ xmpgs3 gp3 i2b pgate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmpgo3 gp3 i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused segment off
 cwgn3 gn3 vss 2f $ wire estimate
 cwgp3 gp3 vss 2f $ wire estimate
-xmps3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=232 l=0.25 nf=8 ad=42.05 as=42.05 pd=292.9 ps=292.9 $ 4 unit source, 75 uA each at gm/ID 14
+xmps3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=696 l=0.75 nf=24 ad=109.3 as=109.3 pd=761.5 ps=761.5 $ 4 unit source, as mps0
 xmpc3 pd vbpc ps3 vdd sky130_fd_pr__pfet_01v8 w=232 l=0.25 nf=8 ad=42.05 as=42.05 pd=292.9 ps=292.9 $ 4 unit cascode, gm/ID 14
 xmnc3 nd ib ns3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ 4 unit cascode, gm/ID 12
-xmns3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=60.8 l=0.5 nf=16 ad=9.918 as=9.918 pd=73.62 ps=73.62 $ 4 unit sink, 75 uA each at 5 uA/um
+xmns3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=182.4 l=1.5 nf=48 ad=27.55 as=27.55 pd=204.5 ps=204.5 $ 4 unit sink, as mns0
 cwps3 ps3 vss 2f $ wire estimate
 cwns3 ns3 vss 2f $ wire estimate
 cwpd pd vss 5f $ wire estimate

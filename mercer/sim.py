@@ -115,10 +115,6 @@ def environment():
     return os.environ | added
 
 
-def _spiceinit():
-    return {name: value for name, value in environment().items() if name == "SPICE_USERINIT_DIR"}
-
-
 def run(body, name, place, title=None, leaves=LEAVES, top=(), minutes=30):
     """Run one deck in place; returns the log text, and raises on any ngspice error."""
     place = Path(place)

@@ -90,6 +90,25 @@ def test_converged_only_with_a_bracket():
     assert not pfdcp.converged([(0.0, 1e-15), (-3e-12, -0.5e-15)])
 
 
+# CLOCK DRIVER SKEW
+
+def test_input_offset_of_a_known_driver_skew():
+    skews = [0.0, -40e-12, -64e-12]
+    assert pfdcp.input_offset(skews, [s - 1.5e-12 for s in skews]) == pytest.approx(-1.5e-12, abs=1e-18)
+    assert pfdcp.input_offset(skews, [s + 3e-12 for s in skews]) == pytest.approx(3e-12, abs=1e-18)
+
+
+def test_input_offset_is_arrival_minus_source():
+    assert pfdcp.input_offset([10e-12], [12e-12]) > 0
+    assert pfdcp.input_offset([12e-12], [10e-12]) < 0
+
+
+@pytest.mark.parametrize("skews, arrivals", [([], []), ([0.0, 1e-12], [0.0]), ([0.0], [np.nan]), ([np.inf], [0.0])])
+def test_input_offset_refuses_bad_input(skews, arrivals):
+    with pytest.raises(ValueError):
+        pfdcp.input_offset(skews, arrivals)
+
+
 # WORST AND SPAN
 
 def test_worst_is_the_largest_magnitude_in_any_order():

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -113,6 +112,14 @@ def zero_skew(samples):
     return next_skew(samples) if bracket_width(samples) > 0 else [skew for skew, charge in samples if charge == 0][0]
 
 
+def input_offset(skews, arrivals):
+    """Mean skew that the clock drivers add, arrival at the pfd minus source skew, from one pair a transient."""
+    skews, arrivals = np.asarray(skews, float), np.asarray(arrivals, float)
+    if skews.size == 0 or skews.shape != arrivals.shape or not (np.all(np.isfinite(skews)) and np.all(np.isfinite(arrivals))):
+        raise ValueError("skews and arrivals must be finite arrays of one shape")
+    return float(np.mean(arrivals - skews))
+
+
 def worst(errors):
     """Largest magnitude of the signed errors."""
     errors = np.asarray(errors, float)
@@ -145,8 +152,7 @@ class Session:
         self.log_path = place / f"{name}.log"
         self.log = []
         self.name = name
-        environment = os.environ | sim._spiceinit() | {"OMP_NUM_THREADS": "1"}
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=place, env=environment, text=True,
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=place, env=sim.environment(), text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.timer = threading.Timer(minutes * 60, self.process.kill)
         self.timer.start()
@@ -205,35 +211,44 @@ def _transient(session, skew):
         lines.append(f"meas tran vctrl_{k} find v(vctrl) at={time:.6e}")
         lines.append(f"meas tran vc1_{k} find v(xlf.c1) at={time:.6e}")
     lines.append(f"meas tran ipower avg i(vpower) from={times[0]:.6e} to={times[-1]:.6e}")
+    half = sim.corner().vdd / 2
+    for clock in ["ref", "fb"]:
+        lines.append(f"meas tran t{clock} when v({clock})={half:.6f} rise=1 td={times[0]:.6e}")
     lines.append("destroy all")
     numbers = _measures(session.command("\n".join(lines)))
     try:
         v_ctrl = [numbers[f"vctrl_{k}"] for k in range(len(times))]
         v_c1 = [numbers[f"vc1_{k}"] for k in range(len(times))]
         power = -numbers["ipower"]
+        arrival = numbers["tfb"] - numbers["tref"]
     except KeyError as missing:
         raise sim.SimulationError(f"{session.name}: measure {missing} failed") from None
-    return charge_per_cycle(v_ctrl, v_c1), power
+    return charge_per_cycle(v_ctrl, v_c1), power, arrival
 
 
 def _search(point, index, place):
     session = Session(_body(DECK), f"point{index}", place)
     try:
         session.command(f"alterparam point={point:.6f}")
-        samples, power = [], None
+        samples, arrivals, power = [], [], None
         for _ in range(STEPS):
             skew = next_skew(samples)
-            charge, power = _transient(session, skew)
+            charge, power, arrival = _transient(session, skew)
             samples.append((skew, charge))
+            arrivals.append(arrival)
             if converged(samples):
                 break
     finally:
         session.close()
-    return zero_skew(samples), power, samples
+    offset = input_offset([skew for skew, _ in samples], arrivals)
+    return zero_skew(samples) + offset, power, samples
 
 
 def static_phase_error(points=None, folder=None, details=False):
-    """Zero-charge skew (s) at each vctrl point, positive when ref leads fb.
+    """Zero-charge skew (s) at each vctrl point, positive when ref leads fb at the pfd's own inputs.
+
+    The bench's clock drivers are kit devices, so under mismatch they add a skew of their own. The search steps the
+    source skew, and the result is shifted by the skew that the drivers added, measured at ref and fb of the pfd.
 
     A positive result means the loop settles with the reference edge ahead of the divided edge, which is what an
     UP current weaker than DN asks for. Points default to five across vdd/2 +- 0.4 V.
