@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 
 from mercer import sim
+from mercer.bench import bias
 from mercer.measure import MeasureError, crossings, duty, edge_times, read_columns
 
-LEAVES = ["cml2cmos", "tspc_div2", "tspc_cnt8", "retime_ff"]
+LEAVES = ["bias", "cml2cmos", "tspc_div2", "tspc_cnt8", "retime_ff"]
 CLOCK_HZ = 1.6e9
 EDGE_S = 40e-12
 RELEASE_S = 3e-9
@@ -163,8 +164,18 @@ def _converter(period, node, supply):
     timing = f"0.2n {EDGE_S} {EDGE_S} {period / 2 - EDGE_S} {period}"
     return [f"vinp inpsrc 0 pulse({low} {high} {timing})", f"vinn innsrc 0 pulse({high} {low} {timing})",
             f"rinp inpsrc inp {CML_LOAD}", f"rinn innsrc inn {CML_LOAD}",
-            f"iconvbias {supply} convib 20u",
+            *_converter_bias(supply),
             f"xconverter {supply} vss inp inn {node} convib cml2cmos"]
+
+
+def _converter_bias(supply):
+    """The bias cell feeds the converter as in the top level, its ib_buf shared with five more converter diodes."""
+    lines = [f"xbias {supply} vss {supply} biasvco biascp biascml convib bias"]
+    lines += [f"xload{name} bias{name} bias{name} vss vss sky130_fd_pr__nfet_01v8 {bias.LOAD}" for name in ("vco", "cp", "cml")]
+    for index in range(bias.CONVERTERS - 1):
+        lines += [f"xother{index} convib convib vss vss sky130_fd_pr__nfet_01v8 {bias.CONVERTER_DIODE}",
+                  f"xotherdecouple{index} convib vss sky130_fd_pr__cap_mim_m3_1 {bias.CONVERTER_DECOUPLING}"]
+    return lines
 
 
 def _chain():
@@ -338,7 +349,7 @@ def main():
     place, vdd = sim.folder("divider"), sim.corner().vdd
     decks = [(chain_deck(), "chain", "divider chain", LEAVES),
              (recovery_deck(vdd), "recovery", "counter recovery from illegal states", ["tspc_cnt8"]),
-             (window_deck(vdd), "window", "retime_ff setup and hold", ["cml2cmos", "retime_ff"]),
+             (window_deck(vdd), "window", "retime_ff setup and hold", ["bias", "cml2cmos", "retime_ff"]),
              (release_deck(), "release", "divider chain, reset release across the clock period", LEAVES)]
     try:
         sim.parallel(lambda deck: sim.run(deck[0], deck[1], place, title=deck[2], leaves=deck[3]), decks)
