@@ -16,6 +16,28 @@ def read_columns(path, columns):
     return data
 
 
+def read_vectors(path, names):
+    """A wrdata file written under wr_singlescale and wr_vecnames, as {name: array}, the scale under "time".
+
+    The names are those of the header line (v(xpll.ta), i(vcore)); each asked name must be there once,
+    and a missing, empty, short or garbled file raises.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not header or data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: header of {len(header)} names over data of shape {data.shape}")
+    found = {}
+    for name in ["time", *names]:
+        if header.count(name.lower()) != 1:
+            raise MeasureError(f"{path}: vector {name} appears {header.count(name.lower())} times in the header")
+        found[name] = data[:, header.index(name.lower())]
+    return found
+
+
 def _checked(time, value):
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or len(time) < 2:

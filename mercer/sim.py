@@ -12,6 +12,8 @@ LEAVES = ["bias", "coil", "vco", "cml_div2", "cml2cmos", "tspc_div2", "tspc_cnt8
           "pfd", "lock_win", "vwin", "cp", "lf"]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
+# Put ahead of wrdata in a control block, so that measure.read_vectors reads the file by vector name.
+WRDATA = "set wr_singlescale\nset wr_vecnames"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 

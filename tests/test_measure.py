@@ -76,3 +76,33 @@ def test_edge_times_must_rise():
     for garbled in ([2.0, 1.0], [1.0, 1.0], [[1.0, 2.0]], [1.0, float("nan")]):
         with pytest.raises(measure.MeasureError):
             measure.edge_times(garbled, "edges")
+
+
+# VECTORS BY NAME
+
+def write_vectors(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{value:.8e}" for value in row) for row in rows) + "\n")
+
+
+def test_vectors_are_read_by_name_in_any_order(tmp_path):
+    path = tmp_path / "run.txt"
+    write_vectors(path, ["time", "v(a)", "i(v1)"], [[0, 1.0, -2.0], [1e-9, 1.5, -3.0], [2e-9, 0.5, -4.0]])
+    found = measure.read_vectors(path, ["i(v1)", "v(a)"])
+    assert list(found["time"]) == [0, 1e-9, 2e-9]
+    assert list(found["v(a)"]) == [1.0, 1.5, 0.5]
+    assert list(found["i(v1)"]) == [-2.0, -3.0, -4.0]
+
+
+def test_vectors_reject_a_missing_name_or_a_garbled_file(tmp_path):
+    path = tmp_path / "run.txt"
+    write_vectors(path, ["time", "v(a)"], [[0, 1.0], [1e-9, 1.5]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_vectors(path, ["v(b)"])
+    path.write_text("time v(a)\n0 1 2\n1e-9 1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_vectors(path, ["v(a)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_vectors(tmp_path / "absent.txt", ["v(a)"])
+    write_vectors(path, ["time", "v(a)"], [[0, 1.0]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_vectors(path, ["v(a)"])
