@@ -1,0 +1,249 @@
+import bisect
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def _finite(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    return value
+
+
+def _positive(name, value, zero=False):
+    value = _finite(name, value)
+    if value < 0 or (value == 0 and not zero):
+        raise ValueError(f"{name} must be {'zero or ' if zero else ''}positive, got {value}")
+    return value
+
+
+def _numbers(name, values, length=None):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
+        raise ValueError(f"{name} must be a list of numbers")
+    numbers = [_finite(f"{name}[{index}]", value) for index, value in enumerate(values)]
+    if length is not None and len(numbers) != length:
+        raise ValueError(f"{name} holds {len(numbers)} values, {length} expected")
+    return numbers
+
+
+def _rising(name, values):
+    if len(values) < 2 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError(f"{name} must hold two or more rising voltages")
+    return values
+
+
+def _code(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+        raise ValueError(f"{name} must be a code (an integer from 0), got {value!r}")
+    return int(value)
+
+
+class _Table:
+    """A piecewise-linear curve, clamped at its ends, with the slope of the segment at each point."""
+
+    def __init__(self, voltages, values):
+        self.voltages = np.asarray(voltages, float)
+        self.values = np.asarray(values, float)
+        self._knees = self.voltages.tolist()
+        self._points = self.values.tolist()
+        self._slopes = (np.diff(self.values) / np.diff(self.voltages)).tolist()
+
+    def __call__(self, vctrl):
+        return np.interp(vctrl, self.voltages, self.values)
+
+    def point(self, vctrl):
+        """Value and slope of the segment at one vctrl, flat beyond the ends."""
+        if vctrl <= self._knees[0]:
+            return self._points[0], 0.0
+        if vctrl >= self._knees[-1]:
+            return self._points[-1], 0.0
+        index = bisect.bisect_right(self._knees, vctrl) - 1
+        slope = self._slopes[index]
+        return self._points[index] + slope * (vctrl - self._knees[index]), slope
+
+    def gradient(self, vctrl):
+        return np.interp(vctrl, self.voltages, np.gradient(self.values, self.voltages), left=0.0, right=0.0)
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    corner: str
+    vdd: float
+    reference_hz: float
+    ratio: int
+    band_codes: list
+    band_vctrl: list
+    band_hz: list
+    pump_vctrl: list
+    pump_up_a: list
+    pump_dn_a: list
+    icp_code_measured: int
+    reset_width_s: float
+    filter_r_ohm: dict
+    filter_c1_f: float
+    filter_c2_f: float
+    fb_delay_s: float
+    static_phase_error_s: float
+    lock_threshold_s: float
+    window_low_v: float
+    window_high_v: float
+    oscillator_start_s: float  # inf for an oscillator that never starts
+    powers_w: dict
+    source: str = ""
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ValueError("corner must be a name")
+        if not isinstance(self.source, str):
+            raise ValueError("source must be text")
+        for name in ("vdd", "reference_hz", "filter_c1_f", "filter_c2_f", "lock_threshold_s"):
+            object.__setattr__(self, name, _positive(name, getattr(self, name)))
+        for name in ("reset_width_s", "fb_delay_s"):
+            object.__setattr__(self, name, _positive(name, getattr(self, name), zero=True))
+        object.__setattr__(self, "static_phase_error_s", _finite("static_phase_error_s", self.static_phase_error_s))
+        ratio = _code("ratio", self.ratio)
+        if ratio < 2:
+            raise ValueError(f"ratio must be 2 or more, got {ratio}")
+        object.__setattr__(self, "icp_code_measured", _code("icp_code_measured", self.icp_code_measured))
+
+        # Oscillator start, the one value allowed to be infinite
+        start = float("inf") if self.oscillator_start_s is None else self.oscillator_start_s
+        if not (isinstance(start, (int, float)) and start == float("inf")):
+            start = _positive("oscillator_start_s", start, zero=True)
+        object.__setattr__(self, "oscillator_start_s", start)
+
+        # Window
+        low, high = _finite("window_low_v", self.window_low_v), _finite("window_high_v", self.window_high_v)
+        if not 0 < low < high < self.vdd:
+            raise ValueError(f"window {low} to {high} V must lie inside 0 to vdd, low below high")
+        object.__setattr__(self, "window_low_v", low)
+        object.__setattr__(self, "window_high_v", high)
+
+        # Band curves
+        for name in ("band_codes", "band_vctrl", "band_hz"):
+            if not isinstance(getattr(self, name), (list, tuple)):
+                raise ValueError(f"{name} must be a list")
+        codes = [_code("band_codes", code) for code in self.band_codes]
+        if not codes or len(set(codes)) != len(codes):
+            raise ValueError("band_codes must name each band once")
+        if len(self.band_vctrl) != len(codes) or len(self.band_hz) != len(codes):
+            raise ValueError(f"band_vctrl and band_hz need one curve for each of {len(codes)} codes")
+        curves, voltages, frequencies = {}, [], []
+        for code, vctrl, hz in zip(codes, self.band_vctrl, self.band_hz):
+            vctrl = _rising(f"band_vctrl of code {code}", _numbers(f"band_vctrl of code {code}", vctrl))
+            hz = _numbers(f"band_hz of code {code}", hz, len(vctrl))
+            if min(hz) <= 0:
+                raise ValueError(f"band_hz of code {code} must be positive")
+            curves[code] = _Table(vctrl, hz)
+            voltages.append(vctrl)
+            frequencies.append(hz)
+        object.__setattr__(self, "band_codes", codes)
+        object.__setattr__(self, "band_vctrl", voltages)
+        object.__setattr__(self, "band_hz", frequencies)
+
+        # Pump tables
+        pump_vctrl = _rising("pump_vctrl", _numbers("pump_vctrl", self.pump_vctrl))
+        up = _numbers("pump_up_a", self.pump_up_a, len(pump_vctrl))
+        down = _numbers("pump_dn_a", self.pump_dn_a, len(pump_vctrl))
+        if min(up + down) < 0:
+            raise ValueError("pump currents must be zero or positive")
+        object.__setattr__(self, "pump_vctrl", pump_vctrl)
+        object.__setattr__(self, "pump_up_a", up)
+        object.__setattr__(self, "pump_dn_a", down)
+
+        # Filter and powers
+        if not isinstance(self.filter_r_ohm, dict) or not self.filter_r_ohm:
+            raise ValueError("filter_r_ohm must map rsel codes to ohms")
+        resistors = {}
+        for code, ohms in self.filter_r_ohm.items():
+            if not str(code).isdigit():
+                raise ValueError(f"filter_r_ohm key {code!r} is not an rsel code")
+            resistors[str(int(code))] = _positive(f"filter_r_ohm[{code}]", ohms)
+        object.__setattr__(self, "filter_r_ohm", resistors)
+        if not isinstance(self.powers_w, dict):
+            raise ValueError("powers_w must map block names to watts")
+        object.__setattr__(self, "powers_w", {str(name): _positive(f"powers_w[{name}]", watts, zero=True)
+                                              for name, watts in self.powers_w.items()})
+
+        object.__setattr__(self, "_curves", curves)
+        object.__setattr__(self, "up_table", _Table(pump_vctrl, up))
+        object.__setattr__(self, "down_table", _Table(pump_vctrl, down))
+
+    # LOOKUPS
+
+    def curve(self, code):
+        try:
+            return self._curves[_code("band code", code)]
+        except KeyError:
+            raise ValueError(f"band code {code!r} has no curve at corner {self.corner}") from None
+
+    def frequency(self, code, vctrl):
+        """Oscillator frequency (Hz) along the curve of one band, linear in vctrl and clamped at its ends."""
+        return self.curve(code)(vctrl)
+
+    def kvco(self, code, vctrl):
+        """Local slope of the band curve (Hz/V), from central differences between its points."""
+        return self.curve(code).gradient(vctrl)
+
+    def pump_scale(self, icp_code):
+        return (_code("icp code", icp_code) + 1) / (self.icp_code_measured + 1)
+
+    def pump(self, vctrl, icp_code):
+        """UP and DN currents (A) at vctrl, scaled from the measured code as (code + 1)."""
+        scale = self.pump_scale(icp_code)
+        return self.up_table(vctrl) * scale, self.down_table(vctrl) * scale
+
+    def filter(self, rsel_code):
+        """R, C1 and C2 of the filter at one rsel code."""
+        try:
+            r = self.filter_r_ohm[str(_code("rsel code", rsel_code))]
+        except KeyError:
+            raise ValueError(f"rsel code {rsel_code} has no measured R at corner {self.corner}") from None
+        return r, self.filter_c1_f, self.filter_c2_f
+
+    # FILES
+
+    def to_dict(self):
+        values = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
+        if values["oscillator_start_s"] == float("inf"):
+            values["oscillator_start_s"] = None
+        return values
+
+    @classmethod
+    def from_dict(cls, values):
+        if not isinstance(values, dict):
+            raise ValueError("parameters must be a JSON object")
+        names = [field.name for field in dataclasses.fields(cls)]
+        required = [field.name for field in dataclasses.fields(cls) if field.default is dataclasses.MISSING]
+        missing = [name for name in required if name not in values]
+        unknown = [name for name in values if name not in names]
+        if missing or unknown:
+            raise ValueError(f"parameters missing {missing}, unknown {unknown}")
+        return cls(**values)
+
+    def save(self, path):
+        """JSON with one field a line, and one line for each curve of a list of curves."""
+        lines = []
+        for name, value in self.to_dict().items():
+            if value and isinstance(value, list) and isinstance(value[0], list):
+                inner = ",\n  ".join(json.dumps(item, allow_nan=False) for item in value)
+                lines.append(f'"{name}": [\n  {inner}\n ]')
+            else:
+                lines.append(f"{json.dumps(name)}: {json.dumps(value, allow_nan=False)}")
+        Path(path).write_text("{\n " + ",\n ".join(lines) + "\n}\n")
+
+    @classmethod
+    def load(cls, path):
+        """Parameters from JSON, where a null oscillator_start_s is an oscillator that never starts."""
+        try:
+            values = json.loads(Path(path).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ValueError(f"can't read parameters from {path}: {error}") from None
+        return cls.from_dict(values)
