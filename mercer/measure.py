@@ -16,11 +16,12 @@ def read_columns(path, columns):
     return data
 
 
-def read_vectors(path, names):
-    """A wrdata file written under wr_singlescale and wr_vecnames, as {name: array}, the scale under "time".
+def read_vectors(path, names, scale="time"):
+    """A wrdata file written under wr_singlescale and wr_vecnames, as {name: array}, the scale included.
 
-    The names are those of the header line (v(xpll.ta), i(vcore)); each asked name must be there once,
-    and a missing, empty, short or garbled file raises.
+    The names are those of the header line (v(xpll.ta), i(vcore)), and the scale is time, v-sweep or
+    frequency by analysis. Each asked name must be there once, and a missing, empty, short or garbled
+    file raises.
     """
     try:
         with open(path) as handle:
@@ -31,7 +32,7 @@ def read_vectors(path, names):
     if not header or data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: header of {len(header)} names over data of shape {data.shape}")
     found = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         if header.count(name.lower()) != 1:
             raise MeasureError(f"{path}: vector {name} appears {header.count(name.lower())} times in the header")
         found[name] = data[:, header.index(name.lower())]

@@ -7,7 +7,7 @@ if __package__ in (None, ""):
 import numpy as np
 
 from mercer import sim
-from mercer.measure import crossings, read_columns
+from mercer.measure import crossings, read_vectors
 from tables import report
 
 INVERTER_WIDTHS = [0.42, 0.84, 1.68]
@@ -61,7 +61,7 @@ def deck(vdd):
         lines += inverter_chain(str(index), width)
     lines += tspc(TSPC_WIDTH)
     nodes = [f"v(a{index}) v(y{index})" for index in range(len(INVERTER_WIDTHS))] + ["v(ck) v(q)"]
-    lines += [".options method=trap", ".control", f"tran 1p {STOP_NS}n", "wrdata delay.dat " + " ".join(nodes), "quit", ".endc"]
+    lines += [".options method=trap", ".control", sim.WRDATA, f"tran 1p {STOP_NS}n", "wrdata delay.dat " + " ".join(nodes), "quit", ".endc"]
     return "\n".join(lines)
 
 
@@ -90,15 +90,15 @@ def measure():
     place = report.WORK / "delay"
     (place / "delay.dat").unlink(missing_ok=True)
     sim.run(deck(corner.vdd), "delay", place, title="inverter FO4 and TSPC clock-to-output delays", leaves=())
-    columns = 2 * (2 * len(INVERTER_WIDTHS) + 2)
-    data = read_columns(place / "delay.dat", columns)
-    keep = data[:, 0] >= SETTLE_NS * 1e-9
-    time, signals = data[keep, 0], data[keep, 1::2]
+    names = [f"v({kind}{index})" for index in range(len(INVERTER_WIDTHS)) for kind in "ay"] + ["v(ck)", "v(q)"]
+    vectors = read_vectors(place / "delay.dat", names)
+    keep = vectors["time"] >= SETTLE_NS * 1e-9
+    time = vectors["time"][keep]
     rows = []
     for index, width in enumerate(INVERTER_WIDTHS):
-        found = delays(time, signals[:, 2 * index], signals[:, 2 * index + 1], corner.vdd / 2)
+        found = delays(time, vectors[f"v(a{index})"][keep], vectors[f"v(y{index})"][keep], corner.vdd / 2)
         rows += [("inverter_fo4", width, edge, found[edge] * 1e12) for edge in ("rise", "fall")]
-    found = clock_to_output(time, signals[:, -2], signals[:, -1], corner.vdd / 2)
+    found = clock_to_output(time, vectors["v(ck)"][keep], vectors["v(q)"][keep], corner.vdd / 2)
     rows += [("tspc_clk_to_q", TSPC_WIDTH, edge, found[edge] * 1e12) for edge in ("rise", "fall")]
     return rows
 

@@ -7,7 +7,7 @@ if __package__ in (None, ""):
 import numpy as np
 
 from mercer import sim
-from mercer.measure import read_columns
+from mercer.measure import read_vectors
 from tables import lookup, report
 
 DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p"}
@@ -33,20 +33,22 @@ def deck(device, vdd):
     else:
         lines += [f"vs s 0 {vdd}", "vgate s g 0"]
     sweep = "vg" if kind == "n" else "vgate"
-    probes = [f"@m.xm{index}.msky130_fd_pr__{device}[{name}]" for index in range(len(LENGTHS)) for name in QUANTITIES]
-    lines += [".control", "save " + " ".join(probes), f"dc {sweep} 0 {vdd} {STEP}",
+    probes = [probe(device, index, name) for index in range(len(LENGTHS)) for name in QUANTITIES]
+    lines += [".control", sim.WRDATA, "save " + " ".join(probes), f"dc {sweep} 0 {vdd} {STEP}",
               "wrdata sweep.dat " + " ".join(probes), "quit", ".endc"]
     return "\n".join(lines)
 
 
-def rows(data):
-    """Table rows from the wrdata pairs, one block of QUANTITIES per length."""
-    vgs = data[:, 0]
-    values = data[:, 1::2]
+def probe(device, index, name):
+    return f"@m.xm{index}.msky130_fd_pr__{device}[{name}]"
+
+
+def rows(device, vectors):
+    """Table rows from the swept vectors, read by name, one set of QUANTITIES per length."""
+    vgs = vectors["v-sweep"]
     table = []
     for index, length in enumerate(LENGTHS):
-        block = np.abs(values[:, index * len(QUANTITIES):(index + 1) * len(QUANTITIES)])
-        current, gm, gds, cgg, cgso, cgdo, cgbo, vth = block.T
+        current, gm, gds, cgg, cgso, cgdo, cgbo, vth = (np.abs(vectors[probe(device, index, name)]) for name in QUANTITIES)
         capacitance = cgg + cgso + cgdo + cgbo
         for point in range(len(vgs)):
             if current[point] <= 0 or gds[point] <= 0 or capacitance[point] <= 0:
@@ -61,8 +63,8 @@ def sweep(device):
     place = report.WORK / "gmid"
     (place / "sweep.dat").unlink(missing_ok=True)
     sim.run(deck(device, corner.vdd), device, place, title=f"gm/ID sweep of {device}", leaves=())
-    data = read_columns(place / "sweep.dat", 2 * len(LENGTHS) * len(QUANTITIES))
-    return rows(data)
+    names = [probe(device, index, name) for index in range(len(LENGTHS)) for name in QUANTITIES]
+    return rows(device, read_vectors(place / "sweep.dat", names, scale="v-sweep"))
 
 
 def write(device, table):
