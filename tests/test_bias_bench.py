@@ -41,10 +41,10 @@ def synthetic_run(vdd=1.8, leak=3e-9, lags=(100e-9, 200e-9, 100e-9, 100e-9)):
         first = np.where(time < bias.RAMP, 0.0, final * (1 - np.exp(-(time - bias.RAMP) / lag)))
         second = final * (1 - np.exp(-np.clip(time - bias.EN_HIGH, 0, None) / lag))
         current[:, index] = np.where(time < bias.EN_LOW, first, np.where(time < bias.EN_HIGH, leak, second))
-    columns = [time, enable, time, supply]
-    for index in range(4):
-        columns += [time, current[:, index]]
-    return np.column_stack(columns)
+    vectors = {"time": time, "v(en)": enable, "v(vdd)": supply}
+    for index, output in enumerate(bias.OUTPUTS):
+        vectors[f"i(vm_{output})"] = current[:, index]
+    return vectors
 
 
 def test_transient_figures_known_lags():
@@ -55,10 +55,10 @@ def test_transient_figures_known_lags():
 
 
 def test_transient_without_toggle_raises():
-    data = synthetic_run()
-    data[:, 1] = np.clip(data[:, 0] / bias.RAMP, 0, 1) * 1.8
+    vectors = synthetic_run()
+    vectors["v(en)"] = np.clip(vectors["time"] / bias.RAMP, 0, 1) * 1.8
     with pytest.raises(measure.MeasureError):
-        bias.transient_figures(data, 1.8)
+        bias.transient_figures(vectors, 1.8)
 
 
 @pytest.mark.parametrize("lags", [(300e-9, 100e-9, 100e-9, 50e-9), (50e-9, 100e-9, 100e-9, 300e-9)])

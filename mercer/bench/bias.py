@@ -75,7 +75,7 @@ def transient_deck(vdd):
     lines = [f"vsup vdd 0 {supply}", "vgnd vss 0 0", f"vsrc src 0 {enable}"]
     lines += enable_driver("src") + [instance("b", "", "vdd")] + diode_loads("")
     probes = ["v(en)", "v(vdd)"] + [f"i(vm_{output})" for output in OUTPUTS]
-    lines += [".options method=gear", ".control", f"tran 1n {STOP:g} 0 2n", "wrdata transient.dat " + " ".join(probes),
+    lines += [".options method=gear", ".control", sim.WRDATA, f"tran 1n {STOP:g} 0 2n", "wrdata transient.dat " + " ".join(probes),
               ".endc"]
     return "\n".join(lines)
 
@@ -94,9 +94,10 @@ def settle_time(time, current, start, final, share=SETTLED):
     return float(time[outside[-1] + 1] - start)
 
 
-def transient_figures(data, vdd):
+def transient_figures(vectors, vdd):
     """Start-up time from the start of the ramp, current while disabled, and wake-up time after en rises."""
-    time, enable, currents = data[:, 0], data[:, 1], data[:, 5::2]
+    time, enable = vectors["time"], vectors["v(en)"]
+    currents = np.column_stack([vectors[f"i(vm_{output})"] for output in OUTPUTS])
     falls = measure.crossings(time, enable, vdd / 2, "fall")
     rises = measure.crossings(time, enable, vdd / 2, "rise")
     if len(falls) != 1 or len(rises) != 2:
@@ -140,8 +141,8 @@ def main():
         sim.emit(f"icp_r_{tag}_v", product)
     sim.emit("icp_r_span_pct", 100 * (max(products.values()) / min(products.values()) - 1))
 
-    data = measure.read_columns(place / "transient.dat", 12)
-    for name, value in transient_figures(data, corner.vdd).items():
+    vectors = measure.read_vectors(place / "transient.dat", ["v(en)", "v(vdd)"] + [f"i(vm_{output})" for output in OUTPUTS])
+    for name, value in transient_figures(vectors, corner.vdd).items():
         sim.emit(name, value)
 
 
