@@ -5,7 +5,7 @@ CONFIG := signoff/mercer_quad.toml
 BENCHES := vco pfdcp quad loop
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup tables typical test pytest signoff lock quad-mismatch crossings clean
+.PHONY: all setup tables registers logic typical test pytest signoff lock quad-mismatch crossings clean
 
 all: typical
 
@@ -20,6 +20,14 @@ setup: .venv/stamp
 tables: setup
 	$(PYTHON) -m tables.gmid
 	$(PYTHON) -m tables.delay
+
+# LOGIC
+registers: setup
+	$(PYTHON) scripts/registers.py
+	$(PYTHON) -m mercer.logic.case_files
+
+logic: setup
+	$(PYTHON) -m mercer.bench.logic
 
 # MAIN JOB AT TYPICAL
 typical: tables

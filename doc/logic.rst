@@ -1,0 +1,206 @@
+pll_ctrl
+========
+
+pll_ctrl is the control logic of mercer-quad, in synthesisable SystemVerilog under ``rtl/``.
+After reset it holds vctrl at mid-rail, waits for the divided clock, finds the band with counter races, releases the loop on a reference edge and reports lock by phase.
+A watchdog clocked by fb holds the loop when the reference stops.
+An APB register block on pclk gives the bring-up code its controls and status.
+
+Ports
+-----
+
+The architecture's ref and fb are named ``ref_clk`` and ``fb_clk`` here, because ``ref`` is a SystemVerilog keyword.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk, fb_clk
+     - in
+     - reference and divided clock
+   * - rst_n
+     - in
+     - asynchronous reset, synchronised in each domain
+   * - wide, above, below
+     - in
+     - lock_win and vwin flags, sampled at the falling edge of ref_clk
+   * - clr
+     - out
+     - toggles on every falling edge of ref_clk, right after the sample
+   * - pclk, psel, penable, pwrite, paddr[3:0], pwdata[7:0], prdata[7:0]
+     - bus
+     - APB register access, no wait states
+   * - band[5:0], icp[2:0], rsel[2:0]
+     - out
+     - oscillator band, pump current and filter resistor codes
+   * - hold, pfd_en
+     - out
+     - vctrl preset to mid-rail, PFD released
+   * - lock
+     - out
+     - loop locked by phase
+
+Every output is a flop with a reset value, so it is known from the first cycle of reset.
+
+Clock domains
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Domain
+     - Contents
+     - Reset
+   * - ref
+     - sequencer, band search, lock detector, clr, reference divided by four
+     - rst_n for the divider, the pclk synchronisers and the results; rst_n or the watchdog for the sequencer
+   * - fb
+     - race counter, fb divided by four, reference watchdog
+     - rst_n
+   * - pclk
+     - registers
+     - rst_n
+
+Each reset is asserted at once and released by a two-flop synchroniser on its own clock.
+Single bits cross through two flops.
+The race count crosses as a bus that is steady while the race's echo is low, and the chosen band and last count reach pclk with a toggle each.
+
+Start-up and band search
+------------------------
+
+After reset the sequencer holds hold high and pfd_en low.
+It starts by itself after rst_n, on a start write, and after a watchdog trip when auto_relock is set.
+
+#. It waits for fb, seen as a toggle of fb divided by four in the ref domain. With no toggle in 1000 reference cycles the sequence fails.
+#. It waits 100 more reference cycles for the bias and oscillator.
+#. For each bit, MSB first, the trial band settles for 8 cycles, and a race counts fb edges in the fb domain for 512 reference cycles. The race window is started and stopped through synchronisers, and the count is read once its echo has returned low. A count above 512 keeps the bit.
+#. The final code and the next slower one, which was the last rejected trial, are compared, and the count nearer 512 wins (the final code on a tie). Only a search that cleared every bit runs one more race, at code 0.
+#. A chosen count more than 2 from 512 fails the sequence. Otherwise the chosen band settles for 8 cycles, and hold falls and pfd_en rises on one reference edge.
+
+With band_override set when the warm-up ends, the search is skipped and BAND is used.
+A fault of fb during the warm-up or a race (no toggle for 8 reference cycles) also fails the sequence.
+A failed sequence returns to hold, sets cal_fail, clears busy and waits for start.
+
+Lock and loss of lock
+---------------------
+
+A reference cycle is clean when wide is clear and vctrl is inside the window (above and below both low).
+Lock asserts after 256 clean cycles in a row.
+If it has not asserted 975 reference cycles after release (10 us at 97.5 MHz), the sequence fails.
+A loop that is still outside the window at that point has run to a rail, and also sets lol.
+
+While locked, any of these drops lock and sets lol:
+
+- 16 cycles in a row with wide set;
+- one sample with vctrl outside the window;
+- fb missing for 8 reference cycles.
+
+The loop stays closed afterwards, and lock asserts again after 256 clean cycles.
+Outside the window before lock is not a loss of lock, because every acquisition takes vctrl outside for a while.
+
+Reference watchdog
+------------------
+
+The reference enters the fb domain divided by four, so each level lasts two fb cycles in lock and is always sampled safely.
+After 8 fb cycles without a toggle the watchdog asserts the sequencer reset, which forces lock low, pfd_en low and hold high at once, and sets lol.
+When the reference returns, the sequencer is released through its reset synchroniser.
+The divide-by-four flop takes rst_n alone, because a divider held by the watchdog would never show the returning reference.
+After a trip the sequencer waits for start unless auto_relock is set.
+
+Registers
+---------
+
+The register table is ``rtl/registers.toml``.
+``scripts/registers.py`` writes ``rtl/pll_ctrl_regs.svh``, ``sw/pll_ctrl_regs.h`` and ``mercer/logic/registers.py`` from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+   * - 0
+     - CTRL
+     - start (write 1 to act, reads 0), band_override, auto_relock
+   * - 1
+     - BAND
+     - code [5:0], reset 32
+   * - 2
+     - LOOP
+     - icp [2:0], rsel [5:3], both reset 3
+   * - 3
+     - STATUS
+     - lock, lol (write 1 to clear), cal_done, cal_fail, ref_present, busy
+   * - 4
+     - BAND_FOUND
+     - band chosen by the last search, also when its count check failed
+   * - 5
+     - COUNT
+     - last race count minus 512, two's complement, held at -128 and 127
+
+STATUS reaches pclk through synchronisers, so it follows the ref domain by two pclk cycles.
+
+Writes during a sequence
+------------------------
+
+- LOOP drives icp and rsel at once. A search is not disturbed, because the pump is off while hold is high.
+- BAND and band_override are stored and read back at once, but the sequencer reads them only when the warm-up ends. A write during a search changes neither the trial bands nor the result, and the next sequence takes it.
+- start during a sequence abandons it and starts again from the wait for fb.
+- start while the watchdog holds the sequencer is lost.
+
+Verification
+------------
+
+The reset test (``mercer/logic/reset_tb.sv``, Icarus) holds rst_n low for 20 reference cycles, releases it, makes register accesses and counts unknown output bits at every reference cycle for 2132 cycles.
+A pytest test removes the reset of band from a copy of the RTL and sees the count rise.
+
+The logic bench runs pll_ctrl in Icarus through cocotb, closed around the loop model (``model.edges.Loop``).
+It drives ref and fb from the model's edges, feeds the logic's controls back to the model in the same time step, and runs pclk at 50 MHz.
+Parameters are the typed typical case of the model, and the cases in ``tests/cases/logic/`` change it where a case needs.
+``mercer.logic.run.lock_time`` gives the model bench the time from reset release to lock with a corner's characterised parameters.
+
+Results of ``python3 -m mercer.bench.logic`` (model, typed typical case, no corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+     - Result
+   * - lock_97m5, lock_100m, lock_102m5
+     - cal_done, lock, band nearest 512 counts
+     - pass, lock 36.46, 35.98 and 35.15 us after release, bands 34, 27 and 20
+   * - no_band
+     - every band 17 MHz or more above 32 x reference: cal_fail, no lock, busy clear
+     - pass
+   * - late_oscillator
+     - oscillator starting 1 us after power-up, 97.5 MHz: as the lock cases
+     - pass, lock 38.12 us after release, band 34
+   * - dead_oscillator
+     - cal_fail, no lock
+     - pass
+   * - dead_pump
+     - no lock, cal_fail, lol clear
+     - pass
+   * - band_override
+     - override six codes off: no lock, cal_fail and lol
+     - pass
+   * - drift
+     - 25 MHz drift after lock, vctrl carried out of the window: lock falls, lol
+     - pass
+   * - outage_auto_relock
+     - 20 us reference outage: lock falls and hold rises within 200 ns, relock by itself
+     - pass, 96 ns, relock 35.22 us after the reference returns
+   * - outage_start
+     - as above with auto_relock clear: no search until start, relock after it
+     - pass, 96 ns, relock 35.51 us after the start write
+   * - locked_skew
+     - 10,000 locked cycles each with fb at 0, +20 and -20 ps against ref at the logic: no lol
+     - pass
+   * - write_during_search
+     - BAND and LOOP written during the search: icp and rsel follow, the search keeps its band, the next sequence takes BAND
+     - pass
+
+The reset test counts 0 unknown output bits.

@@ -1,0 +1,371 @@
+import json
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
+
+from mercer import ROOT
+from model.edges import Loop
+from model.parameters import Parameters
+
+from . import expect
+from .apb import Apb
+from .harness import Harness
+
+CASES = ROOT / "tests" / "cases"
+TYPICAL = CASES / "model_typical.json"
+PCLK_NS = 20
+RESET_S = 100e-9
+LOCK_LIMIT_S = 60e-6
+FORCE_LIMIT_S = 200e-9
+STATUS_DELAY_S = 200e-9  # STATUS follows the ref domain through pclk synchronisers
+OUTAGE_S = 20e-6
+DRIFT_HZ = 25e6
+SKEWS_S = [0.0, 20e-12, -20e-12]
+SKEW_CYCLES = 10_000
+RESET_BAND = 32
+OVERRIDE_OFFSET = 6
+
+
+def parameters(name=None):
+    return Parameters.load(CASES / "logic" / f"{name}.json" if name else TYPICAL)
+
+
+async def pause(seconds):
+    await Timer(round(seconds * 1e15), unit="fs")
+
+
+class Bench:
+    """pll_ctrl around the loop model, with a register driver and a record of lock and hold."""
+
+    def __init__(self, dut, parameters, reference_hz=None):
+        self.dut = dut
+        self.parameters = parameters
+        self.reference_hz = reference_hz or parameters.reference_hz
+        self.edges = {"lock": [], "hold": []}
+        self.apb = Apb(dut)
+        self.harness = None
+        self.release = None
+
+    @property
+    def loop(self):
+        return self.harness.loop
+
+    def now(self):
+        return self.harness.now()
+
+    async def start(self):
+        dut = self.dut
+        for pin in (dut.ref_clk, dut.fb_clk, dut.wide, dut.above, dut.below, dut.rst_n):
+            pin.value = 0
+        Clock(dut.pclk, PCLK_NS, unit="ns").start()
+        await ReadOnly()
+
+        loop = Loop(self.parameters, band=RESET_BAND, icp=3, rsel=3, hold=True, pfd_en=False)
+        if self.reference_hz != self.parameters.reference_hz:
+            loop.reference.shift(0.0, self.reference_hz - self.parameters.reference_hz)
+        self.harness = Harness(dut, loop)
+        cocotb.start_soon(self.harness.run())
+        cocotb.start_soon(self._watch("lock", dut.lock))
+        cocotb.start_soon(self._watch("hold", dut.hold))
+
+        await pause(RESET_S)
+        dut.rst_n.value = 1
+        self.release = self.now()
+
+    async def _watch(self, name, signal):
+        while True:
+            await signal.value_change
+            self.edges[name].append((self.now(), int(signal.value)))
+
+    def rises(self, name, after=0.0):
+        return [time for time, level in self.edges[name] if level == 1 and time >= after]
+
+    def falls(self, name, after=0.0):
+        return [time for time, level in self.edges[name] if level == 0 and time >= after]
+
+    async def wait_lock(self, limit=LOCK_LIMIT_S):
+        """Time at which lock rises within limit, else None."""
+        if self.dut.lock.value == 1:
+            return self.now()
+        result = await First(RisingEdge(self.dut.lock), Timer(round(limit * 1e15), unit="fs"))
+        return self.now() if isinstance(result, RisingEdge) or self.dut.lock.value == 1 else None
+
+    async def wait_status(self, field, limit, every=1e-6):
+        """Polls STATUS until field is set, for up to limit seconds; returns the last STATUS."""
+        end = self.now() + limit
+        while True:
+            status = await self.apb.read("STATUS")
+            if status[field] or self.now() >= end:
+                return status
+            await pause(every)
+
+    async def locked_band(self, record):
+        """Waits for lock after release, checks the status and the band, and records the lock time."""
+        lock_at = await self.wait_lock()
+        assert lock_at is not None, f"no lock within {LOCK_LIMIT_S * 1e6:.0f} us of release"
+        record["lock_time_s"] = lock_at - self.release
+        await pause(STATUS_DELAY_S)
+        status = await self.apb.read("STATUS")
+        assert status["lock"] and status["cal_done"] and not status["cal_fail"] and not status["busy"], \
+            f"status after lock {status}"
+        found = (await self.apb.read("BAND_FOUND"))["code"]
+        nearest = expect.nearest_bands(self.parameters, self.reference_hz)
+        assert found in nearest, f"band {found} chosen where {nearest} lie nearest 512 counts"
+        assert self.dut.band.value.to_unsigned() == found, "band output differs from BAND_FOUND"
+        record["band"] = found
+        return found
+
+    def assert_never_locked(self):
+        assert not self.rises("lock"), f"lock asserted at {self.rises('lock')[0] * 1e6:.2f} us"
+
+
+class Case:
+    """Writes one case's result line, failed on any exception, for the command bench."""
+
+    def __init__(self, name):
+        self.record = {"case": name, "passed": False, "lock_time_s": None, "lock_from": "release", "note": ""}
+
+    async def __aenter__(self):
+        return self.record
+
+    async def __aexit__(self, kind, error, trace):
+        self.record["passed"] = kind is None
+        if error is not None:
+            self.record["note"] = f"{kind.__name__}: {error}"
+        path = os.environ.get("MERCER_LOGIC_RECORDS")
+        if path:
+            with open(path, "a") as stream:
+                stream.write(json.dumps(self.record) + "\n")
+        return False
+
+
+# LOCK AT THREE REFERENCES
+
+async def lock_case(dut, name, reference_hz, parameters_case=None):
+    async with Case(name) as record:
+        bench = Bench(dut, parameters(parameters_case), reference_hz)
+        await bench.start()
+        await bench.locked_band(record)
+        await pause(2e-6)
+        assert not bench.falls("lock"), "lock fell within 2 us of asserting"
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def lock_97m5(dut):
+    await lock_case(dut, "lock_97m5", 97.5e6)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def lock_100m(dut):
+    await lock_case(dut, "lock_100m", 100e6)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def lock_102m5(dut):
+    await lock_case(dut, "lock_102m5", 102.5e6)
+
+
+# CALIBRATION FAILURES
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def no_band(dut):
+    async with Case("no_band") as record:
+        bench = Bench(dut, parameters("no_band"))
+        await bench.start()
+        status = await bench.wait_status("cal_fail", LOCK_LIMIT_S)
+        assert status["cal_fail"], f"no cal_fail within {LOCK_LIMIT_S * 1e6:.0f} us, status {status}"
+        record["note"] = f"cal_fail by {(bench.now() - bench.release) * 1e6:.1f} us after release"
+        await pause(5e-6)
+        status = await bench.apb.read("STATUS")
+        assert status["cal_fail"] and not status["busy"] and not status["lock"], f"status {status}"
+        assert dut.hold.value == 1 and dut.pfd_en.value == 0, "loop not back on hold"
+        bench.assert_never_locked()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def late_oscillator(dut):
+    await lock_case(dut, "late_oscillator", 97.5e6, "late_oscillator")
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def dead_oscillator(dut):
+    async with Case("dead_oscillator") as record:
+        bench = Bench(dut, parameters("dead_oscillator"))
+        await bench.start()
+        status = await bench.wait_status("cal_fail", 20e-6)
+        assert status["cal_fail"] and not status["busy"] and not status["cal_done"], f"status {status}"
+        record["note"] = f"cal_fail by {(bench.now() - bench.release) * 1e6:.1f} us after release"
+        bench.assert_never_locked()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def dead_pump(dut):
+    async with Case("dead_pump") as record:
+        bench = Bench(dut, parameters("dead_pump"))
+        await bench.start()
+        await pause(LOCK_LIMIT_S)
+        status = await bench.apb.read("STATUS")
+        bench.assert_never_locked()
+        assert status["cal_fail"] and not status["busy"], f"status {status}"
+        assert not status["lol"], "lol set although vctrl stayed in the window"
+        record["band"] = (await bench.apb.read("BAND_FOUND"))["code"]
+        record["note"] = "cal_fail, lol clear"
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def band_override(dut):
+    async with Case("band_override") as record:
+        typical = parameters()
+        bench = Bench(dut, typical)
+        await bench.start()
+        nearest = expect.nearest_bands(typical, typical.reference_hz)[0]
+        code = nearest + OVERRIDE_OFFSET if nearest + OVERRIDE_OFFSET <= 63 else nearest - OVERRIDE_OFFSET
+        record["band"] = code
+        await bench.apb.write("BAND", code=code)
+        await bench.apb.write("CTRL", band_override=1, start=1)
+        started = bench.now()
+        status = await bench.wait_status("cal_fail", 20e-6)
+        bench.assert_never_locked()
+        assert status["cal_fail"] and status["lol"] and not status["busy"], f"status {status}"
+        assert (await bench.apb.read("STATUS"))["lol"], "lol not sticky"
+        assert dut.band.value.to_unsigned() == code, "band output is not the override"
+        record["note"] = f"cal_fail and lol by {(bench.now() - started) * 1e6:.1f} us after the start write"
+
+
+# LOSS OF LOCK
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def drift(dut):
+    async with Case("drift") as record:
+        typical = parameters()
+        bench = Bench(dut, typical)
+        await bench.start()
+        band = await bench.locked_band(record)
+        await pause(2e-6)
+        await bench.apb.write("STATUS", lol=1)
+        assert not (await bench.apb.read("STATUS"))["lol"], "lol did not clear"
+
+        loop = bench.loop
+        offset = expect.drift_away(typical, band, loop.vctrl, DRIFT_HZ)
+        drift_at = bench.harness.change_time()
+        record["note"] = f"vctrl {loop.vctrl:.3f} V, drift {offset / 1e6:+.0f} MHz"
+        loop.oscillator_offset(drift_at, offset)
+        await pause(5e-6)
+        status = await bench.apb.read("STATUS")
+        assert bench.falls("lock", drift_at), "lock held through the drift"
+        assert status["lol"] and not status["lock"], f"status {status}"
+        record["note"] += f", vctrl after {loop.vctrl:.3f} V"
+
+
+async def outage_case(dut, name, auto_relock):
+    async with Case(name) as record:
+        bench = Bench(dut, parameters())
+        await bench.start()
+        await bench.locked_band(record)
+        await bench.apb.write("CTRL", auto_relock=auto_relock)
+        await bench.apb.write("STATUS", lol=1)
+
+        loop = bench.loop
+        stop = bench.harness.change_time()
+        loop.reference.stop(stop)
+        loop.reference.restart(stop + OUTAGE_S)
+        await pause(1e-6)
+        falls, holds = bench.falls("lock", stop), bench.rises("hold", stop)
+        assert falls and falls[0] - stop <= FORCE_LIMIT_S, f"lock fell {(falls or [float('nan')])[0] - stop:.3g} s after the stop"
+        assert holds and holds[0] - stop <= FORCE_LIMIT_S, f"hold rose {(holds or [float('nan')])[0] - stop:.3g} s after the stop"
+        assert dut.pfd_en.value == 0, "pfd_en still high during the outage"
+        record["note"] = f"lock fell after {(falls[0] - stop) * 1e9:.0f} ns, hold after {(holds[0] - stop) * 1e9:.0f} ns"
+        status = await bench.apb.read("STATUS")
+        assert status["lol"] and not status["ref_present"], f"status during the outage {status}"
+
+        await pause(stop + OUTAGE_S - bench.now())
+        back = bench.now()
+        if not auto_relock:
+            await pause(10e-6)
+            status = await bench.apb.read("STATUS")
+            assert not bench.rises("lock", back) and not status["busy"] and dut.hold.value == 1, \
+                f"sequencer did not wait for start, status {status}"
+            await bench.apb.write("CTRL", start=1)
+            back = bench.now()
+        lock_at = await bench.wait_lock()
+        assert lock_at is not None, "no relock"
+        record["lock_time_s"] = lock_at - back
+        record["lock_from"] = "the reference's return" if auto_relock else "the start write"
+        await pause(STATUS_DELAY_S)
+        status = await bench.apb.read("STATUS")
+        assert status["lock"] and status["ref_present"] and status["lol"], f"status after relock {status}"
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def outage_auto_relock(dut):
+    await outage_case(dut, "outage_auto_relock", 1)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def outage_start(dut):
+    await outage_case(dut, "outage_start", 0)
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def locked_skew(dut):
+    async with Case("locked_skew") as record:
+        bench = Bench(dut, parameters())
+        await bench.start()
+        await bench.locked_band(record)
+        await pause(2e-6)
+        await bench.apb.write("STATUS", lol=1)
+        held = bench.now()
+        notes = []
+        for skew in SKEWS_S:
+            error = bench.loop.phase_error_s
+            bench.harness.skew(skew - error)
+            await pause(SKEW_CYCLES / bench.reference_hz)
+            notes.append(f"{skew * 1e12:+.0f} ps (pfd error {error * 1e12:+.1f} ps)")
+        status = await bench.apb.read("STATUS")
+        record["note"] = ", ".join(notes)
+        assert not bench.falls("lock", held), f"lock fell at {bench.falls('lock', held)[0] * 1e6:.2f} us"
+        assert status["lock"] and not status["lol"] and status["ref_present"], f"status {status}"
+
+
+# REGISTER WRITES DURING A SEARCH
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def write_during_search(dut):
+    async with Case("write_during_search") as record:
+        typical = parameters()
+        bench = Bench(dut, typical)
+        await bench.start()
+        await pause(5e-6)
+        assert (await bench.apb.read("STATUS"))["busy"], "no search under way 5 us after release"
+        nearest = expect.nearest_bands(typical, typical.reference_hz)[0]
+        written = (nearest + 1) % 64
+        await bench.apb.write("BAND", code=written)
+        await bench.apb.write("LOOP", icp=4, rsel=2)
+        await pause(200e-9)
+        assert (dut.icp.value.to_unsigned(), dut.rsel.value.to_unsigned()) == (4, 2), "LOOP did not reach icp and rsel"
+        assert (await bench.apb.read("STATUS"))["busy"], "the write stopped the search"
+
+        found = await bench.locked_band(record)
+        assert (await bench.apb.read("BAND"))["code"] == written, "BAND lost the written code"
+        assert found != written or written in expect.nearest_bands(typical, typical.reference_hz), \
+            "the search took the written BAND"
+
+        await bench.apb.write("CTRL", band_override=1, start=1)
+        await pause(3e-6)
+        assert dut.band.value.to_unsigned() == written, "the next sequence did not take BAND"
+        record["note"] = f"BAND {written} written during the search, taken by the next sequence"
+
+
+# LOCK TIME FOR THE MODEL BENCH
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def lock_time(dut):
+    async with Case("lock_time") as record:
+        bench = Bench(dut, Parameters.load(os.environ["MERCER_LOGIC_PARAMETERS"]),
+                      float(os.environ["MERCER_LOGIC_REFERENCE_HZ"]))
+        await bench.start()
+        lock_at = await bench.wait_lock()
+        assert lock_at is not None, f"no lock within {LOCK_LIMIT_S * 1e6:.0f} us of release"
+        record["lock_time_s"] = lock_at - bench.release

@@ -1,0 +1,162 @@
+import json
+
+import pytest
+
+from mercer.bench import logic as bench
+from mercer.logic import case_files, expect, harness, run
+from model.parameters import Parameters
+
+TYPICAL = Parameters.load(case_files.TYPICAL)
+STEP_HZ = 12.5e6
+
+
+def stepped_bands(centre_code=27, step=STEP_HZ):
+    """Flat band curves, code centre_code at exactly 32 x 100 MHz and step Hz apart."""
+    values = TYPICAL.to_dict()
+    values["band_hz"] = [[3.2e9 + (centre_code - code) * step] * len(vctrl)
+                         for code, vctrl in zip(values["band_codes"], values["band_vctrl"])]
+    return Parameters.from_dict(values)
+
+
+# EXPECTED BAND
+
+def test_race_count_of_a_band_on_target():
+    assert expect.race_count(stepped_bands(), 27, 100e6) == pytest.approx(512)
+    assert expect.race_count(stepped_bands(), 26, 100e6) == pytest.approx(514)
+
+
+def test_nearest_band_is_the_one_on_target():
+    assert expect.nearest_bands(stepped_bands(), 100e6) == [27]
+
+
+@pytest.mark.parametrize("centre, expected", [(27, [27]), (28, [28])])
+def test_nearest_band_between_two(centre, expected):
+    # 0.3 counts above target on the centre band, 1.7 counts below on its slower neighbour
+    reference = 100e6 * 512 / 512.3
+    assert expect.nearest_bands(stepped_bands(centre), reference) == expected
+
+
+def test_two_bands_within_a_count_both_count_as_nearest():
+    reference = 100e6 * 512 / 512.8
+    assert expect.nearest_bands(stepped_bands(), reference) == [27, 28]
+
+
+def test_nearest_band_needs_a_reference():
+    with pytest.raises(ValueError):
+        expect.nearest_bands(stepped_bands(), 0.0)
+
+
+@pytest.mark.parametrize("vctrl, sign", [(1.0, -1), (0.8, 1)])
+def test_drift_moves_vctrl_away_from_mid_rail(vctrl, sign):
+    # the typical curves rise with vctrl, so a slower oscillator pulls vctrl up
+    assert expect.drift_away(TYPICAL, 27, vctrl, 25e6) == pytest.approx(sign * 25e6)
+
+
+def test_drift_needs_a_tuning_gain():
+    with pytest.raises(ValueError):
+        expect.drift_away(stepped_bands(), 27, 0.9, 25e6)
+
+
+# CONTROLS BUS
+
+def test_controls_decode():
+    word = 27 << 10 | 4 << 7 | 2 << 4 | 1 << 3 | 0 << 2 | 1 << 1 | 1
+    assert harness.decode(word) == {"band": 27, "icp": 4, "rsel": 2, "hold": True, "pfd_en": False, "clr": 1}
+
+
+# RESULTS
+
+RESULTS = """<testsuites><testsuite name="all" tests="2" failures="1">
+<testcase classname="mercer.logic.cases" name="first"/>
+<testcase classname="mercer.logic.cases" name="second"><failure message="assert"/></testcase>
+</testsuite></testsuites>
+"""
+
+
+def write(tmp_path, results=RESULTS, records=None):
+    records = records if records is not None else [{"case": "first", "passed": True, "lock_time_s": 3.6e-5},
+                                                    {"case": "second", "passed": False, "note": "no lock"}]
+    (tmp_path / "results.xml").write_text(results)
+    (tmp_path / "records.jsonl").write_text("".join(json.dumps(record) + "\n" for record in records))
+    return tmp_path / "results.xml", tmp_path / "records.jsonl"
+
+
+@pytest.mark.parametrize("order", [["first", "second"], ["second", "first"]])
+def test_results_keep_each_case_verdict(tmp_path, order):
+    outcomes = run.read_results(*write(tmp_path), order)
+    verdicts = {outcome["case"]: outcome["passed"] for outcome in outcomes}
+    assert verdicts == {"first": True, "second": False}
+    assert [outcome["case"] for outcome in outcomes] == order
+
+
+def test_a_failed_record_fails_a_passing_test(tmp_path):
+    records = [{"case": "first", "passed": False}, {"case": "second", "passed": False}]
+    outcomes = run.read_results(*write(tmp_path, records=records), ["first"])
+    assert not outcomes[0]["passed"]
+
+
+@pytest.mark.parametrize("results, records", [
+    (RESULTS, [{"case": "first", "passed": True}]),
+    (RESULTS.replace('name="second"', 'name="other"'), None),
+    (RESULTS.replace("<failure", "<skipped").replace('message="assert"', ""), None),
+])
+def test_a_case_that_did_not_run_raises(tmp_path, results, records):
+    with pytest.raises(run.BenchError, match="did not run"):
+        run.read_results(*write(tmp_path, results, records), ["first", "second"])
+
+
+def test_garbled_files_raise(tmp_path):
+    results, records = write(tmp_path, results=RESULTS[:40])
+    with pytest.raises(run.BenchError, match="can't read"):
+        run.read_results(results, records, ["first"])
+    results, records = write(tmp_path)
+    records.write_text("{not json\n")
+    with pytest.raises(run.BenchError, match="garbled"):
+        run.read_results(results, records, ["first"])
+    records.unlink()
+    with pytest.raises(run.BenchError, match="can't read"):
+        run.read_results(results, records, ["first"])
+
+
+def test_case_lines_carry_verdict_and_lock_time():
+    line = bench.describe({"case": "lock_100m", "passed": True, "lock_time_s": 35.975e-6, "lock_from": "release",
+                           "band": 27, "note": ""})
+    assert line == "lock_100m: pass, lock 35.98 us after release, band 27"
+    assert bench.describe({"case": "no_band", "passed": False, "note": "AssertionError: x\nmore"}) == \
+        "no_band: FAIL, AssertionError: x"
+
+
+# PARAMETER CASES
+
+def test_committed_cases_match_the_typical_case():
+    assert case_files.main(["--check"]) == 0
+
+
+def test_no_band_reaches_the_target_inside_the_window():
+    missing = Parameters.load(case_files.PLACE / "no_band.json")
+    target = missing.ratio * missing.reference_hz
+    for code in missing.band_codes:
+        assert missing.frequency(code, missing.window_low_v) > target
+
+
+def test_dead_pump_has_no_current():
+    dead = Parameters.load(case_files.PLACE / "dead_pump.json")
+    assert max(dead.pump_up_a + dead.pump_dn_a) == 0
+
+
+# LOCK TIME
+
+def test_lock_time_of_the_typical_case(tmp_path):
+    seconds = run.lock_time(case_files.TYPICAL, 100e6, tmp_path)
+    # 100 warm-up cycles, six races of about 530 cycles, and the loop's settling
+    assert 32e-6 < seconds < 40e-6
+
+
+def test_lock_time_raises_without_lock(tmp_path):
+    with pytest.raises(run.BenchError, match="no lock"):
+        run.lock_time(case_files.PLACE / "dead_pump.json", 100e6, tmp_path)
+
+
+def test_lock_time_needs_parameters(tmp_path):
+    with pytest.raises(run.BenchError, match="no parameters"):
+        run.lock_time(tmp_path / "none.json", 100e6, tmp_path)
