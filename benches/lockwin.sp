@@ -78,6 +78,19 @@ end
 let cell_uw = -1e6 * cell_avg * supply
 print wide_both_short cell_uw
 
+* LONG UP AND DN TOGETHER IN TWO CYCLES
+* This is the pfd's overlap while it resets, five times its width at tt, and must never set wide.
+alterparam flat=1n
+reset
+tran 2p 30n 0 5p
+meas tran wide_both_long_b find v(wide) at=16.9n
+meas tran wide_both_long_a find v(wide) at=26.9n
+let wide_both_long = wide_both_long_a / supply
+if wide_both_long_b > wide_both_long_a
+  let wide_both_long = wide_both_long_b / supply
+end
+print wide_both_long
+
 * LONG DN ON DETECTOR A
 alterparam up_on=0
 alterparam flat=1n

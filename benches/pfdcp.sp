@@ -1,6 +1,8 @@
 * pfdcp: static phase error of pfd, cp and lf at one vctrl point
 .param point={vdd/2} skew=0 period=10n edge=40p start=2n
-.options method=trap
+* Tight truncation and tolerance, because at ff_cold the step placement at the pump's edges otherwise
+* moves the net charge of a cycle by up to 1 fC, about 4 ps of skew.
+.options method=trap reltol=1e-4 trtol=1
 
 * SUPPLY AND CONTROLS
 * The pfd and cp have their own supply source, so its current is their power alone.
@@ -14,6 +16,7 @@ vr2 r2 0 0
 vr1 r1 0 {vdd}
 vr0 r0 0 {vdd}
 vhold hold 0 0
+vclr clr 0 0
 
 * BIAS, UNUSED OUTPUTS INTO THEIR BLOCKS' DIODES
 xbias vdd 0 en ib_vco ib_cp ib_cml ib_buf bias
@@ -37,6 +40,10 @@ xfbb vdd 0 fbb fb pfdcp_inverter
 xpfd vpc 0 ref fb en up upb dn dnb pfd
 xcp vpc 0 up upb dn dnb vctrl ib_cp i2 i1 i0 cp
 xlf vdd 0 vctrl r2 r1 r0 hold lf
+
+* LOCK DETECTOR AS A LOAD ON UP AND DN
+* It sits on the plain supply, so the pfd and cp power stays their own.
+xlock vdd 0 up dn clr wide lock_win
 .ic v(vctrl)={point} v(xlf.c1)={point}
 
 .subckt pfdcp_inverter vdd vss a y

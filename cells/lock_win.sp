@@ -1,10 +1,19 @@
 .subckt lock_win vdd vss up dn clr wide
 
-* UP OR DN
-xor_pa orm up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair, four times the nfet
-xor_pb xb dn orm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as xor_pa
-xor_na xb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on the PFD
-xor_nb xb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xor_na
+* UP AND DN DIFFER
+* xb falls only while exactly one input is high, so the overlap of UP and DN while the pfd resets never charges rc.
+xin_un upn up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on the PFD
+xin_up upn up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
+xin_dn dnn dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xin_un
+xin_dp dnn dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xin_up
+xeq_pa eqh upn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ both high, series pair, four times the nfet
+xeq_pb xb dnn eqh vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as xeq_pa
+xeq_pc eql up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ both low, series pair, four times the nfet
+xeq_pd xb dn eql vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as xeq_pc
+xne_na xb up neu vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ UP alone, series pair, twice the minimum
+xne_nb neu dnn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xne_na
+xne_nc xb dn ned vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ DN alone, series pair, twice the minimum
+xne_nd ned upn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xne_nc
 
 * PULSE-WIDTH RC
 * The capacitor is a pfet gate held in inversion, because its oxide corner runs against the
@@ -13,7 +22,7 @@ xor_nb xb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xrc_p rcm xb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 1 kohm on, so its hot mobility moves the RC little
 xrc_r rcm rc vss sky130_fd_pr__res_high_po w=0.35 l=17.9 $ 18.8 kohm, with 23 fF of gate and 2 fF of wire centres the threshold near 0.5 ns
 xrc_c vdd rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor to vdd, inverted over most of the swing to the trip point, about 23 fF
-xrc_n rc xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets rc in about 50 ps once both inputs fall
+xrc_n rc xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets rc in about 50 ps once the inputs agree again
 
 * THRESHOLD
 xtr_n setb rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, trip near vdd/2 with the pfet
@@ -75,6 +84,12 @@ xw_na wide ma wm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 xw_nb wm mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair, twice the minimum
 
 * WIRES
+cwupn upn vss 1f $ wire estimate
+cwdnn dnn vss 1f $ wire estimate
+cweqh eqh vss 0.5f $ wire estimate
+cweql eql vss 0.5f $ wire estimate
+cwneu neu vss 0.5f $ wire estimate
+cwned ned vss 0.5f $ wire estimate
 cwxb xb vss 1f $ wire estimate
 cwrcm rcm vss 1f $ wire estimate
 cwrc rc vss 1f $ wire estimate

@@ -64,26 +64,16 @@ cwfi fi vss 0.5f $ wire estimate
 cwdn dn vss 3f $ wire estimate
 cwdnb dnb vss 3f $ wire estimate
 
-* RESET: AND OF BOTH FLOPS, DELAYED
-xmnn1 both bu vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor of the two active-low flop nodes
-xmnn2 both bd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor of the two active-low flop nodes
-xmpn1 nors bu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pmos, light load on the flop node
-xmpn2 both bd nors vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pmos, light load on the flop node
-xmndl1 dl1 both vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, three of them give most of the 200 ps reset delay
-xmpdl1 dl1 both vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet for equal edges
-xmndl2 dl2 dl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, three of them give most of the 200 ps reset delay
-xmpdl2 dl2 dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet for equal edges
-xmndl3 dl3 dl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, three of them give most of the 200 ps reset delay
-xmpdl3 dl3 dl2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet for equal edges
-xmnrs1 rst dl3 rsts vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand of delayed AND and en, series pair, 2x to drive the doubled flop reset devices
-xmnrs2 rsts en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand of delayed AND and en, series pair, 2x to drive the doubled flop reset devices
-xmprs1 rst dl3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand pull-up, 2x to drive the doubled flop reset devices
-xmprs2 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand pull-up, 2x to drive the doubled flop reset devices
-cwboth both vss 2f $ wire estimate
-cwnors nors vss 0.5f $ wire estimate
-cwdl1 dl1 vss 1f $ wire estimate
-cwdl2 dl2 vss 1f $ wire estimate
-cwdl3 dl3 vss 1f $ wire estimate
+* RESET
+* rst = NOT((bu OR bd) AND en), one gate with no delay chain. The series pmos and the flops' own reset give about
+* 200 ps of overlap at tt, and the pump's charge stays linear through zero at that width.
+xmpo1 rsto bu vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, 3 um sets the overlap near 200 ps at tt
+xmpo2 rst bd rsto vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmpo1
+xmpo3 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds both flops in reset while en is low, static
+xmno1 rst bu rstn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the reset once a flop is cleared, no faster than the flops' own reset discharge
+xmno2 rst bd rstn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmno1
+xmno3 rstn en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ en in series, 2x for the stack
+cwrsto rsto vss 0.5f $ wire estimate
+cwrstn rstn vss 0.5f $ wire estimate
 cwrst rst vss 3f $ wire estimate
-cwrsts rsts vss 0.5f $ wire estimate
 .ends pfd

@@ -148,3 +148,70 @@ def test_measures_reads_meas_lines_with_and_without_tails():
     assert numbers["vctrl_0"] == pytest.approx(0.9066523)
     assert numbers["ipower"] == pytest.approx(-5.063098e-4)
     assert "x" not in numbers
+
+
+# RESET OVERLAP
+
+def test_overlap_runs_from_the_later_rise_to_the_earlier_fall():
+    assert pfdcp.overlap(1.0e-9, 1.45e-9, 1.02e-9, 1.44e-9) == pytest.approx(0.42e-9)
+    assert pfdcp.overlap(1.02e-9, 1.44e-9, 1.0e-9, 1.45e-9) == pytest.approx(0.42e-9)
+
+
+def test_overlap_of_a_lagging_dn_is_not_the_up_width():
+    assert pfdcp.overlap(1.0e-9, 1.3e-9, 1.1e-9, 1.3e-9) == pytest.approx(0.2e-9)
+
+
+@pytest.mark.parametrize("edges", [(1e-9, 0.9e-9, 1e-9, 1.2e-9), (1e-9, 1.2e-9, 1.3e-9, 1.5e-9),
+                                   (1e-9, np.nan, 1e-9, 1.2e-9), (1e-9, 1.2e-9, 1.2e-9, 1.4e-9)])
+def test_overlap_refuses_garbled_edges(edges):
+    with pytest.raises(ValueError):
+        pfdcp.overlap(*edges)
+
+
+# CHARGE GAIN THROUGH ZERO
+
+def _charges(zero, gain, dead_below=0.0, dead_above=0.0):
+    """Skews and charges of a pump that delivers nothing for the first dead seconds on either side of zero."""
+    offsets = np.array([-pfdcp.FAR, -pfdcp.NEAR, 0.0, pfdcp.NEAR, pfdcp.FAR])
+    charges = [gain * (offset + min(-offset, dead_below)) if offset < 0 else gain * max(offset - dead_above, 0.0)
+               for offset in offsets]
+    return zero + offsets, np.array(charges)
+
+
+def test_charge_gains_of_a_straight_line():
+    near, far = pfdcp.charge_gains(*_charges(12e-12, 210e-6))
+    assert near == pytest.approx((210e-6, 210e-6))
+    assert far == pytest.approx((210e-6, 210e-6))
+
+
+def test_charge_gains_show_a_dead_zone_on_its_own_side():
+    dead = 3e-12
+    flattened = (1 - dead / pfdcp.NEAR) / (1 - dead / pfdcp.FAR)
+    assert flattened < 0.8
+    near, far = pfdcp.charge_gains(*_charges(12e-12, 210e-6, dead_above=dead))
+    assert np.divide(near, far) == pytest.approx((1.0, flattened))
+    near, far = pfdcp.charge_gains(*_charges(-7e-12, 210e-6, dead_below=dead))
+    assert np.divide(near, far) == pytest.approx((flattened, 1.0))
+
+
+def test_charge_gains_keep_the_up_and_dn_sides_apart():
+    skews = np.array([-100e-12, -5e-12, 0.0, 5e-12, 100e-12])
+    charges = np.array([-17e-15, -0.95e-15, 0.0, 1.2e-15, 20e-15])
+    near, far = pfdcp.charge_gains(skews, charges)
+    assert near == pytest.approx((190e-6, 240e-6))
+    assert far == pytest.approx((170e-6, 200e-6))
+    near, far = pfdcp.charge_gains(-skews[::-1], -charges[::-1])
+    assert near == pytest.approx((240e-6, 190e-6))
+    assert far == pytest.approx((200e-6, 170e-6))
+
+
+@pytest.mark.parametrize("skews, charges", [
+    ([-1e-10, -5e-12, 0.0, 5e-12], [-1e-14, -1e-15, 0.0, 1e-15]),
+    ([-1e-10, 5e-12, 0.0, -5e-12, 1e-10], [-1e-14, 1e-15, 0.0, -1e-15, 1e-14]),
+    ([-1e-10, -5e-12, 0.0, 5e-12, 1e-10], [-1e-14, -1e-15, np.nan, 1e-15, 1e-14]),
+    ([-1e-10, -5e-12, 0.0, 5e-12, 1e-10], [1e-14, 1e-15, 0.0, -1e-15, -1e-14]),
+    ([-1e-10, -5e-12, 0.0, 5e-12, 1e-10], [1e-15, -1e-15, 0.0, 1e-15, 1e-14]),
+])
+def test_charge_gains_refuse_bad_input(skews, charges):
+    with pytest.raises(ValueError):
+        pfdcp.charge_gains(skews, charges)

@@ -2,8 +2,8 @@ from .. import ROOT, sim
 from . import deck
 
 DECK = ROOT / "benches" / "lockwin.sp"
-FIGURES = ["wide_long", "wide_short", "wide_dn_long", "wide_idle", "wide_both_short", "threshold_ns",
-           "threshold_step_ns", "up_long_ns", "cell_uw"]
+FIGURES = ["wide_long", "wide_short", "wide_dn_long", "wide_idle", "wide_both_short", "wide_both_long",
+           "threshold_ns", "threshold_step_ns", "up_long_ns", "cell_uw"]
 
 
 def main():

@@ -8,7 +8,7 @@ import numpy as np
 from .. import ROOT, sim
 
 DECK = ROOT / "benches" / "pfdcp.sp"
-CELLS = ["pfd", "cp", "lf", "bias"]
+CELLS = ["pfd", "cp", "lf", "bias", "lock_win"]
 
 C1 = 10e-12                  # filter caps, nominal; only their ratio moves the zero
 C2 = 0.38e-12
@@ -22,6 +22,9 @@ RESOLUTION = 0.1e-12         # search stops once the zero is known this well
 SLOPE = 300e-6               # nominal Icp, charge per cycle per second of skew
 OVERSHOOT = 1.2
 POINTS = 5
+NEAR = 10e-12                # skews either side of the zero, where a dead zone would flatten the charge
+FAR = 100e-12                # skews where the pulse difference sets the charge
+WIDTH_STOP = START + 1.6 * PERIOD
 MARKER = "pfdcp_done"
 
 
@@ -134,6 +137,42 @@ def span(errors):
     if errors.size < 2 or not np.all(np.isfinite(errors)):
         raise ValueError("a span needs two or more finite errors")
     return float(np.max(errors) - np.min(errors))
+
+
+def overlap(up_rise, up_fall, dn_rise, dn_fall):
+    """Time UP and DN are both high in one cycle, from the later rise to the earlier fall."""
+    edges = np.array([up_rise, up_fall, dn_rise, dn_fall], float)
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("every edge time must be finite")
+    if up_fall <= up_rise or dn_fall <= dn_rise:
+        raise ValueError("a pulse falls before it rises")
+    width = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if width <= 0:
+        raise ValueError("UP and DN do not overlap")
+    return float(width)
+
+
+def charge_gains(skews, charges):
+    """Pump gain (A) near the zero and over the far skews, on each side, from five transients.
+
+    skews run z - far, z - near, z, z + near, z + far, with z the zero-charge skew. Returns (near, far) slopes,
+    each as a pair (below z, above z). UP and DN leading have gains of their own, so each side has its own far slope.
+    """
+    skews, charges = np.asarray(skews, float), np.asarray(charges, float)
+    if skews.shape != (5,) or charges.shape != (5,):
+        raise ValueError("five skews and five charges are needed")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise ValueError("skews and charges must be finite")
+    if not np.all(np.diff(skews) > 0):
+        raise ValueError("skews must rise")
+
+    def slope(first, last):
+        return float((charges[last] - charges[first]) / (skews[last] - skews[first]))
+
+    near, far = (slope(1, 2), slope(2, 3)), (slope(0, 2), slope(2, 4))
+    if min(far) <= 0:
+        raise ValueError("the charge does not rise with skew over the far skews")
+    return near, far
 
 
 # NGSPICE SESSION
@@ -263,6 +302,45 @@ def static_phase_error(points=None, folder=None, details=False):
     return skews
 
 
+# LINEARITY THROUGH ZERO
+
+def linearity(zero, point=None, folder=None):
+    """Pump gains as charge_gains returns them, around zero (the source skew of zero charge) at vctrl point.
+
+    point defaults to vdd/2.
+    """
+    point = sim.corner().vdd / 2 if point is None else point
+    place = sim.folder("pfdcp") / "linearity" if folder is None else folder
+    skews = [zero - FAR, zero - NEAR, zero, zero + NEAR, zero + FAR]
+    session = Session(_body(DECK), "linearity", place)
+    try:
+        session.command(f"alterparam point={point:.6f}")
+        charges = [_transient(session, skew)[0] for skew in skews]
+    finally:
+        session.close()
+    return charge_gains(skews, charges)
+
+
+# RESET WIDTH
+
+def reset_width(folder=None):
+    """Time UP and DN are both high at zero skew (s), pfd loaded by the pump and lock_win, vctrl at vdd/2."""
+    place = sim.folder("pfdcp") / "width" if folder is None else folder
+    half = sim.corner().vdd / 2
+    after = START + 0.75 * PERIOD
+    lines = [".control", f"tran 2p {WIDTH_STOP:.6e} 0 5p"]
+    for name in ["up", "dn"]:
+        lines.append(f"meas tran {name}_rise when v({name})={half:.6f} rise=1 td={after:.6e}")
+        lines.append(f"meas tran {name}_fall when v({name})={half:.6f} fall=1 td={after:.6e}")
+    lines.append(".endc")
+    log = sim.run(_body(DECK) + "\n" + "\n".join(lines), "width", place, leaves=CELLS)
+    numbers = sim.values(log)
+    try:
+        return overlap(numbers["up_rise"], numbers["up_fall"], numbers["dn_rise"], numbers["dn_fall"])
+    except KeyError as missing:
+        raise sim.SimulationError(f"reset width: measure {missing} failed, see {place}") from None
+
+
 # PUMP CURRENTS
 
 PUMP = """.param point={vdd/2} upon=1 dnon=0
@@ -316,7 +394,7 @@ def pump_currents(points=None, folder=None, code=3):
 
 def main():
     vdd = sim.corner().vdd
-    points, skews, powers, _ = static_phase_error(details=True)
+    points, skews, powers, samples = static_phase_error(details=True)
     for skew in skews:
         sim.emit("phase_error_ps", abs(skew) * 1e12)
     sim.emit("phase_error_span_ps", span(skews) * 1e12)
@@ -326,6 +404,17 @@ def main():
     sim.emit("up_ua", up[0] * 1e6)
     sim.emit("dn_ua", dn[0] * 1e6)
     sim.emit("pfd_cp_power_mw", powers[len(powers) // 2] * vdd * 1e3)
+
+    sim.emit("reset_width_ps", reset_width() * 1e12)
+
+    middle = len(points) // 2
+    near, far = linearity(zero_skew(samples[middle]), points[middle])
+    for gain in near:
+        sim.emit("charge_gain_ua", gain * 1e6)
+    for gain in far:
+        sim.emit("charge_gain_far_ua", gain * 1e6)
+    for ratio in np.divide(near, far):
+        sim.emit("charge_gain_ratio", ratio)
 
 
 if __name__ == "__main__":
