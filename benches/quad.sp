@@ -16,10 +16,10 @@ xbias vdd 0 vdd ibvco ibcp ibcml ibbuf bias
 xsinkcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * OSCILLATOR NEAR 3.2 GHZ, TUNING AT MID-RAIL
-* The band is the one the loop bench's search picks for 3.2 GHz at each corner (27 at tt,
-* 12 at ss_hot, 46 at ff_cold), so the phases are judged at the operating frequency. The
-* corners are told apart by their coil scale, the only parameter they carry.
-.param band={coil_l_scale > 1.01 ? 12 : (coil_l_scale < 0.99 ? 46 : 27)}
+* mercer.bench.quad writes in the band that the project's band search finds for 3.2 GHz at
+* this corner and sample, so the phases are judged at the operating frequency, and the tank
+* common mode and tail level that the search's run of that band started from.
+.param band={band} common={common} tail={tail}
 vtune tune 0 {vdd/2}
 rtune tune vctrl 4k
 vb5 b5 0 {vdd*(floor(band/32)-2*floor(band/64))}
@@ -70,14 +70,17 @@ rspine270c spine270m2 ph270 16.67
 cspine270c ph270 0 83.3f
 
 * DIVIDER CLOCK AND ITS DUMMY
-* The dummy converter carries a copy of the divider clock load, so I and Q are loaded alike.
+* The dummy converter carries a copy of the divider clock load, so I and Q are loaded alike. As in
+* the top level, the copy of the divider is held in reset and the copy of the flop samples vss.
 xdiv2 vdd 0 clk vdd clk800 tspc_div2
 xretime vdd 0 clk clk800 retimed retime_ff
-xdiv2dummy vdd 0 dummy vdd dummy800 tspc_div2
-xretimedummy vdd 0 dummy dummy800 dummyretimed retime_ff
+xdiv2dummy vdd 0 dummy 0 dummy800 tspc_div2
+xretimedummy vdd 0 dummy 0 dummyretimed retime_ff
 
-* START-UP KICK
-.ic v(ta)={vdd/2+0.2} v(tb)={vdd/2-0.2}
+* START
+* As in the search, a 10 mV kick from the operating common mode with the tail at its running level,
+* so the tank runs at the frequency that the search read.
+.ic v(ta)={common+0.01} v(tb)={common-0.01} v(xvco.tail)={tail}
 .options method=trap
 
 .control

@@ -1,5 +1,5 @@
 * vco_bands: oscillator frequency against band code and tuning voltage
-.param code5=0 code4=0 code3=0 code2=0 code1=0 code0=0 vtune={vdd/2}
+.param code5=0 code4=0 code3=0 code2=0 code1=0 code0=0 vtune={vdd/2} common={vdd/2} tail=0.5
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
@@ -8,9 +8,11 @@ xbias vdd 0 vdd ibvco ibcp ibcml ibbuf bias
 xsinkcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsinkbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* TUNING, FROM WHERE THE FILTER SITS
+* TUNING
+* A stiff feed holds vctrl while the tank starts, so each point is read at its own tuning voltage.
+* The loaded deck carries the filter.
 vtune tune 0 {vtune}
-rtune tune vctrl 4k
+rtune tune vctrl 100
 
 * BAND CODE
 vb5 b5 0 {vdd*code5}
@@ -29,9 +31,14 @@ cin in 0 20f
 cqp qp 0 20f
 cqn qn 0 20f
 
-* Start from a differential kick to shorten the start-up.
-.ic v(ta)={vdd/2+0.2} v(tb)={vdd/2-0.2}
-.options method=trap
+* START
+* The tank starts from its operating common mode with a 10 mV kick, and the vco tail node from its
+* running level, as the run before found it. A larger kick, or a tail left at its operating
+* point, throws the tail's gate filter off by millivolts, and the oscillator then runs up to
+* 20 MHz slow for hundreds of nanoseconds.
+.ic v(ta)={common+0.01} v(tb)={common-0.01} v(xvco.tail)={tail}
+* KLU runs this deck about a tenth faster than the default solver, with the same frequencies to 0.01 MHz.
+.options method=trap klu
 
 .control
 {points}

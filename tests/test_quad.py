@@ -4,6 +4,8 @@ import subprocess
 import pytest
 
 from mercer import ROOT
+from mercer.bench import quad
+from mercer.measure import MeasureError
 
 PERIOD = 625e-12
 SUPPLY = 1.8
@@ -96,3 +98,50 @@ def test_phase_that_stops_in_the_window_prints_no_figures(tmp_path):
     assert "phase_error_deg" not in figures
     assert "duty_pct" not in figures
     assert "edge of a phase is missing" in log
+
+
+# COMMAND BENCH
+
+LOG = "\n".join(["ph0_frequency_ghz = 1.6021", "phase_error_deg = 0.1", "phase_error_deg = 0.3", "phase_error_deg = 0.2",
+                 "phase_error_deg = 0.25", "duty_pct = 49.9", "duty_pct = 50.1", "duty_pct = 49.8", "duty_pct = 50.0",
+                 "cml_div2_power_mw = 3.5", "conv_power_mw = 3.3", "conv_power_mw = 3.3", "conv_power_mw = 3.4",
+                 "conv_power_mw = 3.3", "div_conv_power_mw = 2.0", "div_conv_power_mw = 2.1"])
+
+
+def test_deck_takes_the_band_and_start_written_in():
+    text = quad.quad_deck(37, 0.973, 0.556)
+    assert ".param band=37 common=0.973 tail=0.556" in text and "band={band}" not in text
+    with pytest.raises(ValueError):
+        quad.quad_deck(64, 0.973, 0.556)
+
+
+def test_figures_keep_every_printed_value_in_order():
+    figures = quad.quad_figures(LOG)
+    assert figures["phase_error_deg"] == [0.1, 0.3, 0.2, 0.25]
+    assert figures["ph0_frequency_ghz"] == [1.6021]
+
+
+def test_figures_missing_or_doubled_raise():
+    with pytest.raises(MeasureError, match="phase_error_deg 3 times"):
+        quad.quad_figures(LOG.replace("phase_error_deg = 0.25\n", ""))
+    with pytest.raises(MeasureError, match="ph0_frequency_ghz 2 times"):
+        quad.quad_figures(LOG + "\nph0_frequency_ghz = 1.6")
+    with pytest.raises(MeasureError):
+        quad.quad_figures("quad: an edge of a phase is missing in the window\n")
+
+
+def test_band_step_takes_a_neighbour_the_search_ran():
+    assert quad.band_step({26: 3.209e9, 27: 3.2e9}, 27) == pytest.approx(9e6)
+    assert quad.band_step({27: 3.2e9, 28: 3.19e9}, 27) == pytest.approx(10e6)
+    with pytest.raises(MeasureError):
+        quad.band_step({27: 3.2e9, 30: 3.17e9}, 27)
+    with pytest.raises(MeasureError):
+        quad.band_step({27: 3.2e9, 28: 3.2e9}, 27)
+
+
+def test_offset_is_twice_ph0_against_the_target_in_steps():
+    assert quad.offset_steps(1.6025e9, 3.2e9, 10e6) == pytest.approx(0.5)
+    assert quad.offset_steps(1.5975e9, 3.2e9, 10e6) == pytest.approx(0.5)
+    assert quad.offset_steps(1.601e9, 3.2e9, 8e6) == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        quad.offset_steps(1.6e9, 3.2e9, 0.0)

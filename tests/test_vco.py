@@ -55,12 +55,14 @@ def test_oscillation_rejects_nan():
 
 def test_point_reads_a_wrdata_file(tmp_path):
     time, difference, current = tank(frequency=3.1e9)
-    columns = np.column_stack([time, 0.9 + difference / 2, time, 0.9 - difference / 2, time, -current])
+    vctrl = np.where(time < 3e-9, 1.2, 0.92)
+    columns = np.column_stack([time, 0.9 + difference / 2, time, 0.9 - difference / 2, time, -current, time, vctrl])
     np.savetxt(tmp_path / "point0.txt", columns)
-    frequency, peak, supply = vco.point(tmp_path / "point0.txt")
+    frequency, peak, supply, tuning = vco.point(tmp_path / "point0.txt")
     assert frequency == pytest.approx(3.1e9, rel=1e-4)
     assert peak == pytest.approx(0.6, rel=1e-3)
     assert supply == pytest.approx(2.5e-3, rel=1e-6)
+    assert tuning == pytest.approx(0.92, abs=1e-3)
 
 
 def test_point_rejects_missing_and_garbled_files(tmp_path):
@@ -159,7 +161,7 @@ def test_control_sets_the_code_bits():
     text = vco._control([(37, 0.9)])
     assert "alterparam code5=1" in text and "alterparam code4=0" in text
     assert "alterparam code2=1" in text and "alterparam code1=0" in text and "alterparam code0=1" in text
-    assert "alterparam vtune=0.9" in text and "wrdata point0.txt" in text
+    assert "alterparam vtune=0.9" in text and "wrdata point0.txt v(ta) v(tb) i(vcore) v(vctrl)" in text
 
 
 def test_control_rejects_a_code_outside_the_bank():
@@ -186,3 +188,56 @@ def test_ripple_refuses_garbled_waveforms():
         vco.ripple(np.linspace(0, 1e-9, 8), np.zeros(8))
     with pytest.raises(MeasureError):
         vco.ripple(np.linspace(0, 1e-9, 32), np.full(32, np.nan))
+
+
+# LATE STARTS
+
+def test_a_late_point_runs_again_longer(monkeypatch, tmp_path):
+    calls = []
+
+    def spread(points, place, template, stop, start):
+        calls.append((list(points), stop))
+        return [MeasureError("amplitude still moving") if stop == vco.STOP and code == 58 else (3.1e9 + code, 1.2, 2e-3, 0.9)
+                for code, _ in points]
+
+    monkeypatch.setattr(vco, "_spread", spread)
+    results = vco.simulate([(57, 0.5), (58, 0.5), (59, 0.5)], tmp_path)
+    assert [result[0] for result in results] == [3.1e9 + 57, 3.1e9 + 58, 3.1e9 + 59]
+    assert calls[1] == ([(58, 0.5)], vco.LATE_STOP)
+
+
+def test_a_point_late_twice_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "_spread", lambda points, *rest: [MeasureError("no oscillation") for _ in points])
+    with pytest.raises(MeasureError, match="band 58 at 0.500 V"):
+        vco.simulate([(58, 0.5)], tmp_path)
+
+
+# BACK ONTO THE GRID
+
+def test_on_grid_reads_a_line_back_at_the_presets():
+    grid = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    settled = grid + np.array([0.03, 0.02, 0.01, 0.02, -0.01])
+    found = vco.on_grid(grid, settled, 3.2e9 + 55e6 * (settled - 0.9))
+    assert found == pytest.approx(3.2e9 + 55e6 * (grid - 0.9), rel=1e-9)
+
+
+def test_on_grid_uses_each_end_line_beyond_the_points():
+    found = vco.on_grid([0.0, 2.0], [0.5, 1.0, 1.5], [3.10e9, 3.12e9, 3.13e9])
+    assert found == pytest.approx([3.08e9, 3.14e9])
+
+
+def test_on_grid_refuses_unordered_or_garbled_points():
+    with pytest.raises(MeasureError):
+        vco.on_grid([0.9], [0.9, 0.8], [3.2e9, 3.19e9])
+    with pytest.raises(MeasureError):
+        vco.on_grid([0.9], [0.8, 0.9], [3.2e9, np.nan])
+
+
+def test_oscillation_rejects_a_frequency_still_moving():
+    time = np.arange(0.0, 6e-9, 1e-12)
+    chirp = 2 * np.pi * (3.2e9 * time + 0.5 * 2e16 * time ** 2)
+    with pytest.raises(MeasureError, match="frequency still moving"):
+        vco.oscillation(time, 0.6 * np.sin(chirp), np.full_like(time, 2.5e-3))
+    slow = 2 * np.pi * (3.2e9 * time + 0.5 * 1e14 * time ** 2)
+    frequency, _, _ = vco.oscillation(time, 0.6 * np.sin(slow), np.full_like(time, 2.5e-3))
+    assert frequency == pytest.approx(3.2e9 + 1e14 * 4.5e-9, rel=1e-4)

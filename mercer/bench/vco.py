@@ -13,10 +13,13 @@ MID_CODE = CODES // 2
 WINDOW = 0.4  # tuning window is vdd/2 +- this
 WINDOW_POINTS = 5
 MAX_STEP = 3.1e-12  # a hundredth of the period at 3.2 GHz
-STOP = 10e-9
-SAVE_FROM = 5e-9
-PERIODS = 12
+STOP = 6.1e-9
+SAVE_FROM = 4.5e-9  # the tank settles within 1 MHz 4.5 ns after its start at ff_cold
+PERIODS = 4
+LATE_STOP = 12e-9
+LATE_FROM = 9e-9
 SETTLED = 0.03  # largest amplitude change across the measured periods
+SETTLED_HZ = 1e6  # largest frequency change between their halves
 MIN_AMPLITUDE = 0.2
 
 
@@ -73,6 +76,20 @@ def summary(vctrl, curves):
             "band_step_min_mhz": steps.min() / 1e6, "band_step_max_mhz": steps.max() / 1e6}
 
 
+def on_grid(grid, vctrl, frequency):
+    """Frequencies at the grid voltages from points read at vctrl: linear between points, the end lines beyond."""
+    grid, vctrl, frequency = (np.asarray(array, float) for array in (grid, vctrl, frequency))
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or len(vctrl) < 2 or np.any(np.diff(vctrl) <= 0):
+        raise measure.MeasureError("points of a band need rising tuning voltages and one frequency each")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency)) and np.all(np.isfinite(grid))):
+        raise measure.MeasureError("points of a band hold nan or inf")
+    found = np.interp(grid, vctrl, frequency)
+    for end, other, beyond in ((0, 1, grid < vctrl[0]), (-1, -2, grid > vctrl[-1])):
+        slope = (frequency[end] - frequency[other]) / (vctrl[end] - vctrl[other])
+        found[beyond] = frequency[end] + slope * (grid[beyond] - vctrl[end])
+    return found
+
+
 def oscillation(time, difference, current, periods=PERIODS):
     """Frequency (Hz), differential peak (V) and mean supply current (A) over the last whole periods."""
     time, difference, current = (np.asarray(array, float) for array in (time, difference, current))
@@ -88,15 +105,23 @@ def oscillation(time, difference, current, periods=PERIODS):
         raise measure.MeasureError(f"differential peak {late:.3g} V: no oscillation")
     if abs(late - early) > SETTLED * late:
         raise measure.MeasureError(f"amplitude still moving, {early:.3g} V then {late:.3g} V")
+    halves = [(periods // 2) / (middle - first), (periods - periods // 2) / (last - middle)]
+    if abs(halves[1] - halves[0]) > SETTLED_HZ:
+        raise measure.MeasureError(f"frequency still moving, {halves[0] / 1e9:.5f} GHz then {halves[1] / 1e9:.5f} GHz")
     kept = time[inside]
     mean = np.trapezoid(current[inside], kept) / (kept[-1] - kept[0])
     return periods / (last - first), late, mean
 
 
 def point(path):
-    """oscillation() of one wrdata file of v(ta), v(tb) and i(vcore)."""
-    data = measure.read_columns(path, 6)
-    return oscillation(data[:, 0], data[:, 1] - data[:, 3], -data[:, 5])
+    """oscillation() of one wrdata file of v(ta), v(tb), i(vcore) and v(vctrl), and the mean vctrl (V)."""
+    data = measure.read_columns(path, 8)
+    time, difference = data[:, 0], data[:, 1] - data[:, 3]
+    frequency, peak, current = oscillation(time, difference, -data[:, 5])
+    edges = measure.crossings(time, difference, 0.0)
+    inside = (time >= edges[-PERIODS - 1]) & (time <= edges[-1])
+    vctrl = np.trapezoid(data[inside, 7], time[inside]) / np.ptp(time[inside])
+    return frequency, peak, current, vctrl
 
 
 # SIMULATION
@@ -105,41 +130,84 @@ def _code_lines(code):
     return [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(BITS)]
 
 
-def _control(points):
+def carry_lines(start, stop, tail="xvco.tail"):
+    """Control lines that hand the running level of the vco tail node on to the next run."""
+    return [f"meas tran tail_mean avg v({tail}) from={start:g} to={stop:g}", "alterparam tail = $&tail_mean"]
+
+
+def warm_up_lines(stop, start, tail="xvco.tail", tank=("ta", "tb")):
+    """The tank's common mode from the operating point, and one run only to find the running tail level.
+
+    The run starts from a guessed tail, which kicks the tail's gate filter, but the level it settles
+    to lies within about a millivolt of the level of a run started right. The tank starts from the
+    operating point's common mode, the same for every band, because a start from the higher running
+    common mode grows late.
+    """
+    return ["reset", "op", f"let common_op = (v({tank[0]}) + v({tank[1]})) / 2", "print common_op",
+            "alterparam common = $&common_op", "destroy all", "reset", f"tran {MAX_STEP:g} {stop:g} {start:g} {MAX_STEP:g}",
+            *carry_lines(start, stop, tail), "destroy all"]
+
+
+def _control(points, stop=STOP, start=SAVE_FROM):
     lines = []
     for index, (code, vctrl) in enumerate(points):
         if not 0 <= code < CODES:
             raise ValueError(f"band code {code} outside 0 to {CODES - 1}")
-        lines += _code_lines(code)
-        lines += [f"alterparam vtune={vctrl:.6g}", "reset", f"tran {MAX_STEP:g} {STOP:g} {SAVE_FROM:g} {MAX_STEP:g}",
-                  f"wrdata point{index}.txt v(ta) v(tb) i(vcore)", "destroy all"]
+        lines += _code_lines(code) + [f"alterparam vtune={vctrl:.6g}"]
+        if index == 0:
+            lines += warm_up_lines(stop, start)
+        lines += ["reset", f"tran {MAX_STEP:g} {stop:g} {start:g} {MAX_STEP:g}",
+                  f"wrdata point{index}.txt v(ta) v(tb) i(vcore) v(vctrl)", *carry_lines(start, stop), "destroy all"]
     return "\n".join(lines)
 
 
 def _batch(job):
-    points, place, template = job
-    deck = Path(template).read_text().replace("{points}", _control(points))
+    """point() of each run of a batch, or the MeasureError that it raised."""
+    points, place, template, stop, start = job
+    deck = Path(template).read_text().replace("{points}", _control(points, stop, start))
     sim.run(deck, "vco_bands", place, title="vco_bands", leaves=LEAVES)
-    return [point(Path(place) / f"point{index}.txt") for index in range(len(points))]
+    results = []
+    for index in range(len(points)):
+        try:
+            results.append(point(Path(place) / f"point{index}.txt"))
+        except measure.MeasureError as error:
+            results.append(error)
+    return results
+
+
+def _spread(points, place, template, stop, start):
+    count = max(1, min(sim.workers(), len(points)))
+    batches = [points[first::count] for first in range(count)]
+    jobs = [(batch, place / f"batch{index}", template, stop, start) for index, batch in enumerate(batches)]
+    results = [None] * len(points)
+    for first, found in enumerate(sim.parallel(_batch, jobs)):
+        results[first::count] = found
+    return results
 
 
 def simulate(points, folder=None, template=TEMPLATE):
-    """(frequency, peak, current) for each (code, vctrl), in batches across the workers."""
+    """(frequency, peak, current, mean vctrl) for each (code, vctrl), in batches across the workers.
+
+    A point whose tank is still growing at the end of its run gets a second, longer run, because the
+    kick does not always start the tank at once (band 58 at 0.545 V at ff_cold grows from 3 ns on).
+    """
     points = [(int(code), float(vctrl)) for code, vctrl in points]
     place = Path(folder) if folder else sim.folder("vco")
-    count = max(1, min(sim.workers(), len(points)))
-    batches = [points[start::count] for start in range(count)]
-    jobs = [(batch, place / f"batch{index}", template) for index, batch in enumerate(batches)]
-    found = sim.parallel(_batch, jobs)
-    results = [None] * len(points)
-    for start, batch in enumerate(found):
-        results[start::count] = batch
+    results = _spread(points, place, template, STOP, SAVE_FROM)
+    late = [index for index, result in enumerate(results) if isinstance(result, measure.MeasureError)]
+    if late:
+        print(f"# {len(late)} points ran again for {LATE_STOP * 1e9:g} ns", flush=True)
+        again = _spread([points[index] for index in late], place / "late", template, LATE_STOP, LATE_FROM)
+        for index, result in zip(late, again):
+            if isinstance(result, measure.MeasureError):
+                raise measure.MeasureError(f"band {points[index][0]} at {points[index][1]:.3f} V: {result}")
+            results[index] = result
     return results
 
 
 def frequencies(points, folder=None):
     """Oscillator frequencies (Hz) at (band code, vctrl) points; raises where one does not oscillate."""
-    return [float(frequency) for frequency, _, _ in simulate(points, folder)]
+    return [float(frequency) for frequency, *_ in simulate(points, folder)]
 
 
 def curve_voltages(vdd, step=0.1):
@@ -241,12 +309,21 @@ def main():
     except (sim.SimulationError, measure.MeasureError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
-    curves = np.array([frequency for frequency, _, _ in results]).reshape(CODES, WINDOW_POINTS)
+    # The tank's start lifts vctrl by up to tens of millivolts, and a point run again settles
+    # further than the others, so each band is read back onto the grid from the vctrl it settled to.
+    measured = np.array([tuning for *_, tuning in results]).reshape(CODES, WINDOW_POINTS)
+    found = np.array([frequency for frequency, *_ in results]).reshape(CODES, WINDOW_POINTS)
+    try:
+        curves = np.array([on_grid(vctrl, measured[code], found[code]) for code in range(CODES)])
+    except measure.MeasureError as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        return 1
     for name, value in summary(vctrl, curves).items():
         sim.emit(name, value)
-    _, peak, current = results[MID_CODE * WINDOW_POINTS + WINDOW_POINTS // 2]
+    _, peak, current, _ = results[MID_CODE * WINDOW_POINTS + WINDOW_POINTS // 2]
     sim.emit("amplitude_v", peak)
     sim.emit("vco_power_mw", current * vdd * 1e3)
+    sim.emit("vctrl_offset_max_mv", np.max(np.abs(measured - vctrl)) * 1e3)
     table = np.column_stack([np.repeat(np.arange(CODES), WINDOW_POINTS), np.tile(vctrl, CODES), curves.ravel()])
     np.savetxt(sim.folder("vco") / "bands.csv", table, fmt=["%d", "%.4f", "%.6e"], delimiter=",",
                header="code,vctrl_v,frequency_hz", comments="")

@@ -1,6 +1,6 @@
 # quad bench
 
-benches/quad.sp holds the transistor oscillator and coil in the band that the loop bench picks for 3.2 GHz at each corner (code 27 at tt, 12 at ss_hot, 46 at ff_cold, with vctrl at vdd/2 through 4 kohm), the bias cell, cml_div2, the six converters on the shared ib_buf net, the four spines, and a tspc_div2 with a retime_ff on the divider clock. The dummy converter on Q drives a second copy of that load, so I and Q are loaded alike. Each converter and the divider have their own supply source.
+benches/quad.sp holds the transistor oscillator and coil in the band that the project's band search picks for 3.2 GHz at the corner and sample (with vctrl at vdd/2 through 4 kohm), the bias cell, cml_div2, the six converters on the shared ib_buf net, the four spines, and a tspc_div2 with a retime_ff on the divider clock. The dummy converter on Q drives a copy of that load, held in reset as in the top level, so I and Q are loaded alike. The command bench `python3 -m mercer.bench.quad` runs the search and writes the band into the deck (see the note on the quad bench's band). Each converter and the divider have their own supply source.
 
 A differential kick of 0.4 V starts the tank, which reaches full swing within 1.5 ns. The run lasts 16 ns with method=trap and a 3.1 ps maximum step, and takes 20 to 35 s. The window starts at 8 ns, eight time constants of the divider's clock coupling and of the converters' trip-point loops after the kick, and covers ten periods of ph0.
 
