@@ -31,24 +31,25 @@ def tuning(bands_csv, corner, vdd):
 
 
 def settling(settle_txt, corner, vdd):
-    data = measure.read_columns(settle_txt, 8)
-    moments = data[:, 0]
-    reference = measure.crossings(moments, data[:, 1], vdd / 2)
-    feedback = measure.crossings(moments, data[:, 3], vdd / 2)
+    vectors = measure.read_vectors(settle_txt, ["v(ref)", "v(fb)", "v(vctrl)"])
+    moments = vectors["time"]
+    reference = measure.crossings(moments, vectors["v(ref)"], vdd / 2)
+    feedback = measure.crossings(moments, vectors["v(fb)"], vdd / 2)
     reference, feedback = loop_measure.pair_edges(reference, feedback, 1 / loop.REFERENCE)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=90)
     upper.plot(reference * 1e6, (feedback - reference) * 1e12, marker=".", markersize=2, linewidth=0.8)
     upper.set(ylabel="fb - ref (ps)", title=f"Settling run from a 1 ns error, {corner} (transistor pfd, cp, lf, bias)")
-    lower.plot(moments * 1e6, data[:, 5], linewidth=0.6)
+    lower.plot(moments * 1e6, vectors["v(vctrl)"], linewidth=0.6)
     lower.set(xlabel="time (us)", ylabel="vctrl (V)")
     return figure
 
 
 def step(plain_txt, step_txt, corner):
-    plain, stepped = measure.read_columns(plain_txt, 10), measure.read_columns(step_txt, 10)
+    plain, stepped = (measure.read_vectors(path, ["v(vctrl)"]) for path in (plain_txt, step_txt))
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=90)
-    common = np.linspace(max(plain[0, 0], stepped[0, 0]), min(plain[-1, 0], stepped[-1, 0]), 4000)
-    difference = np.interp(common, stepped[:, 0], stepped[:, 9]) - np.interp(common, plain[:, 0], plain[:, 9])
+    common = np.linspace(max(plain["time"][0], stepped["time"][0]), min(plain["time"][-1], stepped["time"][-1]), 4000)
+    difference = (np.interp(common, stepped["time"], stepped["v(vctrl)"])
+                  - np.interp(common, plain["time"], plain["v(vctrl)"]))
 
     # Both runs carry tank ripple on vctrl whose phase drifts apart after the step, so the
     # difference is averaged over 2.5 ns (eight oscillator periods) to show the loop's own move.

@@ -1,7 +1,12 @@
+import os
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from mercer.bench import loop, loop_measure
+from mercer import measure
 from mercer.measure import MeasureError
 
 PERIOD = 10e-9
@@ -110,84 +115,99 @@ def test_drift_needs_two_errors():
         loop_measure.drift([1e-12])
 
 
-# CORRECTION SIGN
+# REFERENCE PLACEMENT
 
-def test_correction_sign_for_a_later_reference():
-    assert loop_measure.correction_sign(55e6, -np.ones(10) * 1e-3, 20e-12, 50e-12)
-    assert not loop_measure.correction_sign(55e6, np.ones(10) * 1e-3, 20e-12, 50e-12)
-    assert not loop_measure.correction_sign(55e6, -np.ones(10) * 1e-3, -20e-12, 50e-12)
-
-
-def test_correction_sign_follows_a_negative_gain():
-    assert loop_measure.correction_sign(-55e6, np.ones(10) * 1e-3, 20e-12, 50e-12)
-    assert not loop_measure.correction_sign(-55e6, -np.ones(10) * 1e-3, 20e-12, 50e-12)
+def test_reference_goes_on_the_first_fb_edge_in_the_window():
+    edges = [0.8e-9, 6.3e-9, 16.3e-9]
+    first, enable = loop.place_reference(edges, 15e-9)
+    assert first == 6.3e-9
+    assert enable == pytest.approx(3.8e-9)
+    first, _ = loop.place_reference([4.9e-9, 14.9e-9, 24.9e-9], 15e-9)
+    assert first == 14.9e-9
 
 
-def test_correction_sign_for_an_earlier_reference():
-    assert loop_measure.correction_sign(55e6, np.ones(10) * 1e-3, -20e-12, -50e-12)
-
-
-def test_correction_sign_rejects_garbled_input():
+def test_reference_placement_needs_an_edge_in_the_window():
     with pytest.raises(MeasureError):
-        loop_measure.correction_sign(0, np.ones(3), 1e-12, 50e-12)
+        loop.place_reference([], 15e-9)
     with pytest.raises(MeasureError):
-        loop_measure.correction_sign(55e6, [], 1e-12, 50e-12)
-
-
-# BAND CHOICE AND LOCK POINT
-
-def _bands(code):
-    return 3.46e9 - code * 8e6
-
-
-@pytest.mark.parametrize("target", [3.2e9, 3.204e9, 3.1e9, 3.5e9, 3.46e9 - 63 * 8e6 + 1e6])
-def test_band_choice_is_nearest_within_seven_trials(target):
-    calls = []
-    code, known = loop.choose_band(lambda code: calls.append(code) or _bands(code), target)
-    best = min(range(64), key=lambda candidate: abs(_bands(candidate) - target))
-    assert abs(_bands(code) - target) == pytest.approx(abs(_bands(best) - target))
-    assert len(calls) <= 7
-
-
-def test_band_choice_prefers_the_slower_band_when_nearer():
-    code, _ = loop.choose_band(_bands, _bands(20) - 5e6)
-    assert code == 21
-    code, _ = loop.choose_band(_bands, _bands(20) - 3e6)
-    assert code == 20
-
-
-def test_lock_point_and_gain():
-    vctrl = np.arange(0, 1.85, 0.1)
-    frequency = 3.15e9 + 55e6 * vctrl
-    point, gain = loop.lock_point(vctrl, frequency, 3.2e9)
-    assert point == pytest.approx(50 / 55, rel=1e-6)
-    assert gain == pytest.approx(55e6)
-    point, gain = loop.lock_point(vctrl, 3.25e9 - 55e6 * vctrl, 3.2e9)
-    assert gain == pytest.approx(-55e6)
-
-
-def test_lock_point_missing_the_target_raises():
-    vctrl = np.arange(0, 1.85, 0.1)
+        loop.place_reference([4e-9, 15.5e-9], 15e-9)
     with pytest.raises(MeasureError):
-        loop.lock_point(vctrl, 3.3e9 + 55e6 * vctrl, 3.2e9)
+        loop.place_reference([3.4e-9], 5e-9)
+
+
+# PRE-ROLL ARITHMETIC
+
+def test_mean_over_a_ramp_and_its_window():
+    moments = np.linspace(0, 10e-9, 11)
+    assert loop_measure.mean_over(moments, moments * 1e8, 2e-9, 6e-9) == pytest.approx(0.4)
+    assert loop_measure.mean_over(moments, moments * 1e8, 2.5e-9, 3.5e-9) == pytest.approx(0.3)
     with pytest.raises(MeasureError):
-        loop.lock_point(vctrl[::-1], 3.15e9 + 55e6 * vctrl, 3.2e9)
-
-
-def test_reference_goes_on_the_last_fb_edge_of_the_preroll():
-    edges = [5.75e-9, 15.77e-9, 25.78e-9]
-    first, enable = loop.place_reference(edges, 29e-9)
-    assert first == 25.78e-9
-    assert enable == pytest.approx(23.28e-9)
-    first, _ = loop.place_reference(edges + [29.5e-9], 29e-9)
-    assert first == 25.78e-9
-
-
-def test_reference_placement_needs_an_edge_and_a_window():
+        loop_measure.mean_over(moments, moments * 1e8, 5e-9, 11e-9)
     with pytest.raises(MeasureError):
-        loop.place_reference([], 29e-9)
+        loop_measure.mean_over(moments, np.full(11, np.nan), 2e-9, 6e-9)
+
+
+def _windows(offset, constant, edges=(10e-9, 15e-9, 20e-9)):
+    moments = np.linspace(0, 20e-9, 2001)
+    record = offset * np.exp(-moments / constant)
+    return [(loop_measure.mean_over(moments, record, begin, end), (begin + end) / 2)
+            for begin, end in zip(edges, edges[1:])]
+
+
+@pytest.mark.parametrize("offset", [30e-3, -12e-3])
+def test_starting_offset_of_a_decay(offset):
+    early, late = _windows(offset, 25e-9)
+    found, constant = loop_measure.starting_offset(early, late, 50e-9)
+    assert found == pytest.approx(offset, rel=0.01)
+    assert constant == pytest.approx(25e-9, rel=0.01)
+
+
+def test_starting_offset_without_a_decay_uses_the_guess():
+    found, constant = loop_measure.starting_offset((2e-3, 12.5e-9), (2e-3, 17.5e-9), 25e-9)
+    assert constant == 25e-9
+    assert found == pytest.approx(2e-3 * np.exp(0.5))
+    found, _ = loop_measure.starting_offset((2e-3, 12.5e-9), (-1e-3, 17.5e-9), 25e-9)
+    assert found == pytest.approx(2e-3 * np.exp(0.5))
+
+
+def test_starting_offset_rejects_garbled_windows():
     with pytest.raises(MeasureError):
-        loop.place_reference([5e-9], 29e-9)
+        loop_measure.starting_offset((1e-3, 17.5e-9), (1e-3, 12.5e-9), 25e-9)
+    with pytest.raises(MeasureError):
+        loop_measure.starting_offset((np.nan, 12.5e-9), (1e-3, 17.5e-9), 25e-9)
+
+
+def _oscillator(vctrl):
+    return 3.15e9 + 62e6 * vctrl
+
+
+def test_secant_reaches_a_straight_curve_from_a_wrong_gain():
+    first = loop_measure.secant_step([(0.9, _oscillator(0.9))], 3.2e9, 40e6, 0.3)
+    assert first == pytest.approx(0.9 + (3.2e9 - _oscillator(0.9)) / 40e6)
+    second = loop_measure.secant_step([(0.9, _oscillator(0.9)), (first, _oscillator(first))], 3.2e9, 40e6, 0.3)
+    assert _oscillator(second) == pytest.approx(3.2e9, abs=1)
+
+
+def test_secant_falls_back_on_the_gain_and_limits_the_step():
+    points = [(0.9, 3.21e9), (0.8, 3.215e9)]
+    assert loop_measure.secant_step(points, 3.2e9, 62e6, 0.3) == pytest.approx(0.8 - 15e6 / 62e6)
+    assert loop_measure.secant_step([(0.9, 3.3e9)], 3.2e9, 62e6, 0.3) == pytest.approx(0.6)
+    assert loop_measure.secant_step([(0.9, 3.1e9)], 3.2e9, 62e6, 0.3) == pytest.approx(1.2)
+
+
+def test_secant_steps_on_the_gain_from_points_far_apart():
+    points = [(0.9, _oscillator(0.9) + 5e6), (0.7, _oscillator(0.7))]
+    assert loop_measure.secant_step(points, 3.2e9, 62e6, 0.3, 0.05) == pytest.approx(0.7 + (3.2e9 - _oscillator(0.7)) / 62e6)
+    assert loop_measure.secant_step(points, 3.2e9, 62e6, 0.3) != pytest.approx(0.7 + (3.2e9 - _oscillator(0.7)) / 62e6)
+
+
+def test_secant_needs_a_point_and_a_gain():
+    with pytest.raises(MeasureError):
+        loop_measure.secant_step([], 3.2e9, 62e6, 0.3)
+    with pytest.raises(MeasureError):
+        loop_measure.secant_step([(0.9, 3.21e9)], 3.2e9, 0.0, 0.3)
+    with pytest.raises(MeasureError):
+        loop_measure.secant_step([(0.9, np.nan)], 3.2e9, 62e6, 0.3)
 
 
 # STEP RESPONSE OF TWO TRANSISTOR RUNS
@@ -205,28 +225,30 @@ def _run(step, vctrl_move, fb_move, drift=0.0):
     for rise in references[3:]:
         ref[(moments >= rise) & (moments < rise + PERIOD / 2)] = 1.8
     vctrl = 0.9 + np.where(moments > 36e-9, vctrl_move, 0.0)
-    return {"time": moments, "tank": tank, "fb": fb, "ref": ref, "vctrl": vctrl, "runtime": 0.0}
+    return {"time": moments, "tank": tank, "fb": fb, "ref": ref, "vctrl": vctrl, "c1": vctrl - 2e-3}
 
 
 def test_step_response_of_a_correcting_loop():
     plain = _run(0.0, 0.0, 0.0, drift=2e-12)
     stepped = _run(50e-12, -0.01, 20e-12, drift=2e-12)
-    response = loop.step_response(plain, stepped, 1.8, 55e6, 26e-9, 15e-9)
+    response = loop.step_response(plain, stepped, 1.8, 26e-9, 15e-9)
     assert all(np.all(counts == 32) for counts in response["counts"])
     assert response["drift"] == pytest.approx(2e-12, abs=0.1e-12)
+    assert response["first_error"] == pytest.approx(0.0, abs=1e-12)
+    assert response["fb_difference"][0] == pytest.approx(0.0, abs=1e-12)
     assert response["fb_difference"][-1] == pytest.approx(20e-12, abs=1e-12)
-    assert response["sign_ok"]
+    assert response["vctrl"] == pytest.approx(0.9) and response["c1"] == pytest.approx(0.898)
 
 
-def test_step_response_catches_a_wrong_sign():
+def test_step_response_shows_a_wrong_sign():
     plain = _run(0.0, 0.0, 0.0)
     stepped = _run(50e-12, 0.01, -20e-12)
-    assert not loop.step_response(plain, stepped, 1.8, 55e6, 26e-9, 15e-9)["sign_ok"]
+    assert loop.step_response(plain, stepped, 1.8, 26e-9, 15e-9)["fb_difference"][-1] == pytest.approx(-20e-12, abs=1e-12)
 
 
 # SETTLING RECORD
 
-def _settle_record(vctrl_low=0.5):
+def _settle_record(vctrl_final=0.9):
     moments = np.arange(0, 400e-9, 1e-12)
     reference_edges = loop.FIRST_EDGE + 30e-12 + np.arange(39) * PERIOD
     errors = 5e-12 + 1e-9 * np.exp(-np.arange(39) / 2)
@@ -234,22 +256,18 @@ def _settle_record(vctrl_low=0.5):
     for rise, error in zip(reference_edges, errors):
         ref[(moments >= rise) & (moments < rise + PERIOD / 2)] = 1.8
         fb[(moments >= rise + error) & (moments < rise + error + PERIOD / 2)] = 1.8
-    vctrl = np.where(moments < 50e-9, vctrl_low, 0.9)
-    phase = np.zeros_like(moments)
-    return np.column_stack([moments, ref, moments, fb, moments, vctrl, moments, phase])
+    vctrl = np.where(moments < 50e-9, 0.5, vctrl_final)
+    return {"time": moments, "v(ref)": ref, "v(fb)": fb, "v(vctrl)": vctrl, "v(phase)": np.zeros_like(moments)}
 
 
 def test_judge_settling_reads_a_record():
-    result = loop.judge_settling(_settle_record(), 1.8, (0.0, 1.8))
-    assert result["settled"] and result["inside"]
+    result = loop.judge_settling(_settle_record(), 1.8)
+    assert result["settled"]
     assert result["first"] == pytest.approx(1.005e-9, abs=5e-12)
     assert result["final"] == pytest.approx(5e-12, abs=2e-12)
     assert result["reference_delay"] == pytest.approx(30e-12, abs=5e-12)
     assert result["final_vctrl"] == pytest.approx(0.9)
-
-
-def test_judge_settling_flags_vctrl_out_of_the_fitted_range():
-    assert not loop.judge_settling(_settle_record(-0.1), 1.8, (0.0, 1.8))["inside"]
+    assert result["vctrl_min"] == pytest.approx(0.5)
 
 
 def test_counts_hold_when_divided_edges_sit_on_oscillator_edges():
@@ -257,3 +275,146 @@ def test_counts_hold_when_divided_edges_sit_on_oscillator_edges():
     jitter = np.array([-2e-12, 1e-12, -1e-12, 2e-12, -0.5e-12, 1.5e-12])
     divided = oscillator[40:400 - 32:64][:6] + jitter
     assert list(loop_measure.counts_per_cycle(divided, oscillator)) == [64] * 5
+
+
+def _ngspice_settle(tmp_path, phase):
+    deck = "\n".join(["* settle stop", "vref ref 0 0", "vfb fb 0 0", "vvctrl vctrl 0 0.9", f"bphase phase 0 v = {phase}",
+                      "rphase phase 0 1k", loop.settle_control(stop=2e-6), ".end", ""])
+    (tmp_path / "stop.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "stop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    return measure.read_vectors(tmp_path / "settle.txt", loop.SETTLE_PROBES)["time"][-1]
+
+
+def test_settling_run_stops_once_the_phase_is_still(tmp_path):
+    # A span of 0.02 (e^3 - 1) e^(-t / 100 ns) cycles over 300 ns falls under 5e-4 at 664 ns.
+    assert _ngspice_settle(tmp_path, "0.02 * exp(-time / 100n)") == pytest.approx(0.7e-6, rel=0.01)
+
+
+def test_settling_run_goes_on_while_the_phase_moves(tmp_path):
+    assert _ngspice_settle(tmp_path, "0.01 * sin(2 * pi * 1e6 * time)") == pytest.approx(2e-6, rel=0.01)
+
+
+# LOCK
+
+def _record(**changes):
+    record = {"settled": True, "final_error_s": 13e-12, "settled_vctrl_v": 0.91, "vdd": 1.8,
+              "counts": [np.full(11, 32), np.full(11, 32)], "drift_s": 0.4e-12,
+              "fb_difference_s": np.array([0.0, 3e-12, 9e-12, 16e-12, 22e-12, 27e-12, 31e-12]), "step_s": 50e-12}
+    record.update(changes)
+    return record
+
+
+def test_a_clean_record_is_locked():
+    assert loop_measure.locked(_record()) == 1
+    assert all(loop_measure.lock_conditions(_record()).values())
+
+
+def test_an_earlier_reference_corrected_the_other_way_is_locked():
+    assert loop_measure.locked(_record(step_s=-50e-12, fb_difference_s=np.array([0.0, -12e-12, -30e-12]))) == 1
+
+
+@pytest.mark.parametrize("changes, condition", [
+    ({"counts": [np.full(11, 32), np.array([32] * 5 + [31] + [32] * 5)]}, "counts"),
+    ({"counts": [np.array([33] + [32] * 10), np.full(11, 32)]}, "counts"),
+    ({"fb_difference_s": np.array([0.0, 1e-15])}, "correction"),
+    ({"fb_difference_s": np.array([0.0, 9.9e-12])}, "correction"),
+    ({"fb_difference_s": np.array([0.0, -20e-12])}, "correction"),
+    ({"settled": False}, "settled"),
+    ({"final_error_s": -0.6e-9}, "settled"),
+    ({"settled_vctrl_v": 1.31}, "vctrl_in_window"),
+    ({"settled_vctrl_v": 0.49}, "vctrl_in_window"),
+    ({"drift_s": 2.5e-12}, "drift"),
+    ({"drift_s": -2.1e-12}, "drift"),
+])
+def test_each_condition_can_fail_alone(changes, condition):
+    record = _record(**changes)
+    assert loop_measure.locked(record) == 0
+    assert [name for name, met in loop_measure.lock_conditions(record).items() if not met] == [condition]
+
+
+def test_lock_rejects_a_missing_or_garbled_record():
+    record = _record()
+    del record["drift_s"]
+    with pytest.raises(MeasureError):
+        loop_measure.locked(record)
+    with pytest.raises(MeasureError):
+        loop_measure.locked(_record(drift_s=np.nan))
+    with pytest.raises(MeasureError):
+        loop_measure.locked(_record(counts=[np.full(11, 32)]))
+    with pytest.raises(MeasureError):
+        loop_measure.locked(_record(settled=1.0))
+
+
+# MODEL AGREEMENT
+
+def test_model_error_is_the_largest_gap_in_percent_of_the_step():
+    transistors = np.array([0.0, 10e-12, 20e-12, 30e-12])
+    assert loop_measure.model_error_pct(np.array([0.0, 12e-12, 15e-12, 30e-12]), transistors, 50e-12) == pytest.approx(10)
+    assert loop_measure.model_error_pct(np.array([0.0, 5e-12, 21e-12, 30e-12]), transistors, 50e-12) == pytest.approx(10)
+    assert loop_measure.model_error_pct(transistors, np.array([0.0, 12e-12, 15e-12, 30e-12]), -50e-12) == pytest.approx(10)
+
+
+def test_model_error_rejects_unequal_or_garbled_records():
+    with pytest.raises(MeasureError):
+        loop_measure.model_error_pct(np.zeros(3), np.zeros(4), 50e-12)
+    with pytest.raises(MeasureError):
+        loop_measure.model_error_pct(np.array([0.0, np.nan]), np.zeros(2), 50e-12)
+    with pytest.raises(MeasureError):
+        loop_measure.model_error_pct(np.zeros(2), np.zeros(2), 0.0)
+
+
+def test_secant_drives_an_offset_to_zero_with_a_negative_gain():
+    points = [(0.0, 16e-3)]
+    first = loop_measure.secant_step(points, 0.0, -1.0, 0.1)
+    assert first == pytest.approx(16e-3)
+    points.append((first, 16e-3 - 0.6 * first))
+    assert loop_measure.secant_step(points, 0.0, -1.0, 0.1) == pytest.approx(16e-3 / 0.6)
+
+
+# PRE-ROLL SEARCH
+
+def test_start_presets_c1_and_the_running_tank():
+    line = loop.Start(0.66, 0.03, 1.15, 0.56).initial(1.8)
+    assert "v(xpll.xlf.c1)=0.66 " in line and "v(vctrl)=0.63 " in line and "v(xpll.xvco.tune)=0.63 " in line
+    assert "v(xpll.ta)=1.16 " in line and "v(xpll.tb)=1.14 " in line and line.endswith("v(xpll.xvco.tail)=0.56")
+    assert loop.Start(0.9).initial(1.8) == ".ic v(vctrl)=0.9 v(xpll.ta)=1 v(xpll.tb)=0.8"
+
+
+def _searched(monkeypatch, frequency_of, offset_of, kicked=0.0):
+    """find_start on a stand-in oscillator, whose pre-roll figures follow from its start.
+
+    A start whose offset is outside the quiet limit reads kicked Hz low.
+    """
+    monkeypatch.setattr(loop, "tran_deck", lambda vdd, band, start, rises, enable, stop: start)
+    monkeypatch.setattr(loop, "_tran", lambda job: job[0])
+
+    def figures(start, begin, stop):
+        common = 1.15 if start.common is not None else 1.12
+        offset = offset_of(start.push)
+        frequency = frequency_of(start.vctrl) - (kicked if abs(offset) > loop.QUIET_OFFSET else 0.0)
+        return {"frequency": frequency, "vctrl": start.vctrl, "common": common, "tail": 0.56, "offset": offset}
+
+    monkeypatch.setattr(loop, "preroll_figures", figures)
+    return loop.find_start(1.8, 27, lambda vctrl: 62e6, 0.906, Path("unused"))
+
+
+def test_start_search_meets_frequency_and_offset(monkeypatch):
+    # 12 MHz above the curve whose local gain (62 MHz/V) steps the search, with 50 MHz/V in truth
+    start, _, figures = _searched(monkeypatch, lambda vctrl: 3.2e9 + 50e6 * (vctrl - 0.66), lambda push: 0.6 * (0.028 - push))
+    assert abs(figures[-1]["frequency"] - 3.2e9) <= 0.2e6 and abs(figures[-1]["offset"]) <= 5e-3
+    assert start.vctrl == pytest.approx(0.66, abs=0.005) and start.push == pytest.approx(0.028, abs=0.009)
+    assert start.common == 1.15 and len(figures) <= 4
+
+
+def test_start_search_fails_on_an_oscillator_out_of_reach(monkeypatch):
+    with pytest.raises(MeasureError):
+        _searched(monkeypatch, lambda vctrl: 3.3e9 + 1e6 * vctrl, lambda push: 0.0)
+
+
+def test_start_search_keeps_a_kicked_preroll_out_of_the_secant(monkeypatch):
+    start, _, figures = _searched(monkeypatch, lambda vctrl: 3.2e9 + 60e6 * (vctrl - 0.915),
+                                  lambda push: 0.9 * (0.032 - push), kicked=1e6)
+    assert abs(figures[-1]["frequency"] - 3.2e9) <= 0.2e6
+    assert start.vctrl == pytest.approx(0.915, abs=0.004) and len(figures) == 3

@@ -1,17 +1,18 @@
-import importlib
+import dataclasses
+import resource
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
+from model import edges
 from .. import measure, sim
-from . import loop_measure
+from . import character, loop_measure, vco
+from .loop_measure import RATIO
 
 REFERENCE = 100e6
-RATIO = 32
 TARGET = REFERENCE * RATIO
-BITS = 6
 EDGE = 40e-12
 SOURCE_OHMS = 100
 ICP_CODE = 3
@@ -20,83 +21,37 @@ RSEL_CODE = 3
 SETTLE_STOP = 4e-6
 SETTLE_MAX_STEP = 200e-12
 SETTLE_TRTOL = 0.3  # tight truncation control cuts the step at each fb and pump edge and nowhere else
+SETTLE_CHECK_FROM = 0.6e-6
+SETTLE_CHECK_EVERY = 0.1e-6
+SETTLE_QUIET = 0.3e-6  # thirty cycles of a still phase node end the run
 FIRST_EDGE = 10e-9
 START_ERROR = 1e-9
 TOLERANCE = 10e-12
 SETTLED_CYCLES = 20
-FINAL_LIMIT = 0.5e-9  # lock_win flags wider pulses, so a loop resting beyond this never reads as locked
 SHARPNESS = 40  # tanh gain on the sine, about 60 ps edges at 100 MHz
 PHASE_FARADS = 1e-9
+SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vctrl)", "v(phase)"]
 
-PREROLL_STOP = 29e-9
+WARMUP_STOP = 10e-9
+PREROLL_STOP = 15e-9
 WINDOW = 10e-9
 RESET = 1e-9
 KICK = 0.1
+START_KICK = 0.01  # a small kick from the running common mode, so the tank grows without overshoot
+FREQUENCY_TOLERANCE = 0.2e6
+QUIET_OFFSET = 5e-3  # vctrl - C1 at the start, 0.3 MHz decaying with R C2, about 2 ps of phase in all
+FILTER_TIME = 25e-9  # R times C2 as seen at vctrl, the guess when a pre-roll shows no decay
+SECANT_STEPS = 6
+SECANT_LARGEST = 0.3
+SECANT_SPAN = 0.05  # wider apart, the band curve bends, so its local gain steps instead
+PUSH_LARGEST = 0.1
 STEP = 50e-12
 STEP_EDGE = 1
 REFERENCE_CYCLES = 11
+TAIL = 2e-9  # after the last reference edge, for its fb edge and the last count
+TRAN_PROBES = ["v(xpll.ta)", "v(xpll.tb)", "v(fb)", "v(ref)", "v(vctrl)", "v(xpll.xlf.c1)", "v(xpll.xvco.tail)"]
 
 LEAVES_SETTLE = ["bias", "pfd", "cp", "lf"]
-
-
-# CHARACTERISATION
-
-def choose_band(frequency_at, target=TARGET, bits=BITS):
-    """Band whose frequency at mid-rail is nearest target; code 0 is the fastest band.
-
-    A successive approximation keeps each trial bit while the trial band is still faster than
-    target, then compares the slowest fast band with the next slower one. frequency_at(code)
-    is called at most bits + 1 times. Returns (code, {code: Hz}).
-    """
-    known = {}
-
-    def evaluate(code):
-        if code not in known:
-            known[code] = float(frequency_at(code))
-        return known[code]
-
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | 1 << bit
-        if evaluate(trial) > target:
-            code = trial
-    candidates = [code, min(code + 1, 2 ** bits - 1)]
-    return min(candidates, key=lambda candidate: abs(evaluate(candidate) - target)), known
-
-
-def lock_point(vctrl, frequency, target=TARGET):
-    """Tuning voltage where the band curve crosses target, nearest mid-range, and the gain there (Hz/V)."""
-    vctrl, frequency = np.asarray(vctrl, float), np.asarray(frequency, float)
-    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or len(vctrl) < 2 or np.any(np.diff(vctrl) <= 0):
-        raise measure.MeasureError("band curve needs rising tuning voltages and one frequency each")
-    if not np.all(np.isfinite(frequency)):
-        raise measure.MeasureError("band curve holds nan or inf")
-    offset = frequency - target
-    segments = np.nonzero(np.sign(offset[:-1]) != np.sign(offset[1:]))[0]
-    if len(segments) == 0:
-        raise measure.MeasureError(f"band curve {frequency.min() / 1e9:.4f} to {frequency.max() / 1e9:.4f} GHz misses the target")
-    middle = (vctrl[0] + vctrl[-1]) / 2
-    crossings = []
-    for index in segments:
-        slope = (frequency[index + 1] - frequency[index]) / (vctrl[index + 1] - vctrl[index])
-        crossings.append((vctrl[index] - offset[index] / slope, slope))
-    return min(crossings, key=lambda crossing: abs(crossing[0] - middle))
-
-
-def _block(name):
-    return importlib.import_module(f"mercer.bench.{name}")
-
-
-def characterise(vdd, place):
-    vco = _block("vco")
-    band, tried = choose_band(lambda code: vco.frequencies([(code, vdd / 2)], place / f"band{code}")[0])
-    vctrl, frequency = vco.band_curve(band, step=0.1)
-    vctrl, frequency = np.asarray(vctrl, float), np.asarray(frequency, float)
-    lock_vctrl, kvco = lock_point(vctrl, frequency)
-    _, up, down = _block("pfdcp").pump_currents([lock_vctrl], folder=place / "pump", code=ICP_CODE)
-    delay = float(_block("divider").measure(folder=place / "divider")["fb_delay_s"])
-    return {"band": band, "tried": tried, "vctrl": vctrl, "frequency": frequency, "lock_vctrl": lock_vctrl,
-            "kvco": kvco, "up": float(np.ravel(up)[0]), "down": float(np.ravel(down)[0]), "fb_delay": delay}
 
 
 # DECK PIECES
@@ -139,11 +94,62 @@ def _clock_points(rises, vdd, period):
     return points if rises else points + [(1.0, 0.0)]
 
 
+class _Timer:
+    """Prints the wall and CPU seconds of one part of the bench, ngspice runs included."""
+
+    def __init__(self, name):
+        self.name = name
+
+    @staticmethod
+    def _cpu():
+        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def __enter__(self):
+        self.wall, self.cpu = time.monotonic(), self._cpu()
+        return self
+
+    def __exit__(self, *_):
+        sim.emit(f"runtime_{self.name}_s", time.monotonic() - self.wall)
+        sim.emit(f"cpu_{self.name}_s", self._cpu() - self.cpu)
+
+
 # SETTLING RUN
 
-def settle_deck(vdd, character):
-    curve = ", ".join(f"{v:.4f}, {f / RATIO - REFERENCE:.6e}" for v, f in zip(character["vctrl"], character["frequency"]))
-    offset = REFERENCE * (FIRST_EDGE + START_ERROR - character["fb_delay"])
+def settle_control(stop=SETTLE_STOP):
+    """Control block that runs the settling deck until its phase node has been still for SETTLE_QUIET, or to stop.
+
+    The phase node is the divided phase less the reference, so a span under half the settling
+    tolerance over thirty cycles leaves the edge judgement at least twenty settled cycles.
+    """
+    still = TOLERANCE * REFERENCE / 2
+    probes = " ".join(SETTLE_PROBES)
+    return "\n".join([
+        ".control", sim.WRDATA, f"save {probes}",
+        f"let limit = {SETTLE_CHECK_FROM:g}", f"let last = {stop:g}",
+        f"stop when time > {SETTLE_CHECK_FROM:g}",
+        f"tran 1p {stop:g} 0 {SETTLE_MAX_STEP:g}",
+        "while limit < last",
+        f"  let start = limit - {SETTLE_QUIET:g}",
+        "  meas tran phase_high max v(phase) from=$&start to=$&limit",
+        "  meas tran phase_low min v(phase) from=$&start to=$&limit",
+        f"  if phase_high - phase_low < {still:g}",
+        "    break",
+        "  end",
+        f"  let limit = limit + {SETTLE_CHECK_EVERY:g}",
+        "  delete all",
+        "  if limit < last",
+        "    stop when time > $&limit",
+        "  end",
+        "  resume",
+        "end",
+        f"wrdata settle.txt {probes}",
+        ".endc"])
+
+
+def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl):
+    curve = ", ".join(f"{v:.4f}, {f / RATIO - REFERENCE:.6e}" for v, f in zip(curve_vctrl, curve_hz))
+    offset = REFERENCE * (FIRST_EDGE + START_ERROR - fb_delay)
     enable = FIRST_EDGE - 3e-9
     return "\n".join([
         INVERTER,
@@ -171,142 +177,205 @@ def settle_deck(vdd, character):
         f"cphase phase 0 {PHASE_FARADS:g}",
         "rphase phase 0 1e15",
         f"bphase 0 phase i = {PHASE_FARADS:g} * pwl(v(vctrl), {curve})",
-        f"bfb fb_source 0 v = {vdd / 2:.6g} * (1 + tanh({SHARPNESS} * sin(2 * pi * ({REFERENCE:g} * (time - {character['fb_delay']:.6e}) + v(phase) - {offset:.9g}))))",
+        f"bfb fb_source 0 v = {vdd / 2:.6g} * (1 + tanh({SHARPNESS} * sin(2 * pi * ({REFERENCE:g} * (time - {fb_delay:.6e}) + v(phase) - {offset:.9g}))))",
         _buffer("fbbuf", "fb_source", "fb"),
 
-        f".options method=trap trtol={SETTLE_TRTOL:g}",
+        f".options method=trap trtol={SETTLE_TRTOL:g} klu",
         "* The operating point holds vctrl and leaves C1 at the same voltage, because no dc current flows in R.",
-        f".ic v(vctrl)={character['lock_vctrl']:.6g} v(phase)=0",
-        ".control",
-        "save v(ref) v(fb) v(vctrl) v(phase)",
-        f"tran 1p {SETTLE_STOP:g} 0 {SETTLE_MAX_STEP:g}",
-        "wrdata settle.txt v(ref) v(fb) v(vctrl) v(phase)",
-        ".endc"])
+        f".ic v(vctrl)={lock_vctrl:.6g} v(phase)=0",
+        settle_control()])
 
 
-def judge_settling(data, vdd, fitted):
-    """Figures of the settling run from its wrdata columns (time and value, four vectors)."""
-    moments = data[:, 0]
-    rises = measure.crossings(moments, data[:, 1], vdd / 2)
-    feedback = measure.crossings(moments, data[:, 3], vdd / 2)
+def judge_settling(vectors, vdd):
+    """Figures of the settling run from its vectors by name."""
+    moments = vectors["time"]
+    rises = measure.crossings(moments, vectors["v(ref)"], vdd / 2)
+    feedback = measure.crossings(moments, vectors["v(fb)"], vdd / 2)
     reference, feedback = loop_measure.pair_edges(rises, feedback, 1 / REFERENCE)
     errors = feedback - reference
     settled, settle_time, final = loop_measure.settling(reference, errors, TOLERANCE, SETTLED_CYCLES)
-    vctrl = data[:, 5]
-    inside = bool(fitted[0] <= vctrl.min() and vctrl.max() <= fitted[1])
-    last = moments >= reference[-SETTLED_CYCLES]
-    final_vctrl = float(np.trapezoid(vctrl[last], moments[last]) / np.ptp(moments[last]))
-    return {"settled": settled, "settle_time": settle_time, "final": final, "first": errors[0], "inside": inside,
-            "final_vctrl": final_vctrl,
-            "vctrl_min": vctrl.min(), "vctrl_max": vctrl.max(), "cycles": len(errors),
-            "reference_delay": float(rises[0] - FIRST_EDGE)}
+    vctrl = vectors["v(vctrl)"]
+    final_vctrl = loop_measure.mean_over(moments, vctrl, reference[-SETTLED_CYCLES], moments[-1])
+    return {"settled": settled, "settle_time": settle_time, "final": final, "first": errors[0],
+            "final_vctrl": final_vctrl, "vctrl_min": vctrl.min(), "vctrl_max": vctrl.max(), "cycles": len(errors),
+            "stop": moments[-1], "reference_delay": float(rises[0] - FIRST_EDGE)}
 
 
-def run_settling(vdd, character, place):
-    started = time.monotonic()
-    sim.run(settle_deck(vdd, character), "loop_settle", place, leaves=LEAVES_SETTLE)
-    elapsed = time.monotonic() - started
-    data = measure.read_columns(Path(place) / "settle.txt", 8)
-    return judge_settling(data, vdd, (character["vctrl"][0], character["vctrl"][-1])), elapsed
+def run_settling(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, place):
+    sim.run(settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl), "loop_settle", place, leaves=LEAVES_SETTLE)
+    return judge_settling(measure.read_vectors(Path(place) / "settle.txt", SETTLE_PROBES), vdd)
 
 
 # TRANSISTOR RUN
 
-def tran_deck(vdd, character, vctrl, reference_rises, enable, stop):
-    lines = [
+@dataclasses.dataclass(frozen=True)
+class Start:
+    """Initial conditions of a transistor run.
+
+    C1 sits at vctrl. The C2 side (vctrl and the varactor wells) starts push lower, by the charge
+    that the growing tank pushes through the varactors. The tank common mode and the vco tail
+    start at their averages while oscillating, so the growing tank kicks no bias filter or plate.
+    Without a common mode the run starts from the operating point with a larger kick.
+    """
+    vctrl: float
+    push: float = 0.0
+    common: float | None = None
+    tail: float | None = None
+
+    def initial(self, vdd):
+        if self.common is None:
+            return f".ic v(vctrl)={self.vctrl:.6g} v(xpll.ta)={vdd / 2 + KICK:.6g} v(xpll.tb)={vdd / 2 - KICK:.6g}"
+        side = self.vctrl - self.push
+        return (f".ic v(xpll.xlf.c1)={self.vctrl:.6g} v(vctrl)={side:.6g} v(xpll.xvco.tune)={side:.6g} "
+                f"v(xpll.ta)={self.common + START_KICK:.6g} v(xpll.tb)={self.common - START_KICK:.6g} "
+                f"v(xpll.xvco.tail)={self.tail:.6g}")
+
+
+def tran_deck(vdd, band, start, reference_rises, enable, stop):
+    probes = " ".join(TRAN_PROBES)
+    return "\n".join([
         INVERTER,
         "vsupply vdd 0 {vdd}",
         "xpll vdd 0 en rstb ref pfd_en hold b5 b4 b3 b2 b1 b0 i2 i1 i0 r2 r1 r0 clr ph0 ph90 ph180 ph270 fb wide above below vctrl pll",
         "ven en 0 {vdd}",
         _pwl("rstb", "rstb", [(0, 0), (RESET, 0), (RESET + EDGE, vdd)]),
-        _bits("b", character["band"], BITS, vdd), _bits("i", ICP_CODE, 3, vdd), _bits("r", RSEL_CODE, 3, vdd),
+        _bits("b", band, character.BITS, vdd), _bits("i", ICP_CODE, 3, vdd), _bits("r", RSEL_CODE, 3, vdd),
         "vhold hold 0 0", "vclr clr 0 0",
         _pwl("enable", "pfd_en", [(0, 0), (1, 0)] if enable is None else [(0, 0), (enable, 0), (enable + EDGE, vdd)]),
         _pwl("ref", "ref_source", _clock_points(reference_rises, vdd, 1 / REFERENCE)),
         _buffer("refbuf", "ref_source", "ref"),
-        ".options method=trap",
-        "* Settled vctrl on the filter, and a differential kick on the tank to start the oscillator.",
-        f".ic v(vctrl)={vctrl:.6g} v(xpll.ta)={vdd / 2 + KICK:.6g} v(xpll.tb)={vdd / 2 - KICK:.6g}",
-        ".control",
-        "save v(xpll.ta) v(xpll.tb) v(fb) v(ref) v(vctrl)",
-        f"tran 1p {stop:.6e} 0 {_block('vco').MAX_STEP:.6e}",
-        "wrdata tran.txt v(xpll.ta) v(xpll.tb) v(fb) v(ref) v(vctrl)",
-        ".endc"]
-    return "\n".join(lines)
+        "* KLU gives the same transient as the default solver here, in four fifths of the time.",
+        ".options method=trap klu",
+        start.initial(vdd),
+        ".control", sim.WRDATA, f"save {probes}",
+        f"tran 1p {stop:.6e} 0 {vco.MAX_STEP:.6e}",
+        f"wrdata tran.txt {probes}",
+        ".endc"])
 
 
 def _tran(job):
     deck, place = job
-    started = time.monotonic()
     sim.run(deck, "loop_tran", place, top=["cells/pll.sp"])
-    elapsed = time.monotonic() - started
-    data = measure.read_columns(Path(place) / "tran.txt", 10)
-    return {"time": data[:, 0], "tank": data[:, 1] - data[:, 3], "fb": data[:, 5], "ref": data[:, 7],
-            "vctrl": data[:, 9], "runtime": elapsed}
+    vectors = measure.read_vectors(Path(place) / "tran.txt", TRAN_PROBES)
+    return {"time": vectors["time"], "tank": vectors["v(xpll.ta)"] - vectors["v(xpll.tb)"],
+            "common": (vectors["v(xpll.ta)"] + vectors["v(xpll.tb)"]) / 2, "fb": vectors["v(fb)"],
+            "ref": vectors["v(ref)"], "vctrl": vectors["v(vctrl)"], "c1": vectors["v(xpll.xlf.c1)"],
+            "tail": vectors["v(xpll.xvco.tail)"]}
+
+
+def preroll_figures(run, begin, stop):
+    """Frequency, mean vctrl, tank common mode and tail from begin to stop, and the vctrl - C1 offset at time 0.
+
+    vctrl - C1 decays as C2 shares its charge with C1. Its value at time 0 is taken from the second
+    half of the run, after the tank has grown.
+    """
+    moments, window = run["time"], (begin, stop)
+    difference = run["vctrl"] - run["c1"]
+    quarters = [stop / 2, stop * 3 / 4, stop]
+    early, late = ((loop_measure.mean_over(moments, difference, first, last), (first + last) / 2)
+                   for first, last in zip(quarters, quarters[1:]))
+    return {"frequency": measure.frequency(moments, run["tank"], 0.0, *window),
+            "vctrl": loop_measure.mean_over(moments, run["vctrl"], *window),
+            "common": loop_measure.mean_over(moments, run["common"], *window),
+            "tail": loop_measure.mean_over(moments, run["tail"], *window),
+            "offset": loop_measure.starting_offset(early, late, FILTER_TIME)[0]}
+
+
+def find_start(vdd, band, gain, vctrl, place):
+    """A warm-up, then pre-rolls until the oscillator runs within FREQUENCY_TOLERANCE of TARGET and vctrl
+    starts at C1.
+
+    The warm-up gives the running tank common mode and tail. Each pre-roll then takes them from the
+    one before, its vctrl from a secant on the frequency against the mean vctrl (gain(vctrl) is the
+    band curve's slope, Hz/V), and its push from a secant on the offset. Returns the accepted start,
+    its pre-roll, and the figures of each pre-roll.
+    """
+    warmup = preroll_figures(_tran((tran_deck(vdd, band, Start(vctrl), [], None, WARMUP_STOP), place / "warmup")),
+                             WARMUP_STOP / 2, WARMUP_STOP)
+    start = Start(vctrl, 0.0, warmup["common"], warmup["tail"])
+    tuning, pushes, figures = [], [], []
+    for step in range(SECANT_STEPS):
+        preroll = _tran((tran_deck(vdd, band, start, [], None, PREROLL_STOP), place / f"preroll{step}"))
+        found = preroll_figures(preroll, PREROLL_STOP - WINDOW, PREROLL_STOP)
+        figures.append(found)
+        print(f"# pre-roll {step}: C1 {start.vctrl:.5f} V, push {start.push * 1e3:.2f} mV, "
+              f"{found['frequency'] / 1e9:.6f} GHz at {found['vctrl']:.5f} V, offset {found['offset'] * 1e3:.2f} mV",
+              flush=True)
+        if abs(found["frequency"] - TARGET) <= FREQUENCY_TOLERANCE and abs(found["offset"]) <= QUIET_OFFSET:
+            return start, preroll, figures
+        # A pre-roll that started far from quiet still has kicked plates in its window, so it gets
+        # a step of its own on the gain but joins no later secant.
+        tuning = [point for point in tuning if abs(point[2]) <= QUIET_OFFSET]
+        tuning.append((found["vctrl"], found["frequency"], found["offset"]))
+        pushes.append((start.push, found["offset"]))
+        start = Start(loop_measure.secant_step([point[:2] for point in tuning], TARGET, gain(found["vctrl"]),
+                                               SECANT_LARGEST, SECANT_SPAN),
+                      loop_measure.secant_step(pushes, 0.0, -1.0, PUSH_LARGEST), found["common"], found["tail"])
+    raise measure.MeasureError(f"no quiet start within {FREQUENCY_TOLERANCE / 1e6:g} MHz in {SECANT_STEPS} pre-rolls")
 
 
 def place_reference(fb_edges, stop, period=1 / REFERENCE):
     """First reference edge and pfd_en rise from the fb edges of the pre-roll run.
 
-    The reference goes on the last fb edge the pre-roll shows. pfd_en rises a quarter period
-    earlier, where ref has not started and fb is in its low phase, so no fb edge can reach the
-    pfd before the first reference edge.
+    The reference goes on the first fb edge inside the pre-roll's last WINDOW, where its frequency
+    was measured and the tank has grown. pfd_en rises a quarter period earlier, where ref has not
+    started and fb is in its low phase, so no fb edge can reach the pfd before the first reference edge.
     """
     fb_edges = np.asarray(fb_edges, float)
-    fb_edges = fb_edges[fb_edges <= stop]
+    fb_edges = fb_edges[(fb_edges >= stop - WINDOW) & (fb_edges <= stop)]
     if len(fb_edges) == 0:
-        raise measure.MeasureError("the pre-roll shows no fb edge to place the reference on")
-    first = float(fb_edges[-1])
-    enable = first - period / 4
-    if enable < WINDOW + RESET:
-        raise measure.MeasureError(f"last fb edge of the pre-roll at {first * 1e9:.2f} ns leaves no 10 ns window")
-    return first, enable
+        raise measure.MeasureError("the pre-roll shows no fb edge in its window to place the reference on")
+    first = float(fb_edges[0])
+    if first - period / 4 < RESET:
+        raise measure.MeasureError(f"fb edge at {first * 1e9:.2f} ns leaves no room for pfd_en after the reset")
+    return first, first - period / 4
 
 
-def step_response(plain, stepped, vdd, kvco, first_edge, count_from):
-    """Counts, drift and correction sign of the plain and stepped transistor runs."""
+def step_response(plain, stepped, vdd, first_edge, count_from):
+    """Counts, first error, drift and fb difference of the plain and stepped transistor runs."""
     counts = []
     for run in (plain, stepped):
         tank = measure.crossings(run["time"], run["tank"], 0.0)
         fb = measure.crossings(run["time"], run["fb"], vdd / 2)
-        fb = fb[fb >= count_from]
-        counts.append(loop_measure.counts_per_cycle(fb, tank))
+        counts.append(loop_measure.counts_per_cycle(fb[fb >= count_from], tank))
 
     edges = []
     for run in (plain, stepped):
         reference = measure.crossings(run["time"], run["ref"], vdd / 2)
         fb = measure.crossings(run["time"], run["fb"], vdd / 2)
         edges.append(loop_measure.pair_edges(reference, fb[fb >= first_edge - 1 / REFERENCE / 2], 1 / REFERENCE))
-    (plain_reference, plain_fb), (step_reference, step_fb) = edges
+    (plain_reference, plain_fb), (_, step_fb) = edges
     cycles = min(len(plain_fb), len(step_fb))
     if cycles < REFERENCE_CYCLES - 1:
         raise measure.MeasureError(f"{cycles} paired cycles, {REFERENCE_CYCLES - 1} needed")
-    fb_difference = step_fb[:cycles] - plain_fb[:cycles]
 
-    start, stop = step_reference[STEP_EDGE], min(plain["time"][-1], stepped["time"][-1])
-    grid = np.linspace(start, stop, 2000)
-    vctrl_difference = np.interp(grid, stepped["time"], stepped["vctrl"]) - np.interp(grid, plain["time"], plain["vctrl"])
-    return {"counts": counts, "drift": loop_measure.drift(plain_fb - plain_reference),
-            "first_error": plain_fb[0] - plain_reference[0],
-            "fb_difference": fb_difference, "vctrl_difference": vctrl_difference,
-            "sign_ok": loop_measure.correction_sign(kvco, vctrl_difference, fb_difference[-1], STEP)}
+    # The model starts from the filter as it stands over the nanosecond before the first edge.
+    before = (plain_reference[0] - 1e-9, plain_reference[0])
+    return {"counts": counts, "drift": loop_measure.drift((plain_fb - plain_reference)[:cycles]),
+            "first_error": plain_fb[0] - plain_reference[0], "fb_difference": step_fb[:cycles] - plain_fb[:cycles],
+            "vctrl": loop_measure.mean_over(plain["time"], plain["vctrl"], *before),
+            "c1": loop_measure.mean_over(plain["time"], plain["c1"], *before)}
 
 
-def run_transistor(vdd, character, vctrl, place, delay):
-    started = time.monotonic()
-    preroll = _tran((tran_deck(vdd, character, vctrl, [], None, PREROLL_STOP), place / "preroll"))
-    preroll["runtime"] = time.monotonic() - started
+def run_transistor(vdd, band, start, preroll, static_error, delay, place):
+    """The plain and stepped runs from the accepted start, the first reference edge at the static error."""
     first, enable = place_reference(measure.crossings(preroll["time"], preroll["fb"], vdd / 2), PREROLL_STOP)
-    frequency = measure.frequency(preroll["time"], preroll["tank"], 0.0, enable - WINDOW, enable)
-
     period = 1 / REFERENCE
-    plain = [first - delay + index * period for index in range(REFERENCE_CYCLES)]
+    plain = [first - static_error - delay + index * period for index in range(REFERENCE_CYCLES)]
     stepped = [rise + (STEP if index >= STEP_EDGE else 0) for index, rise in enumerate(plain)]
-    stop = plain[-1] + period / 2 + STEP
-    jobs = [(tran_deck(vdd, character, vctrl, rises, enable, stop), place / name)
+    stop = plain[-1] + STEP + TAIL
+    jobs = [(tran_deck(vdd, band, start, rises, enable, stop), place / name)
             for rises, name in ((plain, "plain"), (stepped, "step"))]
     runs = sim.parallel(_tran, jobs)
-    return preroll, frequency, first, enable, runs
+    return first, enable, runs
+
+
+# MODEL AGREEMENT
+
+def model_difference(parameters, band, response):
+    """fb(stepped) - fb(plain) at each reference edge of the edge model, started from the transistor run's state."""
+    return edges.step_response(parameters, band, ICP_CODE, RSEL_CODE, response["vctrl"], response["c1"],
+                               response["first_error"], STEP, STEP_EDGE, len(response["fb_difference"]))
 
 
 # BENCH
@@ -315,42 +384,49 @@ def main():
     vdd = sim.corner().vdd
     place = sim.folder("loop")
     try:
-        started = time.monotonic()
-        character = characterise(vdd, place)
-        sim.emit("runtime_characterise_s", time.monotonic() - started)
-        sim.emit("fit_vctrl_min_v", character["vctrl"][0])
-        sim.emit("fit_vctrl_max_v", character["vctrl"][-1])
-        sim.emit("fit_f_min_ghz", character["frequency"].min() / 1e9)
-        sim.emit("fit_f_max_ghz", character["frequency"].max() / 1e9)
-        sim.emit("band", character["band"])
-        sim.emit("lock_vctrl_v", character["lock_vctrl"])
-        sim.emit("kvco_mhz_v", character["kvco"] / 1e6)
-        sim.emit("icp_up_ua", character["up"] * 1e6)
-        sim.emit("icp_dn_ua", character["down"] * 1e6)
-        sim.emit("fb_delay_ps", character["fb_delay"] * 1e12)
+        found = {}
+        with _Timer("characterise"):
+            parameters = character.characterise(place / "character", "loop", found)
+        band = found["chosen"][REFERENCE]
+        curve_vctrl, curve_hz = (np.array(values[parameters.band_codes.index(band)])
+                                 for values in (parameters.band_vctrl, parameters.band_hz))
+        sim.emit("band", band)
+        sim.emit("fit_vctrl_min_v", curve_vctrl[0])
+        sim.emit("fit_vctrl_max_v", curve_vctrl[-1])
+        sim.emit("lock_vctrl_v", found["lock_vctrl_v"])
+        sim.emit("kvco_mhz_v", found["kvco_hz_v"] / 1e6)
+        sim.emit("fb_delay_ps", parameters.fb_delay_s * 1e12)
+        for name, (wall, cpu) in found["times"].items():
+            print(f"# characterise {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
 
-        settle, elapsed = run_settling(vdd, character, place / "settle")
-        sim.emit("runtime_settle_s", elapsed)
+        with _Timer("settle"):
+            settle = run_settling(vdd, curve_vctrl, curve_hz, parameters.fb_delay_s, found["lock_vctrl_v"], place / "settle")
+        sim.emit("settle_stop_us", settle["stop"] * 1e6)
         sim.emit("settle_first_error_ps", settle["first"] * 1e12)
         sim.emit("settle_time_us", settle["settle_time"] * 1e6)
         sim.emit("settle_final_error_ps", settle["final"] * 1e12)
         sim.emit("settle_vctrl_min_v", settle["vctrl_min"])
         sim.emit("settle_vctrl_max_v", settle["vctrl_max"])
         sim.emit("settle_final_vctrl_v", settle["final_vctrl"])
-        sim.emit("settle_in_range", int(settle["inside"]))
         sim.emit("settled", int(settle["settled"]))
 
-        start = settle["final_vctrl"]
-        preroll, frequency, first, enable, runs = run_transistor(vdd, character, start, place, settle["reference_delay"])
-        sim.emit("runtime_preroll_s", preroll["runtime"])
-        sim.emit("runtime_tran_s", max(run["runtime"] for run in runs))
-        sim.emit("runtime_tran_plain_s", runs[0]["runtime"])
-        sim.emit("runtime_tran_step_s", runs[1]["runtime"])
-        sim.emit("tran_frequency_ghz", frequency / 1e9)
+        with _Timer("preroll"):
+            start, preroll, figures = find_start(vdd, band, lambda vctrl: parameters.kvco(band, vctrl),
+                                                 settle["final_vctrl"], place)
+        for figure in figures:
+            sim.emit("preroll_frequency_ghz", figure["frequency"] / 1e9)
+        sim.emit("preroll_steps", len(figures))
+        sim.emit("tran_frequency_ghz", figures[-1]["frequency"] / 1e9)
+        sim.emit("tran_start_offset_mv", figures[-1]["offset"] * 1e3)
+        sim.emit("tran_vctrl_v", figures[-1]["vctrl"])
+        sim.emit("tran_push_mv", start.push * 1e3)
+
+        with _Timer("tran"):
+            first, enable, runs = run_transistor(vdd, band, start, preroll, settle["final"], settle["reference_delay"], place)
         sim.emit("tran_enable_ns", enable * 1e9)
         sim.emit("tran_first_edge_ns", first * 1e9)
-        response = step_response(*runs, vdd, character["kvco"], first, enable - WINDOW)
-    except (sim.SimulationError, measure.MeasureError) as error:
+        response = step_response(*runs, vdd, first, PREROLL_STOP - WINDOW)
+    except (sim.SimulationError, measure.MeasureError, character.pfdcp.SearchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sim.emit("locked", 0)
         return 1
@@ -360,16 +436,23 @@ def main():
             sim.emit("tran_count", count)
     sim.emit("tran_first_error_ps", response["first_error"] * 1e12)
     sim.emit("tran_drift_ps_per_cycle", response["drift"] * 1e12)
-    for index, difference in enumerate(response["fb_difference"]):
-        print(f"# cycle {index}: fb(step) - fb(plain) = {difference * 1e12:.2f} ps")
     sim.emit("step_fb_last_ps", response["fb_difference"][-1] * 1e12)
-    sim.emit("step_vctrl_mean_mv", np.mean(response["vctrl_difference"]) * 1e3)
-    sim.emit("correction_sign_ok", int(response["sign_ok"]))
 
-    counted = all(np.all(counts == RATIO) for counts in response["counts"])
-    near = abs(settle["final"]) < FINAL_LIMIT
-    locked = settle["settled"] and near and settle["inside"] and counted and response["sign_ok"]
-    sim.emit("locked", int(locked))
+    record = {"settled": settle["settled"], "final_error_s": settle["final"], "settled_vctrl_v": settle["final_vctrl"],
+              "vdd": vdd, "counts": response["counts"], "drift_s": response["drift"],
+              "fb_difference_s": response["fb_difference"], "step_s": STEP}
+    for name, met in loop_measure.lock_conditions(record).items():
+        print(f"# lock condition {name}: {'met' if met else 'missed'}")
+    sim.emit("locked", loop_measure.locked(record))
+
+    try:
+        modelled = model_difference(parameters, band, response)
+        for index, (transistors, model) in enumerate(zip(response["fb_difference"], modelled)):
+            print(f"# cycle {index}: fb(step) - fb(plain) = {transistors * 1e12:.2f} ps, model {model * 1e12:.2f} ps")
+        sim.emit("model_error_pct", loop_measure.model_error_pct(modelled, response["fb_difference"], STEP))
+    except (measure.MeasureError, ValueError) as error:
+        print(f"model agreement failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -3,6 +3,20 @@ import numpy as np
 from ..measure import MeasureError, edge_times
 
 
+def _finite(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} must be finite, got {value}")
+    return value
+
+
+def _record(name, values, least=1):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < least or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} must be a finite 1-D record of {least} or more values")
+    return values
+
+
 def pair_edges(reference, feedback, period):
     """Pairs each reference edge with the feedback edge within half a period of it.
 
@@ -75,24 +89,115 @@ def settling(times, errors, tolerance, cycles):
 
 def drift(errors):
     """Slope of the phase error per cycle, a least-squares line through the record."""
-    errors = np.asarray(errors, float)
-    if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
-        raise MeasureError("drift needs two or more finite errors")
+    errors = _record("drift errors", errors, 2)
     return float(np.polyfit(np.arange(len(errors)), errors, 1)[0])
 
 
-def correction_sign(kvco, vctrl_difference, feedback_difference, step):
-    """True when a reference step of the given sign is corrected by the loop.
+def mean_over(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop, linear between samples."""
+    time, value = _record("time", time, 2), _record("value", value, 2)
+    if time.shape != value.shape or np.any(np.diff(time) < 0):
+        raise MeasureError("time must rise and match the values")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
-    A later reference (step > 0) must slow the oscillator, so kvco times the mean tuning
-    difference after the step must have the opposite sign of the step, and the last feedback
-    edge must have moved the same way as the reference.
+
+def starting_offset(early, late, guess):
+    """Offset at time 0 of a record that decays exponentially towards zero.
+
+    early and late are (mean, centre time) of two windows. The time constant comes from their
+    ratio when the record decays between them, else it is guess. Returns (offset, time constant).
     """
-    vctrl_difference = np.asarray(vctrl_difference, float)
-    if vctrl_difference.ndim != 1 or len(vctrl_difference) == 0 or not np.all(np.isfinite(vctrl_difference)):
-        raise MeasureError("the tuning difference must be a finite, non-empty record")
-    if not (np.isfinite(kvco) and kvco != 0 and np.isfinite(step) and step != 0 and np.isfinite(feedback_difference)):
-        raise MeasureError("kvco, step and feedback difference must be finite, kvco and step nonzero")
-    frequency_move = kvco * float(np.mean(vctrl_difference))
-    return bool(np.sign(frequency_move) == -np.sign(step) and np.sign(feedback_difference) == np.sign(step))
+    (first, first_time), (second, second_time) = early, late
+    for name, value in (("early mean", first), ("late mean", second), ("early time", first_time),
+                        ("late time", second_time), ("guess", guess)):
+        _finite(name, value)
+    if not 0 <= first_time < second_time or not guess > 0:
+        raise MeasureError("windows must follow each other after time 0, and the guess must be positive")
+    constant = guess
+    if first * second > 0 and abs(second) < abs(first):
+        constant = float(np.clip((second_time - first_time) / np.log(first / second), guess / 4, guess * 4))
+    return first * np.exp(first_time / constant), constant
 
+
+def secant_step(points, target, gain, largest, span=np.inf):
+    """Next input of a secant search for target from the (input, output) points so far.
+
+    The first step, a step from two points more than span apart, and any step whose secant
+    slope disagrees with gain by more than a factor of three use gain. No step moves the input
+    by more than largest.
+    """
+    if len(points) == 0:
+        raise MeasureError("a secant step needs a measured point")
+    for name, value in (("target", target), ("gain", gain), ("largest step", largest)):
+        _finite(name, value)
+    if gain == 0 or not largest > 0:
+        raise MeasureError("the gain must be nonzero and the largest step positive")
+    given, found = (_finite("point", value) for value in points[-1])
+    slope = gain
+    if len(points) > 1:
+        before, earlier = (_finite("point", value) for value in points[-2])
+        if given != before and abs(given - before) <= span:
+            secant = (found - earlier) / (given - before)
+            if 1 / 3 < secant / gain < 3:
+                slope = secant
+    return given + float(np.clip((target - found) / slope, -largest, largest))
+
+
+# LOCK
+
+DRIFT_LIMIT = 2e-12
+CORRECTION_SHARE = 0.2
+WINDOW_HALF = 0.4
+FINAL_LIMIT = 0.5e-9  # lock_win flags wider pulses, so a loop resting beyond this never reads as locked
+RATIO = 32
+
+
+def lock_conditions(record):
+    """Each condition of lock, True where the measured record meets it.
+
+    record holds: settled (the settling run's own judgement), final_error_s and settled_vctrl_v
+    of the settling run, vdd, counts (one record of oscillator cycles per divided cycle for each
+    transistor run), drift_s (plain run, per cycle), fb_difference_s (stepped minus plain at each
+    reference edge) and step_s.
+    """
+    try:
+        vdd = _finite("vdd", record["vdd"])
+        final = _finite("final error", record["final_error_s"])
+        vctrl = _finite("settled vctrl", record["settled_vctrl_v"])
+        counts = [_record("counts", counts) for counts in record["counts"]]
+        slope = _finite("drift", record["drift_s"])
+        difference = _record("fb difference", record["fb_difference_s"], 2)
+        step = _finite("step", record["step_s"])
+        settled = record["settled"]
+    except KeyError as missing:
+        raise MeasureError(f"the record lacks {missing}") from None
+    if not isinstance(settled, (bool, np.bool_)) or step == 0 or len(counts) != 2:
+        raise MeasureError("settled must be a truth value, the step nonzero, and two runs counted")
+    return {
+        "settled": bool(settled) and abs(final) < FINAL_LIMIT,
+        "vctrl_in_window": abs(vctrl - vdd / 2) <= WINDOW_HALF,
+        "counts": all(np.all(run == RATIO) for run in counts),
+        "drift": abs(slope) < DRIFT_LIMIT,
+        "correction": difference[-1] * np.sign(step) > CORRECTION_SHARE * abs(step),
+    }
+
+
+def locked(record):
+    """1 when the record meets every condition of lock, else 0."""
+    return int(all(lock_conditions(record).values()))
+
+
+def model_error_pct(model_difference, transistor_difference, step):
+    """Largest gap between the model's and the transistors' fb difference at any reference edge, in % of the step."""
+    model_difference = _record("model difference", model_difference)
+    transistor_difference = _record("transistor difference", transistor_difference)
+    if model_difference.shape != transistor_difference.shape:
+        raise MeasureError(f"{len(model_difference)} model edges against {len(transistor_difference)} transistor edges")
+    if not _finite("step", step):
+        raise MeasureError("the step must be nonzero")
+    return float(np.max(np.abs(model_difference - transistor_difference)) / abs(step) * 100)
