@@ -1,8 +1,10 @@
 * pfdcp: static phase error of pfd, cp and lf at one vctrl point
 .param point={vdd/2} skew=0 period=10n edge=40p start=2n
 * Tight truncation and tolerance, because at ff_cold the step placement at the pump's edges otherwise
-* moves the net charge of a cycle by up to 1 fC, about 4 ps of skew.
-.options method=trap reltol=1e-4 trtol=1
+* moves the net charge of a cycle by up to 1 fC, about 4 ps of skew. At reltol=5e-5 the truncation control
+* alone keeps that noise as low as a 10 ps maximum step did, so the step can grow between the pulses.
+* KLU runs a transient about a tenth faster than the default solver and moves its charge by under 3 aC.
+.options method=trap reltol=5e-5 trtol=1 klu
 
 * SUPPLY AND CONTROLS
 * The pfd and cp have their own supply source, so its current is their power alone.

@@ -64,7 +64,28 @@ def test_next_skew_takes_the_inner_bracket_in_any_order():
 def test_next_skew_steps_against_the_charge():
     assert pfdcp.next_skew([(0.0, 3e-15)]) < 0
     assert pfdcp.next_skew([(0.0, -3e-15)]) > 0
-    assert pfdcp.next_skew([(0.0, 3e-15)]) == pytest.approx(-1.2 * 3e-15 / pfdcp.SLOPE)
+    assert pfdcp.next_skew([(0.0, 3e-15)]) == pytest.approx(-1.2 * 3e-15 / pfdcp.GAIN)
+
+
+@pytest.mark.parametrize("gain", [175e-6, 215e-6, 247e-6, 300e-6])
+def test_first_step_lands_just_past_the_zero(gain):
+    for zero in [-14e-12, 11e-12]:
+        skew = pfdcp.next_skew([(0.0, -gain * zero)])
+        assert abs(zero) < abs(skew) < 2 * abs(zero)
+        assert skew * zero > 0
+
+
+def test_next_skew_steps_at_least_the_resolution():
+    assert pfdcp.next_skew([(0.0, 2e-18)]) == pytest.approx(-pfdcp.RESOLUTION)
+    assert pfdcp.next_skew([(1e-12, -2e-18)]) == pytest.approx(1e-12 + pfdcp.RESOLUTION)
+
+
+@pytest.mark.parametrize("slope", [126e-6, 175e-6, 303e-6])
+def test_search_across_the_window_gains(slope):
+    for zero in [-37e-12, 2.5e-12, 14.7e-12]:
+        samples = _search(zero, slope=slope)
+        assert pfdcp.zero_skew(samples) == pytest.approx(zero, abs=0.1e-12)
+        assert len(samples) <= 4
 
 
 def test_next_skew_refuses_a_falling_charge():
@@ -215,3 +236,38 @@ def test_charge_gains_keep_the_up_and_dn_sides_apart():
 def test_charge_gains_refuse_bad_input(skews, charges):
     with pytest.raises(ValueError):
         pfdcp.charge_gains(skews, charges)
+
+
+# FIGURES UNDER A MISMATCH SAMPLE
+
+def _stub_benches(monkeypatch):
+    ran = []
+    points = pfdcp.window(1.8)
+    samples = [[(0.0, -1e-15), (5e-12, 1e-15)] for _ in points]
+    monkeypatch.setattr(pfdcp, "static_phase_error",
+                        lambda details: (points, np.full(len(points), 4e-12), [6e-4] * len(points), samples))
+    monkeypatch.setattr(pfdcp, "pump_currents", lambda points: (points, np.array([300e-6]), np.array([301e-6])))
+    monkeypatch.setattr(pfdcp, "reset_width", lambda: ran.append("width") or 210e-12)
+    monkeypatch.setattr(pfdcp, "linearity", lambda zero, point: ran.append("linearity") or ((2.2e-4, 2.1e-4),
+                                                                                            (1.8e-4, 2.0e-4)))
+    return ran
+
+
+def test_a_mismatch_sample_leaves_width_and_linearity_to_the_corners(monkeypatch, capsys):
+    ran = _stub_benches(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_SEED", "4")
+    pfdcp.main()
+    printed = capsys.readouterr().out
+    assert ran == []
+    assert printed.count("phase_error_ps = 4") == 5
+    assert "reset_width_ps" not in printed and "charge_gain" not in printed
+
+
+def test_a_corner_run_prints_width_and_linearity(monkeypatch, capsys):
+    ran = _stub_benches(monkeypatch)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    pfdcp.main()
+    printed = capsys.readouterr().out
+    assert ran == ["width", "linearity"]
+    assert "reset_width_ps = 210" in printed
+    assert printed.count("charge_gain_ratio = ") == 2

@@ -14,12 +14,16 @@ C1 = 10e-12                  # filter caps, nominal; only their ratio moves the 
 C2 = 0.38e-12
 PERIOD = 10e-9
 START = 2e-9
+# The gains are read in the third and fourth cycles, because vctrl walks off the point with a large charge and
+# the charge of a cycle follows it. Near the zero vctrl holds still, so the search reads the second and third.
 WARM_CYCLES = 1
+SEARCH_WARM_CYCLES = 0
 CYCLES = 2                   # cycles over which the net charge is read
-MAX_STEP = 10e-12            # coarser steps leave about 1 fC of numerical noise per cycle
+MAX_STEP = 100e-12           # quiet stretches only, the truncation control sets the steps at the pump's edges
 STEPS = 12                   # bound of the skew search
 RESOLUTION = 0.1e-12         # search stops once the zero is known this well
 SLOPE = 300e-6               # nominal Icp, charge per cycle per second of skew
+GAIN = 200e-6                # first step, near the 175 to 247 uA measured at mid-window over the corners
 OVERSHOOT = 1.2
 POINTS = 5
 NEAR = 10e-12                # skews either side of the zero, where a dead zone would flatten the charge
@@ -57,12 +61,13 @@ def charge_per_cycle(v_ctrl, v_c1, c1=C1, c2=C2):
     return float((charge[-1] - charge[0]) / (len(charge) - 1))
 
 
-def next_skew(samples, slope=SLOPE):
+def next_skew(samples, slope=GAIN):
     """Next skew to try from (skew, charge) samples of a charge that rises with skew.
 
     With both signs seen, it takes the secant zero of the nearest pair around the zero (the midpoint should rounding
-    put it outside). With one sign only, it steps by the charge over the nominal slope, at least doubling the last
-
+    put it outside). With one sign only, it steps past the zero by the charge over the gain, or by the secant of the
+    last two samples once they differ, and never by less than the resolution, so that the next sample can close the
+    bracket.
     """
     if not samples:
         return 0.0
@@ -86,7 +91,7 @@ def next_skew(samples, slope=SLOPE):
     if len(samples) > 1 and charges[-1] != charges[-2]:
         secant = -OVERSHOOT * charges[-1] * (skews[-1] - skews[-2]) / (charges[-1] - charges[-2])
         step = secant if secant * step > 0 else step
-    return float(skews[-1] + step)
+    return float(skews[-1] + np.sign(step) * max(abs(step), RESOLUTION))
 
 
 def bracket_width(samples):
@@ -238,12 +243,12 @@ def _measures(log):
             re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", log)}
 
 
-def _sample_times():
-    return [START + (WARM_CYCLES + k + 0.5) * PERIOD for k in range(CYCLES + 1)]
+def _sample_times(warm=WARM_CYCLES):
+    return [START + (warm + k + 0.5) * PERIOD for k in range(CYCLES + 1)]
 
 
-def _transient(session, skew):
-    times = _sample_times()
+def _transient(session, skew, warm=WARM_CYCLES):
+    times = _sample_times(warm)
     stop = times[-1] + 0.2e-9
     lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {stop:.6e} 0 {MAX_STEP:.6e}"]
     for k, time in enumerate(times):
@@ -272,7 +277,7 @@ def _search(point, index, place):
         samples, arrivals, power = [], [], None
         for _ in range(STEPS):
             skew = next_skew(samples)
-            charge, power, arrival = _transient(session, skew)
+            charge, power, arrival = _transient(session, skew, SEARCH_WARM_CYCLES)
             samples.append((skew, charge))
             arrivals.append(arrival)
             if converged(samples):
@@ -328,7 +333,7 @@ def reset_width(folder=None):
     place = sim.folder("pfdcp") / "width" if folder is None else folder
     half = sim.corner().vdd / 2
     after = START + 0.75 * PERIOD
-    lines = [".control", f"tran 2p {WIDTH_STOP:.6e} 0 5p"]
+    lines = [".control", f"tran 2p {WIDTH_STOP:.6e} 0 {MAX_STEP:.6e}"]
     for name in ["up", "dn"]:
         lines.append(f"meas tran {name}_rise when v({name})={half:.6f} rise=1 td={after:.6e}")
         lines.append(f"meas tran {name}_fall when v({name})={half:.6f} fall=1 td={after:.6e}")
@@ -404,6 +409,12 @@ def main():
     sim.emit("up_ua", up[0] * 1e6)
     sim.emit("dn_ua", dn[0] * 1e6)
     sim.emit("pfd_cp_power_mw", powers[len(powers) // 2] * vdd * 1e3)
+
+    # Under a mismatch sample only the static phase error is judged, so the reset width and the
+    # linearity, whose rows hold at the corners, are left out to save their transients.
+    if sim.seeded():
+        print("mismatch sample: reset width and pump linearity are measured at the corners only", flush=True)
+        return
 
     sim.emit("reset_width_ps", reset_width() * 1e12)
 

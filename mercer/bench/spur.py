@@ -13,6 +13,7 @@ DECK = ROOT / "benches" / "spur.sp"
 CELLS = ["bias", "pfd", "cp", "lf", "vco", "lock_win", "vwin"]
 SEARCH_CYCLES = 2  # cycles over which the net charge and the ripple are read
 WARM_CYCLES = 1
+MAX_STEP = 10e-12  # spur.sp keeps the default tolerances, so the step stays fine throughout
 HARMONICS = 20
 GRID = 2000  # samples a reference period for the ripple fit
 
@@ -77,7 +78,7 @@ def _settings(parameters, band, vctrl, icp, rsel):
 def _measures(session, skew, cycles, period, waveform=None):
     """Net charge per cycle over the last cycles, arrival skew at the pfd, and the vctrl waveform when asked."""
     times = [pfdcp.START + (WARM_CYCLES + k + 0.5) * period for k in range(cycles + 1)]
-    lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {times[-1] + 0.2e-9:.6e} 0 {pfdcp.MAX_STEP:.6e}"]
+    lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {times[-1] + 0.2e-9:.6e} 0 {MAX_STEP:.6e}"]
     for k, moment in enumerate(times):
         lines += [f"meas tran vctrl_{k} find v(vctrl) at={moment:.6e}",
                   f"meas tran vc1_{k} find v(xlf.c1) at={moment:.6e}"]
