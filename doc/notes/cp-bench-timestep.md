@@ -11,3 +11,5 @@ The net charge of a cycle is a difference of about 1 % between two 90 fC pulses.
 ## Fix
 
 The bench runs each transient with a 10 ps maximum step. The charge then moves by 0.3 to 0.4 fC per ps of skew with no visible noise at 0.5 ps spacing, and the search ends in four to six transients. The cost is about 15 s a transient, which sets the bench's wall time.
+
+The 10 ps step was later replaced by a 100 ps step with tighter tolerances (pfdcp-charge-noise-ff_cold.md and pfdcp-bench-time.md).

@@ -41,3 +41,5 @@ Adding the estimated wire loads (1 fF on each internal net, two of them on the R
 | ff, -20 C, 1.89 V, high passives | 0.489 |
 
 The last four rows are crossings run outside CI. In every run a 1 ns pulse on UP or DN sets wide, a 0.2 ns pulse on either or both leaves it below 2e-4 of vdd, and the detector clears in the following cycle.
+
+lock_win has since moved from UP or DN to the time UP and DN differ, and its thresholds read 0.473, 0.624 and 0.372 ns at tt, ss_hot and ff_cold (lock_win-pfd-overlap.md).

@@ -11,3 +11,5 @@ The charge of a cycle is a small difference of two large pulses, and at ff_cold 
 ## Fix
 
 The pfdcp deck keeps the 10 ps maximum step and sets `reltol=1e-4` and `trtol=1`. The same sweep at ff_cold now reads -0.44, +0.17, +0.79, +1.41 and +2.01 fC from 5 to 15 ps, within 0.05 fC of the 3 ps run, and a transient costs about 16 s against 12 s. The linearity figure compares the charge 10 ps either side of the zero, where this noise is worth about 2 % of the charge.
+
+The bench has since moved to a 100 ps maximum step with `reltol=5e-5`, `trtol=1` and KLU, which holds the charge noise at or below this fix for a third of the time (pfdcp-bench-time.md).
