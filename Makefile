@@ -2,7 +2,6 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON := .venv/bin/python
 CONFIG := signoff/mercer_quad.toml
-BENCHES := vco pfdcp quad loop
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 .PHONY: all setup tables registers logic typical test pytest signoff lock quad-mismatch crossings clean
@@ -30,11 +29,22 @@ logic: setup
 	$(PYTHON) -m mercer.bench.logic
 
 # MAIN JOB AT TYPICAL
+# Every corner bench runs to its end at tt, four side by side on two cores each, the longest first.
+# The job fails after the last bench if any bench failed or missed a row that it holds.
+TYPICAL := loop model vco quad pfdcp divider pfdlock lockwin vwin bias
+TYPICAL_JOBS := 4
+
 typical: tables
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench || exit 1; \
-	done
+	@rm -rf build/typical && mkdir -p build/typical
+	@$(MAKE) --no-print-directory -j$(TYPICAL_JOBS) --output-sync=target $(TYPICAL:%=build/typical/%.status)
+	@failed=$$(for bench in $(TYPICAL); do grep -qx 0 build/typical/$$bench.status || echo $$bench; done); \
+	if [ -n "$$failed" ]; then echo "== typical: failed or missed a row at tt:" $$failed; exit 1; fi; \
+	echo "== typical: every bench ran and met its rows at tt"
+
+build/typical/%.status:
+	@echo "== $* at tt"
+	@MERCER_JOBS=2 signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/typical/$* > build/typical/$*.log 2>&1; \
+	echo $$? > $@; cat build/typical/$*.log
 
 # TESTS AND SIGN-OFF
 pytest: setup

@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+# A band read at one tuning voltage only (a band the search visits) holds that frequency this far
+# either side of its point, which covers the hold voltage it was read at, and no further.
+ONE_POINT_SPAN = 0.02
 
 def _finite(name, value):
     try:
@@ -33,9 +36,9 @@ def _numbers(name, values, length=None):
     return numbers
 
 
-def _rising(name, values):
-    if len(values) < 2 or any(later <= earlier for earlier, later in zip(values, values[1:])):
-        raise ValueError(f"{name} must hold two or more rising voltages")
+def _rising(name, values, least=2):
+    if len(values) < least or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError(f"{name} must hold {'one' if least == 1 else 'two'} or more rising voltages")
     return values
 
 
@@ -72,6 +75,32 @@ class _Table:
         return np.interp(vctrl, self.voltages, np.gradient(self.values, self.voltages), left=0.0, right=0.0)
 
 
+class _OnePoint(_Table):
+    """A band read at one tuning voltage: its frequency within ONE_POINT_SPAN of that point, and nothing beyond."""
+
+    def __init__(self, code, voltage, value):
+        self.code = code
+        self.voltages = np.array([float(voltage)])
+        self.values = np.array([float(value)])
+
+    def _check(self, vctrl):
+        distance = np.abs(np.asarray(vctrl, float) - self.voltages[0])
+        if np.any(distance > ONE_POINT_SPAN):
+            far = np.asarray(vctrl, float).flat[int(np.argmax(distance))]
+            raise ValueError(f"band {self.code} was read at {self.voltages[0]:.4f} V only, not at {far:.4f} V")
+
+    def __call__(self, vctrl):
+        self._check(vctrl)
+        return np.full_like(np.asarray(vctrl, float), self.values[0])
+
+    def point(self, vctrl):
+        self._check(vctrl)
+        return float(self.values[0]), 0.0
+
+    def gradient(self, vctrl):
+        raise ValueError(f"band {self.code} was read at one point, so it has no tuning gain")
+
+
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     corner: str
@@ -96,6 +125,7 @@ class Parameters:
     window_high_v: float
     oscillator_start_s: float  # inf for an oscillator that never starts
     powers_w: dict
+    pump_gain: float = 1.0  # net charge per second of skew near lock over the mean DC current at mid-rail
     source: str = ""
 
     def __post_init__(self):
@@ -103,7 +133,7 @@ class Parameters:
             raise ValueError("corner must be a name")
         if not isinstance(self.source, str):
             raise ValueError("source must be text")
-        for name in ("vdd", "reference_hz", "filter_c1_f", "filter_c2_f", "lock_threshold_s"):
+        for name in ("vdd", "reference_hz", "filter_c1_f", "filter_c2_f", "lock_threshold_s", "pump_gain"):
             object.__setattr__(self, name, _positive(name, getattr(self, name)))
         for name in ("reset_width_s", "fb_delay_s"):
             object.__setattr__(self, name, _positive(name, getattr(self, name), zero=True))
@@ -137,11 +167,11 @@ class Parameters:
             raise ValueError(f"band_vctrl and band_hz need one curve for each of {len(codes)} codes")
         curves, voltages, frequencies = {}, [], []
         for code, vctrl, hz in zip(codes, self.band_vctrl, self.band_hz):
-            vctrl = _rising(f"band_vctrl of code {code}", _numbers(f"band_vctrl of code {code}", vctrl))
+            vctrl = _rising(f"band_vctrl of code {code}", _numbers(f"band_vctrl of code {code}", vctrl), least=1)
             hz = _numbers(f"band_hz of code {code}", hz, len(vctrl))
             if min(hz) <= 0:
                 raise ValueError(f"band_hz of code {code} must be positive")
-            curves[code] = _Table(vctrl, hz)
+            curves[code] = _OnePoint(code, vctrl[0], hz[0]) if len(vctrl) == 1 else _Table(vctrl, hz)
             voltages.append(vctrl)
             frequencies.append(hz)
         object.__setattr__(self, "band_codes", codes)
@@ -199,6 +229,20 @@ class Parameters:
         """UP and DN currents (A) at vctrl, scaled from the measured code as (code + 1)."""
         scale = self.pump_scale(icp_code)
         return self.up_table(vctrl) * scale, self.down_table(vctrl) * scale
+
+    def loop_current(self, vctrl, icp_code):
+        """Icp as the loop sees it near lock (A): the mean of UP and DN at vctrl times the pump gain."""
+        up, down = self.pump(vctrl, icp_code)
+        return (up + down) / 2 * self.pump_gain
+
+    def gain_in_tables(self):
+        """The same parameters with the pump gain folded into the UP and DN tables, for users that read Icp there."""
+        return dataclasses.replace(self, pump_up_a=[current * self.pump_gain for current in self.pump_up_a],
+                                   pump_dn_a=[current * self.pump_gain for current in self.pump_dn_a], pump_gain=1.0)
+
+    def one_point(self, code):
+        """True for a band read at one tuning voltage only."""
+        return isinstance(self.curve(code), _OnePoint)
 
     def filter(self, rsel_code):
         """R, C1 and C2 of the filter at one rsel code."""

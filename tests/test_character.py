@@ -239,23 +239,238 @@ def test_midrail_single_points_land_on_mid_rail_after_the_first_band(monkeypatch
     assert band == 27 and known[27] == pytest.approx(3.2e9)
 
 
-def test_band_curves_keep_the_settled_vctrl(monkeypatch, tmp_path):
-    monkeypatch.setattr(character, "loaded_points", _Deck())
-    curves = character.band_curves([27, 27, 30], tmp_path, 1.71)
+# RACES OF THE LOGIC'S SEARCH
+
+def _race_bands(offset, step=12.5e6):
+    return lambda code: 3.2e9 + offset - (code - 29) * step
+
+
+def test_race_counts_round_either_way_and_widen_with_doubt():
+    assert list(character.race_counts(3.2e9, 3.2e9)) == [512]
+    assert list(character.race_counts(3.2e9 + 3e6, 3.2e9)) == [512, 513]
+    assert list(character.race_counts(3.2e9 - 3e6, 3.2e9)) == [511, 512]
+    assert list(character.race_counts(3.2e9, 3.2e9, 1.5e6)) == [511, 512, 513]
+    with pytest.raises(ValueError):
+        character.race_counts(float("nan"), 3.2e9)
+
+
+def test_race_paths_follow_the_search_when_no_race_is_in_doubt():
+    raced, ends = character.race_paths(_race_bands(3e6), 3.2e9 - 0.0)
+    code, known = character.choose_band(_race_bands(3e6), 3.2e9)
+    assert ends == {code} == {29}
+    assert raced == set(known) == {32, 16, 24, 28, 30, 29}
+
+
+def test_a_race_in_doubt_is_followed_both_ways():
+    # Band 28 at +2 MHz reads 512 or 513, so the logic may also clear its bit and race 26 and 27.
+    bands = lambda code: 3.2e9 + 2e6 - (code - 28) * 12.5e6
+    raced, ends = character.race_paths(bands, 3.2e9)
+    assert raced == {32, 16, 24, 28, 30, 29, 26, 27}
+    assert ends == {28}
+    raced, _ = character.race_paths(lambda code: 3.2e9 - 2e6 - (code - 28) * 12.5e6, 3.2e9)
+    assert raced == {32, 16, 24, 28, 26, 27}
+
+
+def test_race_paths_end_on_either_band_of_a_near_tie():
+    _, ends = character.race_paths(_race_bands(7e6), 3.2e9)
+    assert ends == {29, 30}
+    _, ends = character.race_paths(_race_bands(1e6), 3.2e9)
+    assert ends == {29}
+    _, ends = character.race_paths(_race_bands(11.5e6), 3.2e9)
+    assert 30 in ends
+
+
+def test_race_paths_at_the_ends_of_the_bank():
+    raced, ends = character.race_paths(lambda code: 3.6e9 - code * 1e6, 3.2e9)
+    assert ends == {63} and 0 not in raced
+    raced, ends = character.race_paths(lambda code: 3.1e9 - code * 1e6, 3.2e9)
+    assert 0 in raced and ends == {0}
+
+
+# CURVES ON THE VCO BENCH'S DECK
+
+def test_curve_voltages_step_finely_inside_the_window_only():
+    grid = character.curve_voltages(1.8)
+    assert grid == pytest.approx([0.1, 0.3, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.5, 1.7])
+    grid = character.curve_voltages(1.71)
+    assert grid[0] == pytest.approx(0.055) and grid[-1] == pytest.approx(1.655) and len(grid) == 13
+    assert np.all(np.diff(grid) > 0) and grid[0] >= 0 and grid[-1] <= 1.71
+
+
+def _simulate(lift=0.0):
+    def simulate(points, place):
+        return [(3.2e9 + 60e6 * (vctrl - 0.9) - 8e6 * (code - 27), 1.2, 2e-3, vctrl + lift * (vctrl - 0.9))
+                for code, vctrl in points]
+    return simulate
+
+
+def test_light_curves_keep_the_vctrl_read(monkeypatch, tmp_path):
+    monkeypatch.setattr(character.vco, "simulate", _simulate(lift=0.01))
+    curves = character.light_curves({30: 3.12e9, 27: 3.2e9}, tmp_path, 1.8)
     assert sorted(curves) == [27, 30]
-    vctrl, hz = curves[27]
-    assert vctrl[0] == pytest.approx(0.07) and vctrl[-1] == pytest.approx(1.78) and len(vctrl) == 18
-    assert hz[9] - hz[8] == pytest.approx(6e6)
+    vctrl, hz = curves[30]
+    assert vctrl[0] == pytest.approx(0.1 - 0.008) and len(vctrl) == 13
+    assert np.interp(0.9, vctrl, hz) == pytest.approx(3.2e9 - 24e6)
 
 
-def test_band_curves_refuse_a_vctrl_that_falls(monkeypatch, tmp_path):
-    class Falling(_Deck):
-        def __call__(self, requests, place, *arguments, **keywords):
-            return [dataclasses.replace(point, vctrl=2.0 - point.preset) for point in super().__call__(requests, place)]
+def test_light_curves_take_the_searched_reading_at_mid_rail(monkeypatch, tmp_path):
+    asked = []
 
-    monkeypatch.setattr(character, "loaded_points", Falling())
+    def simulate(points, place):
+        asked.extend(points)
+        return _simulate()(points, place)
+
+    monkeypatch.setattr(character.vco, "simulate", simulate)
+    curves = character.light_curves([27, 30], tmp_path, 1.8, {27: (0.9001, 3.21e9), 12: (0.9, 3.3e9)})
+    assert (27, 0.9) not in asked and (30, 0.9) in asked and len(asked) == 25
+    assert curves[27][0][6] == 0.9001 and curves[27][1][6] == 3.21e9
+    assert curves[27][1][5] == pytest.approx(3.2e9 - 6e6)
+
+
+def test_light_curves_refuse_a_vctrl_that_falls(monkeypatch, tmp_path):
+    monkeypatch.setattr(character.vco, "simulate", _simulate(lift=-2.0))
     with pytest.raises(MeasureError, match="rise"):
-        character.band_curves([27], tmp_path, VDD)
+        character.light_curves({27: 3.2e9}, tmp_path, 1.8)
+
+
+def test_search_reads_a_late_band_again_for_longer_and_adds_the_offset(monkeypatch, tmp_path):
+    runs = []
+
+    def run(self, code, vtune, stop, start):
+        runs.append((code, vtune, stop))
+        if stop == character.vco.STOP and code == 48:
+            raise MeasureError("amplitude still moving")
+        return 3.2e9 - (code - 27) * 8e6 + 60e6 * (vtune - 0.9), 1.2, 2e-3, vtune + 1e-4
+
+    monkeypatch.setattr(character.Search, "_run", run)
+    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: None)
+    search = character.Search(tmp_path, 1.8, offset=20e6)
+    assert search(48) == pytest.approx(3.2e9 - 21 * 8e6 + 20e6)
+    assert search(48) == search(48) and search(27) == pytest.approx(3.22e9)
+    assert runs == [(48, 0.9, character.vco.STOP), (48, 0.9, character.vco.LATE_STOP), (27, 0.9, character.vco.STOP)]
+    assert search.points[27] == (pytest.approx(0.9001), pytest.approx(3.2e9))
+    assert search.read(27, 0.95) == (pytest.approx(0.9501), pytest.approx(3.203e9))
+
+
+def _light(self, code, vtune, stop, start):
+    """The vco bench's deck as a stand-in: 12.5 MHz a code, 60 MHz/V, 3.2 GHz at band 29 and mid-rail."""
+    return 3.2e9 - (code - 29) * 12.5e6 + 60e6 * (vtune - 0.9), 1.2, 2e-3, vtune
+
+
+def _loaded(calls, lift=20e6):
+    """The loaded deck as a stand-in: the light deck plus lift, 20 mV above the preset."""
+    def loaded_points(requests, place, *arguments, begin=None):
+        calls.append((list(requests), arguments, begin))
+        return [dataclasses.replace(_point(), code=code, preset=preset, vctrl=preset + 0.02, common=1.0, tail=0.6,
+                                    frequency=_light(None, code, preset + 0.02, 0, 0)[0] + lift)
+                for code, preset in requests]
+    return loaded_points
+
+
+def test_first_search_shifts_the_deck_by_one_loaded_point(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(character, "loaded_points", _loaded(calls))
+    monkeypatch.setattr(character.Search, "_run", _light)
+    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: None)
+    search = character.Search(tmp_path, 1.8)
+    start, chosen = character.first_search(search, tmp_path, 1.8, character.SCOPES["model"])
+    assert calls == [([(32, pytest.approx(0.85))], (), None)]
+    assert search.offset == pytest.approx(20e6) and start.code == 32
+    assert chosen == {97.5e6: 37, 100e6: 31, 102.5e6: 24}
+
+
+def test_reference_offsets_read_both_decks_where_the_loaded_point_settled(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(character, "loaded_points", _loaded(calls, lift=23e6))
+    monkeypatch.setattr(character.Search, "_run", _light)
+    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: None)
+    search = character.Search(tmp_path, 1.8, offset=20e6)
+    points, offsets = character.reference_offsets(search, {97.5e6: 37, 100e6: 31}, tmp_path, 1.8, 100e6, (1.05, 0.6))
+    assert offsets == pytest.approx({97.5e6: 23e6, 100e6: 23e6})
+    requests = {call[0][0][0]: call for call in calls}
+    assert requests[31][0] == [(31, pytest.approx(0.9 + 5e6 / 55e6 - 0.05))]
+    assert requests[31][1][0] == character.POWER_STOP and requests[37][1] == ()
+    assert requests[31][2] == (1.05, 0.6) and requests[37][2] == (1.05, 0.6)
+    assert points[100e6].vctrl == pytest.approx(0.9 + 5e6 / 55e6 - 0.03)
+
+
+def test_bands_in_use_take_the_offset_of_their_own_reference(monkeypatch, tmp_path):
+    monkeypatch.setattr(character.Search, "_run", _light)
+    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: None)
+    search = character.Search(tmp_path, 1.8)
+    chosen, in_use = character.bands_in_use(search, {100e6: 20e6}, character.SCOPES["loop"])
+    assert chosen == {100e6: 31} and in_use == {100e6: [31]}
+    chosen, in_use = character.bands_in_use(search, {97.5e6: 20e6, 100e6: 31e6, 102.5e6: 20e6},
+                                            character.SCOPES["model"])
+    assert chosen[100e6] == 31 and in_use[100e6] == [31, 32]
+    assert search.points[31] == (0.9, pytest.approx(3.2e9 - 2 * 12.5e6))
+
+
+def test_check_search_needs_every_band_the_logic_may_race_or_choose():
+    from model.parameters import Parameters
+
+    case = Parameters.load(ROOT / "tests" / "cases" / "model_typical.json")
+    character.check_search(case, [97.5e6, 100e6, 102.5e6])
+    vctrls, hzs = list(case.band_vctrl), list(case.band_hz)
+    vctrls[27], hzs[27] = [0.9], [float(case.frequency(27, 0.9))]
+    with pytest.raises(MeasureError, match="may end on band 27, read at mid-rail only"):
+        character.check_search(dataclasses.replace(case, band_vctrl=vctrls, band_hz=hzs), [100e6])
+    kept = [code for code in case.band_codes if code != 28]
+    missing = dataclasses.replace(case, band_codes=kept, band_vctrl=[case.band_vctrl[code] for code in kept],
+                                  band_hz=[case.band_hz[code] for code in kept])
+    with pytest.raises(MeasureError, match="band code 28 has no curve"):
+        character.check_search(missing, [100e6])
+
+
+# PUMP GAIN
+
+class _Session:
+    """Stands in for the pfdcp session: C1 and C2 charge by gain times skew each cycle, from mid-rail."""
+
+    def __init__(self, gain, fail=False):
+        self.gain, self.fail, self.name, self.skew, self.closed = gain, fail, "gain", 0.0, False
+
+    def command(self, text):
+        if "alterparam skew=" in text:
+            self.skew = float(text.split("alterparam skew=")[1].split()[0])
+        if "meas" not in text:
+            return ""
+        lines = []
+        for k in range(3):
+            volts = 0.9 + k * self.gain * (self.skew - 11e-12) / (12e-12 * 1.04)
+            lines += [f"vctrl_{k} = {volts:.12e}", f"vc1_{k} = {volts:.12e}" if not self.fail else "vc1_2 = failed"]
+        return "\n".join(lines)
+
+    def close(self):
+        self.closed = True
+
+
+def test_charge_gain_takes_the_corner_capacitors(monkeypatch, tmp_path):
+    session = _Session(220e-6)
+    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: session)
+    gain = character.charge_gain(11e-12, 0.9, 12e-12 * 1.04 / (1 + character.pfdcp.C2 / character.pfdcp.C1), tmp_path)
+    assert gain == pytest.approx(220e-6, rel=1e-6) and session.closed
+    assert character.charge_gain(11e-12, 0.9, 6e-12 * 1.04 / (1 + character.pfdcp.C2 / character.pfdcp.C1),
+                                 tmp_path) == pytest.approx(110e-6, rel=1e-6)
+
+
+def test_charge_gain_refuses_a_dead_pump_and_a_failed_measure(monkeypatch, tmp_path):
+    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: _Session(0.0))
+    with pytest.raises(MeasureError, match="no gain"):
+        character.charge_gain(11e-12, 0.9, 10e-12, tmp_path)
+    session = _Session(220e-6, fail=True)
+    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: session)
+    with pytest.raises(sim.SimulationError, match="vc1"):
+        character.charge_gain(11e-12, 0.9, 10e-12, tmp_path)
+    assert session.closed
+
+
+def test_temperature_line_and_the_crossed_ends():
+    assert character.temperature_line(None) == ""
+    assert character.temperature_line(-20.0) == "\n.temp -20"
+    assert character.crossed_temperatures(27.0) == [-20.0, 100.0]
+    assert character.crossed_temperatures(100.0) == [-20.0]
+    assert character.crossed_temperatures(-20.0) == [100.0]
 
 
 # POWERS AND SHORT BENCHES
@@ -293,6 +508,31 @@ def test_deck_figures_need_every_name(monkeypatch, tmp_path):
     monkeypatch.setattr(sim, "run", lambda *arguments, **keywords: "threshold_ns = 0.52\ncell_uw = 10.4\n")
     assert character.deck_figures(character.LOCKWIN, ["lock_win"], tmp_path, ["threshold_ns", "cell_uw"]) == \
         {"threshold_ns": 0.52, "cell_uw": 10.4}
+
+
+def test_lock_window_bisects_from_the_two_bounds():
+    text = character.lock_window_control(halvings=4)
+    assert text.startswith(".control") and text.endswith(".endc")
+    assert text.count("repeat 4") == 1 and text.count("alterparam flat=$trial") == 1
+    assert text.index("alterparam flat=1n") < text.index("alterparam flat=0.2n") < text.index("repeat 4")
+    assert "from=7n to=27n" in text and "alterparam dn_on=1" in text
+
+
+@pytest.mark.parametrize("log, error", [
+    ("long_v = 1.0\nshort_v = 0.0\nthreshold_ns = 0.47\ncell_uw = 10.4\n", None),
+    ("long_v = 1.0\nshort_v = 0.0\nthreshold_ns = 0.47\ncell_uw = failed\n", "cell_uw"),
+    ("long_v = 0.02\nshort_v = 0.0\nthreshold_ns = 0.99\ncell_uw = 10.4\n", "not between"),
+    ("long_v = 1.0\nshort_v = 0.98\nthreshold_ns = 0.21\ncell_uw = 10.4\n", "not between"),
+])
+def test_lock_window_needs_both_bounds_and_every_figure(monkeypatch, tmp_path, log, error):
+    decks = []
+    monkeypatch.setattr(sim, "run", lambda text, *arguments, **keywords: decks.append(text) or log)
+    if error is None:
+        assert character.lock_window(tmp_path) == {"threshold_ns": 0.47, "cell_uw": 10.4}
+        assert decks[0].count(".control") == 1 and "xdut vdd_cell vss up dn clr wide lock_win" in decks[0]
+    else:
+        with pytest.raises((sim.SimulationError, MeasureError), match=error):
+            character.lock_window(tmp_path)
 
 
 def test_a_late_loaded_point_runs_again_longer(monkeypatch, tmp_path):

@@ -120,6 +120,37 @@ def test_step_response_is_faster_with_more_pump_current():
     assert np.argmax(fast > 25e-12) < np.argmax(slow > 25e-12)
 
 
+def test_pump_gain_scales_the_charge_as_the_current_code_does():
+    halved = step_response(dataclasses.replace(CASE, pump_gain=0.5), HOME, 3, 3, 0.9, 0.9, 20e-12, 50e-12, 1, 30)
+    code_one = step_response(CASE, HOME, 1, 3, 0.9, 0.9, 20e-12, 50e-12, 1, 30)
+    full = step_response(CASE, HOME, 3, 3, 0.9, 0.9, 20e-12, 50e-12, 1, 30)
+    assert halved == pytest.approx(code_one, abs=1e-15)
+    assert np.argmax(full > 25e-12) < np.argmax(halved > 25e-12)
+
+
+def test_locked_loop_with_a_pump_gain_keeps_its_static_error():
+    loop = started(dataclasses.replace(CASE, pump_gain=0.7), error=1e-9)
+    errors, _ = errors_by_cycle(loop, 2000)
+    assert np.all(np.abs(errors[400:] - 20e-12) < 0.5e-12)
+
+
+def _searched_only(parameters, code):
+    """The case with one band read at mid-rail only."""
+    index = parameters.band_codes.index(code)
+    vctrl, hz = list(parameters.band_vctrl), list(parameters.band_hz)
+    vctrl[index], hz[index] = [0.9], [float(parameters.frequency(code, 0.9))]
+    return dataclasses.replace(parameters, band_vctrl=vctrl, band_hz=hz)
+
+
+def test_a_band_read_at_one_point_runs_in_hold_and_raises_once_released():
+    loop = Loop(_searched_only(CASE, FAST), band=FAST, hold=True, pfd_en=False)
+    edges = loop.advance(2e-6)
+    assert len(rises(edges, "fb")) == pytest.approx(2e-6 * CASE.frequency(FAST, 0.9) / 32, abs=1)
+    loop.set(hold=False, pfd_en=True)
+    with pytest.raises(ValueError, match=f"band {FAST} was read at 0.9000 V only"):
+        loop.advance(4e-6)
+
+
 # FAULTS AND SPECIAL CASES
 
 def test_dead_pump_never_locks_and_drifts():

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import resource
 import sys
@@ -18,7 +19,14 @@ TARGET = REFERENCE_HZ * RATIO
 BITS = 6
 ICP_CODE = 3
 RSEL_CODE = 3
-CURVE_STEP = 0.1
+CURVE_STEP = 0.1  # inside the tuning window
+OUTSIDE_STEP = 0.2  # from the window's ends towards the rails
+TEMPERATURES = (-20.0, 100.0)  # ends of the temperature range
+RACE_CYCLES = 512
+SEARCH_DOUBT = 1e6  # a sixth of a count, so that a race read within it of a count boundary goes both ways
+FIRST_TRIAL = 1 << (BITS - 1)
+PUSH_GUESS = 0.05  # vctrl lift of a loaded point over its preset, before one is measured
+PLAN_KVCO = 55e6  # places a loaded point near a lock point before the band's curve is read
 
 LOADED = ROOT / "benches" / "vco_loaded.sp"
 LOADED_LEAVES = ["bias", "coil", "vco", "lf", "cml_div2", "cml2cmos", "tspc_div2", "retime_ff"]
@@ -38,6 +46,7 @@ IMPEDANCE_FROM, IMPEDANCE_TO, IMPEDANCE_PER_DECADE = 10e3, 20e6, 20
 
 PUMP_FLOOR = 1e-6  # past the rail a side cannot reach it reads its leakage, tens of nA when hot, as zero
 LOCKWIN = ROOT / "benches" / "lockwin.sp"
+LOCK_HALVINGS = 6  # 0.2 to 1 ns in 12.5 ps steps, where the model compares it with errors of hundreds of ps
 VWIN = ROOT / "benches" / "vwin.sp"
 
 
@@ -83,6 +92,53 @@ def lock_point(vctrl, frequency, target=TARGET):
         slope = (frequency[index + 1] - frequency[index]) / (vctrl[index + 1] - vctrl[index])
         crossings.append((vctrl[index] - offset[index] / slope, slope))
     return min(crossings, key=lambda crossing: abs(crossing[0] - middle))
+
+
+def race_counts(frequency, target, doubt=0.0):
+    """Counts that one race can read on a band: its count rounded either way, widened by doubt (Hz)."""
+    if not (math.isfinite(frequency) and frequency > 0 and target > 0 and doubt >= 0):
+        raise ValueError(f"race of {frequency} Hz against {target} Hz with a doubt of {doubt} Hz")
+    low, high = (RACE_CYCLES * (frequency + sign * doubt) / target for sign in (-1, 1))
+    return range(math.floor(low), math.ceil(high) + 1)
+
+
+def race_paths(frequency_at, target, doubt=0.0, bits=BITS):
+    """Codes that the logic's band search may race for one target, and the codes it may end on.
+
+    A race keeps a trial bit when its count exceeds RACE_CYCLES, and a count reads one edge either
+    way, so a trial that may read either way is followed both ways. The search ends on the slowest
+    code read fast and the code one slower, read slow last, and takes the slower only when its count
+    lies strictly nearer RACE_CYCLES. A search that clears every bit races code 0 as well.
+    Returns (codes raced, codes chosen).
+    """
+    raced, chosen = set(), set()
+
+    def counts(code):
+        raced.add(code)
+        return race_counts(float(frequency_at(code)), target, doubt)
+
+    def walk(code, bit, fast, slow):
+        if bit < 0:
+            if fast is None:
+                fast = counts(code)
+            if slow is None:
+                chosen.add(code)
+                return
+            for ahead in fast:
+                for behind in slow:
+                    chosen.add(code + 1 if abs(behind - RACE_CYCLES) < abs(ahead - RACE_CYCLES) else code)
+            return
+        trial = code | 1 << bit
+        possible = counts(trial)
+        above = [count for count in possible if count > RACE_CYCLES]
+        below = [count for count in possible if count <= RACE_CYCLES]
+        if above:
+            walk(trial, bit - 1, above, slow)
+        if below:
+            walk(code, bit - 1, fast, below)
+
+    walk(0, bits - 1, None, None)
+    return raced, chosen
 
 
 # LOADED OSCILLATOR
@@ -247,20 +303,88 @@ class MidRail:
         return max(abs(point.vctrl - self.vdd / 2) for point in self.points[code])
 
 
-def band_curves(codes, place, vdd, begins=None):
-    """{code: (vctrl, Hz)} of each band from presets of 0 V to vdd in 0.1 V steps, at the vctrl each settles to.
+# THE VCO BENCH'S DECK
 
-    begins may give the (tank common mode, tail level) to start each band from.
+def curve_voltages(vdd):
+    """Tuning voltages of a band in use: CURVE_STEP across the window, OUTSIDE_STEP from its ends to the rails."""
+    count = round(2 * vco.WINDOW / CURVE_STEP)
+    window = vdd / 2 + CURVE_STEP * (np.arange(count + 1) - count / 2)
+    below = window[0] - OUTSIDE_STEP * np.arange(1, int(window[0] / OUTSIDE_STEP + 1e-9) + 1)
+    above = window[-1] + OUTSIDE_STEP * np.arange(1, int((vdd - window[-1]) / OUTSIDE_STEP + 1e-9) + 1)
+    return np.round(np.concatenate([below[::-1], window, above]), 6)
+
+
+def _code_lines(code):
+    if not 0 <= code < 2 ** BITS:
+        raise ValueError(f"band code {code} outside 0 to {2 ** BITS - 1}")
+    return [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(BITS)]
+
+
+class Search:
+    """Frequency of a band at mid-rail on the vco bench's deck plus offset, for the band search.
+
+    Each trial of a search depends on the one before, so one ngspice session runs them in turn, each
+    from the running tail of the last, after one warm-up. A trial whose tank is still settling runs
+    again for longer. points keeps (vctrl, Hz) of each band as the deck read it at mid-rail.
     """
-    presets = vco.curve_voltages(vdd, CURVE_STEP)
+
+    def __init__(self, place, vdd, offset=0.0):
+        self.place, self.vdd, self.offset = Path(place), vdd, offset
+        self.points = {}
+        self.session = None
+        self.runs = 0
+
+    def _run(self, code, vtune, stop, start):
+        name = f"point{self.runs}_{code}_{stop * 1e9:g}ns.txt"
+        self.runs += 1
+        self.session.command("\n".join(_code_lines(code) + [
+            f"alterparam vtune={vtune:.6g}", "reset", f"tran {vco.MAX_STEP:g} {stop:g} {start:g} {vco.MAX_STEP:g}",
+            f"wrdata {name} v(ta) v(tb) i(vcore) v(vctrl)", *vco.carry_lines(start, stop), "destroy all"]))
+        return vco.point(self.place / name)
+
+    def read(self, code, vtune):
+        """(vctrl, Hz) of one band at one tuning voltage, as the deck reads it."""
+        if self.session is None:
+            warm = _code_lines(code) + [f"alterparam vtune={vtune:.6g}"] + vco.warm_up_lines(vco.STOP, vco.SAVE_FROM)
+            body = deck.body(vco.TEMPLATE).replace("{points}", "\n".join(warm))
+            self.session = pfdcp.Session(body, "search", self.place, leaves=vco.LEAVES)
+        try:
+            frequency, _, _, vctrl = self._run(code, vtune, vco.STOP, vco.SAVE_FROM)
+        except measure.MeasureError:
+            frequency, _, _, vctrl = self._run(code, vtune, vco.LATE_STOP, vco.LATE_FROM)
+        return float(vctrl), float(frequency)
+
+    def __call__(self, code):
+        if code not in self.points:
+            self.points[code] = self.read(code, self.vdd / 2)
+        return self.points[code][1] + self.offset
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+
+def light_curves(codes, place, vdd, known=None):
+    """{code: (vctrl, Hz)} of each band at curve_voltages on the vco bench's deck.
+
+    known may give (vctrl, Hz) of a band read at mid-rail already, as the search does, which is
+    then not read again.
+    """
+    grid = curve_voltages(vdd)
+    middle = int(np.argmin(np.abs(grid - vdd / 2)))
+    known = known or {}
+    codes = sorted(set(int(code) for code in codes))
+    wanted = [(code, index) for code in codes for index in range(len(grid)) if not (index == middle and code in known)]
+    found = dict(zip(wanted, vco.simulate([(code, grid[index]) for code, index in wanted], place)))
     curves = {}
-    for code in sorted(set(int(code) for code in codes)):
-        begin = (begins or {}).get(code)
-        points = loaded_points([(code, preset) for preset in presets], Path(place) / f"band{code}", begin=begin)
-        vctrl = np.array([point.vctrl for point in points])
+    for code in codes:
+        points = [known[code] if (code, index) not in found else (found[code, index][3], found[code, index][0])
+                  for index in range(len(grid))]
+        vctrl = np.array([point[0] for point in points])
         if np.any(np.diff(vctrl) <= 0):
-            raise measure.MeasureError(f"band {code}: the settled vctrl does not rise with the preset")
-        curves[code] = (vctrl, np.array([point.frequency for point in points]))
+            raise measure.MeasureError(f"band {code}: the vctrl read does not rise with the tuning voltage")
+        curves[code] = (vctrl, np.array([point[1] for point in points]))
     return curves
 
 
@@ -282,12 +406,17 @@ def read_impedance(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def filter_impedance(place, band, vlock, codes=(RSEL_CODE,)):
+def temperature_line(temperature):
+    """A .temp line that, placed after the corner's header, runs the deck at another temperature."""
+    return "" if temperature is None else f"\n.temp {float(temperature):g}"
+
+
+def filter_impedance(place, band, vlock, codes=(RSEL_CODE,), temperature=None):
     """{rsel code: (frequency, impedance)} at vctrl, with the oscillator, pump, filter and vwin attached."""
     codes = [int(code) for code in codes]
     if not codes or any(not 0 <= code < 8 for code in codes):
         raise ValueError(f"rsel codes {codes} outside 0 to 7")
-    text = deck.body(IMPEDANCE).replace("{control}", _impedance_control(codes, band, vlock))
+    text = deck.body(IMPEDANCE).replace("{control}", _impedance_control(codes, band, vlock)) + temperature_line(temperature)
     sim.run(text, "vctrl_impedance", place, title="vctrl_impedance", leaves=IMPEDANCE_LEAVES)
     return {code: read_impedance(Path(place) / f"impedance{code}.txt") for code in codes}
 
@@ -328,6 +457,45 @@ def deck_figures(path, leaves, place, names):
     return {name: numbers[name] for name in names}
 
 
+def lock_window_control(halvings=LOCK_HALVINGS):
+    """Control block for the lockwin deck's circuit: the threshold by a short bisection, and the cell power.
+
+    As in the lockwin bench, a 1 ns UP pulse must set wide and a 0.2 ns one must leave it clear, each
+    trial keeps the width seen at the cell, and the cell power is read under short UP and DN pulses
+    in two cycles.
+    """
+    def trial(flat):
+        return [f"alterparam flat={flat}", "reset", "tran 2p 17n 0 5p", "meas tran trial_v find v(wide) at=16.9n",
+                "meas tran trial_width trig v(up) val=$level rise=1 targ v(up) val=$level fall=1"]
+
+    lines = [".control", "let level = supply / 2", 'set level = "$&level"',
+             *trial("1n"), "let long_v = trial_v / supply", "print long_v", 'set high_width = "$&trial_width"',
+             *trial("0.2n"), "let short_v = trial_v / supply", "print short_v", 'set low_width = "$&trial_width"',
+             "set low = 0.2e-9", "set high = 1e-9", f"repeat {int(halvings)}",
+             "  let middle = ($low + $high) / 2", '  set trial = "$&middle"',
+             *[f"  {line}" for line in trial("$trial")],
+             "  if trial_v > $level", "    set high = $trial", '    set high_width = "$&trial_width"',
+             "  else", "    set low = $trial", '    set low_width = "$&trial_width"', "  end", "end",
+             "let threshold_ns = 1e9 * ($low_width + $high_width) / 2", "print threshold_ns",
+             "alterparam flat=0.2n", "alterparam dn_on=1", "alterparam period=10n", "reset", "tran 2p 30n 0 5p",
+             "meas tran cell_avg avg i(vcell) from=7n to=27n", "let cell_uw = -1e6 * cell_avg * supply",
+             "print cell_uw", ".endc"]
+    return "\n".join(lines)
+
+
+def lock_window(place):
+    """lock_win's threshold (ns) and cell power (uW) from the circuit of the lockwin deck."""
+    circuit = deck.body(LOCKWIN).split("\n.control")[0]
+    numbers = sim.values(sim.run(circuit + "\n" + lock_window_control(), "lock_window", place, leaves=["lock_win"]))
+    missing = [name for name in ("long_v", "short_v", "threshold_ns", "cell_uw") if name not in numbers]
+    if missing:
+        raise sim.SimulationError(f"lock_window: no figure {', '.join(missing)} in {place}")
+    if not (numbers["long_v"] > 0.9 and numbers["short_v"] < 0.1):
+        raise measure.MeasureError(f"lock_win reads {numbers['long_v']:.2f} vdd after 1 ns and {numbers['short_v']:.2f} "
+                                   "vdd after 0.2 ns, so its threshold is not between them")
+    return {"threshold_ns": numbers["threshold_ns"], "cell_uw": numbers["cell_uw"]}
+
+
 def pump_tables(up, down, floor=PUMP_FLOOR):
     """UP and DN currents with readings within floor of zero, past the rail a side cannot reach, set to zero."""
     tables = []
@@ -339,6 +507,46 @@ def pump_tables(up, down, floor=PUMP_FLOOR):
     return tables
 
 
+def _charge(session, skew, c1, c2):
+    """Net pump charge per cycle (C) at one source skew, as the pfdcp bench reads it, with c1 and c2 of the corner."""
+    times = [pfdcp.START + (pfdcp.WARM_CYCLES + k + 0.5) * pfdcp.PERIOD for k in range(pfdcp.CYCLES + 1)]
+    lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {times[-1] + 0.2e-9:.6e} 0 {pfdcp.MAX_STEP:.6e}"]
+    for k, moment in enumerate(times):
+        lines += [f"meas tran vctrl_{k} find v(vctrl) at={moment:.6e}", f"meas tran vc1_{k} find v(xlf.c1) at={moment:.6e}"]
+    numbers = sim.values(session.command("\n".join(lines + ["destroy all"])))
+    try:
+        return pfdcp.charge_per_cycle([numbers[f"vctrl_{k}"] for k in range(len(times))],
+                                      [numbers[f"vc1_{k}"] for k in range(len(times))], c1, c2)
+    except KeyError as missing:
+        raise sim.SimulationError(f"{session.name}: measure {missing} failed") from None
+
+
+def charge_gain(zero, point, c1, place, temperature=None):
+    """Net pump charge per second of skew (A) through the zero-charge source skew, at vctrl point.
+
+    Two transients of the pfdcp deck sit pfdcp.NEAR either side of zero. The pfdcp bench takes its
+    charge with the filter's nominal capacitors, so the charge here takes C1 as measured at this
+    corner (c1) and C2 scaled with it, since both are cap_mim_m3_1.
+    """
+    c2 = pfdcp.C2 * c1 / pfdcp.C1
+    body = deck.body(pfdcp.DECK) + temperature_line(temperature)
+    session = pfdcp.Session(body, "gain", Path(place))
+    try:
+        session.command(f"alterparam point={point:.6f}")
+        low, high = (_charge(session, skew, c1, c2) for skew in (zero - pfdcp.NEAR, zero + pfdcp.NEAR))
+    finally:
+        session.close()
+    gain = (high - low) / (2 * pfdcp.NEAR)
+    if not gain > 0:
+        raise measure.MeasureError(f"pump charge {low:.3g} C then {high:.3g} C across the zero: no gain")
+    return gain
+
+
+def crossed_temperatures(temperature):
+    """Ends of the temperature range other than the corner's own."""
+    return [end for end in TEMPERATURES if abs(end - temperature) > 1e-6]
+
+
 # CHARACTERISATION
 
 @dataclasses.dataclass(frozen=True)
@@ -346,10 +554,12 @@ class Scope:
     references: tuple
     rsel_codes: tuple
     powers: bool
+    logic: bool  # every band that the logic's search may race or choose is covered
+    crossed: bool  # filter and pump gain again at the other ends of the temperature range
 
 
-SCOPES = {"model": Scope((97.5e6, 100e6, 102.5e6), tuple(range(8)), True),
-          "loop": Scope((100e6,), (RSEL_CODE,), False)}
+SCOPES = {"model": Scope((97.5e6, 100e6, 102.5e6), tuple(range(8)), True, True, True),
+          "loop": Scope((100e6,), (RSEL_CODE,), False, False, False)}
 
 
 class Clock:
@@ -370,11 +580,64 @@ class Clock:
         return result
 
 
-def _benches(place, vdd, grid):
-    """The benches that need no band, side by side across the workers."""
-    jobs = {"phase": lambda: pfdcp.static_phase_error([vdd / 2], folder=place / "phase", details=True),
+def first_search(search, place, vdd, scope, first=FIRST_TRIAL):
+    """The first loaded point, and the project's band search for each reference shifted by its offset.
+
+    The vco bench's deck reads under 1 MHz from the loaded deck at tt and about 25 MHz below it at
+    ff_cold, where the bank's plates are still settling when either deck is read, so one loaded point
+    on the first trial band shifts the search. Returns the point and {reference: band}.
+    """
+    start, = loaded_points([(first, vdd / 2 - PUSH_GUESS)], Path(place) / "loaded")
+    search.offset = start.frequency - search.read(first, start.vctrl)[1]
+    return start, {reference: choose_band(search, reference * RATIO)[0] for reference in scope.references}
+
+
+def reference_offsets(search, chosen, place, vdd, power_reference, begin):
+    """A loaded point near the lock point of the band chosen for each reference, and its offset (Hz).
+
+    The band is read on both decks at the vctrl the loaded point settled to. The point of
+    power_reference runs long enough for the supply currents. Every point starts from begin, the
+    (tank common mode, tail level) of a loaded run before. Returns ({reference: Point}, {reference: Hz}).
+    """
+    references = list(chosen)
+
+    def point(reference):
+        code, target = chosen[reference], reference * RATIO
+        preset = float(np.clip(vdd / 2 + (target - search(code)) / PLAN_KVCO, vdd / 2 - vco.WINDOW,
+                               vdd / 2 + vco.WINDOW)) - PUSH_GUESS
+        length = (POWER_STOP, POWER_FROM, POWER_PERIODS) if reference == power_reference else ()
+        return loaded_points([(code, preset)], Path(place) / f"band{code}", *length, begin=begin)[0]
+
+    points = dict(zip(references, sim.parallel(point, references)))
+    offsets = {reference: found.frequency - search.read(chosen[reference], found.vctrl)[1]
+               for reference, found in points.items()}
+    return points, offsets
+
+
+def bands_in_use(search, offsets, scope):
+    """The band chosen for each reference with its own offset, and the bands in use for each.
+
+    For a scope that covers the logic, every band its search may end on is in use as well as the one
+    chosen. Returns ({reference: band}, {reference: [band, ...]}).
+    """
+    chosen, in_use = {}, {}
+    for reference in scope.references:
+        search.offset = offsets[reference]
+        target = reference * RATIO
+        chosen[reference], _ = choose_band(search, target)
+        ends = {chosen[reference]}
+        if scope.logic:
+            ends |= race_paths(search, target, SEARCH_DOUBT)[1]
+        in_use[reference] = sorted(ends)
+    return chosen, in_use
+
+
+def _benches(place, vdd, grid, search_job):
+    """The band search and the benches that need no band, side by side across the workers."""
+    jobs = {"search": search_job,
+            "phase": lambda: pfdcp.static_phase_error([vdd / 2], folder=place / "phase", details=True),
             "divider": lambda: divider.measure(folder=place / "divider"),
-            "lockwin": lambda: deck_figures(LOCKWIN, ["lock_win"], place / "lockwin", ["threshold_ns", "cell_uw"]),
+            "lockwin": lambda: lock_window(place / "lockwin"),
             "pump": lambda: pfdcp.pump_currents(grid, folder=place / "pump", code=ICP_CODE),
             "width": lambda: pfdcp.reset_width(folder=place / "width"),
             "vwin": lambda: deck_figures(VWIN, ["vwin"], place / "vwin", ["above_on_v", "below_on_v", "power_uw"])}
@@ -382,12 +645,27 @@ def _benches(place, vdd, grid):
     return dict(zip(names, sim.parallel(lambda name: jobs[name](), names)))
 
 
+def check_search(parameters, references):
+    """Raises when the logic's search at a reference may race a band without a reading, or end on one without a curve."""
+    for reference in references:
+        try:
+            raced, ends = race_paths(lambda code: parameters.frequency(code, parameters.vdd / 2), reference * RATIO)
+        except ValueError as error:
+            raise measure.MeasureError(f"the logic's search at {reference / 1e6:g} MHz: {error}") from None
+        short = sorted(code for code in ends if parameters.one_point(code))
+        if short:
+            raise measure.MeasureError(f"the logic's search at {reference / 1e6:g} MHz may end on band "
+                                       f"{', '.join(map(str, short))}, read at mid-rail only")
+
+
 def characterise(place, scope="model", figures=None):
     """Parameters of the loop at this run's corner from the block benches, saved as place/parameters.json.
 
-    The band search runs for each reference of the scope. Each band it visits gets two points
-    either side of mid-rail, and each band it chooses a curve from 0 V to vdd. figures, if given,
-    is filled with the figures behind the parameters and the time of each part.
+    The band search reads the vco bench's deck at mid-rail, one point a band. Each band in use gets
+    a curve on that deck, shifted by the offset that one point of the loaded deck near the lock point
+    of its reference measures, and each band that the search only visits keeps its one reading,
+    shifted by the offset of the reference whose target lies nearest. figures, if given, is filled
+    with the figures behind the parameters and the time of each part.
     """
     scope = SCOPES[scope] if isinstance(scope, str) else scope
     corner = sim.corner()
@@ -395,25 +673,48 @@ def characterise(place, scope="model", figures=None):
     figures = {} if figures is None else figures
     clock = Clock()
 
-    # Oscillator
-    midrail = MidRail(place / "search", vdd)
-    chosen = {}
-    for reference in scope.references:
-        chosen[reference], _ = clock.run(f"search_{reference / 1e6:g}", choose_band, midrail, reference * RATIO)
-    begins = {code: (points[0].common, points[-1].tail) for code, points in midrail.points.items()}
-    curves = clock.run("curves", band_curves, set(chosen.values()), place / "curves", vdd, begins)
-    band = chosen[REFERENCE_HZ] if REFERENCE_HZ in chosen else chosen[scope.references[0]]
-    lock_vctrl, kvco = lock_point(*curves[band], REFERENCE_HZ * RATIO)
-    [power_point] = clock.run("power_point", loaded_points, [(band, vdd / 2 - midrail.push)], place / "power",
-                              POWER_STOP, POWER_FROM, POWER_PERIODS, begins[band])
-
-    # Filter and the benches that need no band
-    impedances = clock.run("impedance", filter_impedance, place / "impedance", band, lock_vctrl, scope.rsel_codes)
-    filters = filter_figures(impedances)
+    # Band search and the benches that need no band
     grid = vco.curve_voltages(vdd, CURVE_STEP)
-    benches = clock.run("benches", _benches, place, vdd, grid)
+    search = Search(place / "search", vdd)
+    try:
+        benches = clock.run("search_and_benches", _benches, place, vdd, grid,
+                            lambda: first_search(search, place / "search", vdd, scope))
+        start, chosen = benches["search"]
+        power_reference = REFERENCE_HZ if REFERENCE_HZ in chosen else scope.references[0]
+        first_offset = search.offset
+
+        # Bands in use, each reference with the offset of a loaded point near its own lock point
+        points, offsets = clock.run("loaded_points", reference_offsets, search, chosen, place / "loaded", vdd,
+                                    power_reference, (start.common, start.tail))
+        chosen, in_use = clock.run("bands_in_use", bands_in_use, search, offsets, scope)
+    finally:
+        search.close()
+    searched = dict(search.points)
+    owner = {code: reference for reference in reversed(scope.references) for code in in_use[reference]}
+    light = clock.run("curves", light_curves, owner, place / "curves", vdd, searched)
+    curves = {code: (vctrl, hz + offsets[owner[code]]) for code, (vctrl, hz) in light.items()}
+    band = chosen[power_reference]
+    power_point = points[power_reference]
+    lock_vctrl, kvco = lock_point(*curves[band], power_reference * RATIO)
+
+    # Filter and pump gain at the corner, and at the other ends of the temperature range
     up, down = pump_tables(benches["pump"][1], benches["pump"][2])
-    _, skews, pump_powers, _ = benches["phase"]
+    _, skews, pump_powers, samples = benches["phase"]
+    zero = pfdcp.zero_skew(samples[0])
+    middle = float(np.interp(vdd / 2, grid, (up + down) / 2))
+    temperatures = [None] + (crossed_temperatures(corner.temp) if scope.crossed else [])
+
+    def filter_and_gain(temperature):
+        codes = scope.rsel_codes if temperature is None else (RSEL_CODE,)
+        folder = place / ("filter" if temperature is None else f"filter_{temperature:g}C")
+        fits = filter_figures(filter_impedance(folder / "impedance", band, lock_vctrl, codes, temperature))
+        c1 = (fits[RSEL_CODE] if RSEL_CODE in fits else next(iter(fits.values())))[1]
+        return fits, charge_gain(zero, vdd / 2, c1, folder / "gain", temperature)
+
+    results = clock.run("filter_and_gain", sim.parallel, filter_and_gain, temperatures)
+    filters, gain = results[0]
+    crossed = {temperature: {"filter": fits[RSEL_CODE], "charge_gain_a": charge, "pump_gain": charge / middle}
+               for temperature, (fits, charge) in zip(temperatures[1:], results[1:])}
     chain = benches["divider"]
 
     powers = {}
@@ -421,15 +722,16 @@ def characterise(place, scope="model", figures=None):
         powers = block_powers(power_point, chain["divider_power_mw"] * 1e-3, pump_powers[0] * vdd,
                               benches["lockwin"]["cell_uw"] * 1e-6, benches["vwin"]["power_uw"] * 1e-6)
 
-    # Curves: the searched points of each visited band, the whole curve of each chosen one
-    codes = sorted(set(midrail.points) | set(curves))
+    # Curves of the bands in use, and the one reading of each band visited only
+    codes = sorted(set(searched) | set(curves))
     band_vctrl, band_hz = [], []
     for code in codes:
         if code in curves:
             vctrl, hz = curves[code]
         else:
-            vctrl = [point.vctrl for point in midrail.points[code]]
-            hz = [point.frequency for point in midrail.points[code]]
+            reading = searched[code][1]
+            nearest = min(scope.references, key=lambda reference: abs(reading + offsets[reference] - reference * RATIO))
+            vctrl, hz = [searched[code][0]], [reading + offsets[nearest]]
         band_vctrl.append([float(value) for value in vctrl])
         band_hz.append([float(value) for value in hz])
 
@@ -439,21 +741,81 @@ def characterise(place, scope="model", figures=None):
         band_codes=codes, band_vctrl=band_vctrl, band_hz=band_hz,
         pump_vctrl=[float(value) for value in grid], pump_up_a=[float(value) for value in up],
         pump_dn_a=[float(value) for value in down], icp_code_measured=ICP_CODE,
-        reset_width_s=float(benches["width"]), filter_r_ohm={str(code): found[0] for code, found in filters.items()},
+        reset_width_s=float(benches["width"]), filter_r_ohm={str(code): fit[0] for code, fit in filters.items()},
         filter_c1_f=c1, filter_c2_f=c2, fb_delay_s=power_point.clock_delay + float(chain["fb_delay_s"]),
         static_phase_error_s=float(skews[0]), lock_threshold_s=benches["lockwin"]["threshold_ns"] * 1e-9,
         window_low_v=benches["vwin"]["below_on_v"], window_high_v=benches["vwin"]["above_on_v"],
-        oscillator_start_s=0.0, powers_w=powers,
+        oscillator_start_s=0.0, powers_w=powers, pump_gain=gain / middle,
         source=f"block benches at corner {corner.name}, {'signoff netlist' if 'SIGNOFF_NETLIST' in os.environ else 'schematics'}")
+    if scope.logic:
+        check_search(parameters, scope.references)
     place.mkdir(parents=True, exist_ok=True)
     parameters.save(place / "parameters.json")
 
-    figures.update({"chosen": chosen, "searched": {code: [dataclasses.asdict(point) for point in points]
-                                                   for code, points in midrail.points.items()},
-                    "push_v": midrail.push, "lock_vctrl_v": lock_vctrl, "kvco_hz_v": kvco, "filters": filters,
-                    "tank_to_clk_s": power_point.clock_delay, "clk_to_fb_s": float(chain["fb_delay_s"]),
-                    "amplitude_v": power_point.amplitude, "times": clock.parts})
+    figures.update({"chosen": chosen, "in_use": in_use, "searched": searched, "offsets": offsets,
+                    "first_offset": (start.code, first_offset),
+                    "push_v": power_point.vctrl - power_point.preset, "lock_vctrl_v": lock_vctrl, "kvco_hz_v": kvco,
+                    "filters": filters, "charge_gain_a": gain, "pump_mid_a": middle, "zero_skew_s": zero,
+                    "crossed": crossed, "tank_to_clk_s": power_point.clock_delay,
+                    "clk_to_fb_s": float(chain["fb_delay_s"]), "amplitude_v": power_point.amplitude,
+                    "times": clock.parts})
     return parameters
+
+
+# REPORT
+
+def report(parameters, figures):
+    """Prints the figures behind the parameters, and the time of each part."""
+    for reference, code in figures["chosen"].items():
+        uses = ", ".join(str(used) for used in figures["in_use"][reference])
+        print(f"# reference {reference / 1e6:g} MHz: band {code} chosen by the search, bands in use {uses}")
+        sim.emit(f"band_{reference / 1e6:g}".replace(".", "p"), code)
+    first, offset = figures["first_offset"]
+    print(f"# the loaded deck reads band {first} at mid-rail {offset / 1e6:+.2f} MHz from the vco bench's deck")
+    sim.emit("search_offset_mhz", offset / 1e6)
+    print("# read on the vco bench's deck at mid-rail: " + ", ".join(
+        f"band {code} {hz / 1e9:.5f} GHz" for code, (_, hz) in sorted(figures["searched"].items())))
+    for reference, offset in figures["offsets"].items():
+        print(f"# reference {reference / 1e6:g} MHz: the loaded deck near the lock point reads {offset / 1e6:+.2f} MHz "
+              "from the vco bench's deck")
+        sim.emit("loaded_offset_mhz", offset / 1e6)
+    for code in sorted(code for codes in figures["in_use"].values() for code in codes):
+        index = parameters.band_codes.index(code)
+        vctrl, hz = parameters.band_vctrl[index], parameters.band_hz[index]
+        print(f"# curve of band {code}: {len(vctrl)} points, {hz[0] / 1e9:.5f} GHz at {vctrl[0]:.3f} V "
+              f"to {hz[-1] / 1e9:.5f} GHz at {vctrl[-1]:.3f} V")
+        sim.emit("fit_vctrl_min_v", vctrl[0])
+        sim.emit("fit_vctrl_max_v", vctrl[-1])
+    sim.emit("lock_vctrl_v", figures["lock_vctrl_v"])
+    sim.emit("kvco_mhz_v", figures["kvco_hz_v"] / 1e6)
+    sim.emit("amplitude_v", figures["amplitude_v"])
+    sim.emit("push_mv", figures["push_v"] * 1e3)
+    for code, (r, c1, c2, zero, pole) in sorted(figures["filters"].items()):
+        print(f"# rsel {code}: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
+              f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz")
+        sim.emit("filter_zero_mhz", zero / 1e6)
+        sim.emit("filter_pole_mhz", pole / 1e6)
+    sim.emit("filter_c1_pf", parameters.filter_c1_f * 1e12)
+    sim.emit("filter_c2_pf", parameters.filter_c2_f * 1e12)
+    sim.emit("pump_up_mid_ua", float(np.interp(parameters.vdd / 2, parameters.pump_vctrl, parameters.pump_up_a)) * 1e6)
+    sim.emit("pump_dn_mid_ua", float(np.interp(parameters.vdd / 2, parameters.pump_vctrl, parameters.pump_dn_a)) * 1e6)
+    sim.emit("charge_gain_ua", figures["charge_gain_a"] * 1e6)
+    sim.emit("pump_gain", parameters.pump_gain)
+    for temperature, crossed in figures["crossed"].items():
+        r, c1, c2, zero, pole = crossed["filter"]
+        print(f"# at {temperature:g} C: rsel {RSEL_CODE} R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
+              f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz, charge gain {crossed['charge_gain_a'] * 1e6:.1f} uA, "
+              f"pump gain {crossed['pump_gain']:.3f}")
+    sim.emit("reset_width_ps", parameters.reset_width_s * 1e12)
+    sim.emit("tank_to_clk_ps", figures["tank_to_clk_s"] * 1e12)
+    sim.emit("clk_to_fb_ps", figures["clk_to_fb_s"] * 1e12)
+    sim.emit("fb_delay_ps", parameters.fb_delay_s * 1e12)
+    sim.emit("static_phase_error_ps", parameters.static_phase_error_s * 1e12)
+    sim.emit("lock_threshold_ns", parameters.lock_threshold_s * 1e9)
+    sim.emit("window_low_v", parameters.window_low_v)
+    sim.emit("window_high_v", parameters.window_high_v)
+    for name, (wall, cpu) in figures["times"].items():
+        print(f"# characterise {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
 
 
 # BENCH
@@ -466,46 +828,11 @@ def main():
     except (sim.SimulationError, measure.MeasureError, pfdcp.SearchError, ValueError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
-
-    for reference, code in figures["chosen"].items():
-        print(f"# reference {reference / 1e6:g} MHz: band {code}")
-        sim.emit(f"band_{reference / 1e6:g}".replace(".", "p"), code)
-    for code, points in sorted(figures["searched"].items()):
-        print(f"# searched band {code}: " + ", ".join(f"{point['frequency'] / 1e9:.5f} GHz at {point['vctrl']:.4f} V"
-                                                      for point in points))
-    for code in sorted(set(figures["chosen"].values())):
-        index = parameters.band_codes.index(code)
-        vctrl, hz = parameters.band_vctrl[index], parameters.band_hz[index]
-        print(f"# curve of band {code}: {len(vctrl)} points, {hz[0] / 1e9:.5f} GHz at {vctrl[0]:.3f} V "
-              f"to {hz[-1] / 1e9:.5f} GHz at {vctrl[-1]:.3f} V")
-        sim.emit("fit_vctrl_min_v", vctrl[0])
-        sim.emit("fit_vctrl_max_v", vctrl[-1])
-    sim.emit("lock_vctrl_v", figures["lock_vctrl_v"])
-    sim.emit("kvco_mhz_v", figures["kvco_hz_v"] / 1e6)
-    sim.emit("amplitude_v", figures["amplitude_v"])
-    for code, (r, c1, c2, zero, pole) in sorted(figures["filters"].items()):
-        print(f"# rsel {code}: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
-              f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz")
-        sim.emit("filter_zero_mhz", zero / 1e6)
-        sim.emit("filter_pole_mhz", pole / 1e6)
-    sim.emit("filter_c1_pf", parameters.filter_c1_f * 1e12)
-    sim.emit("filter_c2_pf", parameters.filter_c2_f * 1e12)
-    sim.emit("pump_up_mid_ua", float(np.interp(parameters.vdd / 2, parameters.pump_vctrl, parameters.pump_up_a)) * 1e6)
-    sim.emit("pump_dn_mid_ua", float(np.interp(parameters.vdd / 2, parameters.pump_vctrl, parameters.pump_dn_a)) * 1e6)
-    sim.emit("reset_width_ps", parameters.reset_width_s * 1e12)
-    sim.emit("tank_to_clk_ps", figures["tank_to_clk_s"] * 1e12)
-    sim.emit("clk_to_fb_ps", figures["clk_to_fb_s"] * 1e12)
-    sim.emit("fb_delay_ps", parameters.fb_delay_s * 1e12)
-    sim.emit("static_phase_error_ps", parameters.static_phase_error_s * 1e12)
-    sim.emit("lock_threshold_ns", parameters.lock_threshold_s * 1e9)
-    sim.emit("window_low_v", parameters.window_low_v)
-    sim.emit("window_high_v", parameters.window_high_v)
+    report(parameters, figures)
     for block, watts in parameters.powers_w.items():
         sim.emit(f"power_{block}_mw", watts * 1e3)
     if parameters.powers_w:
         sim.emit("power_sum_mw", sum(parameters.powers_w.values()) * 1e3)
-    for name, (wall, cpu) in figures["times"].items():
-        print(f"# {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
     return 0
 
 

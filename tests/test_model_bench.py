@@ -1,0 +1,172 @@
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+
+from mercer import measure, sim
+from mercer.bench import character
+from mercer.bench import model as bench
+from mercer.logic import run
+from model import loop
+from model.parameters import Parameters
+
+CASE = Parameters.load(Path(__file__).parent / "cases" / "model_typical.json")
+HOME = 27  # 3.2 GHz at mid-rail
+
+
+def _figures(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+# LOOP FIGURES
+
+def test_loop_figures_take_the_pump_gain():
+    point = bench.Point("lock 100 MHz", HOME, 0.9, 100e6, True)
+    found = bench.loop_figures(dataclasses.replace(CASE, pump_gain=0.7), point)
+    assert found["icp_a"] == pytest.approx(0.7 * 299e-6, rel=1e-4)
+    assert found["kvco_hz_v"] == pytest.approx(55e6, rel=0.02)
+    expected = loop.figures(0.7 * 299e-6, float(CASE.kvco(HOME, 0.9)), 32, 30e3, 10e-12, 0.7e-12, 100e6)
+    assert found["bandwidth_hz"] == pytest.approx(expected["bandwidth_hz"], rel=1e-9)
+    assert found["peaking_db"] == pytest.approx(expected["peaking_db"], rel=1e-9)
+    doubled = bench.loop_figures(dataclasses.replace(CASE, pump_gain=1.4), point)
+    assert doubled["crossover_hz"] > 1.6 * found["crossover_hz"]
+
+
+def test_loop_figures_use_the_reference_of_the_point():
+    slow = bench.loop_figures(CASE, bench.Point("lock", HOME, 0.9, 50e6, True))
+    fast = bench.loop_figures(CASE, bench.Point("lock", HOME, 0.9, 100e6, True))
+    assert slow["bandwidth_hz"] > fast["bandwidth_hz"]
+
+
+def test_lock_points_sit_on_each_target():
+    in_use = {reference: [character.choose_band(lambda code: CASE.frequency(code, 0.9), 32 * reference)[0]]
+              for reference in bench.REFERENCES}
+    points = bench.loop_points(CASE, in_use)
+    assert [point.band for point in points] == [in_use[reference][0] for reference in bench.REFERENCES]
+    for point in points:
+        assert CASE.frequency(point.band, point.vctrl) == pytest.approx(32 * point.reference_hz, rel=1e-9)
+        assert point.lock
+    assert points[1].band == HOME and points[1].vctrl == pytest.approx(0.9, abs=1e-3)
+
+
+def test_a_lock_point_on_a_band_read_at_one_point_raises():
+    vctrls, hzs = list(CASE.band_vctrl), list(CASE.band_hz)
+    vctrls[HOME], hzs[HOME] = [0.9], [3.2e9]
+    searched = dataclasses.replace(CASE, band_vctrl=vctrls, band_hz=hzs)
+    with pytest.raises(measure.MeasureError, match="rising tuning voltages"):
+        bench.loop_points(searched, {97.5e6: [], 100e6: [HOME], 102.5e6: []})
+
+
+def test_window_points_span_the_window_on_one_band():
+    points = bench.window_points(CASE, HOME)
+    assert [point.vctrl for point in points] == pytest.approx([0.5, 0.9, 1.3])
+    assert {point.band for point in points} == {HOME} and not any(point.lock for point in points)
+    assert {point.reference_hz for point in points} == {100e6}
+
+
+def test_crossed_parameters_take_the_filter_and_gain_of_the_other_temperature():
+    found = {"filter": (33e3, 11e-12, 0.9e-12, 0.44e6, 5.6e6), "pump_gain": 0.8}
+    other = bench.crossed(dataclasses.replace(CASE, pump_gain=0.7), 100.0, found)
+    assert other.filter(3) == (33e3, 11e-12, 0.9e-12)
+    assert other.loop_current(0.9, 3) == pytest.approx(0.8 * 299e-6, rel=1e-4)
+    assert other.kvco(HOME, 0.9) == CASE.kvco(HOME, 0.9)
+    assert "100 C" in other.corner
+    with pytest.raises(ValueError, match="rsel code 2"):
+        other.filter(2)
+
+
+# BENCH
+
+class _Run:
+    """Stand-ins for the simulations of the bench, with a record of what ran."""
+
+    def __init__(self, corner="tt", fail=None):
+        self.corner, self.fail, self.ran = corner, fail, []
+
+    def characterise(self, place, scope, figures):
+        self.ran.append(("characterise", scope))
+        if self.fail == "characterise":
+            raise measure.MeasureError("no oscillation")
+        Path(place).mkdir(parents=True, exist_ok=True)
+        parameters = dataclasses.replace(CASE, pump_gain=0.7, powers_w={"vco": 4e-3, "spine_converters": 13e-3})
+        parameters.save(Path(place) / "parameters.json")
+        figures.update({"chosen": {97.5e6: 33, 100e6: HOME, 102.5e6: 20},
+                        "in_use": {97.5e6: [33], 100e6: [HOME], 102.5e6: [20, 21]},
+                        "crossed": {-20.0: {"filter": (28e3, 10e-12, 0.7e-12, 0, 0), "pump_gain": 0.75},
+                                    100.0: {"filter": (32e3, 10e-12, 0.7e-12, 0, 0), "pump_gain": 0.65}}})
+        return parameters
+
+    def lock_time(self, parameters_json, reference, place):
+        self.ran.append(("lock_time", reference))
+        if self.fail == "lock_time":
+            raise run.BenchError("no lock at 97.50 MHz")
+        return 30e-6 + reference * 1e-13
+
+    def jitter(self, parameters, place):
+        self.ran.append(("jitter", parameters.pump_gain))
+        return HOME, 0.9, "estimate", 1.0
+
+
+def _main(monkeypatch, tmp_path, stand_in):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sim, "corner", lambda: sim.Corner(stand_in.corner, "tt", 1.8, 27.0))
+    monkeypatch.setattr(character, "characterise", stand_in.characterise)
+    monkeypatch.setattr(character, "report", lambda parameters, figures: None)
+    monkeypatch.setattr(run, "lock_time", stand_in.lock_time)
+    monkeypatch.setattr(bench.spur, "spur_dbc", lambda *arguments: -81.5)
+    monkeypatch.setattr(bench, "jitter", stand_in.jitter)
+    monkeypatch.setattr(bench.noise, "report", lambda result, wall: sim.emit("jitter_ps", 1.25))
+    return bench.main()
+
+
+def test_bench_prints_every_row_figure(monkeypatch, tmp_path, capsys):
+    stand_in = _Run()
+    assert _main(monkeypatch, tmp_path, stand_in) == 0
+    found = _figures(capsys.readouterr().out)
+    assert len(found["bandwidth_mhz"]) == len(found["peaking_db"]) == 4 + 3
+    assert len(found["kvco_lock_mhz_v"]) == 4 and min(found["kvco_lock_mhz_v"]) > 40
+    assert len(found["crossed_bandwidth_mhz"]) == len(found["crossed_peaking_db"]) == 2 * 7
+    assert found["lock_time_us"] == pytest.approx([39.75, 40.0, 40.25])
+    assert found["spur_dbc"] == [-81.5]
+    assert found["power_mw"] == pytest.approx([17.0])
+    assert found["power_vco_mw"] == pytest.approx([4.0])
+    assert "jitter_ps" not in found and not any(name == "jitter" for name, _ in stand_in.ran)
+
+
+def test_crossed_figures_follow_the_crossed_gain(monkeypatch, tmp_path, capsys):
+    assert _main(monkeypatch, tmp_path, _Run()) == 0
+    found = _figures(capsys.readouterr().out)
+    cold, hot = found["crossed_bandwidth_mhz"][:7], found["crossed_bandwidth_mhz"][7:]
+    assert all(first > second for first, second in zip(cold, hot))
+    assert all(low < middle for low, middle in zip(hot, found["bandwidth_mhz"]))
+
+
+def test_bench_estimates_jitter_at_the_slow_corner_only(monkeypatch, tmp_path, capsys):
+    stand_in = _Run(corner="ss_hot")
+    assert _main(monkeypatch, tmp_path, stand_in) == 0
+    assert _figures(capsys.readouterr().out)["jitter_ps"] == [1.25]
+    assert ("jitter", 0.7) in stand_in.ran
+
+
+@pytest.mark.parametrize("fail", ["characterise", "lock_time"])
+def test_bench_fails_when_a_part_fails(monkeypatch, tmp_path, capsys, fail):
+    assert _main(monkeypatch, tmp_path, _Run(fail=fail)) == 1
+    out = capsys.readouterr()
+    assert "model bench failed" in out.err and "power_mw" not in out.out
+
+
+def test_jitter_folds_the_pump_gain_into_the_tables(monkeypatch, tmp_path):
+    seen = {}
+
+    def estimate(parameters, band, vctrl, place):
+        seen.update(pump_gain=parameters.pump_gain, up=float(parameters.pump(0.9, 3)[0]), band=band)
+        return "result"
+
+    monkeypatch.setattr(bench.noise, "estimate", estimate)
+    band, vctrl, result, _ = bench.jitter(dataclasses.replace(CASE, pump_gain=0.7), tmp_path)
+    assert seen == {"pump_gain": 1.0, "up": pytest.approx(210e-6, rel=1e-4), "band": HOME}
+    assert band == HOME and vctrl == pytest.approx(0.9, abs=1e-3) and result == "result"
