@@ -2,6 +2,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +15,7 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
                    r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
 # Put ahead of wrdata in a control block, so that measure.read_vectors reads the file by vector name.
 WRDATA = "set wr_singlescale\nset wr_vecnames"
+MARKER = "mercer_done"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
@@ -135,6 +137,55 @@ def run(body, name, place, title=None, leaves=LEAVES, top=(), minutes=30):
     if found or done.returncode:
         raise SimulationError(f"{name}: ngspice failed in {place}: {(found or [f'exit {done.returncode}'])[0]}")
     return log
+
+
+class Session:
+    """One ngspice process fed command by command, so the search decides each step between transients."""
+
+    def __init__(self, body, name, place, leaves=LEAVES, minutes=10):
+        place.mkdir(parents=True, exist_ok=True)
+        deck = "\n".join([f"* {name}", header(), netlist(leaves), body, ".end", ""])
+        (place / f"{name}.sp").write_text(deck)
+        self.log_path = place / f"{name}.log"
+        self.log = []
+        self.name = name
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=place, env=environment(), text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.timer = threading.Timer(minutes * 60, self.process.kill)
+        self.timer.start()
+
+    def command(self, text):
+        """Send commands, wait for their output, and raise on any ngspice error."""
+        self.process.stdin.write(f"{text}\necho {MARKER}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self._write()
+                raise SimulationError(f"{self.name}: ngspice stopped, see {self.log_path}")
+            if line.strip() == MARKER:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.append(output)
+        found = [line.strip() for line in lines if ERROR.search(line)]
+        if found:
+            self._write()
+            raise SimulationError(f"{self.name}: {found[0]}")
+        return output
+
+    def _write(self):
+        self.log_path.write_text("".join(self.log))
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        finally:
+            self.timer.cancel()
+            self._write()
 
 
 def values(log):

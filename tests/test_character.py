@@ -343,7 +343,7 @@ def test_search_reads_a_late_band_again_for_longer_and_adds_the_offset(monkeypat
         return 3.2e9 - (code - 27) * 8e6 + 60e6 * (vtune - 0.9), 1.2, 2e-3, vtune + 1e-4
 
     monkeypatch.setattr(character.Search, "_run", run)
-    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: None)
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: None)
     search = character.Search(tmp_path, 1.8, offset=20e6)
     assert search(48) == pytest.approx(3.2e9 - 21 * 8e6 + 20e6)
     assert search(48) == search(48) and search(27) == pytest.approx(3.22e9)
@@ -371,7 +371,7 @@ def test_first_search_shifts_the_deck_by_one_loaded_point(monkeypatch, tmp_path)
     calls = []
     monkeypatch.setattr(character, "loaded_points", _loaded(calls))
     monkeypatch.setattr(character.Search, "_run", _light)
-    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: None)
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: None)
     search = character.Search(tmp_path, 1.8)
     start, chosen = character.first_search(search, tmp_path, 1.8, character.SCOPES["model"])
     assert calls == [([(32, pytest.approx(0.85))], (), None)]
@@ -383,7 +383,7 @@ def test_reference_offsets_read_both_decks_where_the_loaded_point_settled(monkey
     calls = []
     monkeypatch.setattr(character, "loaded_points", _loaded(calls, lift=23e6))
     monkeypatch.setattr(character.Search, "_run", _light)
-    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: None)
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: None)
     search = character.Search(tmp_path, 1.8, offset=20e6)
     points, offsets = character.reference_offsets(search, {97.5e6: 37, 100e6: 31}, tmp_path, 1.8, 100e6, (1.05, 0.6))
     assert offsets == pytest.approx({97.5e6: 23e6, 100e6: 23e6})
@@ -396,7 +396,7 @@ def test_reference_offsets_read_both_decks_where_the_loaded_point_settled(monkey
 
 def test_bands_in_use_take_the_offset_of_their_own_reference(monkeypatch, tmp_path):
     monkeypatch.setattr(character.Search, "_run", _light)
-    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: None)
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: None)
     search = character.Search(tmp_path, 1.8)
     chosen, in_use = character.bands_in_use(search, {100e6: 20e6}, character.SCOPES["loop"])
     assert chosen == {100e6: 31} and in_use == {100e6: [31]}
@@ -447,7 +447,7 @@ class _Session:
 
 def test_charge_gain_takes_the_corner_capacitors(monkeypatch, tmp_path):
     session = _Session(220e-6)
-    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: session)
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
     gain = character.charge_gain(11e-12, 0.9, 12e-12 * 1.04 / (1 + character.pfdcp.C2 / character.pfdcp.C1), tmp_path)
     assert gain == pytest.approx(220e-6, rel=1e-6) and session.closed
     assert character.charge_gain(11e-12, 0.9, 6e-12 * 1.04 / (1 + character.pfdcp.C2 / character.pfdcp.C1),
@@ -455,11 +455,11 @@ def test_charge_gain_takes_the_corner_capacitors(monkeypatch, tmp_path):
 
 
 def test_charge_gain_refuses_a_dead_pump_and_a_failed_measure(monkeypatch, tmp_path):
-    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: _Session(0.0))
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(0.0))
     with pytest.raises(MeasureError, match="no gain"):
         character.charge_gain(11e-12, 0.9, 10e-12, tmp_path)
     session = _Session(220e-6, fail=True)
-    monkeypatch.setattr(character.pfdcp, "Session", lambda *arguments, **keywords: session)
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
     with pytest.raises(sim.SimulationError, match="vc1"):
         character.charge_gain(11e-12, 0.9, 10e-12, tmp_path)
     assert session.closed

@@ -347,7 +347,7 @@ class Search:
         if self.session is None:
             warm = _code_lines(code) + [f"alterparam vtune={vtune:.6g}"] + vco.warm_up_lines(vco.STOP, vco.SAVE_FROM)
             body = deck.body(vco.TEMPLATE).replace("{points}", "\n".join(warm))
-            self.session = pfdcp.Session(body, "search", self.place, leaves=vco.LEAVES)
+            self.session = sim.Session(body, "search", self.place, leaves=vco.LEAVES)
         try:
             frequency, _, _, vctrl = self._run(code, vtune, vco.STOP, vco.SAVE_FROM)
         except measure.MeasureError:
@@ -530,7 +530,7 @@ def charge_gain(zero, point, c1, place, temperature=None):
     """
     c2 = pfdcp.C2 * c1 / pfdcp.C1
     body = deck.body(pfdcp.DECK) + temperature_line(temperature)
-    session = pfdcp.Session(body, "gain", Path(place))
+    session = sim.Session(body, "gain", Path(place), leaves=pfdcp.CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
         low, high = (_charge(session, skew, c1, c2) for skew in (zero - pfdcp.NEAR, zero + pfdcp.NEAR))

@@ -1,7 +1,5 @@
 import re
-import subprocess
 import sys
-import threading
 
 import numpy as np
 
@@ -29,7 +27,6 @@ POINTS = 5
 NEAR = 10e-12                # skews either side of the zero, where a dead zone would flatten the charge
 FAR = 100e-12                # skews where the pulse difference sets the charge
 WIDTH_STOP = START + 1.6 * PERIOD
-MARKER = "pfdcp_done"
 
 
 class SearchError(RuntimeError):
@@ -186,55 +183,6 @@ def _body(path):
     return "\n".join(line for line in path.read_text().split("\n")[1:] if line.strip().lower() != ".end")
 
 
-class Session:
-    """One ngspice process fed command by command, so the search decides each step between transients."""
-
-    def __init__(self, body, name, place, leaves=CELLS, minutes=10):
-        place.mkdir(parents=True, exist_ok=True)
-        deck = "\n".join([f"* {name}", sim.header(), sim.netlist(leaves), body, ".end", ""])
-        (place / f"{name}.sp").write_text(deck)
-        self.log_path = place / f"{name}.log"
-        self.log = []
-        self.name = name
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=place, env=sim.environment(), text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.timer = threading.Timer(minutes * 60, self.process.kill)
-        self.timer.start()
-
-    def command(self, text):
-        """Send commands, wait for their output, and raise on any ngspice error."""
-        self.process.stdin.write(f"{text}\necho {MARKER}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self._write()
-                raise sim.SimulationError(f"{self.name}: ngspice stopped, see {self.log_path}")
-            if line.strip() == MARKER:
-                break
-            lines.append(line)
-        output = "".join(lines)
-        self.log.append(output)
-        found = [line.strip() for line in lines if sim.ERROR.search(line)]
-        if found:
-            self._write()
-            raise sim.SimulationError(f"{self.name}: {found[0]}")
-        return output
-
-    def _write(self):
-        self.log_path.write_text("".join(self.log))
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
-        finally:
-            self.timer.cancel()
-            self._write()
-
-
 # STATIC PHASE ERROR
 
 def _measures(log):
@@ -271,7 +219,7 @@ def _transient(session, skew, warm=WARM_CYCLES):
 
 
 def _search(point, index, place):
-    session = Session(_body(DECK), f"point{index}", place)
+    session = sim.Session(_body(DECK), f"point{index}", place, leaves=CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
         samples, arrivals, power = [], [], None
@@ -317,7 +265,7 @@ def linearity(zero, point=None, folder=None):
     point = sim.corner().vdd / 2 if point is None else point
     place = sim.folder("pfdcp") / "linearity" if folder is None else folder
     skews = [zero - FAR, zero - NEAR, zero, zero + NEAR, zero + FAR]
-    session = Session(_body(DECK), "linearity", place)
+    session = sim.Session(_body(DECK), "linearity", place, leaves=CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
         charges = [_transient(session, skew)[0] for skew in skews]

@@ -107,7 +107,7 @@ def lock(parameters, band, vctrl, place, icp=3, rsel=3):
     Returns (skew at the pfd inputs, ripple amplitude at the reference rate, samples of the search).
     """
     period = 1 / parameters.reference_hz
-    session = pfdcp.Session(_body(), "spur", Path(place), leaves=CELLS)
+    session = sim.Session(_body(), "spur", Path(place), leaves=CELLS)
     try:
         session.command(_settings(parameters, band, vctrl, icp, rsel))
         samples, arrivals, start = [], [], None
