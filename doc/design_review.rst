@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and got only the requirements and the plan.
 Each fault below was shown with a failing case and recomputed, and the plan was changed without easing a requirement.
-A second reading of the plan added the cases R2-1 to R2-5.
+A second reading of the plan added the cases R2-1 to R2-5, and a review of the first cut added DR-11 to DR-18.
 The last column names the test or run that covers each case, and says plainly where that test is not built yet.
 
 .. list-table::
@@ -19,37 +19,37 @@ The last column names the test or run that covers each case, and says plainly wh
      - A lock detector that counts fb edges in 64-cycle windows cannot resolve a band, because one count is 50 MHz at the oscillator. A dead pump, a railed vctrl or an override six codes off still reads 64 +- 1 and shows lock. A 3-count calibration check passed a target 17 MHz beyond the slowest band.
      - blocks rows
      - Lock is judged by phase. lock_win flags UP or DN pulses wider than 0.5 ns and vwin flags vctrl outside vdd/2 +- 0.4 V. Lock needs 256 clean cycles with vctrl inside the window, loss of lock is 16 flagged cycles, vctrl outside or a missing clock. Calibration fails beyond 2 counts or without lock 10 us after release.
-     - lock_win and vwin cells and their benches. The logic bench cases (dead pump, target beyond code 63, override six codes off, 25 MHz drift) are not built yet.
+     - lock_win and vwin cells and their benches, and the logic bench's cases dead_pump, no_band (every band 17 MHz or more above the target), band_override (six codes off) and drift (25 MHz after lock).
    * - DR-02
      - When the reference stops, DN rails vctrl within a microsecond, while lock, hold and pfd_en are clocked by the missing reference, so lock stays high.
      - unsafe mode
      - A watchdog in the fb domain drops lock and pfd_en and raises hold asynchronously, and sets lol. The ref-domain flops restart through a synchroniser when the reference returns.
-     - Logic bench case with a 20 us reference outage. Not built yet.
+     - Logic bench cases with a 20 us reference outage, auto_relock 1 and 0.
    * - DR-03
      - ref sampled in the fb domain is constant in lock, because both rising edges coincide, so the watchdog would trip every few microseconds.
      - blocks a row
      - The reference crosses into the fb domain as a toggle. R2-4 tightens this to ref divided by four.
-     - Logic bench, 10^5 locked cycles with 0 and +-20 ps skew. Not built yet.
+     - Logic bench case locked_skew: 10,000 locked cycles with 0 and +-20 ps skew, where the review asked for 10^5. The longer run is not made.
    * - DR-04
      - The first race started 8 cycles after reset, before the bias and oscillator settle, lost about 90 counts at 97.5 MHz, and ended 11 counts off. Nothing checked that fb was running.
      - blocks a row
      - Wait for fb present plus 100 cycles before the first trial. An fb that never starts or stalls gives cal_fail or lol and clears busy.
-     - Logic bench cases with a late oscillator at 97.5, 100 and 102.5 MHz and with none. Not built yet.
+     - Logic bench cases late_oscillator (1 us late) and dead_oscillator.
    * - DR-05
      - Keep-if-fast search always ends on the slowest fast band, so its error is one-sided, up to a step plus a count. At ff_cold the lock point sat 69 mV outside a fixed window.
      - degrades margin
      - Keep the counts of the final band and the next slower one and choose the one nearer 512 (+-11 MHz). The window is vdd/2 +- 0.4 V at every supply, centred on the hold voltage.
-     - vwin takes its thresholds from a ladder on vdd. The pfdcp bench sweeps vdd/2 +- 0.4 V. The model runs with targets past a band edge are not built yet.
+     - vwin takes its thresholds from a ladder on vdd. The pfdcp bench sweeps vdd/2 +- 0.4 V. The model bench locks pll_ctrl around the model at 97.5, 100 and 102.5 MHz and judges the loop at every band that search can end on.
    * - DR-06
      - Icp 300 uA, R 33 kohm, C1 9 pF and C2 0.35 pF give 3.71 MHz, and the planned gain spread of x1.65 reaches 6.26 MHz, above the 6 MHz limit.
      - blocks a row
      - R 30 kohm, C1 10 pF, C2 0.38 pF, Icp 300 uA (3.4 MHz, 1.3 dB). Loop gain may span x0.6 to x1.7. The pump reference follows the filter resistor (R2-2).
-     - lf and cp cells at these values. Bandwidth and peaking at every corner and band come from the loop model, which is not built yet.
+     - lf and cp cells at these values. The model bench's loop_bandwidth and peaking rows at every corner, band in use and the window's ends and middle.
    * - DR-07
      - A ten-cycle transistor run started at the fitted 3.2 GHz point drifts 3 ps a cycle per MHz of fit error, and the fb phase after the pre-roll is not aligned to ref.
      - blocks a row
      - Measure the oscillator over the last 10 ns of the pre-roll, place the first reference edge on the fb edge seen there, and judge the difference of a plain and a 50 ps stepped run from the same start. One maximum step of a hundredth of the oscillator period in both the vco bench and the deck.
-     - The loop bench, which prints the plain run's drift, the count of every cycle and the correction sign. Model agreement waits for the model.
+     - The loop bench, which prints the plain run's drift, the count of every cycle and the correction sign, and the model_agreement row.
    * - DR-08
      - Band curves at three points understate the mid-rail gain, and the settling run leaves the window.
      - degrades margin
@@ -64,7 +64,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - Spine converters budgeted at 2 mW each cannot drive 250 fF at 1.6 GHz with their taper.
      - minor
      - 3 mW per spine converter and 1 mW per divider converter, 25.2 mW in all.
-     - The quad bench prints each converter's power. The summed power row waits for the model bench.
+     - The quad bench prints each converter's power, and the model bench sums every block's power into the power row.
    * - R2-1
      - The drawn divider and buffers are never checked as a layout. The only configuration is of kind models, so a layout with an LVS mismatch or 6 degrees of I-to-Q coupling passes every row.
      - blocks rows
@@ -74,7 +74,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - The corners pair hot with high R and cold with low R, so the mobility and resistor drifts cancel. A hot chip with low R reaches about 7 MHz and a cold one with high R about 1.8 MHz.
      - blocks a row
      - The pump reference is a voltage proportional to vdd forced across res_high_po, so Icp R of the filter keeps its value over temperature and resistor corner.
-     - The project row pump_reference_tracking holds the spread of Icp R from -20 to 100 C under 2 % at every corner (bias bench). Bandwidth rows at the crossed corners need the model and are not built yet.
+     - The project row pump_reference_tracking holds the spread of Icp R from -20 to 100 C under 2 % at every corner (bias bench), and the model bench's crossed_bandwidth and crossed_peaking rows judge the loop with the filter and pump characterised at the other end of the temperature range.
    * - R2-3
      - A band chosen cold may not hold lock hot, because the search leaves only 0.13 V of window and a loaded tank drifts more than 14 ppm/C.
      - blocks a row
@@ -84,9 +84,49 @@ The last column names the test or run that covers each case, and says plainly wh
      - In lock the fb domain samples ref/2 at a fixed phase, and where that phase sits on a transition, eight cycles without a toggle come within microseconds, so the watchdog trips on a good reference.
      - blocks a row
      - The reference enters the fb domain divided by four, so each level lasts two cycles and always has one safe sample, and fb presence in the ref domain likewise.
-     - Logic bench. Not built yet, and the rule is kept with the logic's pending row.
+     - Logic bench case locked_skew (no lol in 10,000 locked cycles at 0 and +-20 ps skew) and the reference outage cases.
    * - R2-5
      - When clr and the sample of wide share a reference phase, either the clear covers the UP pulse or erases wide before it is read, so a 1 ns error reads clean.
      - blocks a row
      - lock_win holds two detectors. The logic samples wide at the falling edge of ref and toggles clr right after it. While clr is low, one detector collects and the other is held clear, and the roles swap each cycle, so no clear overlaps a pulse.
-     - The project rows lock_win_sets and lock_win_clear (lockwin bench, a 1.0 ns and a 0.2 ns pulse under the alternating clr) at every corner. The logic that drives clr is not built yet.
+     - The project rows lock_win_sets and lock_win_clear (lockwin bench, a 1.0 ns and a 0.2 ns pulse under the alternating clr) at every corner. pll_ctrl toggles clr after each falling edge of ref, and the logic bench's lock cases assert lock through it.
+   * - DR-11
+     - In lock UP and DN are both high for the PFD's reset width (613 ps at ss_hot in the first cut), and lock_win's RC crossed its trip point 476 ps into every such pulse, so lock could never assert at ss_hot. The lock_win rows passed because they drove single UP pulses.
+     - blocks a row
+     - lock_win measures the time UP and DN differ, which is the phase error. The PFD's reset width is about 210 ps at tt, 271 ps at ss_hot and 164 ps at ff_cold.
+     - The pfdlock bench (pfd driving lock_win through real edges) with the project rows pfd_lock_win_clear (static phase error +-50 ps) and pfd_lock_win_sets (1 ns of either sign) at every corner, and the pump_linearity row of the pfdcp bench. The planted fault lock_win_dn_alone fails pfd_lock_win_sets.
+   * - DR-12
+     - The transistor run was not started in lock. Its plain run drifted -10.5 ps a cycle at tt and -20.3 at ff_cold, because slow nodes were still settling after the pre-roll.
+     - blocks a row
+     - Slow nodes start from their steady state after a quiet pre-roll, vctrl is set by a secant on the measured frequency to within 0.2 MHz of 3.2 GHz, and the first reference edge sits at the settled static phase error. locked requires the plain run's drift under 2 ps a cycle.
+     - The loop bench's project row tran_drift at every corner, and tests of locked with a drifting plain run.
+   * - DR-13
+     - Two conditions of locked could not fail: vctrl inside a fitted range of 0 V to vdd, and a correction sign that passed on a difference of 1e-15 s.
+     - degrades margin
+     - The settled vctrl must lie inside vdd/2 +- 0.4 V, and the stepped-minus-plain fb difference must exceed a fifth of the step in the right direction.
+     - Tests of locked: one count of 31, a tiny or wrong correction, an unsettled record, vctrl outside the window and a drifting plain run each give 0.
+   * - DR-14
+     - C2 as seen at vctrl is 0.62 to 0.85 pF, not 0.38 pF, and the behavioural oscillator was fitted on a bench unlike the top level.
+     - degrades margin
+     - The model takes the filter's impedance as measured at vctrl with the oscillator, pump and monitors attached, and the band curves from a deck loaded as in the top level.
+     - The characterisation's loaded deck and impedance bench. The model bench prints the measured zero and pole of every rsel code at each corner, and the loop bench's model_agreement row compares the model with the transistors.
+   * - DR-15
+     - The loop is sampled at the reference rate, so a row computed from the continuous H(s) passes a loop that misses 6 MHz, and the first cut's Kvco fell to 35 MHz/V at some lock points.
+     - degrades margin
+     - The bandwidth and peaking rows come from the sampled response, and Kvco is held at 40 MHz/V or more at every lock point.
+     - The model bench's loop_bandwidth and peaking rows at every band in use and the window's ends and middle, the project row kvco_lock, and the crossed_bandwidth and crossed_peaking rows. The review's 1.98 MHz at x0.58 was not reproduced: the model gives 2.05 MHz there.
+   * - DR-16
+     - After a reference outage the watchdog held the divide-by-four flop in reset, so the returning reference was never seen and the loop stayed on hold.
+     - unsafe mode
+     - The divide-by-four flop is reset only by the synchronised rst_n. After a watchdog trip the sequencer waits for start unless auto_relock is set.
+     - Logic bench cases with a 20 us reference outage and auto_relock 1 and 0. The C bring-up relock is not built yet.
+   * - DR-17
+     - The quad bench typed in the band of each corner, so a crossing at another temperature judged the band of the nominal one.
+     - minor
+     - The band is chosen at each run by the project's own search function and handed to the quad bench.
+     - The project row quad_band (ph0 within half a band step of 1.6 GHz) at every corner.
+   * - DR-18
+     - The CML tail mirrors use a diode of one 2 um finger against tails of 5 um fingers, so the tails run about 20 % above their stated current.
+     - minor
+     - Diodes of the tails' finger width, and the ratio restated, when the divider and converters are drawn.
+     - Not built yet: it comes with the drawn divider and converters, and is listed in signoff/pending. The power row and the quad bench's block powers will show it.
