@@ -11,12 +11,13 @@
 vsupply vdd 0 {vdd}
 vpower vpc 0 {vdd}
 ven en 0 {vdd}
-vi2 i2 0 0
-vi1 i1 0 {vdd}
-vi0 i0 0 {vdd}
-vr2 r2 0 0
-vr1 r1 0 {vdd}
-vr0 r0 0 {vdd}
+* The pump and filter run at the loop's reset codes, which mercer.bench.pfdcp writes in as icp2 to rsel0.
+vi2 i2 0 {vdd*icp2}
+vi1 i1 0 {vdd*icp1}
+vi0 i0 0 {vdd*icp0}
+vr2 r2 0 {vdd*rsel2}
+vr1 r1 0 {vdd*rsel1}
+vr0 r0 0 {vdd*rsel0}
 vhold hold 0 0
 vclr clr 0 0
 

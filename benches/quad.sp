@@ -18,7 +18,7 @@ xsinkcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=
 * OSCILLATOR NEAR 3.2 GHZ, TUNING AT MID-RAIL
 * mercer.bench.quad writes in the band that the project's band search finds for 3.2 GHz at
 * this corner and sample, so the phases are judged at the operating frequency, and the tank
-* common mode and tail level that the search's run of that band started from.
+* common mode and tail level of the search's loaded point near the lock point of the band.
 .param band={band} common={common} tail={tail}
 vtune tune 0 {vdd/2}
 rtune tune vctrl 4k
@@ -81,7 +81,8 @@ xretimedummy vdd 0 dummy 0 dummyretimed retime_ff
 * As in the search, a 10 mV kick from the operating common mode with the tail at its running level,
 * so the tank runs at the frequency that the search read.
 .ic v(ta)={common+0.01} v(tb)={common-0.01} v(xvco.tail)={tail}
-.options method=trap
+* KLU runs this deck a tenth faster than the default solver, with the same figures to every printed digit.
+.options method=trap klu
 
 .control
 set noaskquit

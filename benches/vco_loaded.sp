@@ -14,7 +14,7 @@ vdummy vdddummy 0 {vdd}
 vfilter vddfilter 0 {vdd}
 
 * CONTROLS FROM THE LOGIC
-* Band code, hold low as in lock, and rsel code 3 for the filter.
+* Band code, hold low as in lock, and an rsel code for the filter, which the characterisation sets to the loop's reset code.
 vb5 b5 0 {vdd*code5}
 vb4 b4 0 {vdd*code4}
 vb3 b3 0 {vdd*code3}

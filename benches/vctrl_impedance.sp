@@ -2,7 +2,7 @@
 .param code5=0 code4=0 code3=0 code2=0 code1=0 code0=0 vlock={vdd/2} rbit2=0 rbit1=1 rbit0=1
 
 * SUPPLY AND CONTROLS FROM THE LOGIC
-* Band code, pump code 3 and the rsel code under test, with hold and pfd_en low as in lock.
+* Band code, pump code and the rsel code under test, with hold and pfd_en low as in lock. The characterisation writes the loop's reset pump code into vi2 to vi0.
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vb5 b5 0 {vdd*code5}

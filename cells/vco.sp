@@ -1,10 +1,14 @@
 .subckt vco vdd vss ta tb vctrl b5 b4 b3 b2 b1 b0 ib
 
 * BIAS
-xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at 5 uA/um, gm/ID near 12.5 at L 0.5 (tables), long L for the mirror ratio
+xmdiode ib ib dsource vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at 5 uA/um, gm/ID near 12.5 at L 0.5 (tables), long L for the mirror ratio
+xrdiode dsource vss vss sky130_fd_pr__res_high_po w=0.35 l=6.45 $ 7.4 kohm, 114 times xrtail so that the mirror keeps its ratio
+cwdsource dsource vss 2f $ wire estimate
 xrfilter ib gate vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm, with cfilter a 2.9 MHz pole against bias noise
 xcfilter gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF filter capacitor
-xmtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=456 l=0.5 nf=114 ad=66.12 as=67.28 pd=489.06 ps=497.64 $ 114 fingers of the diode, 2.5 mA in oscillation, Vdsat 0.13 V under a 0.2 V tail node
+xmtail tail gate tsource vss sky130_fd_pr__nfet_01v8 w=456 l=0.5 nf=114 ad=66.12 as=67.28 pd=489.06 ps=497.64 $ 114 fingers of the diode, 2.5 mA in oscillation, Vdsat 0.13 V under the 0.23 V or more left above xrtail
+xrtail tsource vss vss sky130_fd_pr__res_high_po w=5.73 l=1 m=2 mult=2 $ 65 ohm, gm R near 1.9 at gm/ID 12 (tables), so noise on the gate reaches the tail current 2.9 times weaker
+cwtsource tsource vss 10f $ wire estimate
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shorts the tail node at the second harmonic
 cwtail tail vss 15f $ wire estimate
 cwgate gate vss 5f $ wire estimate

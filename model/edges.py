@@ -231,7 +231,7 @@ class Loop:
     passed, all of those at exactly `time` included.
     """
 
-    def __init__(self, parameters, band=0, icp=3, rsel=3, hold=True, pfd_en=False, vctrl=None, vc1=None):
+    def __init__(self, parameters, band, icp, rsel, hold=True, pfd_en=False, vctrl=None, vc1=None):
         self.parameters = parameters
         self.reference = Reference(parameters.reference_hz)
         self.c1, self.c2 = parameters.filter_c1_f, parameters.filter_c2_f

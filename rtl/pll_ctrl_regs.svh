@@ -23,10 +23,10 @@ localparam logic [5:0] BAND_CODE_RESET = 6'd32;
 
 localparam int LOOP_ICP_LSB = 0;
 localparam int LOOP_ICP_WIDTH = 3;
-localparam logic [2:0] LOOP_ICP_RESET = 3'd3;
+localparam logic [2:0] LOOP_ICP_RESET = 3'd4;
 localparam int LOOP_RSEL_LSB = 3;
 localparam int LOOP_RSEL_WIDTH = 3;
-localparam logic [2:0] LOOP_RSEL_RESET = 3'd3;
+localparam logic [2:0] LOOP_RSEL_RESET = 3'd4;
 
 localparam int STATUS_LOCK_LSB = 0;
 localparam int STATUS_LOCK_WIDTH = 1;

@@ -425,7 +425,7 @@ def test_check_search_needs_every_band_the_logic_may_race_or_choose():
 # PUMP GAIN
 
 class _Session:
-    """Stands in for the pfdcp session: C1 and C2 charge by gain times skew each cycle, from mid-rail."""
+    """Stands in for the pfdcp session: the pump delivers gain times the skew from 11 ps each cycle."""
 
     def __init__(self, gain, fail=False):
         self.gain, self.fail, self.name, self.skew, self.closed = gain, fail, "gain", 0.0, False
@@ -433,36 +433,50 @@ class _Session:
     def command(self, text):
         if "alterparam skew=" in text:
             self.skew = float(text.split("alterparam skew=")[1].split()[0])
-        if "meas" not in text:
+        if "integ i(vmeter)" not in text or self.fail:
             return ""
-        lines = []
-        for k in range(3):
-            volts = 0.9 + k * self.gain * (self.skew - 11e-12) / (12e-12 * 1.04)
-            lines += [f"vctrl_{k} = {volts:.12e}", f"vc1_{k} = {volts:.12e}" if not self.fail else "vc1_2 = failed"]
-        return "\n".join(lines)
+        return f"pump_charge         =  {2 * self.gain * (self.skew - 11e-12):.12e} from=  2.5e-08 to=  4.5e-08"
 
     def close(self):
         self.closed = True
 
 
-def test_charge_gain_takes_the_corner_capacitors(monkeypatch, tmp_path):
+def test_charge_gain_integrates_the_pump_charge(monkeypatch, tmp_path):
     session = _Session(220e-6)
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
-    gain = character.charge_gain(11e-12, 0.9, 12e-12 * 1.04 / (1 + character.pfdcp.C2 / character.pfdcp.C1), tmp_path)
-    assert gain == pytest.approx(220e-6, rel=1e-6) and session.closed
-    assert character.charge_gain(11e-12, 0.9, 6e-12 * 1.04 / (1 + character.pfdcp.C2 / character.pfdcp.C1),
-                                 tmp_path) == pytest.approx(110e-6, rel=1e-6)
+    gain, shift = character.charge_gain(11e-12, 0.9, tmp_path)
+    assert gain == pytest.approx(220e-6, rel=1e-6) and shift == pytest.approx(0, abs=1e-15) and session.closed
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(110e-6))
+    assert character.charge_gain(11e-12, 0.9, tmp_path)[0] == pytest.approx(110e-6, rel=1e-6)
+
+
+def test_charge_gain_gives_the_shift_of_its_own_zero(monkeypatch, tmp_path):
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(220e-6))
+    assert character.charge_gain(9e-12, 0.9, tmp_path)[1] == pytest.approx(2e-12, rel=1e-6)
+    assert character.charge_gain(14e-12, 0.9, tmp_path)[1] == pytest.approx(-3e-12, rel=1e-6)
 
 
 def test_charge_gain_refuses_a_dead_pump_and_a_failed_measure(monkeypatch, tmp_path):
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(0.0))
     with pytest.raises(MeasureError, match="no gain"):
-        character.charge_gain(11e-12, 0.9, 10e-12, tmp_path)
+        character.charge_gain(11e-12, 0.9, tmp_path)
     session = _Session(220e-6, fail=True)
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
-    with pytest.raises(sim.SimulationError, match="vc1"):
-        character.charge_gain(11e-12, 0.9, 10e-12, tmp_path)
+    with pytest.raises(sim.SimulationError, match="pump_charge"):
+        character.charge_gain(11e-12, 0.9, tmp_path)
     assert session.closed
+
+
+def test_the_meter_sits_between_the_pump_and_vctrl():
+    text = character.deck.body(character.pfdcp.DECK)
+    lines = character.metered(text).split("\n")
+    assert "vmeter pump_out vctrl 0" in lines
+    assert "xcp vpc 0 up upb dn dnb pump_out ib_cp i2 i1 i0 cp" in lines
+    assert "xlf vdd 0 vctrl r2 r1 r0 hold lf" in lines
+    with pytest.raises(ValueError):
+        character.metered(text.replace("xcp ", "xpump "))
+    with pytest.raises(ValueError):
+        character.metered(character.metered(text))
 
 
 def test_temperature_line_and_the_crossed_ends():

@@ -32,7 +32,7 @@ name = "rsel"
 lsb = 3
 width = 3
 access = "rw"
-reset = 3
+reset = 5
 about = "Filter resistor code"
 """
 
@@ -53,7 +53,9 @@ def test_headers_carry_positions_masks_and_resets(tmp_path):
     texts = generator.generate(table(tmp_path))
     assert "localparam logic [3:0] ADDR_LOOP = 4'd2;" in texts["svh"]
     assert "localparam int LOOP_RSEL_LSB = 3;" in texts["svh"]
-    assert "localparam logic [2:0] LOOP_RSEL_RESET = 3'd3;" in texts["svh"]
+    assert "localparam logic [2:0] LOOP_RSEL_RESET = 3'd5;" in texts["svh"]
+    assert "localparam logic [2:0] LOOP_ICP_RESET = 3'd3;" in texts["svh"]
+    assert "#define PLL_CTRL_LOOP_RSEL_RESET 0x5u" in texts["c"]
     assert "#define PLL_CTRL_LOOP_RSEL_MASK 0x38u" in texts["c"]
     assert "#define PLL_CTRL_LOOP_ICP_MASK 0x07u" in texts["c"]
     assert '"rsel": {"lsb": 3, "width": 3' in texts["python"]
@@ -62,7 +64,7 @@ def test_headers_carry_positions_masks_and_resets(tmp_path):
 
 def test_generated_module_follows_the_architecture():
     assert registers.ADDRESS == {"CTRL": 0, "BAND": 1, "LOOP": 2, "STATUS": 3, "BAND_FOUND": 4, "COUNT": 5}
-    assert registers.FIELDS["LOOP"]["icp"]["reset"] == 3 and registers.FIELDS["LOOP"]["rsel"]["reset"] == 3
+    assert registers.FIELDS["LOOP"]["icp"]["reset"] == 4 and registers.FIELDS["LOOP"]["rsel"]["reset"] == 4
     assert registers.FIELDS["STATUS"]["lol"]["access"] == "w1c"
 
 
@@ -70,7 +72,7 @@ def test_generated_module_follows_the_architecture():
 
 @pytest.mark.parametrize("change, message", [
     (("lsb = 3", "lsb = 2"), "overlaps"),
-    (("reset = 3\nabout = \"Filter", "reset = 9\nabout = \"Filter"), "wider than the field"),
+    (("reset = 5\nabout = \"Filter", "reset = 9\nabout = \"Filter"), "wider than the field"),
     (("access = \"rw\"\nreset = 3\nabout = \"Pump", "access = \"rx\"\nreset = 3\nabout = \"Pump"), "access"),
     (("lsb = 3", "lsb = 6"), "does not fit"),
     (("address = 2", "address = 16"), "outside the address space"),

@@ -26,14 +26,26 @@ def _figures(text):
 
 def test_loop_figures_take_the_pump_gain():
     point = bench.Point("lock 100 MHz", HOME, 0.9, 100e6, True)
-    found = bench.loop_figures(dataclasses.replace(CASE, pump_gain=0.7), point)
+    found = bench.loop_figures(dataclasses.replace(CASE, pump_gain=0.7), point, icp=3, rsel=3)
     assert found["icp_a"] == pytest.approx(0.7 * 299e-6, rel=1e-4)
     assert found["kvco_hz_v"] == pytest.approx(55e6, rel=0.02)
     expected = loop.figures(0.7 * 299e-6, float(CASE.kvco(HOME, 0.9)), 32, 30e3, 10e-12, 0.7e-12, 100e6)
     assert found["bandwidth_hz"] == pytest.approx(expected["bandwidth_hz"], rel=1e-9)
     assert found["peaking_db"] == pytest.approx(expected["peaking_db"], rel=1e-9)
-    doubled = bench.loop_figures(dataclasses.replace(CASE, pump_gain=1.4), point)
+    doubled = bench.loop_figures(dataclasses.replace(CASE, pump_gain=1.4), point, icp=3, rsel=3)
     assert doubled["crossover_hz"] > 1.6 * found["crossover_hz"]
+
+
+def test_loop_figures_take_each_code_in_its_place():
+    point = bench.Point("lock 100 MHz", HOME, 0.9, 100e6, True)
+    found = bench.loop_figures(dataclasses.replace(CASE, pump_gain=0.7), point, icp=1, rsel=6)
+    assert found["icp_a"] == pytest.approx(0.7 * 299e-6 / 2, rel=1e-4)
+    expected = loop.figures(0.7 * 299e-6 / 2, float(CASE.kvco(HOME, 0.9)), 32, 45e3, 10e-12, 0.7e-12, 100e6)
+    assert found["bandwidth_hz"] == pytest.approx(expected["bandwidth_hz"], rel=1e-9)
+    reset = bench.loop_figures(CASE, point)
+    assert reset["icp_a"] == pytest.approx(299e-6 * (bench.ICP_CODE + 1) / 4, rel=1e-4)
+    expected = loop.figures(reset["icp_a"], reset["kvco_hz_v"], 32, 15e3 + 5e3 * bench.RSEL_CODE, 10e-12, 0.7e-12, 100e6)
+    assert reset["peaking_db"] == pytest.approx(expected["peaking_db"], rel=1e-9)
 
 
 def test_loop_figures_use_the_reference_of_the_point():
@@ -71,12 +83,12 @@ def test_window_points_span_the_window_on_one_band():
 def test_crossed_parameters_take_the_filter_and_gain_of_the_other_temperature():
     found = {"filter": (33e3, 11e-12, 0.9e-12, 0.44e6, 5.6e6), "pump_gain": 0.8}
     other = bench.crossed(dataclasses.replace(CASE, pump_gain=0.7), 100.0, found)
-    assert other.filter(3) == (33e3, 11e-12, 0.9e-12)
+    assert other.filter(bench.RSEL_CODE) == (33e3, 11e-12, 0.9e-12)
     assert other.loop_current(0.9, 3) == pytest.approx(0.8 * 299e-6, rel=1e-4)
     assert other.kvco(HOME, 0.9) == CASE.kvco(HOME, 0.9)
     assert "100 C" in other.corner
-    with pytest.raises(ValueError, match="rsel code 2"):
-        other.filter(2)
+    with pytest.raises(ValueError, match=f"rsel code {bench.RSEL_CODE ^ 1}"):
+        other.filter(bench.RSEL_CODE ^ 1)
 
 
 # BENCH
@@ -134,7 +146,7 @@ def test_bench_prints_every_row_figure(monkeypatch, tmp_path, capsys):
     assert found["spur_dbc"] == [-81.5]
     assert found["power_mw"] == pytest.approx([17.0])
     assert found["power_vco_mw"] == pytest.approx([4.0])
-    assert "jitter_ps" not in found and not any(name == "jitter" for name, _ in stand_in.ran)
+    assert found["jitter_ps"] == [1.25]
 
 
 def test_crossed_figures_follow_the_crossed_gain(monkeypatch, tmp_path, capsys):
@@ -145,11 +157,16 @@ def test_crossed_figures_follow_the_crossed_gain(monkeypatch, tmp_path, capsys):
     assert all(low < middle for low, middle in zip(hot, found["bandwidth_mhz"]))
 
 
-def test_bench_estimates_jitter_at_the_slow_corner_only(monkeypatch, tmp_path, capsys):
+def test_bench_estimates_jitter_at_the_slow_and_typical_corners_only(monkeypatch, tmp_path, capsys):
     stand_in = _Run(corner="ss_hot")
     assert _main(monkeypatch, tmp_path, stand_in) == 0
     assert _figures(capsys.readouterr().out)["jitter_ps"] == [1.25]
     assert ("jitter", 0.7) in stand_in.ran
+    stand_in = _Run(corner="ff_cold")
+    assert _main(monkeypatch, tmp_path, stand_in) == 0
+    out = capsys.readouterr().out
+    assert "jitter_ps" not in _figures(out) and "not computed at ff_cold" in out
+    assert not any(name == "jitter" for name, _ in stand_in.ran)
 
 
 @pytest.mark.parametrize("fail", ["characterise", "lock_time"])
@@ -162,11 +179,12 @@ def test_bench_fails_when_a_part_fails(monkeypatch, tmp_path, capsys, fail):
 def test_jitter_folds_the_pump_gain_into_the_tables(monkeypatch, tmp_path):
     seen = {}
 
-    def estimate(parameters, band, vctrl, place):
-        seen.update(pump_gain=parameters.pump_gain, up=float(parameters.pump(0.9, 3)[0]), band=band)
+    def estimate(parameters, band, vctrl, place, icp, rsel):
+        seen.update(pump_gain=parameters.pump_gain, up=float(parameters.pump(0.9, 3)[0]), band=band, codes=(icp, rsel))
         return "result"
 
     monkeypatch.setattr(bench.noise, "estimate", estimate)
     band, vctrl, result, _ = bench.jitter(dataclasses.replace(CASE, pump_gain=0.7), tmp_path)
-    assert seen == {"pump_gain": 1.0, "up": pytest.approx(210e-6, rel=1e-4), "band": HOME}
+    assert seen == {"pump_gain": 1.0, "up": pytest.approx(210e-6, rel=1e-4), "band": HOME,
+                    "codes": (bench.ICP_CODE, bench.RSEL_CODE)}
     assert band == HOME and vctrl == pytest.approx(0.9, abs=1e-3) and result == "result"

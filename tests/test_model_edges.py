@@ -13,10 +13,11 @@ CASE = Parameters.load(Path(__file__).parent / "cases" / "model_typical.json")
 PERIOD = 10e-9
 HOME = 27  # 3.2 GHz at mid-rail
 FAST = 26  # 12 MHz above it
+CODES = {"icp": 3, "rsel": 3}  # the case's measured pump code
 
 
 def started(parameters=CASE, band=HOME, vctrl=0.9, error=20e-12):
-    loop = Loop(parameters, band=band, icp=3, rsel=3, hold=False, pfd_en=True, vctrl=vctrl)
+    loop = Loop(parameters, band=band, **CODES, hold=False, pfd_en=True, vctrl=vctrl)
     loop.place_fb(loop.reference.rise(0) + error)
     return loop
 
@@ -71,7 +72,7 @@ def test_pump_mismatch_across_the_window_moves_the_static_error():
 
 
 def test_release_from_hold_locks():
-    loop = Loop(CASE, band=HOME, hold=True, pfd_en=False)
+    loop = Loop(CASE, band=HOME, **CODES, hold=True, pfd_en=False)
     loop.advance(2e-6)
     release = loop.reference.rise(200)
     loop.advance(release)
@@ -143,7 +144,7 @@ def _searched_only(parameters, code):
 
 
 def test_a_band_read_at_one_point_runs_in_hold_and_raises_once_released():
-    loop = Loop(_searched_only(CASE, FAST), band=FAST, hold=True, pfd_en=False)
+    loop = Loop(_searched_only(CASE, FAST), band=FAST, **CODES, hold=True, pfd_en=False)
     edges = loop.advance(2e-6)
     assert len(rises(edges, "fb")) == pytest.approx(2e-6 * CASE.frequency(FAST, 0.9) / 32, abs=1)
     loop.set(hold=False, pfd_en=True)
@@ -166,7 +167,7 @@ def test_dead_pump_never_locks_and_drifts():
 
 
 def test_hold_pulls_vctrl_to_mid_rail():
-    loop = Loop(CASE, band=HOME, hold=True, pfd_en=False, vctrl=1.5)
+    loop = Loop(CASE, band=HOME, **CODES, hold=True, pfd_en=False, vctrl=1.5)
     assert loop.levels["above"] == 1
     edges = loop.advance(0.2e-6)
     assert loop.vctrl == pytest.approx(0.9 + 0.6 / math.e, abs=1e-9)
@@ -178,14 +179,14 @@ def test_hold_pulls_vctrl_to_mid_rail():
 
 
 def test_below_flag_clears_as_hold_lifts_vctrl():
-    loop = Loop(CASE, band=HOME, hold=True, pfd_en=False, vctrl=0.3)
+    loop = Loop(CASE, band=HOME, **CODES, hold=True, pfd_en=False, vctrl=0.3)
     assert loop.levels["below"] == 1
     edges = [edge for edge in loop.advance(1e-6) if edge.name == "below"]
     assert edges == [Edge(pytest.approx(0.2e-6 * math.log(0.6 / 0.4), rel=1e-9), "below", 0)]
 
 
 def test_pump_stays_off_while_pfd_en_is_low():
-    loop = Loop(CASE, band=FAST, hold=False, pfd_en=False, vctrl=0.7)
+    loop = Loop(CASE, band=FAST, **CODES, hold=False, pfd_en=False, vctrl=0.7)
     edges = loop.advance(2e-6)
     assert loop.vctrl == pytest.approx(0.7, abs=1e-12)
     assert not any(edge.name == "wide" for edge in edges)
@@ -226,13 +227,13 @@ def test_oscillator_offset_is_taken_out_by_vctrl():
 
 
 def test_late_oscillator_sends_no_fb_before_it_starts():
-    loop = Loop(dataclasses.replace(CASE, oscillator_start_s=1e-6), band=HOME)
+    loop = Loop(dataclasses.replace(CASE, oscillator_start_s=1e-6), band=HOME, **CODES)
     feedback = rises(loop.advance(1.2e-6), "fb")
     assert feedback[0] == pytest.approx(1e-6 + 16 / 3.2e9 + 75e-12, rel=1e-9)
 
 
 def test_an_oscillator_that_never_starts_sends_no_fb():
-    loop = Loop(dataclasses.replace(CASE, oscillator_start_s=math.inf), band=HOME)
+    loop = Loop(dataclasses.replace(CASE, oscillator_start_s=math.inf), band=HOME, **CODES)
     assert len(rises(loop.advance(5e-6), "fb")) == 0
     loop.reference.stop(5.05e-6)
     loop.advance(5.1e-6)
@@ -278,10 +279,10 @@ def test_edge_by_edge_matches_one_advance():
 
 def test_garbled_controls_raise():
     with pytest.raises(ValueError):
-        Loop(CASE, band=70)
+        Loop(CASE, band=70, **CODES)
     with pytest.raises(ValueError):
-        Loop(CASE, band=HOME, vctrl=math.nan)
-    loop = Loop(CASE, band=HOME)
+        Loop(CASE, band=HOME, **CODES, vctrl=math.nan)
+    loop = Loop(CASE, band=HOME, **CODES)
     with pytest.raises(ValueError):
         loop.set(rsel=9)
     loop.advance(1e-6)
@@ -300,4 +301,4 @@ def test_garbled_controls_raise():
 ])
 def test_garbled_parameters_raise(change):
     with pytest.raises(ValueError):
-        Loop(dataclasses.replace(CASE, **change), band=HOME)
+        Loop(dataclasses.replace(CASE, **change), band=HOME, **CODES)

@@ -290,7 +290,7 @@ def test_device_terminals_take_drain_and_source():
     text = "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco\nxcoil ta tb 0 coil"
     terminals = bench.device_terminals(text, ["xvco", "xcoil"])
     assert terminals["xvco.xmn1"] == ("ta", "xvco.tail")
-    assert terminals["xvco.xmtail"] == ("xvco.tail", "0")
+    assert terminals["xvco.xmtail"] == ("xvco.tail", "xvco.tsource")
     assert terminals["xcoil.r1"] == ("xcoil.mid", "tb")
 
 

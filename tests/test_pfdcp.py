@@ -161,6 +161,19 @@ def test_window_includes_both_ends():
         pfdcp.window(1.8, 1)
 
 
+def test_sample_times_of_the_search_and_the_gains():
+    assert pfdcp.sample_times(0, 1, 0.25) == pytest.approx([4.5e-9, 14.5e-9], abs=1e-15)
+    assert pfdcp.sample_times() == pytest.approx([17e-9, 27e-9, 37e-9], abs=1e-15)
+    search = pfdcp.sample_times(pfdcp.SEARCH_WARM_CYCLES, pfdcp.SEARCH_CYCLES, pfdcp.SEARCH_PHASE)
+    assert search == pytest.approx([7e-9, 17e-9, 27e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("warm, cycles, phase", [(-1, 1, 0.5), (0, 0, 0.5), (0, 1, 0.0), (0, 1, 1.0)])
+def test_sample_times_refuse_a_window_that_reads_no_cycle(warm, cycles, phase):
+    with pytest.raises(ValueError):
+        pfdcp.sample_times(warm, cycles, phase)
+
+
 def test_measures_reads_meas_lines_with_and_without_tails():
     log = ("vctrl_0              =  9.066523e-01\n"
            "ipower              =  -5.063098e-04 from=  2.700000e-08 to=  5.700000e-08\n"
@@ -271,3 +284,23 @@ def test_a_corner_run_prints_width_and_linearity(monkeypatch, capsys):
     assert ran == ["width", "linearity"]
     assert "reset_width_ps = 210" in printed
     assert printed.count("charge_gain_ratio = ") == 2
+
+
+# PUMP AND FILTER CODES
+
+def test_code_params_set_each_bit():
+    assert pfdcp.code_params(3, 3) == ".param icp2=0 icp1=1 icp0=1 rsel2=0 rsel1=1 rsel0=1"
+    assert pfdcp.code_params(4, 6) == ".param icp2=1 icp1=0 icp0=0 rsel2=1 rsel1=1 rsel0=0"
+    with pytest.raises(ValueError):
+        pfdcp.code_params(8, 3)
+    with pytest.raises(ValueError):
+        pfdcp.code_params(3, -1)
+
+
+def test_the_bench_runs_at_the_loop_codes():
+    from mercer.logic.loop_codes import ICP_CODE, RSEL_CODE
+
+    lines = pfdcp._body(pfdcp.DECK).split("\n")
+    assert lines[-1] == pfdcp.code_params(ICP_CODE, RSEL_CODE)
+    assert {"vi2 i2 0 {vdd*icp2}", "vi0 i0 0 {vdd*icp0}", "vr1 r1 0 {vdd*rsel1}"} <= set(lines)
+    assert pfdcp.pump_currents.__defaults__[-1] == ICP_CODE

@@ -145,3 +145,74 @@ def test_offset_is_twice_ph0_against_the_target_in_steps():
     assert quad.offset_steps(1.601e9, 3.2e9, 8e6) == pytest.approx(0.25)
     with pytest.raises(MeasureError):
         quad.offset_steps(1.6e9, 3.2e9, 0.0)
+
+
+class FakeSearch:
+    """The vco bench's deck, 3.5 GHz on band 0 and 10 MHz slower each band, read at mid-rail plus an offset."""
+
+    def __init__(self, place, vdd):
+        self.offset, self.closed = 0.0, False
+        self.points = {}
+
+    def __call__(self, code):
+        self.points.setdefault(code, (0.9001, 3.5e9 - 10e6 * code))
+        return self.points[code][1] + self.offset
+
+    def read(self, code, vctrl):
+        return vctrl, 3.5e9 - 10e6 * code
+
+    def close(self):
+        self.closed = True
+
+
+def _stub_bench(monkeypatch, tmp_path, first_offset, near_offset):
+    made = []
+    point = quad.character.Point
+
+    def first_search(search, place, vdd, scope):
+        made.append(search)
+        search.offset = first_offset
+        chosen, _ = quad.character.choose_band(search, quad.character.TARGET)
+        return point(32, 0.85, 0.9, 3.18e9 + first_offset, 1.1, 1.8e-10, {}, tail=0.556, common=0.973), {100e6: chosen}
+
+    def reference_offsets(search, chosen, place, vdd, power_reference, begin):
+        assert power_reference is None and begin == (0.973, 0.556)
+        code = chosen[100e6]
+        return {100e6: point(code, 0.9, 0.92, 3.5e9 - 10e6 * code + near_offset, 1.1, 1.8e-10, {}, tail=0.561,
+                             common=0.973)}, {100e6: near_offset}
+
+    monkeypatch.setattr(quad.character, "Search", FakeSearch)
+    monkeypatch.setattr(quad.character, "first_search", first_search)
+    monkeypatch.setattr(quad.character, "reference_offsets", reference_offsets)
+    monkeypatch.setattr(quad.sim, "folder", lambda bench: tmp_path)
+    monkeypatch.setattr(quad.sim, "run", lambda text, *rest: made.append(text) or LOG)
+    return made
+
+
+def test_bench_judges_the_band_chosen_with_the_offset_near_lock(monkeypatch, tmp_path, capsys):
+    made = _stub_bench(monkeypatch, tmp_path, 6e6, 3e6)
+    assert quad.main() == 0
+    printed = capsys.readouterr().out
+    # band 31 is nearer 3.2 GHz with the first offset, band 30 with the offset near lock
+    assert made[0].closed and ".param band=30 common=0.973 tail=0.561" in made[1]
+    assert "band = 30\n" in printed and "band_step_mhz = 10\n" in printed
+    # twice 1.6021 GHz lies 4.2 MHz above 3.2 GHz, 0.42 of the 10 MHz step
+    assert "ph0_offset_steps = 0.42\n" in printed
+
+
+def test_bench_keeps_the_first_band_when_the_offsets_agree(monkeypatch, tmp_path, capsys):
+    made = _stub_bench(monkeypatch, tmp_path, 6e6, 6e6)
+    assert quad.main() == 0
+    assert ".param band=31 " in made[1] and "band = 31\n" in capsys.readouterr().out
+
+
+def test_bench_fails_when_the_search_fails(monkeypatch, tmp_path, capsys):
+    made = _stub_bench(monkeypatch, tmp_path, 6e6, 3e6)
+
+    def late(*arguments):
+        raise quad.measure.MeasureError("band 32 from 0.850 V: amplitude still moving")
+
+    monkeypatch.setattr(quad.character, "reference_offsets", late)
+    assert quad.main() == 1
+    assert made[0].closed and len(made) == 1
+    assert "amplitude still moving" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from mercer import measure
 from mercer.bench import vco
 from mercer.measure import MeasureError
 
@@ -162,6 +163,30 @@ def test_control_sets_the_code_bits():
     assert "alterparam code5=1" in text and "alterparam code4=0" in text
     assert "alterparam code2=1" in text and "alterparam code1=0" in text and "alterparam code0=1" in text
     assert "alterparam vtune=0.9" in text and "wrdata point0.txt v(ta) v(tb) i(vcore) v(vctrl)" in text
+
+
+def test_control_records_ahead_of_the_window_and_carries_from_it():
+    text = vco._control([(37, 0.9), (38, 0.9)])
+    assert text.count(f"tran 3.1e-12 6.1e-09 4e-09 3.1e-12") == 2
+    assert text.count("meas tran tail_mean avg v(xvco.tail) from=4.5e-09 to=6.1e-09") == 3
+    late = vco._control([(37, 0.9)], vco.LATE_STOP, vco.LATE_FROM)
+    assert "tran 3.1e-12 1.2e-08 8.5e-09 3.1e-12" in late
+
+
+@pytest.mark.parametrize("frequency", [2.4e9, 2.7e9, 3.0e9])
+def test_the_record_holds_four_periods_of_a_slow_band_at_any_phase(frequency):
+    time = np.arange(vco.SAVE_FROM - vco.RECORD_LEAD, vco.STOP, 1e-12)
+    for phase in np.linspace(0, 2 * np.pi, 12, endpoint=False):
+        tank = 0.6 * np.sin(2 * np.pi * frequency * time + phase)
+        found, _, _ = vco.oscillation(time, tank, np.full_like(time, 2.5e-3))
+        assert found == pytest.approx(frequency, rel=1e-4)
+
+
+def test_a_record_from_the_window_alone_can_miss_an_edge_of_a_slow_band():
+    time = np.arange(vco.SAVE_FROM, vco.STOP, 1e-12)
+    shown = [len(measure.crossings(time, np.sin(2 * np.pi * 2.7e9 * time + phase), 0.0))
+             for phase in np.linspace(0, 2 * np.pi, 12, endpoint=False)]
+    assert min(shown) == 4
 
 
 def test_control_rejects_a_code_outside_the_bank():

@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -11,14 +12,13 @@ import numpy as np
 from model import loop
 from model.parameters import Parameters
 from .. import ROOT, measure, sim
+from ..logic.loop_codes import ICP_CODE, RSEL_CODE
 from . import deck, divider, pfdcp, vco
 
 REFERENCE_HZ = 100e6
 RATIO = 32
 TARGET = REFERENCE_HZ * RATIO
 BITS = 6
-ICP_CODE = 3
-RSEL_CODE = 3
 CURVE_STEP = 0.1  # inside the tuning window
 OUTSIDE_STEP = 0.2  # from the window's ends towards the rails
 TEMPERATURES = (-20.0, 100.0)  # ends of the temperature range
@@ -212,7 +212,7 @@ def loaded_deck(requests, stop=POINT_STOP, start=POINT_FROM, begin=None):
     lines = [sim.WRDATA]
     for index, (code, preset) in enumerate(requests):
         lines += _point_lines(index, code, preset, stop, start, begin if index == 0 else None, index == 0)
-    return deck.body(LOADED).replace("{control}", "\n".join(lines))
+    return with_code(deck.body(LOADED), "r", RSEL_CODE).replace("{control}", "\n".join(lines))
 
 
 def _loaded_batch(job):
@@ -406,6 +406,19 @@ def read_impedance(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
+def with_code(text, prefix, code):
+    """Deck text with the fixed sources of a 3-bit control (vi2 i2 0 ... for prefix "i") set to code.
+
+    The pfdcp, vctrl_impedance and vco_loaded decks fix the pump and filter codes in their sources, so
+    the loop's own codes are written into the text here.
+    """
+    pattern = re.compile(rf"(?im)^v{prefix}([0-2]) {prefix}\1 0 .*$")
+    if sorted(pattern.findall(text)) != ["0", "1", "2"] or not 0 <= int(code) < 8:
+        raise ValueError(f"can't set code {code} on the sources v{prefix}2 to v{prefix}0 of the deck")
+    return pattern.sub(lambda bit: f"v{prefix}{bit[1]} {prefix}{bit[1]} 0 {'{vdd}' if int(code) >> int(bit[1]) & 1 else 0}",
+                       text)
+
+
 def temperature_line(temperature):
     """A .temp line that, placed after the corner's header, runs the deck at another temperature."""
     return "" if temperature is None else f"\n.temp {float(temperature):g}"
@@ -416,7 +429,8 @@ def filter_impedance(place, band, vlock, codes=(RSEL_CODE,), temperature=None):
     codes = [int(code) for code in codes]
     if not codes or any(not 0 <= code < 8 for code in codes):
         raise ValueError(f"rsel codes {codes} outside 0 to 7")
-    text = deck.body(IMPEDANCE).replace("{control}", _impedance_control(codes, band, vlock)) + temperature_line(temperature)
+    text = with_code(deck.body(IMPEDANCE), "i", ICP_CODE).replace("{control}", _impedance_control(codes, band, vlock))
+    text += temperature_line(temperature)
     sim.run(text, "vctrl_impedance", place, title="vctrl_impedance", leaves=IMPEDANCE_LEAVES)
     return {code: read_impedance(Path(place) / f"impedance{code}.txt") for code in codes}
 
@@ -507,39 +521,45 @@ def pump_tables(up, down, floor=PUMP_FLOOR):
     return tables
 
 
-def _charge(session, skew, c1, c2):
-    """Net pump charge per cycle (C) at one source skew, as the pfdcp bench reads it, with c1 and c2 of the corner."""
+def metered(text):
+    """The pfdcp deck with a 0 V source (vmeter) between the pump's output and vctrl."""
+    pattern = re.compile(r"(?im)^(xcp(?:[ \t]+\S+){6})[ \t]+vctrl[ \t]")
+    if len(pattern.findall(text)) != 1:
+        raise ValueError("the deck has no single pump instance xcp driving vctrl")
+    return pattern.sub(lambda line: f"vmeter pump_out vctrl 0\n{line[1]} pump_out ", text)
+
+
+def _charge(session, skew):
+    """Net pump charge per cycle (C) at one source skew, integrated through vmeter between pump pulses."""
     times = [pfdcp.START + (pfdcp.WARM_CYCLES + k + 0.5) * pfdcp.PERIOD for k in range(pfdcp.CYCLES + 1)]
-    lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {times[-1] + 0.2e-9:.6e} 0 {pfdcp.MAX_STEP:.6e}"]
-    for k, moment in enumerate(times):
-        lines += [f"meas tran vctrl_{k} find v(vctrl) at={moment:.6e}", f"meas tran vc1_{k} find v(xlf.c1) at={moment:.6e}"]
-    numbers = sim.values(session.command("\n".join(lines + ["destroy all"])))
-    try:
-        return pfdcp.charge_per_cycle([numbers[f"vctrl_{k}"] for k in range(len(times))],
-                                      [numbers[f"vc1_{k}"] for k in range(len(times))], c1, c2)
-    except KeyError as missing:
-        raise sim.SimulationError(f"{session.name}: measure {missing} failed") from None
+    lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {times[-1] + 0.2e-9:.6e} 0 {pfdcp.MAX_STEP:.6e}",
+             f"meas tran pump_charge integ i(vmeter) from={times[0]:.6e} to={times[-1]:.6e}", "destroy all"]
+    numbers = sim.values(session.command("\n".join(lines)))
+    if "pump_charge" not in numbers:
+        raise sim.SimulationError(f"{session.name}: measure pump_charge failed")
+    return numbers["pump_charge"] / (len(times) - 1)
 
 
-def charge_gain(zero, point, c1, place, temperature=None):
+def charge_gain(zero, point, place, temperature=None):
     """Net pump charge per second of skew (A) through the zero-charge source skew, at vctrl point.
 
-    Two transients of the pfdcp deck sit pfdcp.NEAR either side of zero. The pfdcp bench takes its
-    charge with the filter's nominal capacitors, so the charge here takes C1 as measured at this
-    corner (c1) and C2 scaled with it, since both are cap_mim_m3_1.
+    Two transients of the pfdcp deck at the loop's icp and rsel codes sit pfdcp.NEAR either side of
+    zero, and the charge of each is the pump's output current integrated over whole cycles. The
+    filter's voltages would miss the charge still held outside C1 and C2 at the samples, which grows
+    with R. zero may come from a search at another pump code, so the shift from zero of the zero of
+    the straight line through the two charges is returned too. Returns (A, s).
     """
-    c2 = pfdcp.C2 * c1 / pfdcp.C1
-    body = deck.body(pfdcp.DECK) + temperature_line(temperature)
-    session = sim.Session(body, "gain", Path(place), leaves=pfdcp.CELLS)
+    body = metered(with_code(with_code(deck.body(pfdcp.DECK), "i", ICP_CODE), "r", RSEL_CODE))
+    session = sim.Session(body + temperature_line(temperature), "gain", Path(place), leaves=pfdcp.CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
-        low, high = (_charge(session, skew, c1, c2) for skew in (zero - pfdcp.NEAR, zero + pfdcp.NEAR))
+        low, high = (_charge(session, skew) for skew in (zero - pfdcp.NEAR, zero + pfdcp.NEAR))
     finally:
         session.close()
     gain = (high - low) / (2 * pfdcp.NEAR)
     if not gain > 0:
         raise measure.MeasureError(f"pump charge {low:.3g} C then {high:.3g} C across the zero: no gain")
-    return gain
+    return gain, -(low + high) / 2 / gain
 
 
 def crossed_temperatures(temperature):
@@ -708,13 +728,12 @@ def characterise(place, scope="model", figures=None):
         codes = scope.rsel_codes if temperature is None else (RSEL_CODE,)
         folder = place / ("filter" if temperature is None else f"filter_{temperature:g}C")
         fits = filter_figures(filter_impedance(folder / "impedance", band, lock_vctrl, codes, temperature))
-        c1 = (fits[RSEL_CODE] if RSEL_CODE in fits else next(iter(fits.values())))[1]
-        return fits, charge_gain(zero, vdd / 2, c1, folder / "gain", temperature)
+        return fits, *charge_gain(zero, vdd / 2, folder / "gain", temperature)
 
     results = clock.run("filter_and_gain", sim.parallel, filter_and_gain, temperatures)
-    filters, gain = results[0]
+    filters, gain, zero_shift = results[0]
     crossed = {temperature: {"filter": fits[RSEL_CODE], "charge_gain_a": charge, "pump_gain": charge / middle}
-               for temperature, (fits, charge) in zip(temperatures[1:], results[1:])}
+               for temperature, (fits, charge, _) in zip(temperatures[1:], results[1:])}
     chain = benches["divider"]
 
     powers = {}
@@ -756,6 +775,7 @@ def characterise(place, scope="model", figures=None):
                     "first_offset": (start.code, first_offset),
                     "push_v": power_point.vctrl - power_point.preset, "lock_vctrl_v": lock_vctrl, "kvco_hz_v": kvco,
                     "filters": filters, "charge_gain_a": gain, "pump_mid_a": middle, "zero_skew_s": zero,
+                    "gain_zero_shift_s": zero_shift,
                     "crossed": crossed, "tank_to_clk_s": power_point.clock_delay,
                     "clk_to_fb_s": float(chain["fb_delay_s"]), "amplitude_v": power_point.amplitude,
                     "times": clock.parts})
@@ -799,6 +819,8 @@ def report(parameters, figures):
     sim.emit("filter_c2_pf", parameters.filter_c2_f * 1e12)
     sim.emit("pump_up_mid_ua", float(np.interp(parameters.vdd / 2, parameters.pump_vctrl, parameters.pump_up_a)) * 1e6)
     sim.emit("pump_dn_mid_ua", float(np.interp(parameters.vdd / 2, parameters.pump_vctrl, parameters.pump_dn_a)) * 1e6)
+    print(f"# pump gain at icp {ICP_CODE} and rsel {RSEL_CODE}: its zero lies "
+          f"{figures['gain_zero_shift_s'] * 1e12:+.2f} ps from the pfdcp search's zero")
     sim.emit("charge_gain_ua", figures["charge_gain_a"] * 1e6)
     sim.emit("pump_gain", parameters.pump_gain)
     for temperature, crossed in figures["crossed"].items():

@@ -8,6 +8,7 @@ import numpy as np
 
 from model import edges
 from .. import measure, sim
+from ..logic.loop_codes import ICP_CODE, RSEL_CODE
 from . import character, loop_measure, vco
 from .loop_measure import RATIO
 
@@ -15,8 +16,6 @@ REFERENCE = 100e6
 TARGET = REFERENCE * RATIO
 EDGE = 40e-12
 SOURCE_OHMS = 100
-ICP_CODE = 3
-RSEL_CODE = 3
 
 SETTLE_STOP = 4e-6
 SETTLE_MAX_STEP = 200e-12

@@ -6,14 +6,14 @@ from pathlib import Path
 from model import loop
 from .. import measure, sim
 from ..logic import run
+from ..logic.loop_codes import ICP_CODE, RSEL_CODE
 from . import character, noise, pfdcp, spur
 
 REFERENCES = (97.5e6, 100e6, 102.5e6)
 WINDOW = 0.4  # the tuning window is vdd/2 +- this
-ICP_CODE = character.ICP_CODE
-RSEL_CODE = character.RSEL_CODE
-# The jitter rows hold at ss_hot only, so the estimate, about a minute and a half of CPU time, runs there alone.
-JITTER_CORNERS = ("ss_hot",)
+# The jitter rows hold at ss_hot. The estimate, about a minute and a half of CPU time, also runs at tt,
+# because a bench run by signoff sim at tt (make typical) is judged on every row it holds.
+JITTER_CORNERS = ("tt", "ss_hot")
 
 
 # LOOP POINTS
@@ -92,7 +92,7 @@ def jitter(parameters, place):
     """The random-jitter estimate at the 100 MHz lock point, with the pump gain folded into the pump tables."""
     band, vctrl = noise.lock_point(parameters, parameters.ratio * parameters.reference_hz)
     started = time.monotonic()
-    result = noise.estimate(parameters.gain_in_tables(), band, vctrl, place)
+    result = noise.estimate(parameters.gain_in_tables(), band, vctrl, place, ICP_CODE, RSEL_CODE)
     return band, vctrl, result, time.monotonic() - started
 
 
@@ -143,8 +143,8 @@ def main():
                   f"at {vctrl:.4f} V, Icp taken with the pump gain {parameters.pump_gain:.3f}")
             noise.report(result, wall)
         else:
-            print(f"# random jitter estimate not computed at {corner.name}: its rows hold at "
-                  f"{', '.join(JITTER_CORNERS)} only")
+            print(f"# random jitter estimate not computed at {corner.name}: it runs at "
+                  f"{', '.join(JITTER_CORNERS)} only, and its rows hold at ss_hot")
     except (sim.SimulationError, measure.MeasureError, pfdcp.SearchError, noise.NoiseError, run.BenchError,
             ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

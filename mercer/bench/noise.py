@@ -9,6 +9,7 @@ import numpy as np
 
 from model import loop, noise
 from .. import ROOT, measure, sim
+from ..logic.loop_codes import ICP_CODE, RSEL_CODE
 
 ISF_DECK = ROOT / "benches" / "isf.sp"
 EDGE_DECK = ROOT / "benches" / "feedback_edges.sp"
@@ -734,7 +735,7 @@ class Estimate:
     details: dict
 
 
-def estimate(parameters, band, vctrl, place, icp=3, rsel=3):
+def estimate(parameters, band, vctrl, place, icp=ICP_CODE, rsel=RSEL_CODE):
     """Random-jitter estimate from .noise and the impulse sensitivity at this run's corner.
 
     ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an
@@ -821,7 +822,7 @@ def estimate(parameters, band, vctrl, place, icp=3, rsel=3):
     return Estimate(offsets, densities, jitter, isf, details)
 
 
-def jitter(parameters, band, vctrl, place, icp=3, rsel=3):
+def jitter(parameters, band, vctrl, place, icp=ICP_CODE, rsel=RSEL_CODE):
     """Integrated random jitter estimate, 10 kHz to 40 MHz: {source: s rms, "total": s rms}."""
     return estimate(parameters, band, vctrl, place, icp, rsel).jitter
 

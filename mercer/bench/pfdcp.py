@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from .. import ROOT, sim
+from ..logic.loop_codes import ICP_CODE, RSEL_CODE
 
 DECK = ROOT / "benches" / "pfdcp.sp"
 CELLS = ["pfd", "cp", "lf", "bias", "lock_win"]
@@ -15,8 +16,11 @@ START = 2e-9
 # The gains are read in the third and fourth cycles, because vctrl walks off the point with a large charge and
 # the charge of a cycle follows it. Near the zero vctrl holds still, so the search reads the second and third.
 WARM_CYCLES = 1
-SEARCH_WARM_CYCLES = 0
 CYCLES = 2                   # cycles over which the net charge is read
+PHASE = 0.5                  # of a period after the pulses, where the charge is sampled
+SEARCH_WARM_CYCLES = 0
+SEARCH_CYCLES = 2
+SEARCH_PHASE = 0.5
 MAX_STEP = 100e-12           # quiet stretches only, the truncation control sets the steps at the pump's edges
 STEPS = 12                   # bound of the skew search
 RESOLUTION = 0.1e-12         # search stops once the zero is known this well
@@ -179,8 +183,17 @@ def charge_gains(skews, charges):
 
 # NGSPICE SESSION
 
+def code_params(icp=ICP_CODE, rsel=RSEL_CODE):
+    """The .param line that sets the deck's pump and filter code bits."""
+    if not (0 <= icp < 8 and 0 <= rsel < 8):
+        raise ValueError(f"icp code {icp} or rsel code {rsel} outside 0 to 7")
+    bits = [f"{name}{bit}={code >> bit & 1}" for name, code in (("icp", icp), ("rsel", rsel)) for bit in (2, 1, 0)]
+    return ".param " + " ".join(bits)
+
+
 def _body(path):
-    return "\n".join(line for line in path.read_text().split("\n")[1:] if line.strip().lower() != ".end")
+    lines = [line for line in path.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
+    return "\n".join(lines + [code_params()])
 
 
 # STATIC PHASE ERROR
@@ -191,12 +204,14 @@ def _measures(log):
             re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", log)}
 
 
-def _sample_times(warm=WARM_CYCLES):
-    return [START + (warm + k + 0.5) * PERIOD for k in range(CYCLES + 1)]
+def sample_times(warm=WARM_CYCLES, cycles=CYCLES, phase=PHASE):
+    """Times (s) at which the filter charge is sampled, once a cycle, phase periods after the pulses."""
+    if warm < 0 or cycles < 1 or not 0 < phase < 1:
+        raise ValueError(f"{cycles} cycles after {warm} warm ones at phase {phase} can't be read")
+    return [START + (warm + k + phase) * PERIOD for k in range(cycles + 1)]
 
 
-def _transient(session, skew, warm=WARM_CYCLES):
-    times = _sample_times(warm)
+def _transient(session, skew, times):
     stop = times[-1] + 0.2e-9
     lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {stop:.6e} 0 {MAX_STEP:.6e}"]
     for k, time in enumerate(times):
@@ -223,9 +238,10 @@ def _search(point, index, place):
     try:
         session.command(f"alterparam point={point:.6f}")
         samples, arrivals, power = [], [], None
+        search_times = sample_times(SEARCH_WARM_CYCLES, SEARCH_CYCLES, SEARCH_PHASE)
         for _ in range(STEPS):
             skew = next_skew(samples)
-            charge, power, arrival = _transient(session, skew, SEARCH_WARM_CYCLES)
+            charge, power, arrival = _transient(session, skew, search_times)
             samples.append((skew, charge))
             arrivals.append(arrival)
             if converged(samples):
@@ -268,7 +284,7 @@ def linearity(zero, point=None, folder=None):
     session = sim.Session(_body(DECK), "linearity", place, leaves=CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
-        charges = [_transient(session, skew)[0] for skew in skews]
+        charges = [_transient(session, skew, sample_times())[0] for skew in skews]
     finally:
         session.close()
     return charge_gains(skews, charges)
@@ -327,7 +343,7 @@ def _pump_control(points, code):
     return "\n".join(lines + [".endc"])
 
 
-def pump_currents(points=None, folder=None, code=3):
+def pump_currents(points=None, folder=None, code=ICP_CODE):
     """UP and DN currents (A, both positive) of the pump alone at each vctrl point, held by a source.
 
     Points default to 0 V to vdd in 0.1 V steps. Returns (points, up, dn) arrays.

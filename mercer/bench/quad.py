@@ -58,28 +58,51 @@ def offset_steps(ph0_hz, target_hz, step_hz):
     return abs(2 * ph0_hz - target_hz) / step_hz
 
 
+def search_band(search, place, vdd):
+    """The project's band search for 100 MHz on the vco bench's deck, as the characterisation runs it.
+
+    One loaded point on band 32 shifts the search, and one near the lock point of the band it chooses
+    gives the offset of the final choice, because at ff_cold the offset falls by about 3 MHz, a third
+    of a band step, from band 32 to the bands near 3.2 GHz. The search's ngspice session is closed
+    before this returns, so that its time is counted as the search's. Returns the band and the two
+    loaded points.
+    """
+    scope = character.SCOPES["loop"]
+    try:
+        start, chosen = character.first_search(search, place, vdd, scope)
+        points, offsets = character.reference_offsets(search, chosen, place / "loaded", vdd, None,
+                                                      (start.common, start.tail))
+        chosen, _ = character.bands_in_use(search, offsets, scope)
+    finally:
+        search.close()
+    return chosen[character.REFERENCE_HZ], start, points[character.REFERENCE_HZ]
+
+
 def main():
     vdd = sim.corner().vdd
     place = sim.folder("quad")
     clock = character.Clock()
+    search = character.Search(place / "search", vdd)
     try:
-        midrail = character.MidRail(place / "search", vdd, pair=False)
-        band, known = clock.run("search", character.choose_band, midrail, character.TARGET)
+        band, start, near = clock.run("search", search_band, search, place / "search", vdd)
+        known = {code: search(code) for code in search.points}
         step = band_step(known, band)
-        start = midrail.points[band][-1]
-        log = clock.run("deck", sim.run, quad_deck(band, start.common, start.tail), "quad", place, "quad", LEAVES)
+        log = clock.run("deck", sim.run, quad_deck(band, near.common, near.tail), "quad", place, "quad", LEAVES)
         figures = quad_figures(log)
     except (sim.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"quad bench failed: {error}", file=sys.stderr)
         return 1
 
+    for point in (start, near):
+        print(f"# loaded deck on band {point.code} at {point.vctrl:.4f} V: {point.frequency / 1e9:.5f} GHz")
+    print(f"# offset from the vco bench's deck near the lock point: {search.offset / 1e6:+.2f} MHz")
     for code, frequency in sorted(known.items()):
-        print(f"# searched band {code}: {frequency / 1e9:.5f} GHz at mid-rail")
+        print(f"# searched band {code}: {frequency / 1e9:.5f} GHz at mid-rail, shifted")
     for name, (wall, cpu) in clock.parts.items():
         print(f"# {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
     sim.emit("band", band)
     sim.emit("band_step_mhz", step / 1e6)
-    sim.emit("search_vctrl_offset_mv", midrail.offset(band) * 1e3)
+    sim.emit("search_vctrl_offset_mv", abs(search.points[band][0] - vdd / 2) * 1e3)
     ph0 = figures["ph0_frequency_ghz"][0] * 1e9
     sim.emit("ph0_offset_steps", offset_steps(ph0, character.TARGET, step))
     for name, values in figures.items():

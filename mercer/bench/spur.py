@@ -6,6 +6,7 @@ import numpy as np
 from scipy import special
 
 from .. import ROOT, measure, sim
+from ..logic.loop_codes import ICP_CODE, RSEL_CODE
 from . import pfdcp
 from .noise import UNSOLVED
 
@@ -101,7 +102,7 @@ def _measures(session, skew, cycles, period, waveform=None):
     return pfdcp.charge_per_cycle(v_ctrl, v_c1), arrival, times
 
 
-def lock(parameters, band, vctrl, place, icp=3, rsel=3):
+def lock(parameters, band, vctrl, place, icp=ICP_CODE, rsel=RSEL_CODE):
     """Zero-charge skew at the lock point by the pfdcp bench's search, then the ripple at that skew.
 
     Returns (skew at the pfd inputs, ripple amplitude at the reference rate, samples of the search).
@@ -130,7 +131,7 @@ def lock(parameters, band, vctrl, place, icp=3, rsel=3):
     return zero + pfdcp.input_offset([skew for skew, _ in samples], arrivals), amplitude, samples
 
 
-def spur_dbc(parameters, place, icp=3, rsel=3):
+def spur_dbc(parameters, place, icp=ICP_CODE, rsel=RSEL_CODE):
     """Reference spur (dBc at the oscillator) from the transistor pfd, cp and lf in lock and the measured Kvco."""
     from .noise import lock_point
 

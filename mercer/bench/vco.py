@@ -15,6 +15,10 @@ WINDOW_POINTS = 5
 MAX_STEP = 3.1e-12  # a hundredth of the period at 3.2 GHz
 STOP = 6.1e-9
 SAVE_FROM = 4.5e-9  # the tank settles within 1 MHz 4.5 ns after its start at ff_cold
+# Four periods of a 2.7 GHz band take 1.5 ns, so from 4.5 ns on some runs showed four rising edges, not five,
+# and ran again for 12 ns. Each run is recorded from half a nanosecond earlier, which holds five edges down to
+# 2.4 GHz, while the tail level handed on is still averaged from SAVE_FROM.
+RECORD_LEAD = 0.5e-9
 PERIODS = 4
 LATE_STOP = 12e-9
 LATE_FROM = 9e-9
@@ -156,7 +160,7 @@ def _control(points, stop=STOP, start=SAVE_FROM):
         lines += _code_lines(code) + [f"alterparam vtune={vctrl:.6g}"]
         if index == 0:
             lines += warm_up_lines(stop, start)
-        lines += ["reset", f"tran {MAX_STEP:g} {stop:g} {start:g} {MAX_STEP:g}",
+        lines += ["reset", f"tran {MAX_STEP:g} {stop:g} {start - RECORD_LEAD:g} {MAX_STEP:g}",
                   f"wrdata point{index}.txt v(ta) v(tb) i(vcore) v(vctrl)", *carry_lines(start, stop), "destroy all"]
     return "\n".join(lines)
 

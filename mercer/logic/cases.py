@@ -12,6 +12,7 @@ from model.parameters import Parameters
 from . import expect
 from .apb import Apb
 from .harness import Harness
+from .loop_codes import ICP_CODE, RSEL_CODE
 
 CASES = ROOT / "tests" / "cases"
 TYPICAL = CASES / "model_typical.json"
@@ -62,7 +63,7 @@ class Bench:
         Clock(dut.pclk, PCLK_NS, unit="ns").start()
         await ReadOnly()
 
-        loop = Loop(self.parameters, band=RESET_BAND, icp=3, rsel=3, hold=True, pfd_en=False)
+        loop = Loop(self.parameters, band=RESET_BAND, icp=ICP_CODE, rsel=RSEL_CODE, hold=True, pfd_en=False)
         if self.reference_hz != self.parameters.reference_hz:
             loop.reference.shift(0.0, self.reference_hz - self.parameters.reference_hz)
         self.harness = Harness(dut, loop)
@@ -342,9 +343,10 @@ async def write_during_search(dut):
         nearest = expect.nearest_bands(typical, typical.reference_hz)[0]
         written = (nearest + 1) % 64
         await bench.apb.write("BAND", code=written)
-        await bench.apb.write("LOOP", icp=4, rsel=2)
+        codes = ((ICP_CODE + 1) % 8, (RSEL_CODE + 6) % 8)  # neither equals its reset code
+        await bench.apb.write("LOOP", icp=codes[0], rsel=codes[1])
         await pause(200e-9)
-        assert (dut.icp.value.to_unsigned(), dut.rsel.value.to_unsigned()) == (4, 2), "LOOP did not reach icp and rsel"
+        assert (dut.icp.value.to_unsigned(), dut.rsel.value.to_unsigned()) == codes, "LOOP did not reach icp and rsel"
         assert (await bench.apb.read("STATUS"))["busy"], "the write stopped the search"
 
         found = await bench.locked_band(record)

@@ -21,8 +21,8 @@ FIELDS = {
         "code": {"lsb": 0, "width": 6, "access": "rw", "reset": 32, "signed": False},
     },
     "LOOP": {
-        "icp": {"lsb": 0, "width": 3, "access": "rw", "reset": 3, "signed": False},
-        "rsel": {"lsb": 3, "width": 3, "access": "rw", "reset": 3, "signed": False},
+        "icp": {"lsb": 0, "width": 3, "access": "rw", "reset": 4, "signed": False},
+        "rsel": {"lsb": 3, "width": 3, "access": "rw", "reset": 4, "signed": False},
     },
     "STATUS": {
         "lock": {"lsb": 0, "width": 1, "access": "ro", "reset": 0, "signed": False},

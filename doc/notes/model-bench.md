@@ -5,7 +5,7 @@
 | Figure | How |
 |---|---|
 | lock_time_us | pll_ctrl in Icarus through cocotb around model.edges.Loop, reset release to lock, at 97.5, 100 and 102.5 MHz |
-| bandwidth_mhz, peaking_db | model.loop.figures sampled at the reference rate, at the lock point of every band in use and at vdd/2 - 0.4, vdd/2 and vdd/2 + 0.4 V on the band chosen for 100 MHz, with icp code 3 and rsel code 3 |
+| bandwidth_mhz, peaking_db | model.loop.figures sampled at the reference rate, at the lock point of every band in use and at vdd/2 - 0.4, vdd/2 and vdd/2 + 0.4 V on the band chosen for 100 MHz, at LOOP's reset codes in pll_ctrl's register table |
 | kvco_lock_mhz_v | slope of the band curve at each lock point |
 | crossed_bandwidth_mhz, crossed_peaking_db | the same points with R, C1, C2 and the pump gain characterised at the other end of the temperature range (both ends at tt), the corner's curves otherwise |
 | jitter_ps | mercer.bench.noise estimate from .noise and the impulse sensitivity, 10 kHz to 40 MHz, at the 100 MHz lock point, ss_hot only |
@@ -22,29 +22,29 @@ The bench saves time in four ways, each a choice and not a loss of a judged figu
 
 ## Results
 
-Model on schematic parameters (`signoff sim signoff/mercer_quad.toml model --corner CORNER`, MERCER_JOBS=2). The jitter figure is an estimate from .noise and the impulse sensitivity.
+Model on schematic parameters at icp 4 and rsel 4 (`signoff sim signoff/mercer_quad.toml model --corner CORNER`). The jitter figure is an estimate from .noise and the impulse sensitivity.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lock_time (us), 97.5, 100, 102.5 MHz | at most 50 | 36.99, 35.30, 34.33 | 36.79, 35.80, 34.31 | 36.05, 36.25, 35.50 |
-| loop_bandwidth (MHz), lowest and highest | 2 to 6 | 2.18, 3.39 | 1.71, 3.55 | 1.94, 2.56 |
-| peaking (dB), highest | at most 2.5 | 2.17 | 2.12 | 2.90 |
-| kvco_lock (MHz/V), lowest and highest | 40 to 75 | 62.7, 70.4 | 61.1, 70.7 | 53.1, 59.1 |
-| crossed_bandwidth (MHz), lowest and highest | 2 to 6 | 2.22, 3.73 | 1.95, 4.05 | 2.50, 3.40 |
-| crossed_peaking (dB), highest | at most 2.5 | 2.15 | 1.94 | 2.30 |
-| jitter (ps rms, estimate) | at most 1.5 | not computed | 2.09 | not computed |
-| reference_spur (dBc) | at most -40 | -87.0 | -87.0 | -88.3 |
-| power (mW) | at most 35, tt | 26.88 | 24.58 | 31.35 |
+| lock_time (us), 97.5, 100, 102.5 MHz | at most 50 | 36.71, 35.65, 34.68 | 37.20, 36.52, 34.30 | 36.63, 35.67, 34.84 |
+| loop_bandwidth (MHz), lowest and highest | 2 to 6 | 2.98, 4.59 | 2.38, 4.47 | 2.60, 3.33 |
+| peaking (dB), highest | at most 2.5 | 1.68 | 1.62 | 2.24 |
+| kvco_lock (MHz/V), lowest and highest | 40 to 75 | 63.3, 71.6 | 62.9, 68.5 | 52.8, 59.0 |
+| crossed_bandwidth (MHz), lowest and highest | 2 to 6 | 3.10, 4.77 | 2.85, 5.19 | 3.35, 4.30 |
+| crossed_peaking (dB), highest | at most 2.5 | 1.63 | 1.88 | 1.83 |
+| jitter (ps rms, estimate) | at most 1.5 | not computed | 1.62 | not computed |
+| reference_spur (dBc) | at most -40 | -86.1 | -86.3 | -106.0 |
+| power (mW) | at most 35, tt | 26.88 | 24.57 | 31.28 |
 
-The bandwidth and peaking misses are in the note on the loop gain at the window's ends. The jitter estimate rose from 1.80 ps, which it gave with the pump tables as the loop current, because the lower loop gain leaves more of the oscillator's tail noise (see the note on the tail current noise) inside the band. At ss_hot the oscillator gives 1.764 ps of it and the bias 1.071 ps.
+The note on the loop gain at the window's ends has the codes behind the bandwidth and peaking rows. The jitter estimate fell from 2.09 ps at icp 3 and rsel 3, because the wider loop leaves less of the oscillator's tail noise (see the note on the tail current noise) inside the band, but it still misses its row. At ss_hot the oscillator gives 1.366 ps of it and the bias 0.814 ps. The pfd and cp power in the sum is still read at the pfdcp bench's pump code 3.
 
 ## Run time
 
 | Part, CPU seconds (wall) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| characterisation | 381 (212) | 409 (219) | 561 (311) |
-| lock times and spur, side by side | 80 (67) | 67 (47) | 70 (55) |
-| jitter estimate | | 89 (70) | |
-| whole bench, as `time` gave it | 465 (282) | 569 (339) | 635 (369) |
+| characterisation | 484 (493) | 468 (188) | 722 (328) |
+| lock times and spur, side by side | 92 (95) | 99 (81) | 213 (196) |
+| jitter estimate | | 113 (90) | |
+| whole bench, as `time` gave it | 580 (591) | 685 (362) | 940 (527) |
 
-Each corner ran alone on two cores while other benches shared the machine.
+tt ran on one core beside the loop bench, and ss_hot and ff_cold on three cores (MERCER_JOBS), while other benches shared the machine.

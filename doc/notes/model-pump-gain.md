@@ -18,6 +18,8 @@ The pfdcp bench reads that charge from the filter voltages with the capacitors' 
 
 ## Fix
 
+The charge is now read from the pump's output current, not from the filter voltages, because the voltages read low at rsel 4 (see the note on the pump gain read low from the filter's voltages). The figures below are from the earlier method at icp 3 and rsel 3.
+
 The parameters carry pump_gain, the net charge per second of skew within 10 ps of the zero over the mean of UP and DN at mid-rail. The characterisation measures it with two transients of the pfdcp deck at the zero-charge skew plus and minus 10 ps, and takes the charge with C1 as fitted to the impedance at vctrl and C2 scaled with it. The edge model scales every pump pulse by it, and the model bench takes Icp near lock as the mean of UP and DN times pump_gain. The tables keep the DC currents, which set the static error through the difference of UP and DN. A case file without pump_gain loads with 1.0.
 
 | Corner | DC UP and DN at mid-rail | Charge gain near the zero | pump_gain |

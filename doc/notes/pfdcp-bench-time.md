@@ -58,3 +58,38 @@ Each column pair is `signoff sim signoff/mercer_quad.toml pfdcp --corner C --sam
 up_ua and dn_ua did not move, and pfd_cp_power_mw moved by under 0.0001 mW.
 
 A mismatch sample, run as `python3 -m mercer.bench.pfdcp` with the header and netlist of sample 1 and one worker, took 568 CPU-seconds before and 172 now. Its signed errors were -46.99, -34.41, -17.37, -17.31 and -39.62 ps before and -47.02, -34.47, -17.45, -17.40 and -39.62 ps now. The 10-sample run (`signoff sim signoff/mercer_quad.toml pfdcp --corner tt --samples 10 -j 2`, MERCER_JOBS=1) took 14 min 19 s and 1539 CPU-seconds with its nominal run, 130 to 162 s of wall time a sample on one worker, and its worst value is 47.02 ps at sample 1 against the specification's 50 ps.
+
+## A one-cycle search, tried and left out
+
+We tried a search that reads the second cycle alone, sampled a quarter period after the pulses (4.5 and 14.5 ns), so that its transients stop at 14.7 ns instead of 27.2 ns. A transient then took 5.1 s instead of 8.6 s, and the 10-sample run (`signoff sim signoff/mercer_quad.toml pfdcp --corner tt --samples 10 -j 1`, MERCER_JOBS=1, schematic) took 976 CPU-seconds instead of 1408. At the corners the signed errors stayed within 0.19 ps of the table above, and the worst sample moved from 47.02 to 47.04 ps. The other samples moved by up to 1.07 ps (0.42 ps rms over the 50 values), so the search still reads the second and third cycles.
+
+Under mismatch the zero-charge skew is still moving from one cycle to the next. At sample 3, 0.7 V, the source skew of zero charge read from each window of one run is:
+
+| Window | Zero (ps) |
+|---|---|
+| second cycle, from a quarter period after the pulses | -5.67 |
+| second cycle, from half a period | -6.02 |
+| second and third cycles, as the search reads them | -6.67 |
+| third cycle | -7.27 |
+| fourth cycle | -7.50 |
+
+The one-cycle reading is further from the settled zero than the bench's, so it is less accurate as well as different. At tt on nominal devices the same cycles read 11.03, 11.05, 11.08 and 11.12 ps. A faster search would need the zero to settle sooner after the deck's start, which sets the value of every sample.
+
+## Pump and filter codes
+
+The bench runs the pump and the filter at the loop's reset codes, which it takes from the register table (`mercer.logic.loop_codes`), and it writes them into the deck's code sources. The reset codes are icp 4 and rsel 4. Schematic, `signoff sim signoff/mercer_quad.toml pfdcp --corner C --samples 0 -j 1` with MERCER_JOBS=1; the code 3 columns are the runs of the table above, tt run again on the same cells.
+
+| Figure | tt, code 3 | tt, code 4 | ss_hot, code 3 | ss_hot, code 4 | ff_cold, code 3 | ff_cold, code 4 |
+|---|---|---|---|---|---|---|
+| signed error at vdd/2 - 0.4 V (ps) | +2.48 | +0.00 | +8.07 | +6.41 | -1.43 | -3.40 |
+| at vdd/2 - 0.2 V (ps) | +0.97 | -0.92 | +1.44 | +0.77 | -2.15 | -3.80 |
+| at vdd/2 (ps) | +11.09 | +9.79 | +15.40 | +14.48 | +6.75 | +6.09 |
+| at vdd/2 + 0.2 V (ps) | +11.44 | +11.20 | +17.08 | +17.83 | +14.71 | +14.41 |
+| at vdd/2 + 0.4 V (ps) | -0.25 | +3.68 | +13.36 | +21.22 | +2.16 | +5.44 |
+| phase_error_span_ps | 11.69 | 12.13 | 15.64 | 20.45 | 16.86 | 18.21 |
+| up_ua, dn_ua | 308.1, 308.4 | 385.1, 385.3 | 262.2, 262.7 | 327.7, 328.5 | 368.7, 368.9 | 460.8, 460.7 |
+| charge_gain_ratio | 1.258, 1.057 | 1.285, 1.041 | 1.205, 1.072 | 1.212, 1.073 | 1.257, 1.110 | 1.285, 1.067 |
+| reset_width_ps | 210.55 | 210.47 | 271.54 | 271.44 | 164.26 | 164.17 |
+| pfd_cp_power_mw | 1.115 | 1.254 | | 1.056 | | 1.539 |
+
+Every row holds at code 4. The span at ss_hot grows to 20.45 ps against the specification's 25 ps, at the top of the window. Over the 10 mismatch samples (`signoff sim signoff/mercer_quad.toml pfdcp --corner tt --samples 10 -j 2`, MERCER_JOBS=1, 1271 CPU-seconds and 11 min 46 s with its nominal run) the worst value at code 4 is 46.04 ps, at sample 8 and vdd/2 + 0.4 V, against 47.02 ps at sample 1 at code 3. The values of a sample move by up to 33 ps between the codes, because code 4 switches a different set of the pump's current segments, each with its own mismatch.

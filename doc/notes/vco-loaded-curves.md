@@ -26,4 +26,4 @@ The vco bench used to run each of its 320 points for 10 ns, about 19 CPU-minutes
 | ss_hot | 8 min 29 s | 1007 s | 2.7003 | 3.3786 | 2.37 | 71 |
 | ff_cold | 10 min 40 s | 1206 s | 3.0534 | 3.6774 | 0.35 | 28 |
 
-All three shared the machine with other benches, which raises the CPU time of each ngspice process by up to a half against a quiet machine. At ss_hot and ff_cold a fifth and a tenth of the points had not settled by 4.5 ns and ran again, which takes up to a third of the bench's time there. The overlap at ff_cold falls on the pair of bands 7 and 8, whose reading is explained in the note on the oscillator's frequency after a kicked start.
+All three shared the machine with other benches, which raises the CPU time of each ngspice process by up to a half against a quiet machine. At ss_hot and ff_cold a fifth and a tenth of the points had not settled by 4.5 ns and ran again, which takes up to a third of the bench's time there. The note on slow bands read again for lack of an edge shows that at ss_hot and tt these points had settled and only their record was short, and how the bench now records them. The overlap at ff_cold falls on the pair of bands 7 and 8, whose reading is explained in the note on the oscillator's frequency after a kicked start.
