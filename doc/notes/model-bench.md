@@ -8,7 +8,7 @@
 | bandwidth_mhz, peaking_db | model.loop.figures sampled at the reference rate, at the lock point of every band in use and at vdd/2 - 0.4, vdd/2 and vdd/2 + 0.4 V on the band chosen for 100 MHz, at LOOP's reset codes in pll_ctrl's register table |
 | kvco_lock_mhz_v | slope of the band curve at each lock point |
 | crossed_bandwidth_mhz, crossed_peaking_db | the same points with R, C1, C2 and the pump gain characterised at the other end of the temperature range (both ends at tt), the corner's curves otherwise |
-| jitter_ps | mercer.bench.noise estimate from .noise and the impulse sensitivity, 10 kHz to 40 MHz, at the 100 MHz lock point, ss_hot only |
+| jitter_ps | mercer.bench.noise estimate from .noise and the impulse sensitivity, 10 kHz to 40 MHz, at the 100 MHz lock point, tt and ss_hot only |
 | spur_dbc | mercer.bench.spur from the transistor pfd, cp and lf in lock and the curve's Kvco |
 | power_mw | sum of the block powers of the characterisation, each block printed |
 
@@ -18,25 +18,25 @@ The bench saves time in four ways, each a choice and not a loss of a judged figu
 - The oscillator is read mostly on the vco bench's deck, as the characterisation note describes.
 - Bands that a search only visits are read at mid-rail only, and the model refuses them anywhere else.
 - The curves of the bands in use have 0.2 V steps outside the tuning window.
-- The jitter estimate, about 90 s of CPU time, runs at ss_hot only, where its rows hold. At the other corners the bench prints that it was not computed.
+- The jitter estimate, about 90 s of CPU time, runs at tt and ss_hot only. Its rows hold at ss_hot, and at ff_cold the bench prints that it was not computed.
 
 ## Results
 
-Model on schematic parameters at icp 4 and rsel 4 (`signoff sim signoff/mercer_quad.toml model --corner CORNER`). The jitter figure is an estimate from .noise and the impulse sensitivity.
+Model on schematic parameters at icp 4 and rsel 4, with the oscillator's degenerated tail mirror, from the sign-off run of commit e6e233b (`.ci/run` on a clean clone). The jitter figure is an estimate from .noise and the impulse sensitivity.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lock_time (us), 97.5, 100, 102.5 MHz | at most 50 | 36.71, 35.65, 34.68 | 37.20, 36.52, 34.30 | 36.63, 35.67, 34.84 |
-| loop_bandwidth (MHz), lowest and highest | 2 to 6 | 2.98, 4.59 | 2.38, 4.47 | 2.60, 3.33 |
-| peaking (dB), highest | at most 2.5 | 1.68 | 1.62 | 2.24 |
-| kvco_lock (MHz/V), lowest and highest | 40 to 75 | 63.3, 71.6 | 62.9, 68.5 | 52.8, 59.0 |
-| crossed_bandwidth (MHz), lowest and highest | 2 to 6 | 3.10, 4.77 | 2.85, 5.19 | 3.35, 4.30 |
-| crossed_peaking (dB), highest | at most 2.5 | 1.63 | 1.88 | 1.83 |
-| jitter (ps rms, estimate) | at most 1.5 | not computed | 1.62 | not computed |
-| reference_spur (dBc) | at most -40 | -86.1 | -86.3 | -106.0 |
-| power (mW) | at most 35, tt | 26.88 | 24.57 | 31.28 |
+| lock_time (us), 97.5, 100, 102.5 MHz | at most 50 | 36.42, 35.58, 34.93 | 37.48, 35.16, 34.57 | 36.64, 35.92, 35.18 |
+| loop_bandwidth (MHz), lowest and highest | 2 to 6 | 2.97, 4.50 | 2.40, 4.54 | 2.44, 3.36 |
+| peaking (dB), highest | at most 2.5 | 1.68 | 1.62 | 2.30 |
+| kvco_lock (MHz/V), lowest and highest | 40 to 75 | 62.4, 69.8 | 64.1, 69.7 | 54.3, 59.9 |
+| crossed_bandwidth (MHz), lowest and highest | 2 to 6 | 3.09, 4.72 | 2.81, 5.19 | 3.19, 4.38 |
+| crossed_peaking (dB), highest | at most 2.5 | 1.62 | 1.84 | 1.87 |
+| jitter (ps rms, estimate) | at most 1.5, ss_hot | 1.04 | 0.87 | not computed |
+| reference_spur (dBc) | at most -40 | -85.6 | -87.7 | -86.6 |
+| power (mW) | at most 35, tt | 27.04 | 24.63 | 31.56 |
 
-The note on the loop gain at the window's ends has the codes behind the bandwidth and peaking rows. The jitter estimate fell from 2.09 ps at icp 3 and rsel 3, because the wider loop leaves less of the oscillator's tail noise (see the note on the tail current noise) inside the band, but it still misses its row. At ss_hot the oscillator gives 1.366 ps of it and the bias 0.814 ps. The pfd and cp power in the sum is still read at the pfdcp bench's pump code 3.
+The note on the loop gain at the window's ends has the codes behind the bandwidth and peaking rows, and the note on the tail current noise the change that brought the jitter estimate from 1.62 ps to 0.87 ps at ss_hot. The estimate runs at tt as well as ss_hot, because `signoff sim` at tt (as in `make typical`) judges every row that the bench holds.
 
 ## Run time
 
