@@ -203,42 +203,6 @@ def test_impedance_file_missing_or_garbled_raises(tmp_path):
         character.read_impedance(tmp_path / "garbled.txt")
 
 
-# SEARCH AND CURVES ON A STAND-IN DECK
-
-class _Deck:
-    """Stands in for loaded_points: 3.2 GHz + 60 MHz/V about 0.9 V less 8 MHz a code, vctrl lifted by 70 mV."""
-
-    def __init__(self, lift=0.07):
-        self.lift, self.requests = lift, []
-
-    def __call__(self, requests, place, *arguments, **keywords):
-        self.requests.append(list(requests))
-        return [character.Point(code, preset, preset + self.lift, 3.2e9 + 60e6 * (preset + self.lift - 0.9) - 8e6 * (code - 27),
-                                1.2, 186e-12, {}) for code, preset in requests]
-
-
-def test_midrail_reads_the_line_through_two_points(monkeypatch, tmp_path):
-    stand_in = _Deck()
-    monkeypatch.setattr(character, "loaded_points", stand_in)
-    midrail = character.MidRail(tmp_path, VDD)
-    assert midrail(27) == pytest.approx(3.2e9)
-    assert midrail(26) == pytest.approx(3.208e9)
-    assert [preset for _, preset in stand_in.requests[1]] == pytest.approx([0.78, 0.88])
-    assert midrail.offset(26) == pytest.approx(0.05)
-
-
-def test_midrail_single_points_land_on_mid_rail_after_the_first_band(monkeypatch, tmp_path):
-    stand_in = _Deck()
-    monkeypatch.setattr(character, "loaded_points", stand_in)
-    midrail = character.MidRail(tmp_path, VDD, pair=False)
-    midrail(32)
-    assert len(stand_in.requests[0]) == 2
-    assert midrail(20) == pytest.approx(3.2e9 + 56e6)
-    assert [preset for _, preset in stand_in.requests[1]] == pytest.approx([0.83])
-    band, known = character.choose_band(midrail, 3.2e9)
-    assert band == 27 and known[27] == pytest.approx(3.2e9)
-
-
 # RACES OF THE LOGIC'S SEARCH
 
 def _race_bands(offset, step=12.5e6):

@@ -270,39 +270,6 @@ def loaded_points(requests, place, stop=POINT_STOP, start=POINT_FROM, periods=PO
     return results
 
 
-class MidRail:
-    """Frequency of a band at mid-rail in the loaded deck, for the band search.
-
-    The tank's start lifts vctrl by tens of millivolts, so each preset sits that much below the
-    voltage wanted, as found on the band before. With pair set, a band is read at two points
-    either side of mid-rail and the frequency is taken on the line through them; otherwise at
-    one point, within a few millivolts of mid-rail.
-    """
-
-    def __init__(self, place, vdd, pair=True):
-        self.place, self.vdd, self.pair = Path(place), vdd, pair
-        self.push = None
-        self.begin = None
-        self.points = {}
-
-    def __call__(self, code):
-        if code not in self.points:
-            middle = self.vdd / 2 - (self.push or 0.0)
-            presets = [middle - SEARCH_OFFSET, middle + SEARCH_OFFSET] if self.pair or self.push is None else [middle]
-            found = loaded_points([(code, preset) for preset in presets], self.place / f"band{code}", begin=self.begin)
-            self.push = float(np.mean([point.vctrl - point.preset for point in found]))
-            self.begin = (found[0].common, found[-1].tail)
-            self.points[code] = found
-        found = self.points[code]
-        if len(found) == 1:
-            return found[0].frequency
-        return through((found[0].vctrl, found[0].frequency), (found[-1].vctrl, found[-1].frequency), self.vdd / 2)
-
-    def offset(self, code):
-        """Distance of the points of a band from mid-rail, the largest (V)."""
-        return max(abs(point.vctrl - self.vdd / 2) for point in self.points[code])
-
-
 # THE VCO BENCH'S DECK
 
 def curve_voltages(vdd):
