@@ -6,12 +6,12 @@
 vsupply vdd 0 {vdd}
 xbias vdd 0 vdd ibvco ibcp ibcml ibbuf bias
 xdvco ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode like the vco's own
-xdcml ibcml ibcml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode like the divider's own
-xdbuf1 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode of another converter
-xdbuf2 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode of another converter
-xdbuf3 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode of another converter
-xdbuf4 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode of another converter
-xdbuf5 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode of another converter
+xdcml ibcml ibcml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ diode like the divider's own
+xdbuf1 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ input diode of another converter
+xdbuf2 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ input diode of another converter
+xdbuf3 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ input diode of another converter
+xdbuf4 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ input diode of another converter
+xdbuf5 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ input diode of another converter
 xcbuf ibbuf 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ their five 50 fF decoupling caps
 
 * DIVIDER CLOCK

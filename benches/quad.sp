@@ -44,30 +44,11 @@ xbufclk vddcclk 0 ip in clk ibbuf cml2cmos
 xbufdummy vddcdummy 0 qp qn dummy ibbuf cml2cmos
 
 * SPINES
-rspine0a spine0 spine0m1 16.67
-cspine0a spine0m1 0 83.3f
-rspine0b spine0m1 spine0m2 16.67
-cspine0b spine0m2 0 83.3f
-rspine0c spine0m2 ph0 16.67
-cspine0c ph0 0 83.3f
-rspine90a spine90 spine90m1 16.67
-cspine90a spine90m1 0 83.3f
-rspine90b spine90m1 spine90m2 16.67
-cspine90b spine90m2 0 83.3f
-rspine90c spine90m2 ph90 16.67
-cspine90c ph90 0 83.3f
-rspine180a spine180 spine180m1 16.67
-cspine180a spine180m1 0 83.3f
-rspine180b spine180m1 spine180m2 16.67
-cspine180b spine180m2 0 83.3f
-rspine180c spine180m2 ph180 16.67
-cspine180c ph180 0 83.3f
-rspine270a spine270 spine270m1 16.67
-cspine270a spine270m1 0 83.3f
-rspine270b spine270m1 spine270m2 16.67
-cspine270b spine270m2 0 83.3f
-rspine270c spine270m2 ph270 16.67
-cspine270c ph270 0 83.3f
+.include benches/spine.inc
+xspine0 spine0 ph0 spine
+xspine90 spine90 ph90 spine
+xspine180 spine180 ph180 spine
+xspine270 spine270 ph270 spine
 
 * DIVIDER CLOCK AND ITS DUMMY
 * The dummy converter carries a copy of the divider clock load, so I and Q are loaded alike. As in
@@ -88,97 +69,10 @@ xretimedummy vdd 0 dummy 0 dummyretimed retime_ff
 set noaskquit
 tran 1p 16n 0 3.1p
 
-* MEASUREMENT WINDOW
-* Ten periods of ph0 from 8 ns, after the oscillator amplitude and the converter bias have settled.
-let start = 8n
-let periods = 10
-let failed = 0
-meas tran supply avg v(vdd) from=1n to=2n
-let half = supply / 2
-
-* EDGES
-let first = -1
-let last = -1
-let delay90 = 0
-let delay180 = 0
-let delay270 = 0
-let high0 = 0
-let high90 = 0
-let high180 = 0
-let high270 = 0
-let next = start
-let k = 0
-while k < periods + 1
-  let edge0 = -1
-  meas tran edge0 when v(ph0)=$&half rise=1 from=$&next
-  if edge0 < 0
-    let failed = 1
-    break
-  end
-  if k = 0
-    let first = edge0
-  end
-  let last = edge0
-  let next = edge0 + 10p
-  if k < periods
-    let fall0 = -1
-    let edge90 = -1
-    let fall90 = -1
-    let edge180 = -1
-    let fall180 = -1
-    let edge270 = -1
-    let fall270 = -1
-    meas tran fall0 when v(ph0)=$&half fall=1 from=$&edge0
-    meas tran edge90 when v(ph90)=$&half rise=1 from=$&edge0
-    meas tran fall90 when v(ph90)=$&half fall=1 from=$&edge90
-    meas tran edge180 when v(ph180)=$&half rise=1 from=$&edge0
-    meas tran fall180 when v(ph180)=$&half fall=1 from=$&edge180
-    meas tran edge270 when v(ph270)=$&half rise=1 from=$&edge0
-    meas tran fall270 when v(ph270)=$&half fall=1 from=$&edge270
-    if fall0 < 0 | edge90 < 0 | fall90 < 0 | edge180 < 0 | fall180 < 0 | edge270 < 0 | fall270 < 0
-      let failed = 1
-      break
-    end
-    let delay90 = delay90 + edge90 - edge0
-    let delay180 = delay180 + edge180 - edge0
-    let delay270 = delay270 + edge270 - edge0
-    let high0 = high0 + fall0 - edge0
-    let high90 = high90 + fall90 - edge90
-    let high180 = high180 + fall180 - edge180
-    let high270 = high270 + fall270 - edge270
-  end
-  let k = k + 1
-end
-
-* FIGURES
-* A failed edge leaves the figures unprinted, so the rows fail rather than read stale values.
-if failed = 0
-  let period = (last - first) / periods
-  let scale = 360 / periods / period
-  let offset90 = delay90 * scale - 90
-  let offset180 = delay180 * scale - 180
-  let offset270 = delay270 * scale - 270
-  let error0 = abs(offset90 + offset180 + offset270) / 3
-  let error90 = abs(offset90)
-  let error180 = abs(offset180)
-  let error270 = abs(offset270)
-  let duty0 = high0 / periods / period * 100
-  let duty90 = high90 / periods / period * 100
-  let duty180 = high180 / periods / period * 100
-  let duty270 = high270 / periods / period * 100
-  let frequency = 1e-9 / period
-  echo "ph0_frequency_ghz = $&frequency"
-  echo "phase_error_deg = $&error0"
-  echo "phase_error_deg = $&error90"
-  echo "phase_error_deg = $&error180"
-  echo "phase_error_deg = $&error270"
-  echo "duty_pct = $&duty0"
-  echo "duty_pct = $&duty90"
-  echo "duty_pct = $&duty180"
-  echo "duty_pct = $&duty270"
-else
-  echo "quad: an edge of a phase is missing in the window"
-end
+* PHASES AND DUTY CYCLE
+* The divquad bench measures with the same lines. signoff's start-up file puts the project's root
+* on the sourcepath, where ngspice finds both included files from the run folder.
+.include benches/phases.inc
 
 * POWER
 * Averaged over the whole periods of the window, or to the end of the run where edges are missing.

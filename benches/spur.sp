@@ -25,7 +25,7 @@ vb0 b0 0 {vdd*code0}
 
 * BIAS
 xbias vdd 0 en ib_vco ib_cp ib_cml ib_buf bias
-xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode like the divider's own
+xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ diode like the divider's own
 xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.03 pd=13.74 ps=17.1 $ the six converter diodes in one
 
 * CLOCKS

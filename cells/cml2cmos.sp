@@ -1,8 +1,8 @@
 .subckt cml2cmos vdd vss inp inn out ib
 
 * BIAS
-xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA reference diode, gm/ID 12 at L 0.25 (12 uA/um)
-xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ 400 uA tail, 20 times the diode
+xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA reference diode, one finger of the tail's 5 um so the ratio is the finger count (DR-18)
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38 $ 400 uA tail, 20 fingers of the diode's 5 um
 xdecouple ib vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the tail gate against tail-node steps
 
 * DIFFERENTIAL STAGE
@@ -28,14 +28,4 @@ xp3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.78 pd=1.
 xn4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ spine driver, about 150 ohm into 250 fF, fan-out 1.5
 xp4 out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9 $ spine driver, twice the nfet centres the duty cycle at the spine end
 
-* WIRES
-cwib ib vss 2f $ wire estimate
-cwtail tail vss 1f $ wire estimate
-cwxp xp vss 2f $ wire estimate
-cwxn xn vss 2f $ wire estimate
-cwy y vss 1f $ wire estimate
-cwa1 a1 vss 2f $ wire estimate
-cwa2 a2 vss 2f $ wire estimate
-cwa3 a3 vss 3f $ wire estimate
-cwout out vss 5f $ wire estimate
 .ends cml2cmos

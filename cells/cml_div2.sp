@@ -1,7 +1,7 @@
 .subckt cml_div2 vdd vss ckp ckn ip in qp qn ib
 
 * BIAS
-xbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA reference diode, gm/ID 12 at L 0.25 (12 uA/um)
+xbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA reference diode, one finger of the tails' 5 um so the ratio is the finger count (DR-18)
 xrshift ib nb vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kohm at 20 uA lifts ib 0.4 V above the diode, the clock gate level
 xdecouple ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the clock gate level against kickback from both pairs
 xdecouplenb nb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the tail gates against tail-node steps at 6.4 GHz
@@ -13,7 +13,7 @@ xrckp ckpi ib vss sky130_fd_pr__res_high_po w=0.35 l=4.2 $ 5 kohm with 0.2 pF, c
 xrckn ckni ib vss sky130_fd_pr__res_high_po w=0.35 l=4.2 $ 5 kohm with 0.2 pF, corner 160 MHz, settles a start-up offset in 1 ns
 
 * MASTER LATCH, TRACKS WHILE CKP IS HIGH
-xmtail mtail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13 pd=4.64 ps=15.2 $ 0.8 mA tail, 40 times the diode
+xmtail mtail nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18 $ 0.8 mA tail, 40 fingers of the diode's 5 um, 4 uA/um leaves headroom under the clock pair
 xmckt mtrk ckpi mtail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74 $ clock pair, gm/ID 9 at 0.4 mA, switches fully on 0.8 V differential
 xmckh mlat ckni mtail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74 $ clock pair, gm/ID 9 at 0.4 mA, switches fully on 0.8 V differential
 xmtrkp in qn mtrk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.17 pd=1.16 ps=6.74 $ track pair, gm/ID 9 at 0.4 mA, fT 38 GHz
@@ -24,7 +24,7 @@ xrmp vdd ip vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing a
 xrmn vdd in vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.58 V with clock feedthrough in the quad bench at tt
 
 * SLAVE LATCH, TRACKS WHILE CKN IS HIGH
-xstail stail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13 pd=4.64 ps=15.2 $ 0.8 mA tail, 40 times the diode
+xstail stail nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18 $ 0.8 mA tail, 40 fingers of the diode's 5 um, 4 uA/um leaves headroom under the clock pair
 xsckt strk ckni stail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74 $ clock pair, gm/ID 9 at 0.4 mA, switches fully on 0.8 V differential
 xsckh slat ckpi stail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74 $ clock pair, gm/ID 9 at 0.4 mA, switches fully on 0.8 V differential
 xstrkp qn ip strk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.17 pd=1.16 ps=6.74 $ track pair, gm/ID 9 at 0.4 mA, fT 38 GHz
@@ -34,19 +34,4 @@ xslatn qp qn slat vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd
 xrsp vdd qp vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.58 V with clock feedthrough in the quad bench at tt
 xrsn vdd qn vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.58 V with clock feedthrough in the quad bench at tt
 
-* WIRES
-cwckpi ckpi vss 3f $ wire estimate
-cwckni ckni vss 3f $ wire estimate
-cwnb nb vss 4f $ wire estimate
-cwib ib vss 2f $ wire estimate
-cwmtail mtail vss 2f $ wire estimate
-cwstail stail vss 2f $ wire estimate
-cwmtrk mtrk vss 1f $ wire estimate
-cwmlat mlat vss 1f $ wire estimate
-cwstrk strk vss 1f $ wire estimate
-cwslat slat vss 1f $ wire estimate
-cwip ip vss 4f $ wire estimate
-cwin in vss 4f $ wire estimate
-cwqp qp vss 4f $ wire estimate
-cwqn qn vss 4f $ wire estimate
 .ends cml_div2

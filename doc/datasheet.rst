@@ -144,6 +144,73 @@ Blocks
 - **lock_win** holds two detectors of the time that UP and DN differ, which take turns on clr, and **vwin** compares vctrl with a res_high_po ladder.
 - **pll_ctrl** runs in three clock domains (APB, reference, fb) with their own reset synchronisers. It waits for fb, searches the band by binary races of 512 reference cycles and keeps the nearer of the last two, releases hold and pfd_en, and asserts lock after 256 clean reference cycles. A watchdog on the reference divided by four drops lock and raises hold when the reference stops.
 
+Drawn cells
+-----------
+
+cml_div2 and cml2cmos are drawn by their own gdstk scripts (``layout/cml_div2.py``, ``layout/cml2cmos.py``, with the device shapes of ``layout/devices.py``), and ``make layout`` writes their GDS to build/gds.
+Magic extracts them (capacitance only), ``mercer.netlist`` merges each transistor's fingers into one device, and every bench that holds the two cells simulates that netlist.
+signoff checks it against the schematic and against Magic's capacitance.
+The I latch of cml_div2 sits on the left and the Q latch is its mirror image on the right, and the clock coupling capacitors sit above them in the outer columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Wiring capacitance
+   * - cml_div2
+     - 52.91 x 31.70 um
+     - 1677 um2
+     - 228 fF
+   * - cml2cmos
+     - 38.29 x 19.84 um
+     - 759 um2
+     - 109 fF
+
+Area and wiring capacitance come from ``signoff run signoff/quadrature_divider.toml --only drc,lvs,pex`` on the drawn layouts, which also passed Magic DRC, KLayout DRC and LVS.
+The capacitance of the nets that set quadrature, summed over every extracted capacitor on the net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+   * - ckpi, ckni (cml_div2 clock gates)
+     - 18.2 fF, 18.0 fF, of which 9.3 fF lies across the coupling capacitor
+   * - ip, in (I)
+     - 11.4 fF, 12.7 fF
+   * - qp, qn (Q)
+     - 12.1 fF, 13.8 fF
+   * - xp, xn (cml2cmos stage outputs)
+     - 15.6 fF, 2.1 fF; xp carries the coupling capacitor's bottom plate
+   * - y, a1, out (cml2cmos inverter chain)
+     - 14.3 fF, 9.0 fF, 11.6 fF
+
+The drawn blocks alone (bench divquad, 3.2 GHz at 0.56 V a side through the tank's impedance, 250 fF spines, extracted, nominal devices, ``signoff sim signoff/quadrature_divider.toml divquad --corner C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ph0
+     - Phase error
+     - Duty cycle
+   * - tt
+     - 1.59983 GHz
+     - 0.08 to 0.47 deg
+     - 50.55 to 50.63 %
+   * - ss_hot
+     - 1.59986 GHz
+     - 0.08 to 0.48 deg
+     - 49.87 to 49.95 %
+   * - ff_cold
+     - 1.59976 GHz
+     - 0.08 to 0.50 deg
+     - 51.31 to 51.46 %
+
+The pictures are ``plots/layout_cml_div2.png`` and ``plots/layout_cml2cmos.png``, rendered by ``make layout-plots`` (KLayout in batch, the kit's layer colours).
+
 Results
 -------
 
@@ -487,5 +554,4 @@ Known limits
 - The peaking at ff_cold reaches 2.30 dB at the window's low end, against 2.5 dB, and the bandwidth at ss_hot falls to 2.40 MHz at the window's high end.
 - vwin's thresholds are fixed fractions of vdd, so they sit up to 26 mV from vdd/2 +- 0.4 V at the supply ends (``notes/vwin-ladder-fraction.md``).
 - Under mismatch, the pfdcp bench reads up_ua and dn_ua in a deck of its own, which draws other device values than the phase decks, so those two figures do not describe the sample's phase error (``notes/cp-bench-sample-draw.md``).
-- The CML tail diodes still have one finger against the tails' wider fingers, so the tails run about 20 % above their stated current (DR-18). They change when the cells are drawn.
-- Nothing is drawn yet. Every figure is from schematics, and the layout rows of the divider and converters stand in ``signoff/pending``.
+- Only cml_div2 and cml2cmos are drawn. Every other block is simulated from its schematic with estimated wire loads.

@@ -129,4 +129,4 @@ The last column names the test or run that covers each case, and says plainly wh
      - The CML tail mirrors use a diode of one 2 um finger against tails of 5 um fingers, so the tails run about 20 % above their stated current.
      - minor
      - Diodes of the tails' finger width, and the ratio restated, when the divider and converters are drawn.
-     - Not built yet: it comes with the drawn divider and converters, and is listed in signoff/pending. The power row and the quad bench's block powers will show it.
+     - Each diode is one finger of the tails' 5 um, and the tails are 40 and 20 such fingers. The quad bench at tt gives cml_div2 2.92 mW against 3.37 mW before (``notes/cml-tail-mirrors.md``); the power row and the quad bench's block powers cover it.

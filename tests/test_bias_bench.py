@@ -72,7 +72,7 @@ def test_buffer_output_feeds_six_converter_diodes():
     lines = bias.diode_loads("")
     diodes = [line for line in lines if line.startswith("xload_buf")]
     assert len(diodes) == bias.CONVERTERS == 6
-    assert all(line.split()[1:3] == ["ib_buf_d", "ib_buf_d"] and "w=2 l=0.25" in line for line in diodes)
+    assert all(line.split()[1:3] == ["ib_buf_d", "ib_buf_d"] and "w=5 l=0.25" in line for line in diodes)
     assert sum(line.startswith("xdecouple_buf") for line in lines) == 6
     for output in ("ib_vco", "ib_cp", "ib_cml"):
         assert sum(line.startswith(f"xload_{output} ") for line in lines) == 1

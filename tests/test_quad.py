@@ -16,7 +16,7 @@ def control_block():
     text = (ROOT / "benches/quad.sp").read_text()
     match = re.search(r"^\.control$.*?^\.endc$", text, re.S | re.M)
     assert match, "benches/quad.sp has no control block"
-    return match[0]
+    return re.sub(r"(?m)^\.include (\S+)$", lambda line: (ROOT / line[1]).read_text(), match[0])
 
 
 def phase_source(name, degrees, duty, until=None):

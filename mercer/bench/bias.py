@@ -7,7 +7,7 @@ TEMPERATURES = {"cold": -20.0, "hot": 100.0}
 FILTER_UNIT = "w=0.35 l=29.2"  # the filter's 30 kohm res_high_po
 LOAD = "w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"  # consumer diode, 0.75 V at 20 uA
 CONVERTERS = 6
-CONVERTER_DIODE = "w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58"  # input diode of cml2cmos
+CONVERTER_DIODE = "w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58"  # input diode of cml2cmos
 CONVERTER_DECOUPLING = "w=5 l=5"  # its 50 fF on ib
 RAMP = 1e-6
 EN_LOW, EN_HIGH, STOP = 3e-6, 4e-6, 5.5e-6

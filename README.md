@@ -15,6 +15,7 @@ A replica amplifier in the charge pump keeps UP and DN equal across the tuning w
 
 Every leaf block is a hand-written SPICE subcircuit of kit devices in `cells/`, with the reason for each size beside the device.
 `cells/pll.sp` wires them with the coil model, the six converters and the spine loads.
+cml_div2 and cml2cmos, whose parasitics set quadrature, duty cycle and power, are also drawn, each by a short gdstk script in `layout/`, and every bench that holds them simulates their extraction.
 `rtl/pll_ctrl.sv` is the logic: it searches the band with counter races, holds vctrl and the phase detector while it does, judges lock by phase through lock_win and vwin, watches both clocks, and holds the APB registers of `rtl/registers.toml`.
 `model/` is an edge-by-edge model of the loop whose parameters come from block benches at each corner, with the loop's transfer functions and the jitter estimate.
 The benches are plain ngspice decks in `benches/` and Python command benches in `mercer/bench/`, and the logic's cocotb bench is in `mercer/logic/`.
@@ -74,7 +75,7 @@ Rows that the design does not meet yet, and parts not built yet, stand in `signo
 
 ## Set-up and use
 
-The machine needs ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command.
+The machine needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command.
 `signoff run` holds the project to the specification's locked rows, and only a run whose last line is `SIGNOFF PASS` is signed off.
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
@@ -82,10 +83,11 @@ Two commands do the whole set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typical` | creates the Python environment, generates the sizing tables, and runs every corner bench (loop, model, vco, quad, pfdcp, divider, pfdlock, lockwin, vwin, bias) at tt, four at a time on two cores each. It prints each bench's figures and rows as the bench ends, and exits 0 only when every bench ran to its end and met the rows it holds at tt. On commit e6e233b it exited 0 after 16 minutes on 8 cores (55 CPU-minutes), in a clone whose Python environment was already made |
-| `make test` | runs the unit tests and then `signoff run signoff/mercer_quad.toml` at every corner, and prints `signoff/pending` |
+| `make typical` | creates the Python environment, generates the sizing tables, draws and extracts the two drawn cells, and runs every corner bench (loop, model, vco, quad, pfdcp, divider, pfdlock, lockwin, vwin, bias, and divquad of the drawn cells) at tt, four at a time on two cores each. It prints each bench's figures and rows as the bench ends, and exits 0 only when every bench ran to its end and met the rows it holds at tt. On commit e6e233b it exited 0 after 16 minutes on 8 cores (55 CPU-minutes), in a clone whose Python environment was already made |
+| `make test` | runs the unit tests and then `signoff run` on `signoff/quadrature_divider.toml` (the drawn cells: DRC, LVS, extraction and their bench) and on `signoff/mercer_quad.toml` (every row of the specification), each at every corner, and prints `signoff/pending` |
 
 `.ci/run` calls `make test`.
+`make layout` writes the drawn cells' GDS to build/gds and their merged extraction to build/merged, and `make layout-plots` renders the pictures in doc/plots.
 `make logic` runs the logic's cocotb bench in Icarus, and `make registers` writes the register header, the C header and the bench's table from `rtl/registers.toml`.
 While working, one bench at one corner runs as `signoff sim signoff/mercer_quad.toml loop --corner tt`.
 
