@@ -63,6 +63,10 @@ layout-plots: layout
 TYPICAL := loop model vco quad pfdcp divider pfdlock lockwin vwin bias divquad
 TYPICAL_JOBS := 4
 
+# Each bench runs from the configuration that holds it.
+BENCH_CONFIG := $(CONFIG)
+build/typical/divquad.status: BENCH_CONFIG := signoff/quadrature_divider.toml
+
 typical: tables layout
 	@rm -rf build/typical && mkdir -p build/typical
 	@$(MAKE) --no-print-directory -j$(TYPICAL_JOBS) --output-sync=target $(TYPICAL:%=build/typical/%.status)
@@ -72,8 +76,7 @@ typical: tables layout
 
 build/typical/%.status:
 	@echo "== $* at tt"
-	@MERCER_JOBS=2 signoff sim $(if $(filter divquad,$*),signoff/quadrature_divider.toml,$(CONFIG)) $* --corner tt --samples 0 \
-		--out build/typical/$* > build/typical/$*.log 2>&1; \
+	@MERCER_JOBS=2 signoff sim $(BENCH_CONFIG) $* --corner tt --samples 0 --out build/typical/$* > build/typical/$*.log 2>&1; \
 	echo $$? > $@; cat build/typical/$*.log
 
 # TESTS AND SIGN-OFF

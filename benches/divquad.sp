@@ -49,10 +49,10 @@ xbufdummy vdd 0 qp qn dummy ibbuf cml2cmos
 
 * SPINES
 .include benches/spine.inc
-xspine0 spine0 ph0 spine
-xspine90 spine90 ph90 spine
-xspine180 spine180 ph180 spine
-xspine270 spine270 ph270 spine
+xspine0 spine0 ph0 0 spine
+xspine90 spine90 ph90 0 spine
+xspine180 spine180 ph180 0 spine
+xspine270 spine270 ph270 0 spine
 
 * DIVIDER CLOCK AND ITS DUMMY
 * tspc_div2 and retime_ff are not part of this configuration, so their clock gates stand as one

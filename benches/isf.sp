@@ -33,30 +33,11 @@ xbufclk vdd 0 ip in clk ibbuf cml2cmos
 xbufdummy vdd 0 qp qn dummy ibbuf cml2cmos
 
 * SPINES
-rspine0a spine0 spine0m1 16.67
-cspine0a spine0m1 0 83.3f
-rspine0b spine0m1 spine0m2 16.67
-cspine0b spine0m2 0 83.3f
-rspine0c spine0m2 ph0 16.67
-cspine0c ph0 0 83.3f
-rspine90a spine90 spine90m1 16.67
-cspine90a spine90m1 0 83.3f
-rspine90b spine90m1 spine90m2 16.67
-cspine90b spine90m2 0 83.3f
-rspine90c spine90m2 ph90 16.67
-cspine90c ph90 0 83.3f
-rspine180a spine180 spine180m1 16.67
-cspine180a spine180m1 0 83.3f
-rspine180b spine180m1 spine180m2 16.67
-cspine180b spine180m2 0 83.3f
-rspine180c spine180m2 ph180 16.67
-cspine180c ph180 0 83.3f
-rspine270a spine270 spine270m1 16.67
-cspine270a spine270m1 0 83.3f
-rspine270b spine270m1 spine270m2 16.67
-cspine270b spine270m2 0 83.3f
-rspine270c spine270m2 ph270 16.67
-cspine270c ph270 0 83.3f
+.include benches/spine.inc
+xspine0 spine0 ph0 0 spine
+xspine90 spine90 ph90 0 spine
+xspine180 spine180 ph180 0 spine
+xspine270 spine270 ph270 0 spine
 
 * DIVIDER CLOCK LOADS
 * Both clock converters carry the divider and flop inputs of the top level. These are held in reset or

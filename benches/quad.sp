@@ -45,10 +45,10 @@ xbufdummy vddcdummy 0 qp qn dummy ibbuf cml2cmos
 
 * SPINES
 .include benches/spine.inc
-xspine0 spine0 ph0 spine
-xspine90 spine90 ph90 spine
-xspine180 spine180 ph180 spine
-xspine270 spine270 ph270 spine
+xspine0 spine0 ph0 0 spine
+xspine90 spine90 ph90 0 spine
+xspine180 spine180 ph180 0 spine
+xspine270 spine270 ph270 0 spine
 
 * DIVIDER CLOCK AND ITS DUMMY
 * The dummy converter carries a copy of the divider clock load, so I and Q are loaded alike. As in

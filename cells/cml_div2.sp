@@ -20,8 +20,8 @@ xmtrkp in qn mtrk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.17 p
 xmtrkn ip qp mtrk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.17 pd=1.16 ps=6.74 $ track pair, gm/ID 9 at 0.4 mA, fT 38 GHz
 xmlatp in ip mlat vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ hold pair, regenerative gain gm R near 2
 xmlatn ip in mlat vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ hold pair, regenerative gain gm R near 2
-xrmp vdd ip vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.58 V with clock feedthrough in the quad bench at tt
-xrmn vdd in vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.58 V with clock feedthrough in the quad bench at tt
+xrmp vdd ip vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.52 V with clock feedthrough in the quad bench at tt (extracted)
+xrmn vdd in vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.52 V with clock feedthrough in the quad bench at tt (extracted)
 
 * SLAVE LATCH, TRACKS WHILE CKN IS HIGH
 xstail stail nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18 $ 0.8 mA tail, 40 fingers of the diode's 5 um, 4 uA/um leaves headroom under the clock pair
@@ -31,7 +31,7 @@ xstrkp qn ip strk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.17 p
 xstrkn qp in strk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.17 pd=1.16 ps=6.74 $ track pair, gm/ID 9 at 0.4 mA, fT 38 GHz
 xslatp qn qp slat vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ hold pair, regenerative gain gm R near 2
 xslatn qp qn slat vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ hold pair, regenerative gain gm R near 2
-xrsp vdd qp vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.58 V with clock feedthrough in the quad bench at tt
-xrsn vdd qn vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.58 V with clock feedthrough in the quad bench at tt
+xrsp vdd qp vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.52 V with clock feedthrough in the quad bench at tt (extracted)
+xrsn vdd qn vss sky130_fd_pr__res_high_po w=2.85 l=3.6 $ 550 ohm, 0.44 V swing at 0.8 mA, 0.52 V with clock feedthrough in the quad bench at tt (extracted)
 
 .ends cml_div2

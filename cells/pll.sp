@@ -21,31 +21,12 @@ xbufclk vdd vss ip in clk ib_buf cml2cmos
 xbufdummy vdd vss qp qn dummy ib_buf cml2cmos
 
 * SPINE MODEL
-* Receiver wiring, not drawn here: 1 mm of met3 per phase, 50 ohm and 250 fF in three sections.
-rspine0a spine0 spine0m1 16.67 $ spine model, a third of 50 ohm
-cspine0a spine0m1 vss 83.3f $ spine model, a third of 250 fF
-rspine0b spine0m1 spine0m2 16.67 $ spine model
-cspine0b spine0m2 vss 83.3f $ spine model
-rspine0c spine0m2 ph0 16.67 $ spine model
-cspine0c ph0 vss 83.3f $ spine model
-rspine90a spine90 spine90m1 16.67 $ spine model, a third of 50 ohm
-cspine90a spine90m1 vss 83.3f $ spine model, a third of 250 fF
-rspine90b spine90m1 spine90m2 16.67 $ spine model
-cspine90b spine90m2 vss 83.3f $ spine model
-rspine90c spine90m2 ph90 16.67 $ spine model
-cspine90c ph90 vss 83.3f $ spine model
-rspine180a spine180 spine180m1 16.67 $ spine model, a third of 50 ohm
-cspine180a spine180m1 vss 83.3f $ spine model, a third of 250 fF
-rspine180b spine180m1 spine180m2 16.67 $ spine model
-cspine180b spine180m2 vss 83.3f $ spine model
-rspine180c spine180m2 ph180 16.67 $ spine model
-cspine180c ph180 vss 83.3f $ spine model
-rspine270a spine270 spine270m1 16.67 $ spine model, a third of 50 ohm
-cspine270a spine270m1 vss 83.3f $ spine model, a third of 250 fF
-rspine270b spine270m1 spine270m2 16.67 $ spine model
-cspine270b spine270m2 vss 83.3f $ spine model
-rspine270c spine270m2 ph270 16.67 $ spine model
-cspine270c ph270 vss 83.3f $ spine model
+* Receiver wiring, not drawn here. The deck that holds this cell includes the spine subcircuit
+* (benches/spine.inc), which the benches share.
+xspine0 spine0 ph0 vss spine
+xspine90 spine90 ph90 vss spine
+xspine180 spine180 ph180 vss spine
+xspine270 spine270 ph270 vss spine
 
 * DUMMY LOAD
 * Copies of the divider clock's two loads on the Q converter, so I and Q see equal loads.

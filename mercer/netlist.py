@@ -78,6 +78,8 @@ def merge_fingers(text):
         group["fingers"].append(values)
     if inside:
         raise NetlistError("subcircuit not closed by .ends")
+    if not any(line.startswith("Xmerged") for line in out):
+        raise NetlistError("no subcircuit with a transistor in the netlist")
     return "\n".join(out) + "\n"
 
 

@@ -114,7 +114,9 @@ def environment():
     if "SPICE_USERINIT_DIR" not in os.environ:
         place = ROOT / "build" / "work" / "spiceinit"
         place.mkdir(parents=True, exist_ok=True)
-        (place / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        # Decks include the shared bench files (benches/spine.inc) by their path from the project's root.
+        sourcepath = f"setcs sourcepath = ( $sourcepath '{ROOT}' )"
+        (place / ".spiceinit").write_text("\n".join(SPICEINIT + [sourcepath]) + "\n")
         added["SPICE_USERINIT_DIR"] = str(place)
     return os.environ | added
 

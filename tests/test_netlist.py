@@ -63,6 +63,9 @@ def test_other_elements_and_continuations_are_kept():
     ".subckt conv vdd vss\nX1 tail ib vss vss " + FINGER + "\n",
     "X1 tail ib vss vss " + FINGER + "\n",
     "+ w=5\n",
+    "",
+    "* an empty extraction\n",
+    ".subckt conv vdd vss\nCw0 vdd vss 1e-15\n.ends conv\n",
 ])
 def test_garbled_netlist_raises(text):
     with pytest.raises(netlist.NetlistError):

@@ -254,7 +254,7 @@ def tran_deck(vdd, band, start, reference_rises, enable, stop):
 
 def _tran(job):
     deck, place = job
-    sim.run(deck, "loop_tran", place, top=["cells/pll.sp"])
+    sim.run(deck, "loop_tran", place, top=["benches/spine.inc", "cells/pll.sp"])
     vectors = measure.read_vectors(Path(place) / "tran.txt", TRAN_PROBES)
     return {"time": vectors["time"], "tank": vectors["v(xpll.ta)"] - vectors["v(xpll.tb)"],
             "common": (vectors["v(xpll.ta)"] + vectors["v(xpll.tb)"]) / 2, "fb": vectors["v(fb)"],

@@ -28,7 +28,7 @@ The run lasts 16 ns with method=trap and a 3.1 ps maximum step. The measurement 
 
 If any edge in the window is missing, neither phase_error_deg nor duty_pct is printed and the failed measure voids the run. The deck also echoes the tank's impedance and phase at 3.2 GHz and the tank's swing over the window, as checks rather than figures.
 
-The spine model (benches/spine.inc) and the measurement (benches/phases.inc, included inside the control block) are shared with the quad bench. signoff writes the included files into the divquad deck. The quad deck is written by mercer.bench.quad into its run folder, and ngspice finds both files through the sourcepath that signoff's start-up file sets to the project's root, so the quad bench runs only under signoff. Moving the spines and the measurement into these files left every printed figure of the quad bench at tt unchanged to the last digit (schematic, `signoff sim signoff/mercer_quad.toml quad --corner tt --samples 0`, on the same cells before and after).
+The measurement (benches/phases.inc, included inside the control block) is shared with the quad bench, and the spine model (benches/spine.inc) with every deck that loads the spines (quad, isf, vco_loaded and the loop's cells/pll.sp). signoff writes the included files into the divquad deck. The decks that the command benches write into their run folders find them through the sourcepath, which signoff's start-up file and the project's own both set to the project's root. Moving the spines and the measurement into these files left every printed figure of the quad bench at tt unchanged to the last digit (schematic, `signoff sim signoff/mercer_quad.toml quad --corner tt --samples 0`, on the same cells before and after).
 
 ## Results
 
