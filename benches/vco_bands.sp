@@ -38,7 +38,9 @@ cqn qn 0 20f
 * 20 MHz slow for hundreds of nanoseconds.
 .ic v(ta)={common+0.01} v(tb)={common-0.01} v(xvco.tail)={tail}
 * KLU runs this deck about a tenth faster than the default solver, with the same frequencies to 0.01 MHz.
-.options method=trap klu
+* At ff_cold Newton fails on the operating point under these .ic lines, and ngspice's transient
+* fallback drops them, so the tank and tail start cold. More gmin and source steps find it with them.
+.options method=trap klu itl1=2000 gminsteps=50 srcsteps=50
 
 .control
 {points}

@@ -266,3 +266,113 @@ def test_oscillation_rejects_a_frequency_still_moving():
     slow = 2 * np.pi * (3.2e9 * time + 0.5 * 1e14 * time ** 2)
     frequency, _, _ = vco.oscillation(time, 0.6 * np.sin(slow), np.full_like(time, 2.5e-3))
     assert frequency == pytest.approx(3.2e9 + 1e14 * 4.5e-9, rel=1e-4)
+
+
+# SETTLED BANK
+
+def test_settling_is_the_largest_change_in_either_order():
+    early, late = [3.2000e9, 3.3000e9], [3.2004e9, 3.2989e9]
+    assert vco.settling(early, late) == pytest.approx(1.1e6)
+    assert vco.settling(early[::-1], late[::-1]) == pytest.approx(1.1e6)
+    assert vco.settling(late, early) == pytest.approx(1.1e6)
+    assert vco.settling([3.2e9], [3.2e9 + 2e6]) == pytest.approx(2e6)
+
+
+def test_settling_refuses_a_missing_reading():
+    with pytest.raises(MeasureError):
+        vco.settling([3.2e9, 3.3e9], [3.2e9])
+    with pytest.raises(MeasureError):
+        vco.settling([3.2e9, 3.3e9], [3.2e9, np.nan])
+    with pytest.raises(MeasureError):
+        vco.settling([], [])
+
+
+def long_record(path, early, late, switch=50e-9, stop=vco.STOP + vco.SETTLE_LATER):
+    time = np.arange(vco.SAVE_FROM - vco.RECORD_LEAD, stop, 1e-12)
+    phase = 2 * np.pi * np.where(time < switch, early * time, early * switch + late * (time - switch))
+    difference = 0.6 * np.sin(phase)
+    columns = np.column_stack([time, 0.9 + difference / 2, time, 0.9 - difference / 2, time, np.full_like(time, -2.5e-3),
+                               time, np.full_like(time, 0.9)])
+    np.savetxt(path, columns, fmt="%.7e")
+    return path
+
+
+def test_early_late_reads_the_bench_time_and_the_later_time(tmp_path):
+    early, late = vco.early_late(long_record(tmp_path / "long0.txt", 3.5e9, 3.52e9))
+    assert early == pytest.approx(3.5e9, rel=2e-5) and late == pytest.approx(3.52e9, rel=2e-5)
+    assert vco.settling([early], [late]) == pytest.approx(20e6, rel=0.02)
+
+
+def test_early_late_refuses_a_short_or_garbled_record(tmp_path):
+    with pytest.raises(MeasureError, match="does not reach"):
+        vco.early_late(long_record(tmp_path / "short.txt", 3.5e9, 3.5e9, stop=100e-9))
+    (tmp_path / "garbled.txt").write_text("0 0.9 0 0.9 0 1 0 0.9\n1e-12 oops 1e-12 0.9 1e-12 1 1e-12 0.9\n")
+    with pytest.raises(MeasureError):
+        vco.early_late(tmp_path / "garbled.txt")
+    with pytest.raises(MeasureError):
+        vco.early_late(tmp_path / "absent.txt")
+
+
+def test_settle_control_runs_each_code_short_then_long():
+    text = vco._settle_control([7, 8], 0.945)
+    assert text.count("tran 3.1e-12 6.1e-09 4.5e-09 3.1e-12") == 3
+    assert text.count("tran 3.1e-12 1.561e-07 4e-09 3.1e-12") == 2
+    assert "wrdata long1.txt v(ta) v(tb) i(vcore) v(vctrl)" in text and "alterparam vtune=0.945" in text
+    with pytest.raises(ValueError):
+        vco._settle_control([64], 0.9)
+
+
+def bank_of_codes(centre):
+    """64 falling bands 10 MHz apart with code centre at 3.2 GHz mid-window."""
+    middle = 3.2e9 - 10e6 * (np.arange(vco.CODES) - centre)
+    return np.array([middle + 55e6 * (value - 0.9) for value in (0.5, 0.7, 0.9, 1.1, 1.3)]).T
+
+
+@pytest.mark.parametrize("centre, expected", [(27, [7, 8, 23, 24]), (12, [7, 8, 15, 16]), (46, [7, 8, 47, 48]),
+                                              (5, [7, 8]), (60, [7, 8, 55, 56])])
+def test_carry_codes_take_the_carry_nearest_the_centre_band(centre, expected):
+    assert vco.carry_codes(bank_of_codes(centre)) == expected
+
+
+def test_carry_codes_need_the_whole_bank():
+    with pytest.raises(ValueError):
+        vco.carry_codes(bank_of_codes(27)[:32])
+
+
+# GAIN ACROSS THE WINDOW
+
+def curved_bands(low_gain, high_gain, vctrl=(0.5, 0.7, 0.9, 1.1, 1.3), middle=(3.21e9, 3.20e9, 3.19e9)):
+    """Bands whose gain runs linearly from low_gain at the low end to high_gain at the high end."""
+    vctrl = np.asarray(vctrl)
+    span = vctrl[-1] - vctrl[0]
+    slope = (high_gain - low_gain) / span
+    shape = low_gain * (vctrl - 0.9) + slope / 2 * ((vctrl - vctrl[0]) ** 2 - (0.9 - vctrl[0]) ** 2)
+    return np.array([centre + shape for centre in middle])
+
+
+def test_end_gains_read_the_slope_at_the_ends():
+    low, centre, high = vco.end_gains([0.5, 0.7, 0.9, 1.1, 1.3], curved_bands(70e6, 30e6))
+    assert low == pytest.approx(70e6) and high == pytest.approx(30e6) and centre == pytest.approx(50e6)
+
+
+def test_end_ratios_pick_the_worst_end_in_either_order():
+    vctrl = [0.5, 0.7, 0.9, 1.1, 1.3]
+    falling = vco.end_ratios(vctrl, curved_bands(70e6, 30e6))
+    rising = vco.end_ratios(vctrl, curved_bands(30e6, 70e6))
+    assert falling == pytest.approx((0.6, 1.4)) and rising == pytest.approx((0.6, 1.4))
+    assert vco.end_ratios(vctrl, curved_bands(55e6, 55e6)) == pytest.approx((1.0, 1.0))
+
+
+def test_end_ratios_take_only_the_bands_at_the_centre():
+    vctrl = [0.5, 0.7, 0.9, 1.1, 1.3]
+    bands = np.vstack([curved_bands(70e6, 10e6, middle=(3.6e9,)), curved_bands(60e6, 50e6, middle=(3.2e9,))])
+    assert vco.end_ratios(vctrl, bands) == pytest.approx((50 / 55, 60 / 55))
+    with pytest.raises(ValueError, match="no band reaches"):
+        vco.end_ratios(vctrl, curved_bands(60e6, 50e6, middle=(3.6e9, 3.5e9)))
+
+
+def test_end_gains_refuse_uneven_or_short_windows():
+    with pytest.raises(ValueError):
+        vco.end_gains([0.5, 0.7, 1.0, 1.1, 1.3], curved_bands(70e6, 30e6))
+    with pytest.raises(ValueError):
+        vco.end_gains([0.5, 0.9], [[3.2e9, 3.21e9], [3.1e9, 3.11e9]])

@@ -23,6 +23,8 @@ PERIODS = 4
 LATE_STOP = 12e-9
 LATE_FROM = 9e-9
 SETTLED = 0.03  # largest amplitude change across the measured periods
+SETTLE_LATER = 150e-9  # the settled reading of a band comes this much after the bench's own
+CENTRE = 3.2e9
 SETTLED_HZ = 1e6  # largest frequency change between their halves
 MIN_AMPLITUDE = 0.2
 
@@ -80,6 +82,64 @@ def summary(vctrl, curves):
             "band_step_min_mhz": steps.min() / 1e6, "band_step_max_mhz": steps.max() / 1e6}
 
 
+def end_gains(vctrl, curves):
+    """Gain at the low end, the middle and the high end of the window, each (bands,) in Hz/V.
+
+    The ends take the slope of the parabola through their three nearest points and the middle the
+    central difference, so an end reads the gain at the end voltage, not a secant reaching inside.
+    """
+    vctrl, curves = np.asarray(vctrl, float), _grid(curves)
+    if vctrl.shape != curves.shape[1:] or len(vctrl) < 3 or len(vctrl) % 2 == 0 or not np.allclose(np.diff(vctrl), vctrl[1] - vctrl[0]) \
+            or vctrl[1] <= vctrl[0]:
+        raise ValueError("end gains need an odd number of evenly rising tuning voltages, three or more, matching the curves")
+    step, middle = vctrl[1] - vctrl[0], len(vctrl) // 2
+    low = (-3 * curves[:, 0] + 4 * curves[:, 1] - curves[:, 2]) / (2 * step)
+    high = (3 * curves[:, -1] - 4 * curves[:, -2] + curves[:, -3]) / (2 * step)
+    centre = (curves[:, middle + 1] - curves[:, middle - 1]) / (2 * step)
+    return low, centre, high
+
+
+def centre_bands(curves, target=CENTRE):
+    """Codes whose curve reaches target inside the window."""
+    curves = _grid(curves)
+    return np.nonzero((curves.min(axis=1) <= target) & (curves.max(axis=1) >= target))[0]
+
+
+def end_ratios(vctrl, curves, target=CENTRE):
+    """Lowest and highest ratio of an end's gain to the mid-rail gain, over both ends of the bands that reach target."""
+    codes = centre_bands(curves, target)
+    if len(codes) == 0:
+        raise ValueError(f"no band reaches {target / 1e9:g} GHz inside the window")
+    low, centre, high = (gain[codes] for gain in end_gains(vctrl, curves))
+    if np.any(centre <= 0):
+        raise ValueError("a band near the centre does not rise with the tuning voltage")
+    ratios = np.concatenate([low / centre, high / centre])
+    return float(ratios.min()), float(ratios.max())
+
+
+def carry_codes(curves, target=CENTRE, first=(7, 8)):
+    """The pair first, and the carry pair around the multiple of 8 nearest the band at target, mid-window.
+
+    A carry of three bits or more swaps the most bottom plates between open and closed, so its
+    bands are the slowest to settle. A tie goes to the multiple with more trailing zeros.
+    """
+    curves = _grid(curves)
+    if curves.shape[0] != CODES:
+        raise ValueError(f"carry codes need all {CODES} bands")
+    band = int(np.argmin(np.abs(curves[:, curves.shape[1] // 2] - target)))
+    carries = [code for code in range(8, CODES, 8)]
+    carry = min(carries, key=lambda code: (abs(code - band), -((code & -code).bit_length())))
+    return sorted(set(first) | {carry - 1, carry})
+
+
+def settling(early, late):
+    """Largest change of a band from its reading at the bench's time to its later reading (Hz)."""
+    early, late = np.asarray(early, float), np.asarray(late, float)
+    if early.ndim != 1 or early.shape != late.shape or len(early) == 0 or not (np.all(np.isfinite(early)) and np.all(np.isfinite(late))):
+        raise measure.MeasureError("settling needs an early and a late finite reading of each band")
+    return float(np.max(np.abs(late - early)))
+
+
 def on_grid(grid, vctrl, frequency):
     """Frequencies at the grid voltages from points read at vctrl: linear between points, the end lines beyond."""
     grid, vctrl, frequency = (np.asarray(array, float) for array in (grid, vctrl, frequency))
@@ -115,6 +175,20 @@ def oscillation(time, difference, current, periods=PERIODS):
     kept = time[inside]
     mean = np.trapezoid(current[inside], kept) / (kept[-1] - kept[0])
     return periods / (last - first), late, mean
+
+
+def early_late(path, stop=STOP, later=SETTLE_LATER):
+    """Frequencies (Hz) of one long wrdata record, read as the bench reads at stop and again at stop + later."""
+    data = measure.read_columns(path, 8)
+    time, difference, current = data[:, 0], data[:, 1] - data[:, 3], -data[:, 5]
+    span = stop - SAVE_FROM + RECORD_LEAD
+    readings = []
+    for end in (stop, stop + later):
+        kept = (time >= end - span) & (time <= end + 1e-15)
+        if np.count_nonzero(kept) < 2 or time[-1] < end - MAX_STEP:
+            raise measure.MeasureError(f"{path}: the record does not reach {end * 1e9:.1f} ns")
+        readings.append(oscillation(time[kept], difference[kept], current[kept])[0])
+    return tuple(readings)
 
 
 def point(path):
@@ -163,6 +237,38 @@ def _control(points, stop=STOP, start=SAVE_FROM):
         lines += ["reset", f"tran {MAX_STEP:g} {stop:g} {start - RECORD_LEAD:g} {MAX_STEP:g}",
                   f"wrdata point{index}.txt v(ta) v(tb) i(vcore) v(vctrl)", *carry_lines(start, stop), "destroy all"]
     return "\n".join(lines)
+
+
+def _settle_control(codes, vctrl):
+    """Each code at vctrl: a run of the bench's own length that hands the tail on, then one SETTLE_LATER longer."""
+    lines = []
+    for index, code in enumerate(codes):
+        if not 0 <= code < CODES:
+            raise ValueError(f"band code {code} outside 0 to {CODES - 1}")
+        lines += _code_lines(code) + [f"alterparam vtune={vctrl:.6g}"]
+        if index == 0:
+            lines += warm_up_lines(STOP, SAVE_FROM)
+        lines += ["reset", f"tran {MAX_STEP:g} {STOP:g} {SAVE_FROM:g} {MAX_STEP:g}", *carry_lines(SAVE_FROM, STOP), "destroy all",
+                  "reset", f"tran {MAX_STEP:g} {STOP + SETTLE_LATER:g} {SAVE_FROM - RECORD_LEAD:g} {MAX_STEP:g}",
+                  f"wrdata long{index}.txt v(ta) v(tb) i(vcore) v(vctrl)", "destroy all"]
+    return "\n".join(lines)
+
+
+def _settle_batch(job):
+    codes, vctrl, place = job
+    deck = TEMPLATE.read_text().replace("{points}", _settle_control(codes, vctrl))
+    sim.run(deck, "vco_settle", place, title="vco_settle", leaves=LEAVES)
+    return [early_late(Path(place) / f"long{index}.txt") for index in range(len(codes))]
+
+
+def settle_readings(codes, vctrl, folder):
+    """(early, late) frequencies of each code at vctrl, spread over the workers."""
+    count = max(1, min(sim.workers(), len(codes)))
+    jobs = [(codes[first::count], vctrl, Path(folder) / f"settle{first}") for first in range(count)]
+    readings = [None] * len(codes)
+    for first, found in enumerate(sim.parallel(_settle_batch, jobs)):
+        readings[first::count] = found
+    return readings
 
 
 def _batch(job):
@@ -324,6 +430,25 @@ def main():
         return 1
     for name, value in summary(vctrl, curves).items():
         sim.emit(name, value)
+    low, centre, high = end_gains(vctrl, curves)
+    for code in centre_bands(curves):
+        print(f"# band {code}: kvco {low[code] / 1e6:.1f} at {vctrl[0]:.3f} V, {centre[code] / 1e6:.1f} at {vctrl[len(vctrl) // 2]:.3f} V, "
+              f"{high[code] / 1e6:.1f} at {vctrl[-1]:.3f} V (MHz/V)", flush=True)
+    lowest, highest = end_ratios(vctrl, curves)
+    sim.emit("kvco_end_ratio_min", lowest)
+    sim.emit("kvco_end_ratio_max", highest)
+
+    # SETTLED BANK
+    codes, middle = carry_codes(curves), vctrl[len(vctrl) // 2]
+    try:
+        readings = settle_readings(codes, middle, sim.folder("vco") / "settle")
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        return 1
+    for code, (early, late) in zip(codes, readings):
+        print(f"# band {code} at {middle:.3f} V: {early / 1e9:.5f} GHz at {STOP * 1e9:g} ns, "
+              f"{late / 1e9:.5f} GHz at {(STOP + SETTLE_LATER) * 1e9:g} ns", flush=True)
+    sim.emit("band_settling_mhz", settling(*zip(*readings)) / 1e6)
     _, peak, current, _ = results[MID_CODE * WINDOW_POINTS + WINDOW_POINTS // 2]
     sim.emit("amplitude_v", peak)
     sim.emit("vco_power_mw", current * vdd * 1e3)
