@@ -430,16 +430,20 @@ def main():
         return 1
     for name, value in summary(vctrl, curves).items():
         sim.emit(name, value)
-    low, centre, high = end_gains(vctrl, curves)
-    for code in centre_bands(curves):
-        print(f"# band {code}: kvco {low[code] / 1e6:.1f} at {vctrl[0]:.3f} V, {centre[code] / 1e6:.1f} at {vctrl[len(vctrl) // 2]:.3f} V, "
-              f"{high[code] / 1e6:.1f} at {vctrl[-1]:.3f} V (MHz/V)", flush=True)
-    lowest, highest = end_ratios(vctrl, curves)
+    try:
+        low, centre, high = end_gains(vctrl, curves)
+        for code in centre_bands(curves):
+            print(f"# band {code}: kvco {low[code] / 1e6:.1f} at {vctrl[0]:.3f} V, {centre[code] / 1e6:.1f} at {vctrl[len(vctrl) // 2]:.3f} V, "
+                  f"{high[code] / 1e6:.1f} at {vctrl[-1]:.3f} V (MHz/V)", flush=True)
+        lowest, highest = end_ratios(vctrl, curves)
+        codes, middle = carry_codes(curves), vctrl[len(vctrl) // 2]
+    except ValueError as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        return 1
     sim.emit("kvco_end_ratio_min", lowest)
     sim.emit("kvco_end_ratio_max", highest)
 
     # SETTLED BANK
-    codes, middle = carry_codes(curves), vctrl[len(vctrl) // 2]
     try:
         readings = settle_readings(codes, middle, sim.folder("vco") / "settle")
     except (sim.SimulationError, measure.MeasureError) as error:
