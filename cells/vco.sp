@@ -46,7 +46,7 @@ xmsw5 bot5a b5 bot5b vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=2
 xr5a bot5a off5 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=32 mult=32 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xr5b bot5b off5 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=32 mult=32 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xminvn5 off5 b5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=4 ad=1.949 as=2.923 pd=14.6 ps=21.9 $ 0.42 um a unit, closes the bit's bias to vss
-xminvp5 off5 b5 plate plate sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 nf=8 ad=7.795 as=9.744 pd=56.08 ps=70.1 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit in a few ns
+xminvp5 off5 b5 plate plate sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 nf=8 ad=7.795 as=9.744 pd=56.08 ps=70.1 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit within 10 ns
 cwbot5a bot5a vss 8f $ wire estimate
 cwbot5b bot5b vss 8f $ wire estimate
 cwoff5 off5 vss 12f $ wire estimate, 64 bias legs
@@ -56,7 +56,7 @@ xmsw4 bot4a b4 bot4b vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13
 xr4a bot4a off4 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=16 mult=16 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xr4b bot4b off4 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=16 mult=16 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xminvn4 off4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.949 pd=7.3 ps=14.6 $ 0.42 um a unit, closes the bit's bias to vss
-xminvp4 off4 b4 plate plate sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 nf=4 ad=3.898 as=5.846 pd=28.04 ps=42.06 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit in a few ns
+xminvp4 off4 b4 plate plate sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 nf=4 ad=3.898 as=5.846 pd=28.04 ps=42.06 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit within 10 ns
 cwbot4a bot4a vss 4f $ wire estimate
 cwbot4b bot4b vss 4f $ wire estimate
 cwoff4 off4 vss 8f $ wire estimate, 32 bias legs
@@ -66,7 +66,7 @@ xmsw3 bot3a b3 bot3b vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25
 xr3a bot3a off3 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=8 mult=8 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xr3b bot3b off3 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=8 mult=8 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xminvn3 off3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 0.42 um a unit, closes the bit's bias to vss
-xminvp3 off3 b3 plate plate sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=2 ad=1.949 as=3.898 pd=14.02 ps=28.04 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit in a few ns
+xminvp3 off3 b3 plate plate sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=2 ad=1.949 as=3.898 pd=14.02 ps=28.04 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit within 10 ns
 cwbot3a bot3a vss 2f $ wire estimate
 cwbot3b bot3b vss 2f $ wire estimate
 cwoff3 off3 vss 5f $ wire estimate, 16 bias legs
@@ -76,7 +76,7 @@ xmsw2 bot2a b2 bot2b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35
 xr2a bot2a off2 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=4 mult=4 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xr2b bot2b off2 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=4 mult=4 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xminvn2 off2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 0.42 um a unit, closes the bit's bias to vss
-xminvp2 off2 b2 plate plate sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit in a few ns
+xminvp2 off2 b2 plate plate sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit within 10 ns
 cwbot2a bot2a vss 1f $ wire estimate
 cwbot2b bot2b vss 1f $ wire estimate
 cwoff2 off2 vss 3f $ wire estimate
@@ -86,7 +86,7 @@ xmsw1 bot1a b1 bot1b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 xr1a bot1a off1 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=2 mult=2 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xr1b bot1b off1 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=2 mult=2 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xminvn1 off1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.42 um a unit, closes the bit's bias to vss
-xminvp1 off1 b1 plate plate sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit in a few ns
+xminvp1 off1 b1 plate plate sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit within 10 ns
 cwbot1a bot1a vss 0.5f $ wire estimate
 cwbot1b bot1b vss 0.5f $ wire estimate
 cwoff1 off1 vss 3f $ wire estimate
@@ -96,7 +96,7 @@ xmsw0 bot0a b0 bot0b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45
 xr0a bot0a off0 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=1 mult=1 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xr0b bot0b off0 vss sky130_fd_pr__res_high_po w=0.35 l=55 m=1 mult=1 $ one 56 kohm leg a unit, so each bit settles as fast as bit 0 (about 1.4 ns) and loses the same per unit
 xminvn0 off0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42 um a unit, closes the bit's bias to vss
-xminvp0 off0 b0 plate plate sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit in a few ns
+xminvp0 off0 b0 plate plate sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 1.68 um a unit, well on plate so no body effect starves it, charges an opened bit within 10 ns
 cwbot0a bot0a vss 0.5f $ wire estimate
 cwbot0b bot0b vss 0.5f $ wire estimate
 cwoff0 off0 vss 3f $ wire estimate

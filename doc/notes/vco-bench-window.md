@@ -35,4 +35,4 @@ The tail level handed from run to run makes a reading depend on the run before i
 
 ## What remains at ff_cold
 
-At ff_cold the operating point before each run fails Newton, gmin and source stepping and is found by ngspice's transient fallback, which costs about 1.3 s of the 3.1 s of a point. On the cell before its tail resistor, an operating point started from the node voltages of a plain operating point (`.nodeset`) read band 32 at 0.9 V 24 MHz faster and band 8 at 0.945 V 32 MHz faster, and band 8 then lay 9 MHz from band 7. The fallback leaves the circuit away from its DC solution, and this is likely the same settling that the note on the oscillator's frequency after a kicked start describes on the bank's bottom plates. It needs a look at the oscillator cell's start and the decks' .ic lines, not at the bench.
+At ff_cold the operating point before each run fails Newton, gmin and source stepping and is found by ngspice's transient fallback, which costs about 1.3 s of the 3.1 s of a point. On the cell before its tail resistor, an operating point started from the node voltages of a plain operating point (`.nodeset`) read band 32 at 0.9 V 24 MHz faster and band 8 at 0.945 V 32 MHz faster, and band 8 then lay 9 MHz from band 7. The fallback leaves the circuit away from its DC solution, and this is likely the same settling that the note on the oscillator's frequency after a kicked start describes on the bank's bottom plates. It needs a look at the oscillator cell's start and the decks' .ic lines, not at the bench. The band decks now find that operating point with the `.ic` lines kept (see the note on the lost start at ff_cold).

@@ -28,3 +28,5 @@ With this start the frequency no longer depends on the kick. At ff_cold band 63 
 ## What remains
 
 The start does not settle the bias of the bank's bottom plates. A band whose set bits sit next to open ones still drifts after the tail has settled. At ff_cold band 8 at 0.945 V read 3.5306 GHz at 5 ns and 3.5550 GHz at 160 ns, still rising by about 1.7 MHz in 27 ns, while band 7 held 3.5718 GHz from 27 ns on (vco bench deck, dev runs of 200 ns). The vco bench reads the step from band 7 to band 8 as 40.5 MHz at ff_cold, and band_overlap there falls to 0.35 step on that pair, against about 12 MHz and three steps once band 8 has settled. The row is met, but only because the short reading errs on the side of a smaller overlap. A shorter time constant on the bottom-plate bias in the vco cell would remove this, and so would runs of several hundred nanoseconds, which the benches cannot afford.
+
+Most of that drift came from the deck's start, not the bank. At ff_cold the operating point lost the `.ic` lines, so the tank and tail started cold and kicked the tail's gate filter (see the note on the lost start at ff_cold). The bank's bias now settles within a few nanoseconds of a start and of a code change (see the note on the settling of the bank's plate bias), and the vco bench reads bands 7 and 8 and the carry pair nearest 3.2 GHz again 150 ns later.

@@ -23,3 +23,5 @@ A divider at 0.64 vdd centred ss_hot instead but bent the bottom of the window a
 ## Decision
 
 The direct connection is kept. The weak top of the window at ss_hot is reported by the bench as kvco_min_mhz_v, and the loop model takes its gains from the measured curves at each corner, not from the plan.
+
+The note on the tuning gain at the window's ends records three later attempts with two coupled slices, their figures at each corner, and why the direct connection is still kept.

@@ -1,0 +1,71 @@
+# Oscillator: settling of the bank's plate bias
+
+## What failed
+
+The open bottom plates of the bank were biased through 56 kohm per plate for every bit, from minimum inverters whose pfet source sat on the plate divider (81 and 101 kohm with 0.2 pF). Each band is read within 16 ns of a start, and the band search of pll_ctrl waits 80 ns after each trial code. At ff_cold band 8 read 3.5306 GHz at 5 ns and 3.5550 GHz at 160 ns, two band steps apart, and the vco bench read the step from band 7 to band 8 as 40.5 MHz.
+
+A code change was worse. At ff_cold, with vctrl at 0.945 V, a change from code 32 to code 31 at 20 ns read 3.3573 GHz 10 ns later, 3.3455 GHz after 30 ns, 3.3348 GHz after 60 ns and 3.3320 GHz after 100 ns, and the plates of bit 5 had reached only 0.11 V of their 0.9 V bias by then (dev runs of the vco bench deck, schematic, operating point fixed as the note on the lost start at ff_cold describes).
+
+## Cause
+
+Three time constants were far longer than a reading:
+- Bit 5 puts 32 units (about 0.8 pF a plate with its switch) behind the same 56 kohm as bit 0, so its plates settle with about 45 ns, 32 times slower than bit 0.
+- The inverter pfets had their wells on vdd and their sources on the plate divider near 1.05 V, so body effect left them little overdrive. An opened bit charged through a starved device.
+- The plate divider (45 kohm Thevenin) recharges 0.2 pF plus every open plate, about 100 ns, and an opened bit 5 takes its 1.3 pC from 0.2 pF first, which pulled the plate node far down.
+
+The start itself contributed too, because the operating point at ff_cold lost its `.ic` lines (see the note on the lost start at ff_cold). With that fixed, band 8 on the old cell read within 0.6 MHz from 5 to 80 ns, because a start from the operating point begins with every plate at its DC level. A code change has no such luck.
+
+## Fix
+
+| Device | Before | After | What it buys |
+|---|---|---|---|
+| xr{k}a, xr{k}b | 56 kohm for every bit | 2^k legs of 56 kohm (m = 2^k) | every bit settles like bit 0 (56 kohm with about 25 fF, 1.4 ns), and each unit keeps the loss and the resistor parasitics of bit 0, so the bit weights stay binary |
+| xminvp{k} | 0.84/0.15, well on vdd | 1.68 um a unit, well on plate | no body effect, an opened bit 5 follows the plate within 10 ns |
+| xminvn{k} | 0.42/0.15 | 0.42 um a unit | closes the bias of a set bit as fast |
+| xcplate | 0.2 pF | 8 pF (63 x 63 um) | holds the plate about 0.2 V down while bit 5 opens |
+
+The divider keeps its 10 uA. Its time constant with 8 pF and the open plates is about 400 ns, so the plate still recovers slowly after bit 5 opens. The open switch's capacitance depends little on the plate's level, and the frequency stays within 0.7 MHz of its value from a start, as the results below show.
+
+## Results
+
+Dev runs at ff_cold, vctrl 0.945 V, schematic, new cell:
+
+| Run | 10 ns after the change (GHz) | 100 ns after (GHz) | From a start (GHz) |
+|---|---|---|---|
+| code 32 to 31 | 3.34276 | 3.34281 | 3.34344 |
+| code 31 to 32 | 3.33223 | 3.33234 | 3.33293 |
+
+Both changes settle within 0.6 MHz of their final value 10 ns after the change, and within 0.7 MHz of the reading from a start. The vco bench's settling figure (band_settling_mhz, the largest change of bands 7 and 8 and of the carry pair nearest the band at 3.2 GHz between the bench's reading at 6.1 ns and a reading at 156.1 ns from the same start, mid-rail) is held by the project row band_settled at 1 MHz.
+
+| Run (vco bench, schematic with the extracted divider) | band_settling_mhz | Codes read | Change of each code (MHz) |
+|---|---|---|---|
+| tt, commit ed02812, one worker | 1.078 | 7, 8, 31, 32 | 1.05, 1.04, 1.08, 1.05 |
+| ss_hot, commit ed02812, one worker | 0.678 | 7, 8 | 0.68, 0.68 |
+| ff_cold, commit ed02812, two workers | 0.985 | 7, 8, 47, 48 | 0.98, 0.98, 0.95, 0.93 |
+
+The band plan after the fix (vco bench, schematic with the extracted divider, the same runs), beside the sign-off run of commit 8f16378 where the README gives it:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low_ghz (at most 3.12) | 2.8829 | 2.6976 | 3.0638 (3.0543 before) |
+| f_high_ghz (at least 3.28) | 3.5258 | 3.3575 (3.3744 before) | 3.6750 |
+| overlap_steps (at least 0.3333) | 3.50 | 2.78 | 3.86 (0.92 before) |
+| amplitude_v, code 32 at mid-rail | 1.135 | 1.031 | 1.242 |
+| vco_power_mw | 4.095 | 3.828 | 4.695 |
+| kvco_end_ratio_min, kvco_end_ratio_max | 0.684, 0.874 | 0.459, 1.060 | 0.728, 0.884 |
+| wall, CPU (machine shared with other benches) | 10 min 22 s, 621 s | 9 min 23 s, 564 s | 5 min 38 s, 667 s |
+
+The overlap at ff_cold is now read on settled bands 7 and 8. The extra resistor legs add their parasitic capacitance to every open plate, which lowers code 0 by about 17 MHz at ss_hot, and the per-unit loss lowers the amplitude by 2 to 3 % at tt and ss_hot and 6 % at ff_cold against the figures of the cell before (1.166, 1.056 and 1.324 V in the note on tail current noise). The tt and ss_hot runs used one worker and the ff_cold run two, so their band order differs, which moves single points by a few tenths of a megahertz (see the note on slow bands read again for lack of an edge).
+
+The figure fails on the fault it guards. The old cell on the old deck, read the same way at ff_cold (dev run of the bench's own settling runs, schematic divider), gave 13.56 MHz on band 8 (3.53820 GHz at 6.1 ns, 3.55176 GHz at 156.1 ns). The old cell on the new deck gave 0.44 MHz, because a start from the operating point hides the slow bias, as above. The code change runs show that part.
+
+## What remains
+
+The row band_settled is missed at tt by 0.08 MHz. Every code read rises by about the same amount between 6.1 and 156.1 ns, 1.04 to 1.08 MHz at tt and 0.93 to 0.98 MHz at ff_cold, so the drift does not come from the bank's bits. It comes from the divider that loads the tank. The ib node of cml_div2 falls by about 80 mV over about 40 ns after the tank starts (1.211 V at 6.1 ns and 1.129 V at 80 ns at tt, band 31, dev run with the schematic divider), while its clock gates take up the swing through their coupling capacitors, and the tank follows its load. Of the other nodes probed (vco tail and tail gate, plate, ibvco, tank common mode) none moved by more than 3 mV after 6.1 ns. The bench reads every band that much slow. It affects readings within about 100 ns of a start only, not the product's band search, which starts over a microsecond after the oscillator.
+
+Three attempts at the row:
+1. The bank fix and the kept start above: 1.078 MHz at tt, 0.678 MHz at ss_hot, 0.985 MHz at ff_cold (vco bench, runs as in the table).
+2. The divider's ib node started at the level that the run before it ended on, as the vco tail is: 1.94 MHz at ff_cold (bands 7 and 8, dev run of the bench's settling runs, schematic divider), worse, because the level at the end of a 6.1 ns run is still the raised one.
+3. The ib node started at its settled level (1.1286 V at tt, band 31, dev run): the reading did not move (3.17478 GHz at 6.1 ns against 3.17479 GHz without), because the node rose back by 90 mV within 3 ns. The slow part sits on the divider's own diode node and coupling capacitors, inside the drawn cell.
+
+A quieter start needs the divider's bias to settle faster, which is a change to cml_div2.
