@@ -38,9 +38,10 @@ cqn qn 0 20f
 * 20 MHz slow for hundreds of nanoseconds.
 .ic v(ta)={common+0.01} v(tb)={common-0.01} v(xvco.tail)={tail}
 * KLU runs this deck about a tenth faster than the default solver, with the same frequencies to 0.01 MHz.
-* At ff_cold Newton fails on the operating point under these .ic lines, and ngspice's transient
-* fallback drops them, so the tank and tail start cold. More gmin and source steps find it with them.
-.options method=trap klu itl1=2000 gminsteps=50 srcsteps=50
+* At ff_cold Newton, dynamic gmin and source stepping fail on the operating point under these .ic
+* lines, and ngspice's transient fallback drops them, so the tank and tail start cold. Fifty steps of
+* the older gmin stepping find it with them.
+.options method=trap klu gminsteps=50
 
 .control
 {points}

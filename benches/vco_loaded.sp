@@ -70,9 +70,7 @@ xretime vddfeedback 0 clk clk800 fb retime_ff
 * operating point, throws the tail's gate filter off, and the oscillator then runs up to 20 MHz
 * slow for hundreds of nanoseconds.
 .ic v(vctrl)={vstart} v(xlf.c1)={vstart} v(ta)={common+0.01} v(tb)={common-0.01} v(xvco.tail)={tail}
-* At ff_cold Newton fails on the operating point under these .ic lines, and ngspice's transient
-* fallback drops them, so the tank and tail start cold. More gmin and source steps find it with them.
-.options method=trap klu itl1=2000 gminsteps=50 srcsteps=50
+.options method=trap klu
 
 .control
 {control}
