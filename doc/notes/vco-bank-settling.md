@@ -37,25 +37,38 @@ Dev runs at ff_cold, vctrl 0.945 V, schematic, new cell:
 
 Both changes settle within 0.6 MHz of their final value 10 ns after the change, and within 0.7 MHz of the reading from a start. The vco bench's settling figure (band_settling_mhz, the largest change of bands 7 and 8 and of the carry pair nearest the band at 3.2 GHz between the bench's reading at 6.1 ns and a reading at 156.1 ns from the same start, mid-rail) is held by the project row band_settled at 1 MHz.
 
-| Run (vco bench, schematic with the extracted divider) | band_settling_mhz | Codes read | Change of each code (MHz) |
+| Run (vco bench, schematic with the extracted divider, commit 41bf7a6, two workers) | band_settling_mhz | Codes read | Change of each code (MHz) |
 |---|---|---|---|
-| tt, commit ed02812, one worker | 1.078 | 7, 8, 31, 32 | 1.05, 1.04, 1.08, 1.05 |
-| ss_hot, commit ed02812, one worker | 0.678 | 7, 8 | 0.68, 0.68 |
-| ff_cold, commit ed02812, two workers | 0.985 | 7, 8, 47, 48 | 0.98, 0.98, 0.95, 0.93 |
+| tt | 1.078 | 7, 8, 31, 32 | 1.05, 1.03, 1.08, 1.06 |
+| ss_hot | 0.677 | 7, 8 | 0.68, 0.68 |
+| ff_cold | 0.985 | 7, 8, 47, 48 | 0.98, 0.98, 0.95, 0.93 |
 
 The band plan after the fix (vco bench, schematic with the extracted divider, the same runs), beside the sign-off run of commit 8f16378 where the README gives it:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | f_low_ghz (at most 3.12) | 2.8829 | 2.6976 | 3.0638 (3.0543 before) |
-| f_high_ghz (at least 3.28) | 3.5258 | 3.3575 (3.3744 before) | 3.6750 |
+| f_high_ghz (at least 3.28) | 3.5259 | 3.3576 (3.3744 before) | 3.6750 |
 | overlap_steps (at least 0.3333) | 3.50 | 2.78 | 3.86 (0.92 before) |
 | amplitude_v, code 32 at mid-rail | 1.135 | 1.031 | 1.242 |
-| vco_power_mw | 4.095 | 3.828 | 4.695 |
-| kvco_end_ratio_min, kvco_end_ratio_max | 0.684, 0.874 | 0.459, 1.060 | 0.728, 0.884 |
-| wall, CPU (machine shared with other benches) | 10 min 22 s, 621 s | 9 min 23 s, 564 s | 5 min 38 s, 667 s |
+| vco_power_mw | 4.103 | 3.828 | 4.695 |
+| kvco_end_ratio_min, kvco_end_ratio_max | 0.683, 0.842 | 0.458, 1.033 | 0.728, 0.884 |
+| wall, CPU (machine shared with other benches) | 4 min 35 s, 539 s | 4 min 13 s, 496 s | 4 min 33 s, 529 s |
 
-The overlap at ff_cold is now read on settled bands 7 and 8. The extra resistor legs add their parasitic capacitance to every open plate, which lowers code 0 by about 17 MHz at ss_hot, and the per-unit loss lowers the amplitude by 2 to 3 % at tt and ss_hot and 6 % at ff_cold against the figures of the cell before (1.166, 1.056 and 1.324 V in the note on tail current noise). The tt and ss_hot runs used one worker and the ff_cold run two, so their band order differs, which moves single points by a few tenths of a megahertz (see the note on slow bands read again for lack of an edge).
+The overlap at ff_cold is now read on settled bands 7 and 8. The extra resistor legs add their parasitic capacitance to every open plate, which lowers code 0 by about 17 MHz at ss_hot, and the per-unit loss lowers the amplitude by 2 to 3 % at tt and ss_hot and 6 % at ff_cold against the figures of the cell before (1.166, 1.056 and 1.324 V in the note on tail current noise).
+
+The cost in the loop, from the model bench (`signoff sim signoff/mercer_quad.toml model`, commit 41bf7a6, schematic with the extracted divider, two workers), beside the figures of the sign-off run of commit 8f16378 in the datasheet:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| jitter estimate, 10 kHz to 40 MHz (ps rms) | 1.081 (1.06 before) | 0.803 (0.83 before) |
+| of which oscillator devices (ps rms) | 0.552 (0.537 before) | 0.366 (0.382 before) |
+| free-running oscillator at 1 MHz, estimate (dBc/Hz) | -90.8 | -94.2 |
+| vco power (mW) | 4.066 (4.07 before) | 3.777 |
+| kvco_lock over the lock points (MHz/V) | 66.5 to 72.7 (63.9 to 69.3 before) | 58.0 to 74.9 (58.9 to 71.1 before) |
+| wall, CPU | 4 min 12 s, 408 s | 3 min 5 s, 310 s |
+
+Every row of the model bench is met at both corners. The highest gain at ss_hot, 74.9 MHz/V against 75, is band 4 at 0.787 V for the 102.5 MHz reference. The bank's extra resistor parasitics slow every band at ss_hot, so 3.28 GHz now lies on a lower code, whose gain is higher.
 
 The figure fails on the fault it guards. The old cell on the old deck, read the same way at ff_cold (dev run of the bench's own settling runs, schematic divider), gave 13.56 MHz on band 8 (3.53820 GHz at 6.1 ns, 3.55176 GHz at 156.1 ns). The old cell on the new deck gave 0.44 MHz, because a start from the operating point hides the slow bias, as above. The code change runs show that part.
 
@@ -64,7 +77,7 @@ The figure fails on the fault it guards. The old cell on the old deck, read the 
 The row band_settled is missed at tt by 0.08 MHz. Every code read rises by about the same amount between 6.1 and 156.1 ns, 1.04 to 1.08 MHz at tt and 0.93 to 0.98 MHz at ff_cold, so the drift does not come from the bank's bits. It comes from the divider that loads the tank. The ib node of cml_div2 falls by about 80 mV over about 40 ns after the tank starts (1.211 V at 6.1 ns and 1.129 V at 80 ns at tt, band 31, dev run with the schematic divider), while its clock gates take up the swing through their coupling capacitors, and the tank follows its load. Of the other nodes probed (vco tail and tail gate, plate, ibvco, tank common mode) none moved by more than 3 mV after 6.1 ns. The bench reads every band that much slow. It affects readings within about 100 ns of a start only, not the product's band search, which starts over a microsecond after the oscillator.
 
 Three attempts at the row:
-1. The bank fix and the kept start above: 1.078 MHz at tt, 0.678 MHz at ss_hot, 0.985 MHz at ff_cold (vco bench, runs as in the table).
+1. The bank fix and the kept start above: 1.078 MHz at tt, 0.677 MHz at ss_hot, 0.985 MHz at ff_cold (vco bench, runs as in the table).
 2. The divider's ib node started at the level that the run before it ended on, as the vco tail is: 1.94 MHz at ff_cold (bands 7 and 8, dev run of the bench's settling runs, schematic divider), worse, because the level at the end of a 6.1 ns run is still the raised one.
 3. The ib node started at its settled level (1.1286 V at tt, band 31, dev run): the reading did not move (3.17478 GHz at 6.1 ns against 3.17479 GHz without), because the node rose back by 90 mV within 3 ns. The slow part sits on the divider's own diode node and coupling capacitors, inside the drawn cell.
 

@@ -10,6 +10,6 @@ Every run of the band decks presets the tank to its common mode with a 10 mV kic
 
 ## Fix
 
-`benches/vco_bands.sp` and `benches/vco_loaded.sp` now set `itl1=2000 gminsteps=50 srcsteps=50`, with which the operating point converges at ff_cold with the `.ic` lines kept (tail 0.600 V and the 20 mV kick at time 0 in a check of band 8). The same cell then read band 8 at 3.55522 GHz at 5 ns, 3.55578 GHz at 30 ns and 3.55561 GHz at 80 ns (dev runs, schematic), so the drift left after the fix is the bank's own, which the note on the bank's settling covers.
+`benches/vco_bands.sp` sets `gminsteps=50`, which makes ngspice use fifty steps of the older gmin stepping instead of its dynamic gmin stepping. With it the operating point converges with the `.ic` lines kept at every corner (bands 0, 8, 31 and 63 at tt, ss_hot and ff_cold, tail and 20 mV kick at time 0 as preset). The same cell then read band 8 at ff_cold at 3.55522 GHz at 5 ns, 3.55578 GHz at 30 ns and 3.55561 GHz at 80 ns (dev runs, schematic), so the drift left after the fix is the bank's own, which the note on the bank's settling covers.
 
-The quad deck (`benches/quad.sp`) starts the tank the same way and was not checked for this.
+A first version also set `itl1=2000 srcsteps=50`, in the loaded deck as well. There it broke the start at ss_hot: the older gmin stepping failed, fifty source steps failed too, and the transient fallback left band 32 at rest, so the model bench stopped with "band 32 from 0.805 V: differential peak 0.00206 V: no oscillation". The loaded deck keeps ngspice's defaults. With them it kept its start at tt, ss_hot and ff_cold in a check of bands 32 and 46 (schematic divider), at ff_cold through source stepping after both gmin steppings failed. The quad deck (`benches/quad.sp`), which starts the tank the same way, was not checked.

@@ -4,7 +4,7 @@
 
 The plan holds Kvco at the ends of the window (vdd/2 +- 0.4 V) within x0.82 to x1.18 of its mid-rail value. The varactors (pfet_01v8, 45/0.5 a side, gates on the tank, wells on the tuning node, source and drain on vss) miss that at the high end at tt and ss_hot. The vco bench now prints the gain at both ends beside the mid-rail gain for every band that reaches 3.2 GHz inside the window, and the lowest and highest ratio (kvco_end_ratio_min and kvco_end_ratio_max). An end's gain is the slope of the parabola through its three nearest points, and the mid-rail gain the central difference.
 
-The same figures from screens of one band near 3.2 GHz at nine points of the window (vco bench deck, schematic, the cell with the settled bank):
+The vco bench gives 0.683 and 0.842 at tt, 0.458 and 1.033 at ss_hot and 0.728 and 0.884 at ff_cold (commit 41bf7a6, schematic, two workers). The same figures from screens of one band near 3.2 GHz at nine points of the window (vco bench deck, schematic, the cell with the settled bank):
 
 | Corner, band | Low end (MHz/V) | Mid-rail (MHz/V) | High end (MHz/V) | Ratios |
 |---|---|---|---|---|
