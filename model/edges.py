@@ -231,8 +231,11 @@ class Loop:
     passed, all of those at exactly `time` included.
     """
 
-    def __init__(self, parameters, band, icp, rsel, hold=True, pfd_en=False, vctrl=None, vc1=None):
+    def __init__(self, parameters, band, icp, rsel, hold=True, pfd_en=False, vctrl=None, vc1=None, gain_scale=1.0):
         self.parameters = parameters
+        self.gain_scale = float(gain_scale)  # on the pump's charge, to fit the loop gain against a run
+        if not (math.isfinite(self.gain_scale) and self.gain_scale > 0):
+            raise ValueError(f"gain scale must be positive, got {gain_scale}")
         self.reference = Reference(parameters.reference_hz)
         self.c1, self.c2 = parameters.filter_c1_f, parameters.filter_c2_f
         self.curves = {code: parameters.curve(code) for code in parameters.band_codes}
@@ -433,7 +436,7 @@ class Loop:
             current += self.up_table.point(s.vctrl)[0]
         if s.down:
             current -= self.down_table.point(s.vctrl)[0]
-        return current * scale
+        return current * scale * self.gain_scale
 
     def _push(self, s, time, kind, value=None):
         s.sequence += 1
@@ -568,9 +571,9 @@ class Loop:
 
 # RUNS FROM A PRESET STATE
 
-def _started(parameters, band, icp, rsel, vctrl, vc1, first_error_s):
+def _started(parameters, band, icp, rsel, vctrl, vc1, first_error_s, gain_scale=1.0):
     """A closed loop whose first fb rising edge comes first_error_s after the first ref rising edge."""
-    loop = Loop(parameters, band, icp, rsel, hold=False, pfd_en=True, vctrl=vctrl, vc1=vc1)
+    loop = Loop(parameters, band, icp, rsel, hold=False, pfd_en=True, vctrl=vctrl, vc1=vc1, gain_scale=gain_scale)
     loop.place_fb(loop.reference.rise(0) + first_error_s)
     return loop
 
@@ -579,9 +582,12 @@ def _rises(edges, name):
     return np.array([edge.time for edge in edges if edge.name == name and edge.level])
 
 
-def settling(parameters, band, icp, rsel, vctrl, first_error_s, cycles, vc1=None):
-    """fb minus ref and vctrl at each reference rising edge of a closed loop started from a preset state."""
-    loop = _started(parameters, band, icp, rsel, vctrl, vc1, first_error_s)
+def settling(parameters, band, icp, rsel, vctrl, first_error_s, cycles, vc1=None, gain_scale=1.0):
+    """fb minus ref and vctrl at each reference rising edge of a closed loop started from a preset state.
+
+    gain_scale multiplies the pump's charge, so a run can be fitted with the loop gain as its one unknown.
+    """
+    loop = _started(parameters, band, icp, rsel, vctrl, vc1, first_error_s, gain_scale)
     reference, errors, voltages = [], [], []
     for count in range(int(cycles)):
         moment = loop.reference.rise(count) + loop.period / 2

@@ -1,5 +1,7 @@
+import json
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -363,6 +365,184 @@ def test_model_error_rejects_unequal_or_garbled_records():
         loop_measure.model_error_pct(np.array([0.0, np.nan]), np.zeros(2), 50e-12)
     with pytest.raises(MeasureError):
         loop_measure.model_error_pct(np.zeros(2), np.zeros(2), 0.0)
+
+
+# SETTLING AGAINST THE MODEL
+
+def _settling_pair(cycles=60, scale=1.0, shift=0.0):
+    """Edge times and a ringing 1 ns settling, its second record with the error scaled and moved."""
+    times = np.arange(cycles) * PERIOD
+    errors = 1e-9 * np.exp(-np.arange(cycles) / 8) * np.cos(np.arange(cycles) / 5)
+    return times, errors, times + 3.3e-9, errors * scale + shift
+
+
+def test_settling_error_of_a_known_gap():
+    times, errors, other_times, _ = _settling_pair()
+    moved = errors.copy()
+    moved[7] += 30e-12
+    moved[20] -= 80e-12
+    assert loop_measure.settling_error_pct(times, moved, other_times, errors, PERIOD) == pytest.approx(8)
+    assert loop_measure.settling_error_pct(times, errors, other_times, errors, PERIOD) == 0
+
+
+def test_settling_error_of_a_doubled_or_inverted_response():
+    times, errors, other_times, doubled = _settling_pair(scale=2.0)
+    assert loop_measure.settling_error_pct(times, doubled, other_times, errors, PERIOD) == pytest.approx(100)
+    assert loop_measure.settling_error_pct(times, errors, other_times, doubled, PERIOD) == pytest.approx(50)
+    _, _, _, inverted = _settling_pair(scale=-1.0)
+    assert loop_measure.settling_error_pct(times, inverted, other_times, errors, PERIOD) == pytest.approx(200)
+
+
+def test_settling_error_is_taken_on_the_first_error_of_either_sign():
+    times, errors, other_times, _ = _settling_pair()
+    assert loop_measure.settling_error_pct(times, -errors + 10e-12, other_times, -errors, PERIOD) == pytest.approx(1)
+
+
+def test_settling_error_rejects_a_missing_or_misaligned_record():
+    times, errors, other_times, _ = _settling_pair()
+    with pytest.raises(MeasureError):
+        loop_measure.settling_error_pct(times[:-1], errors[:-1], other_times, errors, PERIOD)
+    with pytest.raises(MeasureError):
+        loop_measure.settling_error_pct(np.delete(times, 9), np.delete(errors, 9), other_times[:-1], errors[:-1], PERIOD)
+    with pytest.raises(MeasureError):
+        loop_measure.settling_error_pct(times, errors, other_times, errors[:-1], PERIOD)
+    with pytest.raises(MeasureError):
+        loop_measure.settling_error_pct([], [], other_times, errors, PERIOD)
+    garbled = errors.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        loop_measure.settling_error_pct(times, errors, other_times, garbled, PERIOD)
+    with pytest.raises(MeasureError):
+        loop_measure.settling_error_pct(times, errors, other_times, np.zeros_like(errors), PERIOD)
+
+
+def test_bounded_minimum_finds_a_ratio_in_its_trials():
+    calls = []
+
+    def gap(scale):
+        calls.append(scale)
+        return abs(np.log(scale / 1.37))
+
+    scale, value = loop_measure.bounded_minimum(gap, 0.5, 2.0, 16)
+    assert scale == pytest.approx(1.37, rel=0.003) and value < 0.003
+    assert len(calls) == 16 and min(calls) >= 0.5 and max(calls) <= 2.0
+    assert loop_measure.bounded_minimum(lambda scale: abs(scale - 0.6), 0.5, 2.0, 16)[0] == pytest.approx(0.6, rel=0.003)
+
+
+def test_bounded_minimum_stays_inside_its_bounds():
+    assert loop_measure.bounded_minimum(lambda scale: -scale, 0.5, 2.0, 16)[0] == pytest.approx(2.0, rel=0.005)
+    assert loop_measure.bounded_minimum(lambda scale: scale, 0.5, 2.0, 16)[0] == pytest.approx(0.5, rel=0.005)
+
+
+def test_bounded_minimum_rejects_bad_bounds_or_values():
+    with pytest.raises(MeasureError):
+        loop_measure.bounded_minimum(lambda scale: scale, 2.0, 0.5, 16)
+    with pytest.raises(MeasureError):
+        loop_measure.bounded_minimum(lambda scale: scale, 0.0, 2.0, 16)
+    with pytest.raises(MeasureError):
+        loop_measure.bounded_minimum(lambda scale: np.nan, 0.5, 2.0, 16)
+
+
+# SETTLING CASE
+# The case is the settling record of the loop bench at tt with the parameters that it ran with, as the
+# bench writes it (loop.write_case). The row's limit is read from the configuration.
+
+SETTLING_CASE = Path(__file__).parent / "cases" / "loop_settling_tt.json"
+CONFIGURATION = Path(__file__).parent.parent / "signoff" / "mercer_quad.toml"
+SETTLE_LIMIT = next(row["max"] for row in tomllib.loads(CONFIGURATION.read_text())["spec"]
+                    if row["name"] == "settle_model_agreement")
+OWN_GAIN_MISS = ("the model takes the pump's charge gain at mid-rail across the window, while the settling run "
+                 "swings vctrl to 1.5 V where the pump's charge gain falls to about half (DR-19), so the run fits "
+                 "best at 0.78 of the model's loop gain")
+
+
+def _case_error(scale):
+    parameters, band, record = loop.read_case(SETTLING_CASE)
+    return loop.settling_error_pct(parameters, band, record, scale)
+
+
+def test_settling_case_fails_with_the_loop_gain_a_quarter_high():
+    assert _case_error(1.25) > SETTLE_LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason=OWN_GAIN_MISS)
+def test_settling_case_fails_with_the_loop_gain_a_fifth_low():
+    assert _case_error(0.8) > SETTLE_LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason=OWN_GAIN_MISS)
+def test_settling_case_passes_at_the_models_own_gain():
+    assert _case_error(1.0) <= SETTLE_LIMIT
+
+
+def test_settling_case_fails_a_quarter_away_from_its_fitted_gain():
+    parameters, band, record = loop.read_case(SETTLING_CASE)
+    scale, gap = loop.fitted_gain(parameters, band, record)
+    assert 0.6 < scale < 0.95 and gap <= SETTLE_LIMIT
+    for off in (1.25, 0.8):
+        assert loop.settling_error_pct(parameters, band, record, scale * off) > SETTLE_LIMIT
+
+
+def test_settling_case_rejects_a_missing_or_cut_record(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.read_case(tmp_path / "none.json")
+    case = json.loads(SETTLING_CASE.read_text())
+    for key in ("reference_s", "error_s"):
+        del case["record"][key][40]
+    (tmp_path / "cut.json").write_text(json.dumps(case))
+    parameters, band, record = loop.read_case(tmp_path / "cut.json")
+    with pytest.raises(MeasureError):
+        loop.settling_error_pct(parameters, band, record)
+    del case["record"]
+    (tmp_path / "garbled.json").write_text(json.dumps(case))
+    with pytest.raises(MeasureError):
+        loop.read_case(tmp_path / "garbled.json")
+
+
+# FILTER AT VCTRL
+
+def _pll_line(name):
+    text = (Path(__file__).parent.parent / "cells" / "pll.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    return line.replace(" vss ", " 0 ")
+
+
+def test_settling_deck_loads_vctrl_as_the_top_level():
+    deck = loop.settle_deck(1.8, [0.5, 1.3], [3.1e9, 3.3e9], 300e-12, 0.91, 29, 1.12)
+    lines = deck.splitlines()
+    for name in ("xvco", "xwindow", "xlock", "xcp", "xlf", "xpfd"):
+        assert _pll_line(name) in lines
+    assert "vta ta 0 1.12" in lines and "vtb tb 0 1.12" in lines
+    assert [line for line in lines if line.startswith("vb")] == [
+        "vb0 b0 0 1.8", "vb1 b1 0 0", "vb2 b2 0 1.8", "vb3 b3 0 1.8", "vb4 b4 0 1.8", "vb5 b5 0 0"]
+    assert not any(line.startswith("xload_vco") for line in lines)
+    assert ".ic v(vctrl)=0.91 v(phase)=0" in lines and "tran 1p" in deck
+
+
+def test_settling_impedance_deck_holds_vctrl_and_the_clocks():
+    deck = loop.settle_deck(1.8, [0.5, 1.3], [3.1e9, 3.3e9], 300e-12, 0.91, 29, 1.12, probe=True)
+    lines = deck.splitlines()
+    assert "vprobe vctrl 0 dc 0.91 ac 1" in lines and "vref ref 0 0" in lines and "vfb fb 0 0" in lines
+    assert _pll_line("xvco") in lines and _pll_line("xwindow") in lines
+    assert not any(line.startswith(("bphase", "bfb", ".ic")) for line in lines) and "tran " not in deck
+
+
+def test_filter_difference_is_the_largest_share():
+    top = (35e3, 10e-12, 0.93e-12, 0.45e6, 5.4e6)
+    assert loop_measure.filter_difference_pct((35e3, 10e-12, 0.97e-12, 0.45e6, 5.13e6), top) == pytest.approx(5)
+    assert loop_measure.filter_difference_pct((35e3, 10e-12, 0.62e-12, 0.45e6, 7.56e6), top) == pytest.approx(40)
+    assert loop_measure.filter_difference_pct(top, (70e3, 10e-12, 0.93e-12, 0.45e6, 5.4e6)) == pytest.approx(50)
+    assert loop_measure.filter_difference_pct(top, top) == 0
+
+
+def test_filter_difference_rejects_a_garbled_fit():
+    top = (35e3, 10e-12, 0.93e-12, 0.45e6, 5.4e6)
+    with pytest.raises(MeasureError):
+        loop_measure.filter_difference_pct(top[:4], top)
+    with pytest.raises(MeasureError):
+        loop_measure.filter_difference_pct((35e3, 10e-12, -0.93e-12, 0.45e6, 5.4e6), top)
+    with pytest.raises(MeasureError):
+        loop_measure.filter_difference_pct((35e3, np.nan, 0.93e-12, 0.45e6, 5.4e6), top)
 
 
 def test_secant_drives_an_offset_to_zero_with_a_negative_gain():

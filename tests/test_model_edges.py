@@ -129,6 +129,23 @@ def test_pump_gain_scales_the_charge_as_the_current_code_does():
     assert np.argmax(full > 25e-12) < np.argmax(halved > 25e-12)
 
 
+def test_gain_scale_multiplies_the_charge_as_the_current_code_does():
+    halved = settling(CASE, HOME, 3, 3, 0.9, 1e-9, 120, gain_scale=0.5)
+    code_one = settling(CASE, HOME, 1, 3, 0.9, 1e-9, 120)
+    full = settling(CASE, HOME, 3, 3, 0.9, 1e-9, 120)
+    assert halved["error_s"] == pytest.approx(code_one["error_s"], abs=1e-15)
+    assert np.max(np.abs(full["error_s"] - halved["error_s"])) > 50e-12
+    assert np.argmax(full["error_s"] < 0) < np.argmax(halved["error_s"] < 0)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0, math.nan, math.inf])
+def test_gain_scale_must_be_positive(scale):
+    with pytest.raises(ValueError):
+        Loop(CASE, band=HOME, **CODES, gain_scale=scale)
+    with pytest.raises(ValueError):
+        settling(CASE, HOME, 3, 3, 0.9, 1e-9, 10, gain_scale=scale)
+
+
 def test_locked_loop_with_a_pump_gain_keeps_its_static_error():
     loop = started(dataclasses.replace(CASE, pump_gain=0.7), error=1e-9)
     errors, _ = errors_by_cycle(loop, 2000)

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import resource
 import sys
 import time
@@ -7,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import edges
+from model.parameters import Parameters
 from .. import measure, sim
 from ..logic.loop_codes import ICP_CODE, RSEL_CODE
 from . import character, loop_measure, vco
@@ -48,9 +50,12 @@ STEP = 50e-12
 STEP_EDGE = 1
 REFERENCE_CYCLES = 11
 TAIL = 2e-9  # after the last reference edge, for its fb edge and the last count
+GAIN_BOUNDS = (0.5, 2.0)
+GAIN_TRIALS = 16  # a golden section over the bounds, which leaves the fitted ratio within 0.2 %
+GAIN_OFF = (1.25, 0.8)  # loop gains off by a quarter, which the comparison must fail
 TRAN_PROBES = ["v(xpll.ta)", "v(xpll.tb)", "v(fb)", "v(ref)", "v(vctrl)", "v(xpll.xlf.c1)", "v(xpll.xvco.tail)"]
 
-LEAVES_SETTLE = ["bias", "pfd", "cp", "lf"]
+LEAVES_SETTLE = ["bias", "pfd", "cp", "lf", "vco", "vwin", "lock_win"]
 
 
 # DECK PIECES
@@ -146,17 +151,25 @@ def settle_control(stop=SETTLE_STOP):
         ".endc"])
 
 
-def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl):
+def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, probe=False):
+    """The settling deck: transistor bias, pfd, cp and lf, the vco's tuning port, vwin and lock_win, and a
+    behavioural oscillator and divider.
+
+    The vco cell hangs on vctrl as in the top level, with its tank held at the running common mode
+    (common), so that its wells and tuning RC load vctrl while the phase node stands in for its tank.
+    With probe, ref and fb are held low instead of the clocks, a source holds vctrl at the start, and
+    an AC sweep reads the current that the network at vctrl takes. The behavioural oscillator draws
+    nothing from vctrl, and its phase node has no operating point, so it is left out there.
+    """
     curve = ", ".join(f"{v:.4f}, {f / RATIO - REFERENCE:.6e}" for v, f in zip(curve_vctrl, curve_hz))
     offset = REFERENCE * (FIRST_EDGE + START_ERROR - fb_delay)
     enable = FIRST_EDGE - 3e-9
-    return "\n".join([
+    lines = [
         INVERTER,
         "vsupply vdd 0 {vdd}",
 
         "* TRANSISTOR DETECTOR, PUMP AND FILTER",
         "xbias vdd 0 vdd ib_vco ib_cp ib_cml ib_buf bias",
-        _fet("xload_vco", "ib_vco", "ib_vco", "0", "0", "nfet", 2.8, 1, "20 uA at 7.1 uA/um, gm/ID 8 at L 1 in the gm/ID table, as the vco input diode"),
         _fet("xload_cml", "ib_cml", "ib_cml", "0", "0", "nfet", 2.8, 1, "20 uA at 7.1 uA/um, gm/ID 8 at L 1, as the divider input diode"),
         _fet("xload_buf", "ib_buf", "ib_buf", "0", "0", "nfet", 16.8, 1, "120 uA at 7.1 uA/um, as the six converter diodes"),
         _pwl("enable", "pfd_en", [(0, 0), (enable, 0), (enable + EDGE, vdd)]),
@@ -166,6 +179,19 @@ def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl):
         _bits("i", ICP_CODE, 3, vdd), _bits("r", RSEL_CODE, 3, vdd),
         "vhold hold 0 0",
 
+        "* TUNING PORT AND MONITORS AS IN THE TOP LEVEL",
+        "* The tank is held at its running common mode, so the varactor wells, the tuning RC and",
+        "* the vco's input diode on ib_vco load the filter and the bias as in the pll.",
+        "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco",
+        _bits("b", band, character.BITS, vdd),
+        f"vta ta 0 {common:.6g}", f"vtb tb 0 {common:.6g}",
+        "xwindow vdd 0 vctrl above below vwin",
+        "xlock vdd 0 up dn clr wide lock_win",
+        "vclr clr 0 0"]
+    if probe:
+        return "\n".join(lines + ["vref ref 0 0", "vfb fb 0 0", f"vprobe vctrl 0 dc {lock_vctrl:.6g} ac 1",
+                                   impedance_control()])
+    return "\n".join(lines + [
         "* REFERENCE",
         f"vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {1 / REFERENCE / 2 - EDGE:.6e} {1 / REFERENCE:.6e})",
         _buffer("refbuf", "ref_source", "ref"),
@@ -178,11 +204,25 @@ def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl):
         f"bphase 0 phase i = {PHASE_FARADS:g} * pwl(v(vctrl), {curve})",
         f"bfb fb_source 0 v = {vdd / 2:.6g} * (1 + tanh({SHARPNESS} * sin(2 * pi * ({REFERENCE:g} * (time - {fb_delay:.6e}) + v(phase) - {offset:.9g}))))",
         _buffer("fbbuf", "fb_source", "fb"),
-
         f".options method=trap trtol={SETTLE_TRTOL:g} klu",
         "* The operating point holds vctrl and leaves C1 at the same voltage, because no dc current flows in R.",
         f".ic v(vctrl)={lock_vctrl:.6g} v(phase)=0",
         settle_control()])
+
+
+def impedance_control():
+    return "\n".join([".control", "set wr_singlescale",
+                      f"ac dec {character.IMPEDANCE_PER_DECADE} {character.IMPEDANCE_FROM:g} {character.IMPEDANCE_TO:g}",
+                      "let zreal = real(-1 / i(vprobe))", "let zimag = imag(-1 / i(vprobe))",
+                      "wrdata impedance.txt zreal zimag", ".endc"])
+
+
+def settle_impedance(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, place):
+    """(R, C1, C2, zero Hz, pole Hz) fitted to the impedance at vctrl of the settling deck at its start."""
+    sim.run(settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, probe=True),
+            "loop_settle_impedance", place, leaves=LEAVES_SETTLE)
+    frequency, impedance = character.read_impedance(Path(place) / "impedance.txt")
+    return character.filter_figures({RSEL_CODE: (frequency, impedance)})[RSEL_CODE]
 
 
 def judge_settling(vectors, vdd):
@@ -197,11 +237,13 @@ def judge_settling(vectors, vdd):
     final_vctrl = loop_measure.mean_over(moments, vctrl, reference[-SETTLED_CYCLES], moments[-1])
     return {"settled": settled, "settle_time": settle_time, "final": final, "first": errors[0],
             "final_vctrl": final_vctrl, "vctrl_min": vctrl.min(), "vctrl_max": vctrl.max(), "cycles": len(errors),
-            "stop": moments[-1], "reference_delay": float(rises[0] - FIRST_EDGE)}
+            "stop": moments[-1], "reference_delay": float(rises[0] - FIRST_EDGE), "reference": reference,
+            "errors": errors}
 
 
-def run_settling(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, place):
-    sim.run(settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl), "loop_settle", place, leaves=LEAVES_SETTLE)
+def run_settling(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, place):
+    sim.run(settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common), "loop_settle", place,
+            leaves=LEAVES_SETTLE)
     return judge_settling(measure.read_vectors(Path(place) / "settle.txt", SETTLE_PROBES), vdd)
 
 
@@ -280,17 +322,23 @@ def preroll_figures(run, begin, stop):
             "offset": loop_measure.starting_offset(early, late, FILTER_TIME)[0]}
 
 
-def find_start(vdd, band, gain, vctrl, place):
-    """A warm-up, then pre-rolls until the oscillator runs within FREQUENCY_TOLERANCE of TARGET and vctrl
-    starts at C1.
+def warm_up(vdd, band, vctrl, place):
+    """Figures of the whole deck run from its operating point, the running tank common mode and tail among them."""
+    return preroll_figures(_tran((tran_deck(vdd, band, Start(vctrl), [], None, WARMUP_STOP), place / "warmup")),
+                           WARMUP_STOP / 2, WARMUP_STOP)
+
+
+def find_start(vdd, band, gain, vctrl, place, warmup=None):
+    """A warm-up, unless one is given, then pre-rolls until the oscillator runs within FREQUENCY_TOLERANCE
+    of TARGET and vctrl starts at C1.
 
     The warm-up gives the running tank common mode and tail. Each pre-roll then takes them from the
     one before, its vctrl from a secant on the frequency against the mean vctrl (gain(vctrl) is the
     band curve's slope, Hz/V), and its push from a secant on the offset. Returns the accepted start,
     its pre-roll, and the figures of each pre-roll.
     """
-    warmup = preroll_figures(_tran((tran_deck(vdd, band, Start(vctrl), [], None, WARMUP_STOP), place / "warmup")),
-                             WARMUP_STOP / 2, WARMUP_STOP)
+    if warmup is None:
+        warmup = warm_up(vdd, band, vctrl, place)
     start = Start(vctrl, 0.0, warmup["common"], warmup["tail"])
     tuning, pushes, figures = [], [], []
     for step in range(SECANT_STEPS):
@@ -371,35 +419,123 @@ def run_transistor(vdd, band, start, preroll, static_error, delay, place):
 
 # MODEL AGREEMENT
 
+def model_settling(parameters, band, record, gain_scale=1.0):
+    """Reference edges and fb - ref of the edge model at each, started as the settling run started."""
+    run = edges.settling(parameters, band, ICP_CODE, RSEL_CODE, record["vctrl_v"], record["first_error_s"],
+                         len(record["error_s"]), vc1=record["vctrl_v"], gain_scale=gain_scale)
+    return run["reference_s"], run["error_s"]
+
+
+def settling_error_pct(parameters, band, record, gain_scale=1.0):
+    """Largest gap between the model and the settling run at any reference edge, in % of the first error."""
+    model_times, model_errors = model_settling(parameters, band, record, gain_scale)
+    return loop_measure.settling_error_pct(model_times, model_errors, record["reference_s"], record["error_s"],
+                                           1 / REFERENCE)
+
+
+def fitted_gain(parameters, band, record):
+    """The scale on the model's pump charge that brings it nearest the settling run, and the gap left (%)."""
+    return loop_measure.bounded_minimum(lambda scale: settling_error_pct(parameters, band, record, scale),
+                                        *GAIN_BOUNDS, GAIN_TRIALS)
+
+
 def model_difference(parameters, band, response):
     """fb(stepped) - fb(plain) at each reference edge of the edge model, started from the transistor run's state."""
     return edges.step_response(parameters, band, ICP_CODE, RSEL_CODE, response["vctrl"], response["c1"],
                                response["first_error"], STEP, STEP_EDGE, len(response["fb_difference"]))
 
 
+# SETTLING RECORD
+
+def settling_record(settle, lock_vctrl):
+    """The settling run as the model comparison reads it: the start and fb - ref at each reference edge."""
+    return {"vctrl_v": float(lock_vctrl), "first_error_s": float(settle["first"]),
+            "reference_s": [float(value) for value in settle["reference"]],
+            "error_s": [float(value) for value in settle["errors"]]}
+
+
+def write_case(path, parameters, band, record):
+    """The settling record with the parameters of its run, cut to the run's band and rsel code."""
+    index = parameters.band_codes.index(band)
+    cut = dataclasses.replace(parameters, band_codes=[band], band_vctrl=[parameters.band_vctrl[index]],
+                              band_hz=[parameters.band_hz[index]], powers_w={},
+                              filter_r_ohm={str(RSEL_CODE): parameters.filter(RSEL_CODE)[0]})
+    case = {"source": f"settling run of the loop bench (mercer.bench.loop) at corner {parameters.corner}, "
+                      f"with the parameters that the bench characterised for it",
+            "band": band, "icp_code": ICP_CODE, "rsel_code": RSEL_CODE,
+            "record": record | {"reference_s": [float(f"{value:.10g}") for value in record["reference_s"]],
+                                "error_s": [float(f"{value:.6g}") for value in record["error_s"]]},
+            "parameters": cut.to_dict()}
+    lines = [f"{json.dumps(name)}: {json.dumps(value, allow_nan=False)}" for name, value in case.items()]
+    Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+
+
+def read_case(path):
+    """(parameters, band, record) of a settling case written by write_case."""
+    try:
+        case = json.loads(Path(path).read_text())
+        return Parameters.from_dict(case["parameters"]), int(case["band"]), case["record"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise measure.MeasureError(f"can't read the settling case {path}: {error}") from None
+
+
 # BENCH
+
+def compare_settling(parameters, band, record):
+    """Prints the model against the settling run: at its own loop gain and a quarter off it, at the gain
+    that fits best, and the smaller gap of a quarter off that."""
+    sim.emit("settle_model_error_pct", settling_error_pct(parameters, band, record))
+    for scale in GAIN_OFF:
+        sim.emit(f"settle_model_error_x{scale:g}_pct".replace(".", "p"), settling_error_pct(parameters, band, record, scale))
+    scale, gap = fitted_gain(parameters, band, record)
+    sim.emit("settle_fit_gain_ratio", scale)
+    sim.emit("settle_fit_error_pct", gap)
+    sim.emit("settle_fit_off_error_pct", min(settling_error_pct(parameters, band, record, scale * off) for off in GAIN_OFF))
+
 
 def main():
     vdd = sim.corner().vdd
     place = sim.folder("loop")
+    unmeasured = []
     try:
         found = {}
         with _Timer("characterise"):
             parameters = character.characterise(place / "character", "loop", found)
         band = found["chosen"][REFERENCE]
+        lock_vctrl = found["lock_vctrl_v"]
         curve_vctrl, curve_hz = (np.array(values[parameters.band_codes.index(band)])
                                  for values in (parameters.band_vctrl, parameters.band_hz))
         sim.emit("band", band)
         sim.emit("fit_vctrl_min_v", curve_vctrl[0])
         sim.emit("fit_vctrl_max_v", curve_vctrl[-1])
-        sim.emit("lock_vctrl_v", found["lock_vctrl_v"])
+        sim.emit("lock_vctrl_v", lock_vctrl)
         sim.emit("kvco_mhz_v", found["kvco_hz_v"] / 1e6)
         sim.emit("fb_delay_ps", parameters.fb_delay_s * 1e12)
         for name, (wall, cpu) in found["times"].items():
             print(f"# characterise {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
 
+        # The warm-up gives the running tank common mode that the settling deck holds its tank at.
+        with _Timer("warmup"):
+            warmup = warm_up(vdd, band, lock_vctrl, place)
+        sim.emit("tank_common_v", warmup["common"])
+
+        with _Timer("settle_impedance"):
+            loaded = settle_impedance(vdd, curve_vctrl, curve_hz, parameters.fb_delay_s, lock_vctrl, band,
+                                      warmup["common"], place / "settle_impedance")
+        top = found["filters"][RSEL_CODE]
+        for name, fit in (("top level", top), ("settling deck", loaded)):
+            r, c1, c2, zero, pole = fit
+            print(f"# filter at vctrl, {name}: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
+                  f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz")
+        sim.emit("top_filter_c2_pf", top[2] * 1e12)
+        sim.emit("top_filter_pole_mhz", top[4] / 1e6)
+        sim.emit("settle_filter_c2_pf", loaded[2] * 1e12)
+        sim.emit("settle_filter_pole_mhz", loaded[4] / 1e6)
+        sim.emit("settle_filter_difference_pct", loop_measure.filter_difference_pct(loaded, top))
+
         with _Timer("settle"):
-            settle = run_settling(vdd, curve_vctrl, curve_hz, parameters.fb_delay_s, found["lock_vctrl_v"], place / "settle")
+            settle = run_settling(vdd, curve_vctrl, curve_hz, parameters.fb_delay_s, lock_vctrl, band,
+                                  warmup["common"], place / "settle")
         sim.emit("settle_stop_us", settle["stop"] * 1e6)
         sim.emit("settle_first_error_ps", settle["first"] * 1e12)
         sim.emit("settle_time_us", settle["settle_time"] * 1e6)
@@ -409,9 +545,18 @@ def main():
         sim.emit("settle_final_vctrl_v", settle["final_vctrl"])
         sim.emit("settled", int(settle["settled"]))
 
+        record = settling_record(settle, lock_vctrl)
+        write_case(place / "settling_case.json", parameters, band, record)
+        with _Timer("settle_model"):
+            try:
+                compare_settling(parameters, band, record)
+            except (measure.MeasureError, ValueError) as error:
+                print(f"model against the settling run failed: {error}", file=sys.stderr)
+                unmeasured.append("settle_model_error_pct")
+
         with _Timer("preroll"):
             start, preroll, figures = find_start(vdd, band, lambda vctrl: parameters.kvco(band, vctrl),
-                                                 settle["final_vctrl"], place)
+                                                 settle["final_vctrl"], place, warmup)
         for figure in figures:
             sim.emit("preroll_frequency_ghz", figure["frequency"] / 1e9)
         sim.emit("preroll_steps", len(figures))
@@ -451,6 +596,9 @@ def main():
         sim.emit("model_error_pct", loop_measure.model_error_pct(modelled, response["fb_difference"], STEP))
     except (measure.MeasureError, ValueError) as error:
         print(f"model agreement failed: {error}", file=sys.stderr)
+        return 1
+    if unmeasured:
+        print(f"not measured: {', '.join(unmeasured)}", file=sys.stderr)
         return 1
     return 0
 

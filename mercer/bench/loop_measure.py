@@ -201,3 +201,70 @@ def model_error_pct(model_difference, transistor_difference, step):
     if not _finite("step", step):
         raise MeasureError("the step must be nonzero")
     return float(np.max(np.abs(model_difference - transistor_difference)) / abs(step) * 100)
+
+
+# SETTLING AGAINST THE MODEL
+
+def settling_error_pct(model_times, model_errors, transistor_times, transistor_errors, period):
+    """Largest gap between the model's and the transistors' phase error at each reference edge of a
+    settling, in % of the transistors' first error.
+
+    Both records hold one error a reference cycle from the same first edge, so each must step by
+    exactly one period and both must be equally long; a record with a cycle missing raises.
+    """
+    records = []
+    for name, times, errors in (("model", model_times, model_errors), ("transistor", transistor_times, transistor_errors)):
+        times, errors = _record(f"{name} edge times", times, 2), _record(f"{name} errors", errors, 2)
+        if times.shape != errors.shape:
+            raise MeasureError(f"{len(times)} {name} edges against {len(errors)} errors")
+        if np.any(np.abs(np.diff(times) - period) > period * 0.01):
+            raise MeasureError(f"the {name} record skips or repeats a reference cycle")
+        records.append(errors)
+    model, transistors = records
+    if model.shape != transistors.shape:
+        raise MeasureError(f"{len(model)} model cycles against {len(transistors)} transistor cycles")
+    start = abs(transistors[0])
+    if not start > period * 1e-3:
+        raise MeasureError(f"a first error of {transistors[0]:.3g} s leaves nothing to settle")
+    return float(np.max(np.abs(model - transistors)) / start * 100)
+
+
+def bounded_minimum(function, low, high, trials):
+    """(x, function(x)) at the least of function found by a golden-section search from low to high
+    in exactly trials calls.
+
+    The search runs on a log scale, because x is a ratio. It assumes one minimum between the bounds,
+    and a minimum at a bound comes back as the bound's nearest trial.
+    """
+    for name, value in (("low", low), ("high", high)):
+        _finite(name, value)
+    if not 0 < low < high or int(trials) < 3:
+        raise MeasureError("the bounds must be positive and rising, with three or more trials")
+    ratio = (np.sqrt(5) - 1) / 2
+    left, right = np.log(low), np.log(high)
+    inner = [right - ratio * (right - left), left + ratio * (right - left)]
+    values = [float(function(np.exp(point))) for point in inner]
+    tried = list(zip(np.exp(inner), values))
+    for _ in range(int(trials) - 2):
+        if values[0] <= values[1]:
+            right, inner[1], values[1] = inner[1], inner[0], values[0]
+            inner[0] = right - ratio * (right - left)
+            values[0] = float(function(np.exp(inner[0])))
+            tried.append((np.exp(inner[0]), values[0]))
+        else:
+            left, inner[0], values[0] = inner[0], inner[1], values[1]
+            inner[1] = left + ratio * (right - left)
+            values[1] = float(function(np.exp(inner[1])))
+            tried.append((np.exp(inner[1]), values[1]))
+    if not all(np.isfinite(value) for _, value in tried):
+        raise MeasureError("the function gave a value that is not finite")
+    best = min(tried, key=lambda trial: trial[1])
+    return float(best[0]), best[1]
+
+
+def filter_difference_pct(fit, reference):
+    """Largest relative difference, in %, of R, C1, C2, zero and pole between two filter fits."""
+    fit, reference = _record("filter fit", fit, 5), _record("reference fit", reference, 5)
+    if fit.shape != (5,) or reference.shape != (5,) or np.any(reference <= 0) or np.any(fit <= 0):
+        raise MeasureError("each filter fit holds R, C1, C2, zero and pole, all positive")
+    return float(np.max(np.abs(fit / reference - 1)) * 100)
