@@ -444,8 +444,10 @@ def test_bounded_minimum_rejects_bad_bounds_or_values():
 
 
 # SETTLING CASE
-# The case is the settling record of the loop bench at tt with the parameters that it ran with, as the
-# bench writes it (loop.write_case). The row's limit is read from the configuration.
+# The case is the settling record that the loop bench wrote at tt (loop.write_case) with the parameters
+# that it ran with, from `signoff sim signoff/mercer_quad.toml loop --corner tt` on commit 229832b. The
+# row's limit is read from the configuration. The model's own loop gain is about 1.26 times the
+# transistors' there, so it fails at its own gain and passes at 0.8 of it: two listed misses.
 
 SETTLING_CASE = Path(__file__).parent / "cases" / "loop_settling_tt.json"
 CONFIGURATION = Path(__file__).parent.parent / "signoff" / "mercer_quad.toml"
@@ -453,7 +455,7 @@ SETTLE_LIMIT = next(row["max"] for row in tomllib.loads(CONFIGURATION.read_text(
                     if row["name"] == "settle_model_agreement")
 OWN_GAIN_MISS = ("the model takes the pump's charge gain at mid-rail across the window, while the settling run "
                  "swings vctrl to 1.5 V where the pump's charge gain falls to about half (DR-19), so the run fits "
-                 "best at 0.78 of the model's loop gain")
+                 "best at 0.79 of the model's loop gain")
 
 
 def _case_error(scale):

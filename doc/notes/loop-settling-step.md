@@ -17,3 +17,5 @@ We first let the settling run take steps of up to 200 ps with the default trunca
 ## Fix
 
 The settling run uses `trtol=0.3` with a 200 ps maximum step, so ngspice cuts the step at every fb and pump edge and strides through the quiet part of the cycle. The phase node itself was never the problem: it integrates only the deviation from the reference, and its value after 100 ns agreed within 2e-4 cycles at every setting.
+
+The figures above come from the deck before it carried the oscillator's tuning port, vwin and lock_win on vctrl (the note on the tuning port). Those add load on vctrl and on UP and DN but no edge of their own, so the time step was left as it is.

@@ -25,7 +25,7 @@ The slow nodes of the oscillator and the divider are biased through resistors th
 
 The loop bench now finds a start from which nothing moves:
 
-- A 10 ns warm-up from the operating point gives the running tank common mode and tail voltage.
+- A 10 ns warm-up from the operating point gives the running tank common mode and tail voltage. It runs at the characterised lock point before the settling run, whose deck holds its tank at the same common mode.
 - Each 15 ns pre-roll starts ta and tb 10 mV either side of the running common mode and the tail at its running voltage, so the growing tank kicks no bias. C1 is preset to the tuning voltage, and vctrl and the varactor wells lower by the push.
 - The frequency over the pre-roll's last 10 ns sets the next tuning voltage by a secant against the mean vctrl there. The vctrl - C1 offset at time 0, extrapolated from the second half of the run, sets the next push by a second secant.
 - The search stops when the oscillator is within 0.2 MHz of 3.2 GHz and the offset is under 5 mV. The two transistor runs then start from exactly that pre-roll's initial conditions, with the first reference edge on its first fb edge after 5 ns.
