@@ -6,34 +6,34 @@ The bench also fits the loop gain. A scale on the model's pump charge (gain_scal
 
 ## The limit
 
-The ten-cycle step sees mostly the proportional path, so a loop gain off by 30 % moves it by 17 to 19 % of the step. The whole settling from 1 ns sees the integral path and the damping as well. To find where a limit separates a right loop gain from a wrong one, we ran the model against the settling records of the three corners at many scales (loop bench's functions on its characterisation, schematic, commit 229832b). The gap left at the fitted ratio is what a model with the right loop gain leaves; it holds the parts that no gain can fit, mostly the pump's charge gain falling with vctrl (below). The gaps a quarter either side of the fit are what a loop gain off by 25 % gives.
+The ten-cycle step sees mostly the proportional path, so a loop gain off by 30 % moves it by 17 to 19 % of the step. The whole settling from 1 ns sees the integral path and the damping as well. To find where a limit separates a right loop gain from a wrong one, we ran the model at many scales against the settling record that the loop bench wrote at each corner (`signoff sim signoff/mercer_quad.toml loop --corner CORNER` on commit 229832b, schematic with the drawn cells' extraction). The gap left at the fitted ratio is what a model with the right loop gain leaves. It holds what no gain can fit, mostly the pump's charge gain falling with vctrl (below). The gaps a quarter either side of the fit are what a loop gain off by 25 % gives.
 
 | Corner | Fitted ratio | Gap at the fit | At the fit x 0.8 | At the fit x 1.25 | Model against itself, x 0.8 and x 1.25 |
 |---|---|---|---|---|---|
-| tt | 0.785 | 5.43 % | 9.67 % | 14.07 % | 9.5 %, 8.6 % |
-| ss_hot | 0.738 | 4.44 % | 8.81 % | 12.66 % | 9.2 %, 8.2 % |
-| ff_cold | 0.909 | 4.63 % | 7.54 % | 13.33 % | 10.5 %, 9.9 % |
-| tt, pump gain against vctrl | 0.854 | 2.99 % | 7.38 % | 8.85 % | |
-| ss_hot, pump gain against vctrl | 0.885 | 1.85 % | 6.50 % | 7.46 % | |
-| ff_cold, pump gain against vctrl | 0.820 | 3.39 % | 7.66 % | 10.19 % | |
+| tt | 0.793 | 4.63 % | 8.33 % | 13.64 % | 9.75 %, 9.04 % |
+| ss_hot | 0.744 | 2.52 % | 7.86 % | 11.45 % | 9.90 %, 8.96 % |
+| ff_cold | 0.864 | 3.78 % | 10.93 % | 10.47 % | 10.86 %, 10.54 % |
+| tt, pump gain against vctrl | 0.848 | 2.63 % | 6.67 % | 8.84 % | |
+| ss_hot, pump gain against vctrl | 0.882 | 1.27 % | 7.40 % | 7.64 % | |
+| ff_cold, pump gain against vctrl | 0.811 | 3.34 % | 8.26 % | 10.18 % | |
 
-The last three rows take the pump's charge gain as a table against vctrl (below). A loop gain too low is the harder case, because the slower loop is also better damped. Every gap at the fit lies at or under 5.43 %, and every gap a quarter off lies at or above 6.50 %, so the row settle_model_agreement holds the gap at 6 %. The margins are about half a point on either side, and the test on the recorded case at tt shows both sides.
+The model against itself takes the model at the fitted ratio as the truth. The last three rows take the pump's charge gain as a table against vctrl (below). A loop gain too low is the harder case, because the slower loop is also better damped. Every gap at the fit lies at or under 4.63 %, and every gap a quarter off lies at or above 6.67 %, so the row settle_model_agreement holds the gap at 6 %. The bench prints the smaller of the two gaps a quarter off the fit at every corner (settle_fit_off_error_pct: 8.33, 7.86 and 10.47 %), so each run shows that its own comparison can fail. The test on the recorded case at tt does the same.
 
 ## What failed
 
-The model as it stands misses the row at every corner:
+The model as it stands misses the row at every corner (loop bench, commit 229832b, schematic):
 
 | Corner | Gap at the model's gain | x 1.25 | x 0.8 | Fitted ratio |
 |---|---|---|---|---|
-| tt | 14.69 % | 20.29 % | 6.23 % | 0.785 |
-| ss_hot | 15.24 % | 20.42 % | 7.51 % | 0.738 |
-| ff_cold | 7.84 % | 16.87 % | 5.76 % | 0.909 |
+| tt | 13.98 % | 20.36 % | 5.02 % | 0.793 |
+| ss_hot | 14.12 % | 20.62 % | 5.55 % | 0.744 |
+| ff_cold | 6.89 % | 16.62 % | 4.50 % | 0.864 |
 
-Its loop gain over the settling is 10 to 36 % above the transistors'. The model is faster from the start: at tt the error falls by 49, 73, 85 and 90 ps in the first four cycles where the settling run falls by 47, 64, 70 and 73 ps, and it crosses zero three cycles earlier.
+Its loop gain over the settling is 16 to 34 % above the transistors'. The model is faster from the start: at tt its error falls by 50, 76, 88 and 93 ps in the first four cycles, where the settling run's falls by 48, 67, 74 and 77 ps. It crosses zero two cycles earlier and undershoots to -213 ps against -162 ps. Scaled by 0.8 the model passes at every corner, which is the fitted ratio within 8 %.
 
 ## Cause
 
-The model takes the pump's charge gain near lock at mid-rail (0.694 at tt) and applies it at every vctrl. The 1 ns start drives vctrl on C2 to 1.51 V at tt, 1.38 V at ss_hot and 1.63 V at ff_cold, well above the window's high end, where the charge gain falls. The characterisation's charge-gain measurement rerun at other points of vctrl (character.charge_gain at the loop's codes) reads at tt:
+The model takes the pump's charge gain near lock at mid-rail (0.694 at tt) and applies it at every vctrl. The 1 ns start drives vctrl on C2 to 1.50 V at tt, 1.35 V at ss_hot and 1.62 V at ff_cold, well above the window's high end, where the charge gain falls. The characterisation's charge-gain measurement (character.charge_gain at the loop's codes), rerun outside the bench at other points of vctrl (schematic), reads at tt:
 
 | vctrl (V) | 0.5 | 0.7 | 0.9 | 1.1 | 1.2 | 1.3 | 1.4 | 1.5 | 1.6 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -47,8 +47,8 @@ The pump gain is used on one line of the model's Loop, which is being changed el
 
 | Attempt | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 1. model as it stands | 14.69 % | 15.24 % | 7.84 % |
-| 2. charge gain as a table against vctrl, from the nine points above at each corner | 7.22 % | 4.97 % | 9.49 % |
-| 3. as 2, with R, C1 and C2 from the settling deck's own fit | 7.09 % | 4.85 % | 9.35 % |
+| 1. model as it stands (loop bench) | 13.98 % | 14.12 % | 6.89 % |
+| 2. charge gain as a table against vctrl, from the nine points above at each corner | 7.31 % | 4.91 % | 9.76 % |
+| 3. as 2, with R, C1 and C2 from the settling deck's own fit | 7.17 % | 4.74 % | 9.57 % |
 
-With the table the fitted ratio is still 0.83 to 0.89, so a share of the excess gain is not explained by the charge gain near lock. The table at ff_cold reads 0.552 at 0.9 V between 0.695 and 0.748 on either side, so its points are not smooth enough to judge there. The row stays unmet and is listed in signoff/pending with the figures of the loop bench's runs.
+With the table the fitted ratio is still 0.81 to 0.89, so the charge gain near lock does not explain all of the excess. The table at ff_cold reads 0.552 at 0.9 V between 0.695 and 0.748 on either side, so its points are not smooth enough to judge there. The pump's charge per second of skew also falls with the width of the pulse (0.67 of the DC current at 100 ps, 0.34 at 1 ns, pfdcp deck at 0.9 V, tt), but that deck has only the lf's C2 on vctrl, whose voltage a 1 ns pulse moves much further than in the settling run, so this is not yet a figure the model can take. The row stays unmet and is listed in signoff/pending.
