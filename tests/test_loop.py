@@ -453,8 +453,8 @@ SETTLING_CASE = Path(__file__).parent / "cases" / "loop_settling_tt.json"
 CONFIGURATION = Path(__file__).parent.parent / "signoff" / "mercer_quad.toml"
 SETTLE_LIMIT = next(row["max"] for row in tomllib.loads(CONFIGURATION.read_text())["spec"]
                     if row["name"] == "settle_model_agreement")
-OWN_GAIN_MISS = ("the model takes the pump's charge gain at mid-rail across the window, while the settling run "
-                 "swings vctrl to 1.5 V where the pump's charge gain falls to about half (DR-19), so the run fits "
+OWN_GAIN_MISS = ("the model takes the pump's charge gain near lock at mid-rail for every pulse, while the settling "
+                 "run's pulses of 0.1 to 1 ns, at vctrl up to 1.5 V, deliver less charge (DR-19), so the run fits "
                  "best at 0.79 of the model's loop gain")
 
 

@@ -51,4 +51,16 @@ The pump gain is used on one line of the model's Loop, which is being changed el
 | 2. charge gain as a table against vctrl, from the nine points above at each corner | 7.31 % | 4.91 % | 9.76 % |
 | 3. as 2, with R, C1 and C2 from the settling deck's own fit | 7.17 % | 4.74 % | 9.57 % |
 
-With the table the fitted ratio is still 0.81 to 0.89, so the charge gain near lock does not explain all of the excess. The table at ff_cold reads 0.552 at 0.9 V between 0.695 and 0.748 on either side, so its points are not smooth enough to judge there. The pump's charge per second of skew also falls with the width of the pulse (0.67 of the DC current at 100 ps, 0.34 at 1 ns, pfdcp deck at 0.9 V, tt), but that deck has only the lf's C2 on vctrl, whose voltage a 1 ns pulse moves much further than in the settling run, so this is not yet a figure the model can take. The row stays unmet and is listed in signoff/pending.
+With the table the fitted ratio is still 0.81 to 0.89, so the charge gain near lock does not explain all of the excess. The table at ff_cold reads 0.552 at 0.9 V between 0.695 and 0.748 on either side, so its points are not smooth enough to judge there.
+
+The rest follows from the width of the pulses. We drove the settling deck's own transistors (bias, pfd, cp, lf, the tuning port, vwin and lock_win) with ref and fb edges a fixed skew apart through the same buffers, from vctrl and C1 preset at the lock point, and integrated the pump's output current over the first cycle (run outside the bench, schematic). The net charge per second of skew over the mid-rail DC current reads:
+
+| Skew from zero | tt, 0.90 V | ss_hot, 0.78 V | ff_cold, 0.92 V |
+|---|---|---|---|
+| 10 ps | 0.664 | 0.610 | 0.579 |
+| 100 ps | 0.621 | 0.599 | 0.485 |
+| 300 ps | 0.596 | 0.567 | 0.473 |
+| 1 ns | 0.563 | 0.569 | 0.516 |
+| model's pump_gain | 0.694 | 0.756 | 0.565 |
+
+The pulses of the first fifteen cycles of the settling are hundreds of picoseconds wide. There the pump delivers 0.81 to 0.86 (tt), 0.75 to 0.79 (ss_hot) and 0.84 to 0.91 (ff_cold) of the charge that the model's pump gain gives, which is the size of the fitted ratios (0.793, 0.744 and 0.864). These figures already hold vctrl's rise during each pulse, so they overlap the charge gain's fall with vctrl and can't simply be multiplied with it. The model would need the pump's charge as a function of the pulse width as well as of vctrl. At ss_hot even the 10 ps figure lies 19 % under the pfdcp deck's 0.756, which this one-cycle start from a preset vctrl does not explain. The row stays unmet and is listed in signoff/pending.
