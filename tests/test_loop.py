@@ -495,6 +495,9 @@ def test_settling_case_rejects_a_missing_or_cut_record(tmp_path):
     parameters, band, record = loop.read_case(tmp_path / "cut.json")
     with pytest.raises(MeasureError):
         loop.settling_error_pct(parameters, band, record)
+    (tmp_path / "codes.json").write_text(json.dumps(case | {"rsel_code": case["rsel_code"] + 1}))
+    with pytest.raises(MeasureError):
+        loop.read_case(tmp_path / "codes.json")
     del case["record"]
     (tmp_path / "garbled.json").write_text(json.dumps(case))
     with pytest.raises(MeasureError):

@@ -474,9 +474,13 @@ def read_case(path):
     """(parameters, band, record) of a settling case written by write_case."""
     try:
         case = json.loads(Path(path).read_text())
-        return Parameters.from_dict(case["parameters"]), int(case["band"]), case["record"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        found = Parameters.from_dict(case["parameters"]), int(case["band"]), case["record"]
+        codes = (case["icp_code"], case["rsel_code"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise measure.MeasureError(f"can't read the settling case {path}: {error}") from None
+    if codes != (ICP_CODE, RSEL_CODE):
+        raise measure.MeasureError(f"the settling case ran at icp and rsel codes {codes}, the loop's are {ICP_CODE, RSEL_CODE}")
+    return found
 
 
 # BENCH
