@@ -6,7 +6,7 @@ The bench also fits the loop gain. A scale on the model's pump charge (gain_scal
 
 ## The limit
 
-The ten-cycle step sees mostly the proportional path, so a loop gain off by 30 % moves it by 17 to 19 % of the step. The whole settling from 1 ns sees the integral path and the damping as well. To find where a limit separates a right loop gain from a wrong one, we ran the model at many scales against the settling record that the loop bench wrote at each corner (`signoff sim signoff/mercer_quad.toml loop --corner CORNER` on commit 229832b, schematic with the drawn cells' extraction). The gap left at the fitted ratio is what a model with the right loop gain leaves. It holds what no gain can fit, mostly the pump's charge gain falling with vctrl (below). The gaps a quarter either side of the fit are what a loop gain off by 25 % gives.
+The ten-cycle step sees mostly the proportional path, so a loop gain off by 30 % moves it by 17 to 19 % of the step. The whole settling from 1 ns sees the integral path and the damping as well. To find where a limit separates a right loop gain from a wrong one, we ran the model at many scales against the settling record that the loop bench wrote at each corner (`signoff sim signoff/mercer_quad.toml loop --corner CORNER` on commit 229832b and again on 62020a3 with the same figures, schematic with the drawn cells' extraction). The gap left at the fitted ratio is what a model with the right loop gain leaves. It holds what no gain can fit, mostly the pump's charge falling with vctrl and with the width of the pulse (below). The gaps a quarter either side of the fit are what a loop gain off by 25 % gives.
 
 | Corner | Fitted ratio | Gap at the fit | At the fit x 0.8 | At the fit x 1.25 | Model against itself, x 0.8 and x 1.25 |
 |---|---|---|---|---|---|
@@ -17,7 +17,7 @@ The ten-cycle step sees mostly the proportional path, so a loop gain off by 30 %
 | ss_hot, pump gain against vctrl | 0.882 | 1.27 % | 7.40 % | 7.64 % | |
 | ff_cold, pump gain against vctrl | 0.811 | 3.34 % | 8.26 % | 10.18 % | |
 
-The model against itself takes the model at the fitted ratio as the truth. The last three rows take the pump's charge gain as a table against vctrl (below). A loop gain too low is the harder case, because the slower loop is also better damped. Every gap at the fit lies at or under 4.63 %, and every gap a quarter off lies at or above 6.67 %, so the row settle_model_agreement holds the gap at 6 %. The bench prints the smaller of the two gaps a quarter off the fit at every corner (settle_fit_off_error_pct: 8.33, 7.86 and 10.47 %), so each run shows that its own comparison can fail. The test on the recorded case at tt does the same.
+The model against itself takes the model at the fitted ratio as the truth. The last three rows take the pump's charge gain as a table against vctrl (below). A loop gain too low is mostly the harder case, because the slower loop is also better damped. Every gap at the fit lies at or under 4.63 %, and every gap a quarter off lies at or above 6.67 %, so the row settle_model_agreement holds the gap at 6 %. The bench prints the smaller of the two gaps a quarter off the fit at every corner (settle_fit_off_error_pct: 8.33, 7.86 and 10.47 %), so each run shows that its own comparison can fail. The test on the recorded case at tt does the same.
 
 ## What failed
 

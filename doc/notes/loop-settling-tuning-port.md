@@ -40,14 +40,14 @@ The loaded deck reads more C2 than the top level's bench, most at ff_cold, becau
 
 At tt both decks settle from 1 ns to within 10 ps in 0.88 us (final error 7.5 and 7.6 ps, final vctrl 0.9189 V, loop bench's functions after the characterisation, schematic, band 29), because the settling time is set by the loop gain and the zero. The loaded deck undershoots to -159 ps where the deck without the tuning port reached -122 ps, because its upper pole lies at 5.2 MHz instead of 7.6 MHz and its phase margin is smaller. Its vctrl reaches 1.51 V against 1.53 V. Run side by side on one machine, the loaded settling run took 81 s of CPU and the one without the tuning port 45 s. The AC fit takes 2 to 4 s.
 
-The loop bench at each corner (commit 229832b, schematic with the drawn cells' extraction, two ngspice runs at a time):
+The loop bench at each corner (commit 229832b, rerun on 62020a3 with the same figures, schematic with the drawn cells' extraction, two ngspice runs at a time, times of the second runs):
 
 | Corner | Band | Settled in | Final error | vctrl range | Settling run, CPU | Bench, wall and CPU |
 |---|---|---|---|---|---|---|
-| tt | 28 | 0.87 us | 5.93 ps | 0.792 to 1.499 V | 121 s | 9.2 min, 13.6 min |
-| ss_hot | 12 | 0.97 us | 3.08 ps | 0.682 to 1.351 V | 134 s | 8.2 min, 12.1 min |
-| ff_cold | 47 | 0.76 us | 0.96 ps | 0.786 to 1.617 V | 126 s | 9.2 min, 13.3 min |
+| tt | 28 | 0.87 us | 5.93 ps | 0.792 to 1.499 V | 114 s | 7.1 min, 10.2 min |
+| ss_hot | 12 | 0.97 us | 3.08 ps | 0.682 to 1.351 V | 114 s | 7.6 min, 10.6 min |
+| ff_cold | 47 | 0.76 us | 0.96 ps | 0.786 to 1.617 V | 113 s | 9.0 min, 13.3 min |
 
-The two transistor runs take 358 to 446 s of CPU of each bench, and the characterisation 128 to 155 s.
+The two transistor runs take 265 to 423 s of CPU of each bench, and the characterisation 100 to 137 s.
 
 The first attempt at the AC fit kept the behavioural oscillator in the deck. Its phase node has no DC path but 1e15 ohm, so at ff_cold the operating point failed gmin and source stepping and ngspice fell back to a transient operating point that ran for minutes. The impedance deck now leaves the behavioural oscillator out (it draws no current from vctrl) and holds ref and fb low.
