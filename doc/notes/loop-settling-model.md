@@ -1,0 +1,66 @@
+# Model against the settling run
+
+The loop bench compares the edge model with the settling run over the whole settling. The model starts from the settling run's preset state: the band of the run, vctrl and C1 at the characterised lock point, and the first fb - ref error that the run shows at its first reference edge (1 ns plus a few ps). It then runs one reference cycle for each cycle of the run's record, which goes from the first reference edge until the run stops, at least twenty cycles after it has settled. The figure is the largest gap between the two errors at any reference edge, as a share of the run's first error (settle_model_error_pct). The ten-cycle 50 ps step of the whole transistor deck (model_agreement) stays as it was.
+
+The bench also fits the loop gain. A scale on the model's pump charge (gain_scale of model.edges.settling) is searched by a golden section from 0.5 to 2 in 16 trials, which leaves the ratio within 0.2 %, and the scale with the smallest gap is printed as settle_fit_gain_ratio with its gap. The gaps at the model's own gain times 1.25 and 0.8, and the smaller gap a quarter either side of the fitted ratio (settle_fit_off_error_pct), are printed beside it.
+
+## The limit
+
+The ten-cycle step sees mostly the proportional path, so a loop gain off by 30 % moves it by 17 to 19 % of the step. The whole settling from 1 ns sees the integral path and the damping as well. To find where a limit separates a right loop gain from a wrong one, we ran the model at many scales against the settling record that the loop bench wrote at each corner (`signoff sim signoff/mercer_quad.toml loop --corner CORNER` on commit 229832b and again on 62020a3 with the same figures, schematic with the drawn cells' extraction). The gap left at the fitted ratio is what a model with the right loop gain leaves. It holds what no gain can fit, mostly the pump's charge falling with vctrl and with the width of the pulse (below). The gaps a quarter either side of the fit are what a loop gain off by 25 % gives.
+
+| Corner | Fitted ratio | Gap at the fit | At the fit x 0.8 | At the fit x 1.25 | Model against itself, x 0.8 and x 1.25 |
+|---|---|---|---|---|---|
+| tt | 0.793 | 4.63 % | 8.33 % | 13.64 % | 9.75 %, 9.04 % |
+| ss_hot | 0.744 | 2.52 % | 7.86 % | 11.45 % | 9.90 %, 8.96 % |
+| ff_cold | 0.864 | 3.78 % | 10.93 % | 10.47 % | 10.86 %, 10.54 % |
+| tt, pump gain against vctrl | 0.848 | 2.63 % | 6.67 % | 8.84 % | |
+| ss_hot, pump gain against vctrl | 0.882 | 1.27 % | 7.40 % | 7.64 % | |
+| ff_cold, pump gain against vctrl | 0.811 | 3.34 % | 8.26 % | 10.18 % | |
+
+The model against itself takes the model at the fitted ratio as the truth. The last three rows take the pump's charge gain as a table against vctrl (below). A loop gain too low is mostly the harder case, because the slower loop is also better damped. Every gap at the fit lies at or under 4.63 %, and every gap a quarter off lies at or above 6.67 %, so the row settle_model_agreement holds the gap at 6 %. The bench prints the smaller of the two gaps a quarter off the fit at every corner (settle_fit_off_error_pct: 8.33, 7.86 and 10.47 %), so each run shows that its own comparison can fail. The test on the recorded case at tt does the same.
+
+## What failed
+
+The model as it stands misses the row at every corner (loop bench, commit 229832b, schematic):
+
+| Corner | Gap at the model's gain | x 1.25 | x 0.8 | Fitted ratio |
+|---|---|---|---|---|
+| tt | 13.98 % | 20.36 % | 5.02 % | 0.793 |
+| ss_hot | 14.12 % | 20.62 % | 5.55 % | 0.744 |
+| ff_cold | 6.89 % | 16.62 % | 4.50 % | 0.864 |
+
+Its loop gain over the settling is 16 to 34 % above the transistors'. The model is faster from the start: at tt its error falls by 50, 76, 88 and 93 ps in the first four cycles, where the settling run's falls by 48, 67, 74 and 77 ps. It crosses zero two cycles earlier and undershoots to -213 ps against -162 ps. Scaled by 0.8 the model passes at every corner, which is the fitted ratio within 8 %.
+
+## Cause
+
+The model takes the pump's charge gain near lock at mid-rail (0.694 at tt) and applies it at every vctrl. The 1 ns start drives vctrl on C2 to 1.50 V at tt, 1.35 V at ss_hot and 1.62 V at ff_cold, well above the window's high end, where the charge gain falls. The characterisation's charge-gain measurement (character.charge_gain at the loop's codes), rerun outside the bench at other points of vctrl (schematic), reads at tt:
+
+| vctrl (V) | 0.5 | 0.7 | 0.9 | 1.1 | 1.2 | 1.3 | 1.4 | 1.5 | 1.6 |
+|---|---|---|---|---|---|---|---|---|---|
+| charge gain | 0.688 | 0.656 | 0.694 | 0.762 | 0.657 | 0.624 | 0.529 | 0.388 | 0.267 |
+
+At ss_hot it falls from 0.798 at 0.9 V to 0.372 at 1.4 V. This is the fault of the design review's DR-19, seen here in the settling.
+
+## Attempts
+
+The pump gain is used on one line of the model's Loop, which is being changed elsewhere to take a table against vctrl, so each attempt below ran as a patch of the model in a driver outside the project's code, against the settling records above.
+
+| Attempt | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 1. model as it stands (loop bench) | 13.98 % | 14.12 % | 6.89 % |
+| 2. charge gain as a table against vctrl, from the nine points above at each corner | 7.31 % | 4.91 % | 9.76 % |
+| 3. as 2, with R, C1 and C2 from the settling deck's own fit | 7.17 % | 4.74 % | 9.57 % |
+
+With the table the fitted ratio is still 0.81 to 0.89, so the charge gain near lock does not explain all of the excess. The table at ff_cold reads 0.552 at 0.9 V between 0.695 and 0.748 on either side, so its points are not smooth enough to judge there.
+
+The rest follows from the width of the pulses. We drove the settling deck's own transistors (bias, pfd, cp, lf, the tuning port, vwin and lock_win) with ref and fb edges a fixed skew apart through the same buffers, from vctrl and C1 preset at the lock point, and integrated the pump's output current over the first cycle (run outside the bench, schematic). The net charge per second of skew over the mid-rail DC current reads:
+
+| Skew from zero | tt, 0.90 V | ss_hot, 0.78 V | ff_cold, 0.92 V |
+|---|---|---|---|
+| 10 ps | 0.664 | 0.610 | 0.579 |
+| 100 ps | 0.621 | 0.599 | 0.485 |
+| 300 ps | 0.596 | 0.567 | 0.473 |
+| 1 ns | 0.563 | 0.569 | 0.516 |
+| model's pump_gain | 0.694 | 0.756 | 0.565 |
+
+The pulses of the first fifteen cycles of the settling are hundreds of picoseconds wide. There the pump delivers 0.81 to 0.86 (tt), 0.75 to 0.79 (ss_hot) and 0.84 to 0.91 (ff_cold) of the charge that the model's pump gain gives, which is the size of the fitted ratios (0.793, 0.744 and 0.864). These figures already hold vctrl's rise during each pulse, so they overlap the charge gain's fall with vctrl and can't simply be multiplied with it. The model would need the pump's charge as a function of the pulse width as well as of vctrl. At ss_hot even the 10 ps figure lies 19 % under the pfdcp deck's 0.756, which this one-cycle start from a preset vctrl does not explain. The row stays unmet and is listed in signoff/pending.
