@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/mercer_quad.toml
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup tables registers logic layout layout-plots typical test pytest signoff lock quad-mismatch crossings clean
+.PHONY: all setup tables registers logic layout layout-plots typical test pytest signoff lock quad-mismatch crossings band-hold clean
 
 all: typical
 
@@ -96,20 +96,57 @@ lock:
 	signoff lock
 
 # LONG SWEEPS, RECORDED IN runs/
-# Slow and cold, and fast and hot at low supply, for each block's shortest bench.
+# Each record starts with its command and commit, and keeps every failure and missed row as a result.
+# SWEEP_JOBS cores: signoff runs one corner at a time and each bench's own pool takes them.
+SWEEP_JOBS := 1
+
+# Slow and cold, and fast and hot at low supply, for each block's shortest bench, through signoff sim.
 CROSSINGS := "ss_hot --at temp=-20" "ff_cold --at vdd=1.71 --at temp=100"
 CROSSING_BENCHES := bias vwin lockwin divider pfdcp quad
+# signoff sim can't set passives apart from the process, so ff with high res and cap and ss with low
+# ones run outside signoff, through mercer/sim.py, with the drawn cells' extraction.
+PASSIVE_CROSSINGS := ff_cold:res=high,cap=high ss_hot:res=low,cap=low
 
-crossings: tables layout
-	mkdir -p runs
-	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
-		echo "== $$bench at $$crossing"; \
-		signoff sim $(CONFIG) $$bench --corner $$crossing --samples 0 --out build/sweeps/crossings-$$bench; \
-	done; done 2>&1 | tee runs/crossings.txt
+crossings: layout
+	@mkdir -p runs build/sweeps
+	@{ $(PYTHON) -m mercer.sweeps provenance "make crossings CROSSING_BENCHES='$(CROSSING_BENCHES)' SWEEP_JOBS=$(SWEEP_JOBS)"; \
+	summary=""; failed=0; index=0; \
+	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+		index=$$((index + 1)); \
+		echo "== $$bench at $$crossing, through signoff sim"; \
+		MERCER_JOBS=$(SWEEP_JOBS) signoff sim $(CONFIG) $$bench --corner $$crossing --samples 0 -j 1 \
+			--out build/sweeps/crossings/$$bench-$$index; status=$$?; \
+		echo "== $$bench at $$crossing: signoff sim exit $$status"; \
+		summary="$$summary$$bench at $$crossing: signoff sim exit $$status"$$'\n'; \
+		[ $$status -eq 0 ] || failed=1; \
+	done; done; \
+	echo "== signoff sim crossings, summary (exit 0: ran and met every row it holds; else failed or missed a row, see above)"; \
+	printf '%s' "$$summary"; \
+	$(PYTHON) -m mercer.sweeps passives --benches "$(CROSSING_BENCHES)" --jobs $(SWEEP_JOBS) $(PASSIVE_CROSSINGS) || failed=1; \
+	exit $$failed; } 2>&1 | tee runs/crossings.txt
 
-quad-mismatch: tables layout
-	mkdir -p runs
-	signoff sim $(CONFIG) quad --corner tt --samples 100 --out build/sweeps/quad-mismatch 2>&1 | tee runs/quad-mismatch.txt
+# 100 fixed-seed samples of the quad bench at tt, and the sigma of each phase and duty cycle.
+QUAD_SAMPLES := 100
+
+quad-mismatch: layout
+	@mkdir -p runs build/sweeps
+	@{ $(PYTHON) -m mercer.sweeps provenance "make quad-mismatch QUAD_SAMPLES=$(QUAD_SAMPLES) SWEEP_JOBS=$(SWEEP_JOBS)"; \
+	MERCER_JOBS=1 signoff sim $(CONFIG) quad --corner tt --samples $(QUAD_SAMPLES) -j $(SWEEP_JOBS) \
+		--out build/sweeps/quad-mismatch; status=$$?; \
+	echo "== signoff sim exit $$status"; \
+	$(PYTHON) -m mercer.sweeps quad-mismatch build/sweeps/quad-mismatch --samples $(QUAD_SAMPLES) || status=1; \
+	exit $$status; } 2>&1 | tee runs/quad-mismatch.txt
+
+# Each corner's band kept across temperature and supply, outside signoff through mercer/sim.py.
+HOLD_CORNERS := tt,ss_hot,ff_cold
+HOLD_TEMPERATURES := -20,40,100
+HOLD_SUPPLIES := 1.71,1.8,1.89
+
+band-hold: layout
+	@mkdir -p runs build/sweeps
+	@{ $(PYTHON) -m mercer.sweeps provenance "make band-hold HOLD_CORNERS=$(HOLD_CORNERS) HOLD_TEMPERATURES=$(HOLD_TEMPERATURES) HOLD_SUPPLIES=$(HOLD_SUPPLIES) SWEEP_JOBS=$(SWEEP_JOBS)"; \
+	$(PYTHON) -m mercer.bench.band_hold --corners $(HOLD_CORNERS) --temperatures=$(HOLD_TEMPERATURES) \
+		--supplies $(HOLD_SUPPLIES) --jobs $(SWEEP_JOBS); } 2>&1 | tee runs/band-hold.txt
 
 clean:
 	rm -rf build

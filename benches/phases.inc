@@ -75,6 +75,7 @@ if failed = 0
   let error90 = abs(offset90)
   let error180 = abs(offset180)
   let error270 = abs(offset270)
+  let signed0 = -(offset90 + offset180 + offset270) / 3
   let duty0 = high0 / periods / period * 100
   let duty90 = high90 / periods / period * 100
   let duty180 = high180 / periods / period * 100
@@ -85,6 +86,10 @@ if failed = 0
   echo "phase_error_deg = $&error90"
   echo "phase_error_deg = $&error180"
   echo "phase_error_deg = $&error270"
+  echo "phase_offset_deg = $&signed0"
+  echo "phase_offset_deg = $&offset90"
+  echo "phase_offset_deg = $&offset180"
+  echo "phase_offset_deg = $&offset270"
   echo "duty_pct = $&duty0"
   echo "duty_pct = $&duty90"
   echo "duty_pct = $&duty180"

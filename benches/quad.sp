@@ -15,12 +15,12 @@ vconvdummy vddcdummy 0 {vdd}
 xbias vdd 0 vdd ibvco ibcp ibcml ibbuf bias
 xsinkcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* OSCILLATOR NEAR 3.2 GHZ, TUNING AT MID-RAIL
-* mercer.bench.quad writes in the band that the project's band search finds for 3.2 GHz at
-* this corner and sample, so the phases are judged at the operating frequency, and the tank
+* OSCILLATOR AT 3.2 GHZ
+* mercer.bench.quad writes in the band that the loop's characterisation chooses for 3.2 GHz at
+* this corner and sample, the tuning voltage at which that band runs 3.2 GHz here, and the tank
 * common mode and tail level of the search's loaded point near the lock point of the band.
-.param band={band} common={common} tail={tail}
-vtune tune 0 {vdd/2}
+.param band={band} common={common} tail={tail} vtune={vtune}
+vtune tune 0 {vtune}
 rtune tune vctrl 4k
 vb5 b5 0 {vdd*(floor(band/32)-2*floor(band/64))}
 vb4 b4 0 {vdd*(floor(band/16)-2*floor(band/32))}

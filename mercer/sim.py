@@ -45,7 +45,7 @@ def corners():
 
 
 def corner():
-    """The corner of this run: signoff's environment, else MERCER_CORNER (default tt)."""
+    """The corner of this run: signoff's environment, else MERCER_CORNER (default tt) moved by MERCER_AT."""
     if "SIGNOFF_CORNER" in os.environ:
         known = corners().get(os.environ["SIGNOFF_CORNER"])
         params = tuple((name, float(os.environ[f"SIGNOFF_{name.upper()}"])) for name, _ in (known.params if known else ())
@@ -55,7 +55,41 @@ def corner():
     name = os.environ.get("MERCER_CORNER", "tt")
     if name not in corners():
         raise SimulationError(f"unknown corner {name}")
-    return corners()[name]
+    return moved(corners()[name], os.environ.get("MERCER_AT", ""))
+
+
+def moved(base, text):
+    """base with "name=value,..." set (process, vdd, temp, res, cap or one of its parameters), named after the move.
+
+    MERCER_AT carries this outside signoff, for the crossings that signoff sim can't set, such as
+    passives against transistors.
+    """
+    changes, params = {}, dict(base.params)
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        key, equals, value = (word.strip() for word in item.partition("="))
+        if not equals or not value:
+            raise SimulationError(f"corner move '{item}' is not name=value")
+        if key in ("process", "res", "cap"):
+            allowed = {"process": ("tt", "ss", "ff", "sf", "fs"), "res": ("low", "typ", "high"), "cap": ("low", "typ", "high")}
+            if value not in allowed[key]:
+                raise SimulationError(f"corner move {key}={value}: {key} is one of {', '.join(allowed[key])}")
+            changes[key] = value
+        elif key in ("vdd", "temp") or key in params:
+            try:
+                number = float(value)
+            except ValueError:
+                raise SimulationError(f"corner move {key}={value} is not a number") from None
+            if key in params:
+                params[key] = number
+            else:
+                changes[key] = number
+        else:
+            raise SimulationError(f"corner move {key}: not a setting of corner {base.name}")
+    if not changes and params == dict(base.params):
+        return base
+    name = "-".join([base.name] + [f"{key}_{value}" for key, value in (changes | params).items()
+                                   if key in changes or params[key] != dict(base.params)[key]])
+    return dataclasses.replace(base, name=name, params=tuple(params.items()), **changes)
 
 
 def seeded():
@@ -92,9 +126,11 @@ def header(this=None):
 
 
 def netlist(leaves=LEAVES):
-    """The leaf cells: signoff's netlist of them where it gives one, else the schematics."""
+    """The leaf cells: signoff's netlist of them where it gives one, else MERCER_NETLIST's, else the schematics."""
     if "SIGNOFF_NETLIST" in os.environ:
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
+    if "MERCER_NETLIST" in os.environ:
+        return f'.include "{os.environ["MERCER_NETLIST"]}"'
     return "\n".join(f'.include "{ROOT / "cells" / (leaf + ".sp")}"' for leaf in leaves)
 
 
