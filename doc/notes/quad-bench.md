@@ -1,6 +1,6 @@
 # quad bench
 
-benches/quad.sp holds the transistor oscillator and coil in the band that the project's band search picks for 3.2 GHz at the corner and sample (with vctrl at vdd/2 through 4 kohm), the bias cell, cml_div2, the six converters on the shared ib_buf net, the four spines, and a tspc_div2 with a retime_ff on the divider clock. The dummy converter on Q drives a copy of that load, held in reset as in the top level, so I and Q are loaded alike. The command bench `python3 -m mercer.bench.quad` runs the search and writes the band into the deck (see the note on the quad bench's band). Each converter and the divider have their own supply source.
+benches/quad.sp holds the transistor oscillator and coil in the band that the loop's characterisation chooses for 3.2 GHz at the corner and sample, with vctrl held at that band's lock point through 4 kohm, the bias cell, cml_div2, the six converters on the shared ib_buf net, the four spines, and a tspc_div2 with a retime_ff on the divider clock. The dummy converter on Q drives a copy of that load, held in reset as in the top level, so I and Q are loaded alike. The command bench `python3 -m mercer.bench.quad` runs the search and writes the band into the deck (see the note on the quad bench's band). Each converter and the divider have their own supply source.
 
 A differential kick of 0.4 V starts the tank, which reaches full swing within 1.5 ns. The run lasts 16 ns with method=trap and a 3.1 ps maximum step, and takes 20 to 35 s. The window starts at 8 ns, eight time constants of the divider's clock coupling and of the converters' trip-point loops after the kick, and covers ten periods of ph0.
 
@@ -9,6 +9,7 @@ A differential kick of 0.4 V starts the tank, which reaches full swing within 1.
 | Figure | Definition |
 |---|---|
 | phase_error_deg | Printed four times. For ph90, ph180 and ph270, the magnitude of the mean delay of its rising edge after each ph0 rising edge, in degrees of the mean ph0 period, less 90, 180 or 270. For ph0, the magnitude of the mean of the three signed offsets, which is how far ph0 sits from the grid the other three imply. |
+| phase_offset_deg | Printed four times, the signed offsets behind phase_error_deg: ph90, ph180 and ph270 against ph0, and ph0 against the grid of the other three (late is positive). The quad-mismatch sweep takes each phase's sigma from them. |
 | duty_pct | Printed four times, for ph0, ph90, ph180 and ph270: mean high time over the mean period, at vdd/2. |
 | conv_power_mw | Printed four times, the spine converters. |
 | div_conv_power_mw | Printed twice, the divider clock converter and the dummy converter. |
