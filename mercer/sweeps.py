@@ -96,14 +96,19 @@ def write_netlist(path, leaves=sim.LEAVES, config=None):
 
 # PROVENANCE
 
-def commit():
-    """The commit of the tree, marked where tracked files differ from it."""
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+def commit(root=ROOT):
+    """The commit of the tree, marked where tracked files other than the records in runs/ differ from it.
+
+    The records are left out because a sweep empties its own record before it starts.
+    """
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True)
     if head.returncode:
         raise SweepError(f"git rev-parse failed: {head.stderr.strip()}")
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                             text=True).stdout.strip()
-    return head.stdout.strip() + (" with local changes" if changed else "")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)runs"],
+                             cwd=root, capture_output=True, text=True)
+    if changed.returncode:
+        raise SweepError(f"git status failed: {changed.stderr.strip()}")
+    return head.stdout.strip() + (" with local changes" if changed.stdout.strip() else "")
 
 
 def provenance(command):

@@ -1,10 +1,12 @@
 import math
 import os
+import re
+import subprocess
 
 import numpy as np
 import pytest
 
-from mercer import ROOT, sim, sweeps
+from mercer import sim, sweeps
 from mercer.bench import band_hold, character
 
 TARGET = character.TARGET
@@ -93,6 +95,29 @@ def test_netlist_file_without_the_extraction_fails(tmp_path, monkeypatch):
 def test_an_unknown_bench_fails():
     with pytest.raises(sweeps.SweepError):
         sweeps.bench_entry("nokit")
+
+
+def test_commit_is_marked_by_a_changed_file_but_not_by_a_record(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "runs" / "band-hold.txt").write_text("old record\n")
+    (tmp_path / "Makefile").write_text("all:\n")
+    git("add", "-A")
+    git("-c", "user.name=bench", "-c", "user.email=bench@localhost", "commit", "-qm", "first")
+    clean = sweeps.commit(tmp_path)
+    assert re.fullmatch(r"[0-9a-f]{40}", clean)
+    (tmp_path / "runs" / "band-hold.txt").write_text("")
+    assert sweeps.commit(tmp_path) == clean
+    (tmp_path / "Makefile").write_text("all: test\n")
+    assert sweeps.commit(tmp_path) == clean + " with local changes"
+
+
+def test_commit_outside_a_repository_fails(tmp_path):
+    with pytest.raises(sweeps.SweepError):
+        sweeps.commit(tmp_path)
 
 
 # ROWS OUTSIDE SIGNOFF

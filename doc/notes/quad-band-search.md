@@ -6,7 +6,7 @@ The quad deck typed in the band of each corner (27, 12 and 46) and told the corn
 
 ## Fix
 
-The quad bench is a command bench, `python3 -m mercer.bench.quad`. It runs the project's band search (mercer.bench.character.choose_band, which mirrors pll_ctrl) for 3.2 GHz at the corner and sample, and writes the band into `benches/quad.sp`, with the tank common mode and tail level of a loaded run near that band's lock point. The search runs as the characterisation runs it for the loop bench (see the note on the characterisation at the corner). The bench prints the band, the step to the neighbour that the search also ran, and ph0_offset_steps, the distance of twice the ph0 frequency from 3.2 GHz in those steps. The project row quad_band holds that figure under half a step.
+The quad bench is a command bench, `python3 -m mercer.bench.quad`. It runs the project's band search (mercer.bench.character.choose_band, which mirrors pll_ctrl) for 3.2 GHz at the corner and sample, and writes the band into `benches/quad.sp`, with the tank common mode and tail level of a loaded run near that band's lock point. The search runs as the characterisation runs it for the loop bench (see the note on the characterisation at the corner). The bench prints the band, the step to the neighbour that the search also ran, and ph0_offset_steps, the distance of twice the ph0 frequency from 3.2 GHz in those steps. The project row quad_band held that figure under half a step. The deck now runs at the band's lock point and the row holds it under 0.2 step (see the note on the band choice on a near tie).
 
 A first version started the tank with a 0.2 V kick in both decks. The quad deck then read the oscillator 0.7 to 1.9 MHz above the search's reading of the same band, because the tank was still drifting after its start, and at ff_cold, where the search's own reading was 0.48 step from 3.2 GHz, the row missed at 0.71 step. With the start described in the note on the oscillator's frequency after a kicked start, the two readings agree within 0.6 MHz.
 
@@ -22,11 +22,13 @@ Schematic, nominal devices, `signoff sim signoff/mercer_quad.toml quad --corner 
 
 Phase errors stay within 0.26 degree and duty cycles between 49.49 and 50.46 % on nominal devices. Two mismatch samples at tt (`--samples 2`) kept band 29, with ph0_offset_steps of 0.014 and 0.100, phase errors up to 1.58 degrees and duty cycles from 49.38 to 50.03 %.
 
-The search reads 8 or 9 points of the loaded deck, about 70 s of CPU at tt and ss_hot and 108 s at ff_cold, where the deck runs slower. The row depends on the search's own residual, which lies anywhere up to half a step: at ff_cold it is 0.34 step before the 0.6 MHz by which the quad deck differs.
+The search reads 8 or 9 points of the loaded deck, about 70 s of CPU at tt and ss_hot and 108 s at ff_cold, where the deck runs slower. The row depended on the search's own residual, which lies anywhere up to half a step: at ff_cold it was 0.34 step before the 0.6 MHz by which the quad deck differs.
 
 ## Search on the vco bench's deck
 
 The search used to read every band it tried on the loaded deck, 8 to 12 s of CPU a point, and took about two thirds of the bench's time. It now runs as the characterisation runs it for the loop bench. One loaded point on band 32 gives the offset of the loaded deck from the vco bench's deck, and the search reads the lighter deck at mid-rail shifted by that offset. One more loaded point, near the lock point of the band it chooses, gives the offset there, and the search is run again with it, mostly on readings it already holds. The quad deck starts from the tank common mode and tail level of that second point.
+
+The second point now runs for 14 ns, as the characterisation's power point does, so that the quad bench and the loop's characterisation read the same offset and choose the same band (see the note on the band choice on a near tie).
 
 The second point is needed at ff_cold, where the offset falls by 2.4 to 3 MHz, a third of a band step, from band 32 to the bands near 3.2 GHz. With the vco cell as it stood before its tail resistor (xrtail), a search shifted by the band-32 offset alone chose band 49 at ff_cold, whose ph0 lay 0.76 step from 3.2 GHz, so quad_band failed (quad bench, ff_cold, schematic).
 
