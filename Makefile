@@ -97,7 +97,7 @@ lock:
 
 # LONG SWEEPS, RECORDED IN runs/
 # Each record starts with its command and commit, and keeps every failure and missed row as a result.
-# SWEEP_JOBS cores: signoff runs one corner at a time and each bench's own pool takes them.
+# SWEEP_JOBS cores: a bench's own pool for the crossings and the band hold, the samples side by side for the mismatch run.
 SWEEP_JOBS := 1
 
 # Slow and cold, and fast and hot at low supply, for each block's shortest bench, through signoff sim.

@@ -4,13 +4,21 @@
 
 ## What failed
 
-No band chosen at one end of the temperature range holds lock at the other. In the first run at 1.8 V only (`make band-hold HOLD_SUPPLIES=1.8`, commit 19f199e, one core, 249 s of wall time):
+No band chosen at one end of the temperature range holds lock at the other. The lock vctrl of each corner's band, with its distance inside the window in brackets (negative outside), from `make band-hold` on commit eecf7a8 (one core, 526 s of wall time and 527 CPU-seconds, runs/band-hold.txt):
 
-| Corner | Band | Lock vctrl at -20 C (V) | at 40 C (V) | at 100 C (V) |
+| Corner, band | Temperature | 1.71 V | 1.8 V | 1.89 V |
 |---|---|---|---|---|
-| tt, chosen at 27 C | 28 | 0.492, 8 mV below the window | 1.000 | 1.901, 3.2 GHz not reached below vdd |
-| ss_hot, chosen at 100 C | 12 | 3.2 GHz not reached above 0 V | 0.404 | 0.852 |
-| ff_cold, chosen at -20 C | 47 | 0.821 | 1.617 | 2.279, 3.2 GHz not reached below vdd |
+| tt, 28 (chosen at 27 C) | -20 C | 0.421 V (-34 mV) | 0.492 V (-8 mV) | 0.572 V (+27 mV) |
+| | 40 C | 0.914 V (+341 mV) | 1.000 V (+300 mV) | 1.086 V (+259 mV) |
+| | 100 C | not reached | not reached | not reached |
+| ss_hot, 12 (chosen at 100 C) | -20 C | not reached | not reached | not reached |
+| | 40 C | 0.344 V (-111 mV) | 0.405 V (-95 mV) | 0.467 V (-78 mV) |
+| | 100 C | 0.780 V (+325 mV) | 0.852 V (+352 mV) | 0.924 V (+379 mV) |
+| ff_cold, 47 (chosen at -20 C) | -20 C | 0.718 V (+263 mV) | 0.821 V (+321 mV) | 0.920 V (+375 mV) |
+| | 40 C | 1.499 V (-244 mV) | 1.662 V (-362 mV) | 1.754 V (-409 mV) |
+| | 100 C | not reached | not reached | not reached |
+
+"Not reached" means the band stays below 3.2 GHz up to 50 mV under vdd (tt and ff_cold at 100 C, 3.192 GHz at best at tt) or above it down to 50 mV (ss_hot at -20 C, 3.220 GHz at best). The band of tt holds at -20 C only at 1.89 V, and no corner's band holds at the middle of the range and the far end together.
 
 ## Cause
 

@@ -26,6 +26,6 @@ One core, the quad-mismatch run reduced to three samples. The full runs on the m
 |---|---|---|---|---|
 | runs/quad-mismatch.txt | `make quad-mismatch QUAD_SAMPLES=3` | 39fcdd8 | 285 s | 3 of 3 samples; offset sigma 0.69, 1.34, 0.81 and 0.82 degree for ph0 to ph270, worst error 2.33 degrees (sample 1, ph90), duty 50.20 to 50.78 % |
 | runs/crossings.txt | `make crossings` | 39fcdd8 | 1555 s | every bench ran at the four crossings; every row met but the pump's, which misses both static phase error rows at slow and cold and the span with ss transistors and low passives (see the note on the static phase error at the crossings) |
-| runs/band-hold.txt | `make band-hold` | BANDHOLD | | |
+| runs/band-hold.txt | `make band-hold` | eecf7a8 | 526 s | every point ran; no band chosen at one end of the temperature range holds lock at the other (see the note on the band hold across temperature) |
 
 Three samples give no useful sigma. They show that the target runs and reads its figures. At about 70 s of CPU a sample, the 100-sample run takes about two CPU-hours.
