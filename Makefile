@@ -114,6 +114,7 @@ crossings: layout
 	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
 		index=$$((index + 1)); \
 		echo "== $$bench at $$crossing, through signoff sim"; \
+		$(PYTHON) -m mercer.sweeps netlist $$bench; \
 		MERCER_JOBS=$(SWEEP_JOBS) signoff sim $(CONFIG) $$bench --corner $$crossing --samples 0 -j 1 \
 			--out build/sweeps/crossings/$$bench-$$index; status=$$?; \
 		echo "== $$bench at $$crossing: signoff sim exit $$status"; \
@@ -131,6 +132,7 @@ QUAD_SAMPLES := 100
 quad-mismatch: layout
 	@mkdir -p runs build/sweeps
 	@{ $(PYTHON) -m mercer.sweeps provenance "make quad-mismatch QUAD_SAMPLES=$(QUAD_SAMPLES) SWEEP_JOBS=$(SWEEP_JOBS)"; \
+	$(PYTHON) -m mercer.sweeps netlist quad; \
 	MERCER_JOBS=1 signoff sim $(CONFIG) quad --corner tt --samples $(QUAD_SAMPLES) -j $(SWEEP_JOBS) \
 		--out build/sweeps/quad-mismatch; status=$$?; \
 	echo "== signoff sim exit $$status"; \

@@ -301,6 +301,8 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     header = commands.add_parser("provenance", help="the command, the commit and the machine of a sweep")
     header.add_argument("made_by")
+    cells = commands.add_parser("netlist", help="which cells of a bench are simulated from their extracted layout")
+    cells.add_argument("bench")
     outside = commands.add_parser("passives", help="benches at crossings of passives against transistors")
     outside.add_argument("--benches", required=True)
     outside.add_argument("--jobs", type=int, default=1)
@@ -314,6 +316,9 @@ def main(arguments=None):
     try:
         if options.command == "provenance":
             print("\n".join(provenance(options.made_by)))
+            return 0
+        if options.command == "netlist":
+            print(f"# {options.bench}: {netlist_words(bench_cells(options.bench))}")
             return 0
         if options.command == "passives":
             return 1 if passives(options.benches.split(), options.crossings, options.jobs, options.place) else 0

@@ -73,6 +73,13 @@ def test_drawn_cells_come_from_their_extraction():
     assert sweeps.netlist_words(["vwin"]) == "schematic of vwin"
 
 
+def test_netlist_words_of_a_bench_are_printed(capsys):
+    assert sweeps.main(["netlist", "divider"]) == 0
+    assert capsys.readouterr().out == ("# divider: extracted layout of cml2cmos and schematic of bias, tspc_div2, "
+                                       "tspc_cnt8, retime_ff\n")
+    assert sweeps.main(["netlist", "nokit"]) == 1
+
+
 def test_deck_bench_cells_are_read_from_its_instances():
     assert sweeps.bench_cells("vwin") == ["vwin"]
     assert sweeps.bench_cells("lockwin") == ["lock_win"]

@@ -1,6 +1,6 @@
 # Sweeps outside CI
 
-Three make targets run the sweeps that are too long for CI. Each writes its record to runs/, starting with the make command, the commit (marked where tracked files differ from it) and the machine's cores, and keeps every failed run and missed row in the record as a result. SWEEP_JOBS sets the cores (1 by default).
+Three make targets run the sweeps that are too long for CI. Each writes its record to runs/, starting with the make command, the commit (marked where tracked files differ from it) and the machine's cores, names for each bench the cells that come from their extracted layout and those that stay schematic, and keeps every failed run and missed row in the record as a result. The crossings record of commit 39fcdd8 predates that line, and there signoff's own line ("Schematic of ...") names the schematic cells. SWEEP_JOBS sets the cores (1 by default).
 
 | Target | Record | What it runs |
 |---|---|---|
