@@ -69,9 +69,9 @@ def search_band(search, place, vdd):
     The calls and their arguments are those of character.characterise with scope "loop": one loaded
     point on band 32 shifts the search, one near the lock point of the band it chooses runs as the
     power point (POWER_STOP long) and gives the offset of the final choice. A shorter point there
-    read band 12 at ss_hot 0.4 MHz away from the characterisation's reading, enough to tip a near
-    tie to band 13. The search's ngspice session is closed before this returns, so that its time
-    is counted as the search's. Returns the band, the two loaded points and the offset (Hz).
+    gave an offset 0.14 MHz larger at ss_hot, enough to tip a near tie to band 13. The search's
+    ngspice session is closed before this returns, so that its time is counted as the search's.
+    Returns the band, the two loaded points and the offset (Hz).
     """
     scope = character.SCOPES["loop"]
     try:
