@@ -58,6 +58,6 @@ The I crossing follows the rising tank crossing, and Q follows the falling one. 
 ## Open points
 
 - The spine converters take 3.25 to 3.39 mW and the divider converters 2.03 to 2.07 mW at tt, over the 3 mW and 1 mW planned. The six converters together take 17.4 mW at tt against 14 mW.
-- The 20-sample mismatch figures above were taken outside signoff. The full signoff row (`--samples 20`) has not been run on the final cells.
+- The 20-sample mismatch figures above were taken outside signoff on earlier cells. On the drawn cells, with ph0 at the lock point, `signoff sim signoff/mercer_quad.toml quad --corner tt --samples 20 -j 1` (MERCER_JOBS=1, commit 31e889c, 1581 s of wall time on one core) meets quadrature at 2.33 degrees (sample 1, ph90) and duty cycle from 50.06 to 50.83 %. The sigma of the signed offsets over those 20 samples (`python3 -m mercer.sweeps quad-mismatch` on the run) is 0.77, 1.00, 0.93 and 0.90 degree for ph0, ph90, ph180 and ph270, with ph90 at the 1.0 degree budgeted, and 0.16 to 0.18 % for the duty cycles. Samples chose bands 27 to 29.
 
 With the band of each corner, `signoff sim signoff/mercer_quad.toml quad --corner ss_hot` gives ph0 at 1.598 GHz, phase errors from 0.10 to 0.31 degrees and duty from 49.41 to 49.45 % on nominal devices, and over 20 mismatch samples at that corner a worst phase error of 1.91 degrees and duty from 48.85 to 49.78 %.
