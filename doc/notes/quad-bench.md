@@ -1,6 +1,6 @@
 # quad bench
 
-benches/quad.sp holds the transistor oscillator and coil in the band that the project's band search picks for 3.2 GHz at the corner and sample (with vctrl at vdd/2 through 4 kohm), the bias cell, cml_div2, the six converters on the shared ib_buf net, the four spines, and a tspc_div2 with a retime_ff on the divider clock. The dummy converter on Q drives a copy of that load, held in reset as in the top level, so I and Q are loaded alike. The command bench `python3 -m mercer.bench.quad` runs the search and writes the band into the deck (see the note on the quad bench's band). Each converter and the divider have their own supply source.
+benches/quad.sp holds the transistor oscillator and coil in the band that the loop's characterisation chooses for 3.2 GHz at the corner and sample, with vctrl held at that band's lock point through 4 kohm, the bias cell, cml_div2, the six converters on the shared ib_buf net, the four spines, and a tspc_div2 with a retime_ff on the divider clock. The dummy converter on Q drives a copy of that load, held in reset as in the top level, so I and Q are loaded alike. The command bench `python3 -m mercer.bench.quad` runs the search and writes the band into the deck (see the note on the quad bench's band). Each converter and the divider have their own supply source.
 
 A differential kick of 0.4 V starts the tank, which reaches full swing within 1.5 ns. The run lasts 16 ns with method=trap and a 3.1 ps maximum step, and takes 20 to 35 s. The window starts at 8 ns, eight time constants of the divider's clock coupling and of the converters' trip-point loops after the kick, and covers ten periods of ph0.
 
@@ -9,6 +9,7 @@ A differential kick of 0.4 V starts the tank, which reaches full swing within 1.
 | Figure | Definition |
 |---|---|
 | phase_error_deg | Printed four times. For ph90, ph180 and ph270, the magnitude of the mean delay of its rising edge after each ph0 rising edge, in degrees of the mean ph0 period, less 90, 180 or 270. For ph0, the magnitude of the mean of the three signed offsets, which is how far ph0 sits from the grid the other three imply. |
+| phase_offset_deg | Printed four times, the signed offsets behind phase_error_deg: ph90, ph180 and ph270 against ph0, and ph0 against the grid of the other three (late is positive). The quad-mismatch sweep takes each phase's sigma from them. |
 | duty_pct | Printed four times, for ph0, ph90, ph180 and ph270: mean high time over the mean period, at vdd/2. |
 | conv_power_mw | Printed four times, the spine converters. |
 | div_conv_power_mw | Printed twice, the divider clock converter and the dummy converter. |
@@ -57,6 +58,6 @@ The I crossing follows the rising tank crossing, and Q follows the falling one. 
 ## Open points
 
 - The spine converters take 3.25 to 3.39 mW and the divider converters 2.03 to 2.07 mW at tt, over the 3 mW and 1 mW planned. The six converters together take 17.4 mW at tt against 14 mW.
-- The 20-sample mismatch figures above were taken outside signoff. The full signoff row (`--samples 20`) has not been run on the final cells.
+- The 20-sample mismatch figures above were taken outside signoff on earlier cells. On the drawn cells, with ph0 at the lock point, `signoff sim signoff/mercer_quad.toml quad --corner tt --samples 20 -j 1` (MERCER_JOBS=1, commit 31e889c, 1581 s of wall time on one core) meets quadrature at 2.33 degrees (sample 1, ph90) and duty cycle from 50.06 to 50.83 %. The sigma of the signed offsets over those 20 samples (`python3 -m mercer.sweeps quad-mismatch` on the run) is 0.77, 1.00, 0.93 and 0.90 degree for ph0, ph90, ph180 and ph270, with ph90 at the 1.0 degree budgeted, and 0.16 to 0.18 % for the duty cycles. Samples chose bands 27 to 29.
 
 With the band of each corner, `signoff sim signoff/mercer_quad.toml quad --corner ss_hot` gives ph0 at 1.598 GHz, phase errors from 0.10 to 0.31 degrees and duty from 49.41 to 49.45 % on nominal devices, and over 20 mismatch samples at that corner a worst phase error of 1.91 degrees and duty from 48.85 to 49.78 %.
