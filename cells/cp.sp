@@ -18,22 +18,23 @@ cwprefs prefs vss 1f $ wire estimate
 
 * UNITY BUFFER ON THE DUMMY NODE
 * Both input pairs have both sides folded into vx, so the output current is zero at balance whichever pair works.
-* Any UP and DN difference while steered to vx becomes a vx offset of that difference over this stage's gm, and each edge then shares the cascode drain charge across that offset, so the stage runs at 25 uA a pair.
-xmnt1 t1n ngate vss vss sky130_fd_pr__nfet_01v8 w=15 l=1.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 25 uA tail
-xmn1a f1 vctrl t1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20 at 12 uA, covers the upper window
-xmn1b vx vx t1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mn1a
-xmpf1 f1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ 30 uA fold source
-xmpf1c nf1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ fold cascode
-xmnf1 nf1 nf1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes the fold current, long for matching
-xmnf1o vx nf1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches mnf1
-xmpx1 x1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ 30 uA, cancels the fold source at vx
-xmpx1c vx vbpc x1 vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ cascode, as mpf1c
-xmpt1 t1p pref vdd vdd sky130_fd_pr__pfet_01v8 w=19.33 l=0.25 ad=5.6057 as=5.6057 pd=39.24 ps=39.24 $ 25 uA tail from pref
-xmp1c nm1 vctrl t1p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 20 at 12 uA, covers the lower window
-xmp1d vx vx t1p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches mp1c
-xmnm1 nm1 nm1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror, long for low offset
-xmnm1o vx nm1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches mnm1
-xcvx vx vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the dummy node through a switching edge
+* Any UP and DN difference while steered to vx becomes a vx offset of that difference over this stage's gm, and each edge then shares the cascode drain charge across that offset.
+* vx must also follow the step that each pulse leaves on vctrl within the cycle, or the charge that pd and nd took from vctrl during the pulse goes to vx, so the stage runs at 50 uA a pair.
+xmnt1 t1n ngate vss vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=6 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 50 uA tail
+xmn1a f1 vctrl t1n vss sky130_fd_pr__nfet_01v8 w=40 nf=2 l=0.5 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ gm/ID 20 at 25 uA, covers the upper window
+xmn1b vx vx t1n vss sky130_fd_pr__nfet_01v8 w=40 nf=2 l=0.5 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ matches mn1a
+xmpf1 f1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=46.4 nf=2 l=0.25 ad=13.46 as=13.46 pd=93.96 ps=93.96 $ 60 uA fold source
+xmpf1c nf1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=46.4 nf=2 l=0.25 ad=13.46 as=13.46 pd=93.96 ps=93.96 $ fold cascode
+xmnf1 nf1 nf1 vss vss sky130_fd_pr__nfet_01v8 w=12 nf=2 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ takes the fold current, long for matching
+xmnf1o vx nf1 vss vss sky130_fd_pr__nfet_01v8 w=12 nf=2 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ matches mnf1
+xmpx1 x1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=46.4 nf=2 l=0.25 ad=13.46 as=13.46 pd=93.96 ps=93.96 $ 60 uA, cancels the fold source at vx
+xmpx1c vx vbpc x1 vdd sky130_fd_pr__pfet_01v8 w=46.4 nf=2 l=0.25 ad=13.46 as=13.46 pd=93.96 ps=93.96 $ cascode, as mpf1c
+xmpt1 t1p pref vdd vdd sky130_fd_pr__pfet_01v8 w=38.66 nf=2 l=0.25 ad=11.21 as=11.21 pd=78.48 ps=78.48 $ 50 uA tail from pref
+xmp1c nm1 vctrl t1p vdd sky130_fd_pr__pfet_01v8 w=80 nf=2 l=0.5 ad=23.2 as=23.2 pd=161.2 ps=161.2 $ gm/ID 20 at 25 uA, covers the lower window
+xmp1d vx vx t1p vdd sky130_fd_pr__pfet_01v8 w=80 nf=2 l=0.5 ad=23.2 as=23.2 pd=161.2 ps=161.2 $ matches mp1c
+xmnm1 nm1 nm1 vss vss sky130_fd_pr__nfet_01v8 w=10 nf=2 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ mirror, long for low offset
+xmnm1o vx nm1 vss vss sky130_fd_pr__nfet_01v8 w=10 nf=2 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matches mnm1
+xcvx vx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds vx through an edge, because 0.8 pF slowed vx behind vctrl and cost a tenth of the charge gain
 cwt1n t1n vss 2f $ wire estimate
 cwt1p t1p vss 2f $ wire estimate
 cwf1 f1 vss 2f $ wire estimate
@@ -71,10 +72,10 @@ cwpgn pgn vss 2f $ wire estimate
 * REPLICA BRANCH, ONE UNIT
 xmpr rps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=174 l=0.75 nf=6 ad=33.64 as=33.64 pd=234.3 ps=234.3 $ unit source, 75 uA at gm/ID 14, 29 um fingers as the main units
 xmprc rpd vbpc rps vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ unit cascode, gm/ID 14
-xmprs vrep vss rpd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of the main switch, as code 3 carries four units
-xmprsn vrep vdd rpd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nmos half of the always-on gate
-xmnrs vrep vdd rnd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of the main switch, as code 3 carries four units
-xmnrsp vrep vss rnd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half of the always-on gate
+xmprs vrep vss rpd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ a fifth of the main switch, as code 4 carries five units
+xmprsn vrep vdd rpd vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ nmos half of the always-on gate, a fifth of the main one
+xmnrs vrep vdd rnd vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ a fifth of the main switch, as code 4 carries five units
+xmnrsp vrep vss rnd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ pmos half of the always-on gate, a fifth of the main one
 xmnrc rnd ib rns vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit cascode, gm/ID 12
 xmnr rns ngate vss vss sky130_fd_pr__nfet_01v8 w=45.6 l=1.5 nf=12 ad=7.714 as=7.714 pd=57.26 ps=57.26 $ unit sink, 75 uA at gm/ID 13, 3.8 um fingers as the main units
 cwrps rps vss 1f $ wire estimate

@@ -427,7 +427,7 @@ class Loop:
     def pump_current(self, s):
         if not (s.up or s.down):
             return 0.0
-        scale = (s.icp + 1) / (self.parameters.icp_code_measured + 1) * self.parameters.pump_gain
+        scale = (s.icp + 1) / (self.parameters.icp_code_measured + 1) * self.parameters.gain_table.point(s.vctrl)[0]
         current = 0.0
         if s.up:
             current += self.up_table.point(s.vctrl)[0]

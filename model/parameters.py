@@ -125,15 +125,18 @@ class Parameters:
     window_high_v: float
     oscillator_start_s: float  # inf for an oscillator that never starts
     powers_w: dict
-    pump_gain: float = 1.0  # net charge per second of skew near lock over the mean DC current at mid-rail
+    # Net charge per second of skew near lock over the mean DC current of UP and DN, each at the vctrl of
+    # pump_gain_vctrl. A single number with no voltages is a flat table, as in the cases typed before the table.
+    pump_gain: object = 1.0
     source: str = ""
+    pump_gain_vctrl: list = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
             raise ValueError("corner must be a name")
         if not isinstance(self.source, str):
             raise ValueError("source must be text")
-        for name in ("vdd", "reference_hz", "filter_c1_f", "filter_c2_f", "lock_threshold_s", "pump_gain"):
+        for name in ("vdd", "reference_hz", "filter_c1_f", "filter_c2_f", "lock_threshold_s"):
             object.__setattr__(self, name, _positive(name, getattr(self, name)))
         for name in ("reset_width_s", "fb_delay_s"):
             object.__setattr__(self, name, _positive(name, getattr(self, name), zero=True))
@@ -202,9 +205,25 @@ class Parameters:
         object.__setattr__(self, "powers_w", {str(name): _positive(f"powers_w[{name}]", watts, zero=True)
                                               for name, watts in self.powers_w.items()})
 
+        # Charge gain table
+        if isinstance(self.pump_gain, (list, tuple)):
+            gain_vctrl = _rising("pump_gain_vctrl", _numbers("pump_gain_vctrl", self.pump_gain_vctrl), least=1)
+            gains = [_positive(f"pump_gain[{index}]", gain)
+                     for index, gain in enumerate(_numbers("pump_gain", self.pump_gain, len(gain_vctrl)))]
+            object.__setattr__(self, "pump_gain_vctrl", gain_vctrl)
+            object.__setattr__(self, "pump_gain", gains)
+            gain_table = _Table(gain_vctrl, gains)
+        else:
+            if not isinstance(self.pump_gain_vctrl, (list, tuple)) or len(self.pump_gain_vctrl):
+                raise ValueError("a single pump_gain holds at every vctrl, so pump_gain_vctrl must be empty")
+            object.__setattr__(self, "pump_gain", _positive("pump_gain", self.pump_gain))
+            object.__setattr__(self, "pump_gain_vctrl", [])
+            gain_table = _Table([self.vdd / 2], [self.pump_gain])
+
         object.__setattr__(self, "_curves", curves)
         object.__setattr__(self, "up_table", _Table(pump_vctrl, up))
         object.__setattr__(self, "down_table", _Table(pump_vctrl, down))
+        object.__setattr__(self, "gain_table", gain_table)
 
     # LOOKUPS
 
@@ -230,15 +249,30 @@ class Parameters:
         scale = self.pump_scale(icp_code)
         return self.up_table(vctrl) * scale, self.down_table(vctrl) * scale
 
+    def gain(self, vctrl):
+        """Charge gain near lock at vctrl, linear between the measured points and flat beyond the ends."""
+        return self.gain_table(vctrl)
+
+    def gain_points(self):
+        """(vctrl, gain) of each measured point, one point at mid-rail for a flat table."""
+        return list(zip(self.gain_table.voltages.tolist(), self.gain_table.values.tolist()))
+
     def loop_current(self, vctrl, icp_code):
-        """Icp as the loop sees it near lock (A): the mean of UP and DN at vctrl times the pump gain."""
+        """Icp as the loop sees it near lock (A): the mean of UP and DN at vctrl times the charge gain there."""
         up, down = self.pump(vctrl, icp_code)
-        return (up + down) / 2 * self.pump_gain
+        return (up + down) / 2 * self.gain(vctrl)
 
     def gain_in_tables(self):
-        """The same parameters with the pump gain folded into the UP and DN tables, for users that read Icp there."""
-        return dataclasses.replace(self, pump_up_a=[current * self.pump_gain for current in self.pump_up_a],
-                                   pump_dn_a=[current * self.pump_gain for current in self.pump_dn_a], pump_gain=1.0)
+        """The same parameters with the charge gain folded into the UP and DN tables point by point.
+
+        The tables take the voltages of both, so the product holds at every measured point of either.
+        """
+        voltages = sorted(set(self.pump_vctrl) | set(self.gain_table.voltages.tolist()))
+        gains = self.gain(voltages)
+        up, down = self.up_table(voltages) * gains, self.down_table(voltages) * gains
+        return dataclasses.replace(self, pump_vctrl=[float(value) for value in voltages],
+                                   pump_up_a=[float(value) for value in up], pump_dn_a=[float(value) for value in down],
+                                   pump_gain=1.0, pump_gain_vctrl=[])
 
     def one_point(self, code):
         """True for a band read at one tuning voltage only."""
@@ -265,7 +299,8 @@ class Parameters:
         if not isinstance(values, dict):
             raise ValueError("parameters must be a JSON object")
         names = [field.name for field in dataclasses.fields(cls)]
-        required = [field.name for field in dataclasses.fields(cls) if field.default is dataclasses.MISSING]
+        required = [field.name for field in dataclasses.fields(cls)
+                    if field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING]
         missing = [name for name in required if name not in values]
         unknown = [name for name in values if name not in names]
         if missing or unknown:

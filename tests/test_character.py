@@ -431,16 +431,44 @@ def test_charge_gain_refuses_a_dead_pump_and_a_failed_measure(monkeypatch, tmp_p
     assert session.closed
 
 
-def test_the_meter_sits_between_the_pump_and_vctrl():
-    text = character.deck.body(character.pfdcp.DECK)
-    lines = character.metered(text).split("\n")
-    assert "vmeter pump_out vctrl 0" in lines
-    assert "xcp vpc 0 up upb dn dnb pump_out ib_cp i2 i1 i0 cp" in lines
-    assert "xlf vdd 0 vctrl r2 r1 r0 hold lf" in lines
-    with pytest.raises(ValueError):
-        character.metered(text.replace("xcp ", "xpump "))
-    with pytest.raises(ValueError):
-        character.metered(character.metered(text))
+def _refining(zero, gain=220e-6, seen=None):
+    """charge_gain of a pump whose charge is a line through zero, recording each guess."""
+    def measure(guess, point, place, temperature=None):
+        if seen is not None:
+            seen.append((guess, temperature))
+        return gain, zero - guess
+    return measure
+
+
+def test_gain_at_steps_to_its_own_zero(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(character, "charge_gain", _refining(23e-12, seen=seen))
+    gain, zero = character.gain_at(1.2, 4e-12, tmp_path, 100.0)
+    assert gain == pytest.approx(220e-6) and zero == pytest.approx(23e-12)
+    assert [guess for guess, _ in seen] == pytest.approx([4e-12, 23e-12]) and {t for _, t in seen} == {100.0}
+    monkeypatch.setattr(character, "charge_gain", _refining(-6e-12))
+    assert character.gain_at(0.5, -5e-12, tmp_path)[1] == pytest.approx(-6e-12)
+
+
+def test_gain_at_gives_up_on_a_zero_it_never_reaches(monkeypatch, tmp_path):
+    monkeypatch.setattr(character, "charge_gain", lambda guess, *arguments: (220e-6, 30e-12))
+    with pytest.raises(MeasureError, match="no zero"):
+        character.gain_at(0.9, 0.0, tmp_path)
+
+
+def test_gain_ratios_read_the_pump_tables_at_each_voltage():
+    grid = [0.0, 0.5, 1.0, 1.5]
+    up, down = [0.0, 300e-6, 320e-6, 100e-6], [10e-6, 302e-6, 318e-6, 300e-6]
+    ratios = character.gain_ratios([0.5, 0.75, 1.25], [301e-6, 155e-6, 2 * 259.5e-6], grid, up, down)
+    assert ratios == pytest.approx([1.0, 0.5, 2.0], rel=1e-6)
+    with pytest.raises(MeasureError):
+        character.gain_ratios([0.0], [10e-6], [0.0, 1.0], [0.0, 0.0], [0.0, 0.0])
+
+
+def test_table_voltages_hold_the_window_and_every_lock_point():
+    window = [0.5, 0.7, 0.9, 1.1, 1.3]
+    assert character.table_voltages(window, [0.83, 1.302, 0.31]) == pytest.approx([0.31, 0.5, 0.7, 0.83, 0.9, 1.1, 1.3])
+    assert character.table_voltages(window, [0.83, 0.832]) == pytest.approx([0.5, 0.7, 0.83, 0.9, 1.1, 1.3])
 
 
 def test_temperature_line_and_the_crossed_ends():

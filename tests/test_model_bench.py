@@ -36,6 +36,24 @@ def test_loop_figures_take_the_pump_gain():
     assert doubled["crossover_hz"] > 1.6 * found["crossover_hz"]
 
 
+def test_loop_figures_take_the_gain_measured_at_the_point():
+    table = dataclasses.replace(CASE, pump_gain=[0.5, 1.0], pump_gain_vctrl=[0.7, 1.1])
+    for vctrl, gain in ((0.6, 0.5), (0.9, 0.75), (1.2, 1.0)):
+        point = bench.Point("window", HOME, vctrl, 100e6, False)
+        found = bench.loop_figures(table, point, icp=3, rsel=3)
+        flat = bench.loop_figures(dataclasses.replace(CASE, pump_gain=gain), point, icp=3, rsel=3)
+        assert found["pump_gain"] == pytest.approx(gain) and found["icp_a"] == pytest.approx(flat["icp_a"], rel=1e-9)
+        assert found["bandwidth_hz"] == pytest.approx(flat["bandwidth_hz"], rel=1e-9)
+    assert "charge gain 0.750" in bench.describe(bench.Point("window", HOME, 0.9, 100e6, False),
+                                                 bench.loop_figures(table, bench.Point("w", HOME, 0.9, 100e6, False)))
+
+
+def test_crossed_parameters_take_a_gain_table():
+    found = {"filter": (33e3, 11e-12, 0.9e-12, 0.44e6, 5.6e6), "pump_gain": [0.6, 0.9], "pump_gain_vctrl": [0.5, 1.3]}
+    other = bench.crossed(dataclasses.replace(CASE, pump_gain=0.7), -20.0, found)
+    assert other.gain(0.9) == pytest.approx(0.75) and other.gain(0.4) == pytest.approx(0.6)
+
+
 def test_loop_figures_take_each_code_in_its_place():
     point = bench.Point("lock 100 MHz", HOME, 0.9, 100e6, True)
     found = bench.loop_figures(dataclasses.replace(CASE, pump_gain=0.7), point, icp=1, rsel=6)

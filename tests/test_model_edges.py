@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -133,6 +134,18 @@ def test_locked_loop_with_a_pump_gain_keeps_its_static_error():
     loop = started(dataclasses.replace(CASE, pump_gain=0.7), error=1e-9)
     errors, _ = errors_by_cycle(loop, 2000)
     assert np.all(np.abs(errors[400:] - 20e-12) < 0.5e-12)
+
+
+def test_the_pump_takes_the_gain_of_the_table_where_vctrl_sits():
+    table = dataclasses.replace(CASE, pump_gain=[0.5, 1.0], pump_gain_vctrl=[0.8, 1.0])
+    loop = started(table)
+    for vctrl, gain in ((0.7, 0.5), (0.85, 0.625), (0.9, 0.75), (1.2, 1.0)):
+        up = SimpleNamespace(up=True, down=False, icp=3, vctrl=vctrl)
+        down = SimpleNamespace(up=False, down=True, icp=7, vctrl=vctrl)
+        assert loop.pump_current(up) == pytest.approx(gain * float(CASE.up_table(vctrl)), rel=1e-9)
+        assert loop.pump_current(down) == pytest.approx(-2 * gain * float(CASE.down_table(vctrl)), rel=1e-9)
+    assert loop.pump_current(SimpleNamespace(up=True, down=True, icp=3, vctrl=0.9)) == pytest.approx(
+        0.75 * float(CASE.up_table(0.9) - CASE.down_table(0.9)), abs=1e-12)
 
 
 def _searched_only(parameters, code):

@@ -113,6 +113,41 @@ def test_loop_current_takes_the_pump_gain():
     assert folded.loop_current(0.9, 3) == pytest.approx(case.loop_current(0.9, 3))
 
 
+def test_the_charge_gain_table_holds_between_and_beyond_its_points():
+    case = dataclasses.replace(typed_case(), pump_gain=[0.6, 0.9, 0.75], pump_gain_vctrl=[0.5, 0.9, 1.3])
+    assert case.gain([0.3, 0.5, 0.7, 0.9, 1.1, 1.5]) == pytest.approx([0.6, 0.6, 0.75, 0.9, 0.825, 0.75])
+    assert case.gain_table.point(0.7)[0] == pytest.approx(0.75) and case.gain_table.point(1.6)[0] == pytest.approx(0.75)
+    assert case.loop_current(0.5, 3) == pytest.approx(0.6 * np.mean(case.pump(0.5, 3)), rel=1e-9)
+    assert case.loop_current(1.1, 3) == pytest.approx(0.825 * np.mean(case.pump(1.1, 3)), rel=1e-9)
+    assert np.ravel(case.gain_points()) == pytest.approx([0.5, 0.6, 0.9, 0.9, 1.3, 0.75])
+
+
+def test_gain_in_tables_folds_the_table_point_by_point():
+    case = dataclasses.replace(typed_case(), pump_gain=[0.5, 1.0], pump_gain_vctrl=[0.85, 0.95])
+    folded = case.gain_in_tables()
+    assert folded.pump_gain == 1.0 and folded.pump_gain_vctrl == []
+    assert 0.85 in folded.pump_vctrl and 0.95 in folded.pump_vctrl
+    for vctrl in (0.2, 0.85, 0.9, 0.95, 1.6):
+        assert folded.pump(vctrl, 3) == pytest.approx(np.multiply(case.pump(vctrl, 3), case.gain(vctrl)), rel=1e-9)
+        assert folded.loop_current(vctrl, 3) == pytest.approx(case.loop_current(vctrl, 3), rel=1e-9)
+
+
+def test_a_gain_table_survives_a_save_and_load(tmp_path):
+    case = dataclasses.replace(typed_case(), pump_gain=[0.6, 0.9], pump_gain_vctrl=[0.5, 1.3])
+    case.save(tmp_path / "table.json")
+    loaded = Parameters.load(tmp_path / "table.json")
+    assert loaded.pump_gain == [0.6, 0.9] and loaded.pump_gain_vctrl == [0.5, 1.3]
+    assert loaded.gain(0.9) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("gains, voltages", [([0.6, 0.9], [0.5]), ([0.6, 0.9], [1.3, 0.5]), ([0.6, 0.0], [0.5, 1.3]),
+                                             ([0.6, -0.9], [0.5, 1.3]), ([0.6, None], [0.5, 1.3]), ([], []),
+                                             (0.7, [0.9]), ([0.6, float("nan")], [0.5, 1.3])])
+def test_a_garbled_gain_table_is_refused(gains, voltages):
+    with pytest.raises(ValueError):
+        dataclasses.replace(typed_case(), pump_gain=gains, pump_gain_vctrl=voltages)
+
+
 def test_a_case_without_a_pump_gain_takes_one(tmp_path):
     values = json.loads(CASE.read_text())
     assert values["pump_gain"] == 1.0

@@ -253,37 +253,105 @@ def test_charge_gains_refuse_bad_input(skews, charges):
 
 # FIGURES UNDER A MISMATCH SAMPLE
 
-def _stub_benches(monkeypatch):
+def _stub_benches(monkeypatch, gains=None):
     ran = []
     points = pfdcp.window(1.8)
     samples = [[(0.0, -1e-15), (5e-12, 1e-15)] for _ in points]
-    monkeypatch.setattr(pfdcp, "static_phase_error",
-                        lambda details: (points, np.full(len(points), 4e-12), [6e-4] * len(points), samples))
-    monkeypatch.setattr(pfdcp, "pump_currents", lambda points: (points, np.array([300e-6]), np.array([301e-6])))
+
+    def phase(details, gain):
+        ran.append(f"phase gain={gain}")
+        found = list(gains) if gain else [None] * len(points)
+        return points, np.full(len(points), 4e-12), [6e-4] * len(points), samples, found
+
+    monkeypatch.setattr(pfdcp, "static_phase_error", phase)
+    monkeypatch.setattr(pfdcp, "pump_currents", lambda points: (points, np.full(len(points), 300e-6),
+                                                                np.full(len(points), 302e-6)))
     monkeypatch.setattr(pfdcp, "reset_width", lambda: ran.append("width") or 210e-12)
     monkeypatch.setattr(pfdcp, "linearity", lambda zero, point: ran.append("linearity") or ((2.2e-4, 2.1e-4),
                                                                                             (1.8e-4, 2.0e-4)))
     return ran
 
 
-def test_a_mismatch_sample_leaves_width_and_linearity_to_the_corners(monkeypatch, capsys):
+def test_a_mismatch_sample_leaves_gain_width_and_linearity_to_the_corners(monkeypatch, capsys):
     ran = _stub_benches(monkeypatch)
     monkeypatch.setenv("SIGNOFF_SEED", "4")
     pfdcp.main()
     printed = capsys.readouterr().out
-    assert ran == []
+    assert ran == ["phase gain=False"]
     assert printed.count("phase_error_ps = 4") == 5
     assert "reset_width_ps" not in printed and "charge_gain" not in printed
 
 
-def test_a_corner_run_prints_width_and_linearity(monkeypatch, capsys):
-    ran = _stub_benches(monkeypatch)
+def test_a_corner_run_prints_the_gain_at_each_point_width_and_linearity(monkeypatch, capsys):
+    ran = _stub_benches(monkeypatch, gains=[301e-6, 290e-6, 280e-6, 150.5e-6, 602e-6])
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     pfdcp.main()
     printed = capsys.readouterr().out
-    assert ran == ["width", "linearity"]
+    assert ran == ["phase gain=True", "width", "linearity"]
     assert "reset_width_ps = 210" in printed
     assert printed.count("charge_gain_ratio = ") == 2
+    ratios = [float(line.split("=")[1]) for line in printed.split("\n") if line.startswith("charge_gain = ")]
+    assert ratios == pytest.approx([1.0, 290 / 301, 280 / 301, 0.5, 2.0], rel=1e-5)
+
+
+# CHARGE GAIN AT EACH POINT
+
+def test_gain_ratios_take_the_mean_current_at_each_point():
+    ratios = pfdcp.gain_ratios([150e-6, 300e-6], [300e-6, 310e-6], [302e-6, 290e-6])
+    assert ratios == pytest.approx([150 / 301, 1.0])
+    assert pfdcp.gain_ratios([300e-6], [150e-6], [150e-6]) == pytest.approx([2.0])
+
+
+@pytest.mark.parametrize("gains, up, dn", [([], [], []), ([1e-4, 2e-4], [3e-4], [3e-4]), ([1e-4], [0.0], [0.0]),
+                                           ([np.nan], [3e-4], [3e-4]), ([None], [3e-4], [3e-4])])
+def test_gain_ratios_refuse_bad_input(gains, up, dn):
+    with pytest.raises((ValueError, TypeError)):
+        pfdcp.gain_ratios(gains, up, dn)
+
+
+def test_gain_through_a_zero_and_its_shift():
+    gain, shift = pfdcp.gain_through(-2.2e-15, 3.3e-15)
+    assert gain == pytest.approx(5.5e-15 / 20e-12) and shift == pytest.approx(-0.55e-15 / gain)
+    assert pfdcp.gain_through(-1e-15, 1e-15) == pytest.approx((1e-4, 0.0))
+    assert pfdcp.gain_through(-2e-15, 2e-15)[0] == pytest.approx(2 * pfdcp.gain_through(-1e-15, 1e-15)[0])
+
+
+@pytest.mark.parametrize("low, high", [(1e-15, -1e-15), (1e-15, 1e-15), (np.nan, 1e-15)])
+def test_gain_through_refuses_a_falling_flat_or_missing_charge(low, high):
+    with pytest.raises(ValueError):
+        pfdcp.gain_through(low, high)
+
+
+class _ChargeSession:
+    name = "point"
+
+    def __init__(self, gain=300e-6, zero=7e-12, fail=False):
+        self.gain, self.zero, self.fail, self.skew = gain, zero, fail, 0.0
+
+    def command(self, text):
+        if "alterparam skew=" in text:
+            self.skew = float(text.split("alterparam skew=")[1].split()[0])
+        if "integ i(vmeter)" not in text or self.fail:
+            return ""
+        return f"pump_charge         =  {2 * self.gain * (self.skew - self.zero):.12e} from=  1.7e-08 to=  3.7e-08"
+
+
+def test_pump_charge_is_per_cycle_and_refuses_a_failed_measure():
+    assert pfdcp.pump_charge(_ChargeSession(), 17e-12) == pytest.approx(300e-6 * 10e-12)
+    with pytest.raises(pfdcp.sim.SimulationError):
+        pfdcp.pump_charge(_ChargeSession(fail=True), 17e-12)
+
+
+def test_the_meter_sits_between_the_pump_and_vctrl():
+    text = pfdcp._body(pfdcp.DECK)
+    lines = pfdcp.metered(text).split("\n")
+    assert "vmeter pump_out vctrl 0" in lines
+    assert "xcp vpc 0 up upb dn dnb pump_out ib_cp i2 i1 i0 cp" in lines
+    assert "xlf vdd 0 vctrl r2 r1 r0 hold lf" in lines
+    with pytest.raises(ValueError):
+        pfdcp.metered(text.replace("xcp ", "xpump "))
+    with pytest.raises(ValueError):
+        pfdcp.metered(pfdcp.metered(text))
 
 
 # PUMP AND FILTER CODES

@@ -48,6 +48,8 @@ PUMP_FLOOR = 1e-6  # past the rail a side cannot reach it reads its leakage, ten
 LOCKWIN = ROOT / "benches" / "lockwin.sp"
 LOCK_HALVINGS = 6  # 0.2 to 1 ns in 12.5 ps steps, where the model compares it with errors of hundreds of ps
 VWIN = ROOT / "benches" / "vwin.sp"
+GAIN_STEPS = 4  # straight-line steps of a charge gain towards its own zero
+GAIN_APART = 0.005  # lock points closer than this to a table point share its gain
 
 
 # BAND SEARCH
@@ -488,45 +490,61 @@ def pump_tables(up, down, floor=PUMP_FLOOR):
     return tables
 
 
-def metered(text):
-    """The pfdcp deck with a 0 V source (vmeter) between the pump's output and vctrl."""
-    pattern = re.compile(r"(?im)^(xcp(?:[ \t]+\S+){6})[ \t]+vctrl[ \t]")
-    if len(pattern.findall(text)) != 1:
-        raise ValueError("the deck has no single pump instance xcp driving vctrl")
-    return pattern.sub(lambda line: f"vmeter pump_out vctrl 0\n{line[1]} pump_out ", text)
-
-
-def _charge(session, skew):
-    """Net pump charge per cycle (C) at one source skew, integrated through vmeter between pump pulses."""
-    times = [pfdcp.START + (pfdcp.WARM_CYCLES + k + 0.5) * pfdcp.PERIOD for k in range(pfdcp.CYCLES + 1)]
-    lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {times[-1] + 0.2e-9:.6e} 0 {pfdcp.MAX_STEP:.6e}",
-             f"meas tran pump_charge integ i(vmeter) from={times[0]:.6e} to={times[-1]:.6e}", "destroy all"]
-    numbers = sim.values(session.command("\n".join(lines)))
-    if "pump_charge" not in numbers:
-        raise sim.SimulationError(f"{session.name}: measure pump_charge failed")
-    return numbers["pump_charge"] / (len(times) - 1)
-
-
 def charge_gain(zero, point, place, temperature=None):
     """Net pump charge per second of skew (A) through the zero-charge source skew, at vctrl point.
 
     Two transients of the pfdcp deck at the loop's icp and rsel codes sit pfdcp.NEAR either side of
     zero, and the charge of each is the pump's output current integrated over whole cycles. The
     filter's voltages would miss the charge still held outside C1 and C2 at the samples, which grows
-    with R. zero may come from a search at another pump code, so the shift from zero of the zero of
-    the straight line through the two charges is returned too. Returns (A, s).
+    with R. The shift from zero of the zero of the straight line through the two charges is returned
+    too. Returns (A, s).
     """
-    body = metered(with_code(with_code(deck.body(pfdcp.DECK), "i", ICP_CODE), "r", RSEL_CODE))
+    body = pfdcp.metered(with_code(with_code(deck.body(pfdcp.DECK), "i", ICP_CODE), "r", RSEL_CODE))
     session = sim.Session(body + temperature_line(temperature), "gain", Path(place), leaves=pfdcp.CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
-        low, high = (_charge(session, skew) for skew in (zero - pfdcp.NEAR, zero + pfdcp.NEAR))
+        low, high = (pfdcp.pump_charge(session, skew) for skew in (zero - pfdcp.NEAR, zero + pfdcp.NEAR))
     finally:
         session.close()
-    gain = (high - low) / (2 * pfdcp.NEAR)
-    if not gain > 0:
-        raise measure.MeasureError(f"pump charge {low:.3g} C then {high:.3g} C across the zero: no gain")
-    return gain, -(low + high) / 2 / gain
+    try:
+        return pfdcp.gain_through(low, high)
+    except ValueError as error:
+        raise measure.MeasureError(str(error)) from None
+
+
+def gain_at(point, guess, place, temperature=None, steps=GAIN_STEPS):
+    """Charge gain (A) at vctrl point around its own zero, and that zero (source skew, s).
+
+    Each step measures the charge pfdcp.NEAR either side of the zero guessed so far, and moves the guess to the
+    zero of the line through the two. The gain is taken once the pair straddles the zero within a quarter of NEAR,
+    because the slopes either side of a zero differ and a pair off the zero reads more of one side.
+    """
+    zero = guess
+    for step in range(steps):
+        gain, shift = charge_gain(zero, point, Path(place) / f"step{step}", temperature)
+        if abs(shift) < pfdcp.NEAR / 4:
+            return gain, zero + shift
+        zero += shift
+    raise measure.MeasureError(f"the charge gain at {point:.3f} V found no zero within {steps} steps from "
+                               f"{guess * 1e12:+.1f} ps")
+
+
+def gain_ratios(voltages, gains, grid, up, down):
+    """Charge gains over the mean DC current of UP and DN at each voltage, read from the pump tables."""
+    middle = np.interp(np.asarray(voltages, float), np.asarray(grid, float), (np.asarray(up) + np.asarray(down)) / 2)
+    try:
+        return pfdcp.gain_ratios(gains, middle, middle)
+    except ValueError as error:
+        raise measure.MeasureError(str(error)) from None
+
+
+def table_voltages(window, locks, apart=GAIN_APART):
+    """Rising voltages of the gain table: the window's points and every lock point, one of any two closer than apart."""
+    voltages = []
+    for voltage in sorted(float(value) for value in list(window) + list(locks)):
+        if not voltages or voltage - voltages[-1] >= apart:
+            voltages.append(voltage)
+    return voltages
 
 
 def crossed_temperatures(temperature):
@@ -543,10 +561,11 @@ class Scope:
     powers: bool
     logic: bool  # every band that the logic's search may race or choose is covered
     crossed: bool  # filter and pump gain again at the other ends of the temperature range
+    gain_points: int  # points across the window where the charge gain is measured, besides the lock points
 
 
-SCOPES = {"model": Scope((97.5e6, 100e6, 102.5e6), tuple(range(8)), True, True, True),
-          "loop": Scope((100e6,), (RSEL_CODE,), False, False, False)}
+SCOPES = {"model": Scope((97.5e6, 100e6, 102.5e6), tuple(range(8)), True, True, True, 5),
+          "loop": Scope((100e6,), (RSEL_CODE,), False, False, False, 3)}
 
 
 class Clock:
@@ -619,10 +638,15 @@ def bands_in_use(search, offsets, scope):
     return chosen, in_use
 
 
-def _benches(place, vdd, grid, search_job):
-    """The band search and the benches that need no band, side by side across the workers."""
+def _benches(place, vdd, grid, search_job, gain_points=3):
+    """The band search and the benches that need no band, side by side across the workers.
+
+    The static phase error runs at gain_points across the window, the middle one at vdd/2, each with the charge
+    gain around its own zero.
+    """
     jobs = {"search": search_job,
-            "phase": lambda: pfdcp.static_phase_error([vdd / 2], folder=place / "phase", details=True),
+            "phase": lambda: pfdcp.static_phase_error(pfdcp.window(vdd, gain_points), folder=place / "phase",
+                                                      details=True, gain=True, serial=True),
             "divider": lambda: divider.measure(folder=place / "divider"),
             "lockwin": lambda: lock_window(place / "lockwin"),
             "pump": lambda: pfdcp.pump_currents(grid, folder=place / "pump", code=ICP_CODE),
@@ -665,7 +689,7 @@ def characterise(place, scope="model", figures=None):
     search = Search(place / "search", vdd)
     try:
         benches = clock.run("search_and_benches", _benches, place, vdd, grid,
-                            lambda: first_search(search, place / "search", vdd, scope))
+                            lambda: first_search(search, place / "search", vdd, scope), scope.gain_points)
         start, chosen = benches["search"]
         power_reference = REFERENCE_HZ if REFERENCE_HZ in chosen else scope.references[0]
         first_offset = search.offset
@@ -684,28 +708,48 @@ def characterise(place, scope="model", figures=None):
     power_point = points[power_reference]
     lock_vctrl, kvco = lock_point(*curves[band], power_reference * RATIO)
 
-    # Filter and pump gain at the corner, and at the other ends of the temperature range
+    # Filter and charge gain at the corner, and at the other ends of the temperature range
     up, down = pump_tables(benches["pump"][1], benches["pump"][2])
-    _, skews, pump_powers, samples = benches["phase"]
-    zero = pfdcp.zero_skew(samples[0])
-    middle = float(np.interp(vdd / 2, grid, (up + down) / 2))
+    window, skews, pump_powers, samples, window_gains = benches["phase"]
+    centre = len(window) // 2
+    zero = pfdcp.zero_skew(samples[centre])
+    window_zeros = [pfdcp.zero_skew(found) for found in samples]
+    locks = sorted({round(float(lock_point(*curves[code], reference * RATIO)[0]), 6)
+                    for reference in scope.references for code in in_use[reference]})
+    voltages = table_voltages(window, locks)
+    measured = {round(float(point), 6): (float(gain), skew) for point, gain, skew in zip(window, window_gains, window_zeros)}
     temperatures = [None] + (crossed_temperatures(corner.temp) if scope.crossed else [])
 
-    def filter_and_gain(temperature):
-        codes = scope.rsel_codes if temperature is None else (RSEL_CODE,)
-        folder = place / ("filter" if temperature is None else f"filter_{temperature:g}C")
-        fits = filter_figures(filter_impedance(folder / "impedance", band, lock_vctrl, codes, temperature))
-        return fits, *charge_gain(zero, vdd / 2, folder / "gain", temperature)
+    def guess(voltage):
+        return float(np.interp(voltage, window, window_zeros))
 
-    results = clock.run("filter_and_gain", sim.parallel, filter_and_gain, temperatures)
-    filters, gain, zero_shift = results[0]
-    crossed = {temperature: {"filter": fits[RSEL_CODE], "charge_gain_a": charge, "pump_gain": charge / middle}
-               for temperature, (fits, charge, _) in zip(temperatures[1:], results[1:])}
+    def job(item):
+        kind, temperature, voltage = item
+        folder = place / ("filter" if temperature is None else f"filter_{temperature:g}C")
+        if kind == "filter":
+            codes = scope.rsel_codes if temperature is None else (RSEL_CODE,)
+            return filter_figures(filter_impedance(folder / "impedance", band, lock_vctrl, codes, temperature))
+        return gain_at(voltage, guess(voltage), folder / f"gain_{voltage:.4f}", temperature)
+
+    jobs = [("filter", temperature, None) for temperature in temperatures]
+    jobs += [("gain", None, voltage) for voltage in voltages if round(voltage, 6) not in measured]
+    jobs += [("gain", temperature, voltage) for temperature in temperatures[1:] for voltage in voltages]
+    results = dict(zip(jobs, clock.run("filter_and_gain", sim.parallel, job, jobs)))
+    filters = results["filter", None, None]
+    gains = [measured[round(voltage, 6)][0] if round(voltage, 6) in measured else results["gain", None, voltage][0]
+             for voltage in voltages]
+    ratios = gain_ratios(voltages, gains, grid, up, down)
+    crossed = {}
+    for temperature in temperatures[1:]:
+        there = [results["gain", temperature, voltage][0] for voltage in voltages]
+        crossed[temperature] = {"filter": results["filter", temperature, None][RSEL_CODE], "pump_gain_vctrl": voltages,
+                                "charge_gain_a": there,
+                                "pump_gain": [float(ratio) for ratio in gain_ratios(voltages, there, grid, up, down)]}
     chain = benches["divider"]
 
     powers = {}
     if scope.powers:
-        powers = block_powers(power_point, chain["divider_power_mw"] * 1e-3, pump_powers[0] * vdd,
+        powers = block_powers(power_point, chain["divider_power_mw"] * 1e-3, pump_powers[centre] * vdd,
                               benches["lockwin"]["cell_uw"] * 1e-6, benches["vwin"]["power_uw"] * 1e-6)
 
     # Curves of the bands in use, and the one reading of each band visited only
@@ -729,9 +773,10 @@ def characterise(place, scope="model", figures=None):
         pump_dn_a=[float(value) for value in down], icp_code_measured=ICP_CODE,
         reset_width_s=float(benches["width"]), filter_r_ohm={str(code): fit[0] for code, fit in filters.items()},
         filter_c1_f=c1, filter_c2_f=c2, fb_delay_s=power_point.clock_delay + float(chain["fb_delay_s"]),
-        static_phase_error_s=float(skews[0]), lock_threshold_s=benches["lockwin"]["threshold_ns"] * 1e-9,
+        static_phase_error_s=float(skews[centre]), lock_threshold_s=benches["lockwin"]["threshold_ns"] * 1e-9,
         window_low_v=benches["vwin"]["below_on_v"], window_high_v=benches["vwin"]["above_on_v"],
-        oscillator_start_s=0.0, powers_w=powers, pump_gain=gain / middle,
+        oscillator_start_s=0.0, powers_w=powers, pump_gain=[float(ratio) for ratio in ratios],
+        pump_gain_vctrl=voltages,
         source=f"block benches at corner {corner.name}, {'signoff netlist' if 'SIGNOFF_NETLIST' in os.environ else 'schematics'}")
     if scope.logic:
         check_search(parameters, scope.references)
@@ -741,8 +786,7 @@ def characterise(place, scope="model", figures=None):
     figures.update({"chosen": chosen, "in_use": in_use, "searched": searched, "offsets": offsets,
                     "first_offset": (start.code, first_offset),
                     "push_v": power_point.vctrl - power_point.preset, "lock_vctrl_v": lock_vctrl, "kvco_hz_v": kvco,
-                    "filters": filters, "charge_gain_a": gain, "pump_mid_a": middle, "zero_skew_s": zero,
-                    "gain_zero_shift_s": zero_shift,
+                    "filters": filters, "charge_gain_a": gains, "lock_points_v": locks, "zero_skew_s": zero,
                     "crossed": crossed, "tank_to_clk_s": power_point.clock_delay,
                     "clk_to_fb_s": float(chain["fb_delay_s"]), "amplitude_v": power_point.amplitude,
                     "times": clock.parts})
@@ -786,15 +830,20 @@ def report(parameters, figures):
     sim.emit("filter_c2_pf", parameters.filter_c2_f * 1e12)
     sim.emit("pump_up_mid_ua", float(np.interp(parameters.vdd / 2, parameters.pump_vctrl, parameters.pump_up_a)) * 1e6)
     sim.emit("pump_dn_mid_ua", float(np.interp(parameters.vdd / 2, parameters.pump_vctrl, parameters.pump_dn_a)) * 1e6)
-    print(f"# pump gain at icp {ICP_CODE} and rsel {RSEL_CODE}: its zero lies "
-          f"{figures['gain_zero_shift_s'] * 1e12:+.2f} ps from the pfdcp search's zero")
-    sim.emit("charge_gain_ua", figures["charge_gain_a"] * 1e6)
-    sim.emit("pump_gain", parameters.pump_gain)
+    locks = figures["lock_points_v"]
+    for (voltage, ratio), gain in zip(parameters.gain_points(), figures["charge_gain_a"]):
+        where = "lock point" if any(abs(voltage - lock) < GAIN_APART for lock in locks) else "window"
+        print(f"# charge gain at {voltage:.3f} V ({where}), icp {ICP_CODE} and rsel {RSEL_CODE}, around its own zero: "
+              f"{gain * 1e6:.1f} uA, {ratio:.3f} of the mean DC current")
+        sim.emit("charge_gain_ua", gain * 1e6)
+        sim.emit("pump_gain", ratio)
     for temperature, crossed in figures["crossed"].items():
         r, c1, c2, zero, pole = crossed["filter"]
         print(f"# at {temperature:g} C: rsel {RSEL_CODE} R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
-              f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz, charge gain {crossed['charge_gain_a'] * 1e6:.1f} uA, "
-              f"pump gain {crossed['pump_gain']:.3f}")
+              f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz")
+        for voltage, gain, ratio in zip(crossed["pump_gain_vctrl"], crossed["charge_gain_a"], crossed["pump_gain"]):
+            print(f"# at {temperature:g} C: charge gain at {voltage:.3f} V {gain * 1e6:.1f} uA, "
+                  f"{ratio:.3f} of the mean DC current at the corner's own temperature")
     sim.emit("reset_width_ps", parameters.reset_width_s * 1e12)
     sim.emit("tank_to_clk_ps", figures["tank_to_clk_s"] * 1e12)
     sim.emit("clk_to_fb_ps", figures["clk_to_fb_s"] * 1e12)

@@ -46,24 +46,25 @@ def window_points(parameters, band, window=WINDOW):
 
 
 def loop_figures(parameters, point, icp=ICP_CODE, rsel=RSEL_CODE):
-    """Icp near lock, Kvco and the sampled loop's figures at one point."""
+    """Icp near lock, the charge gain and Kvco there, and the sampled loop's figures at one point."""
     icp_a = float(parameters.loop_current(point.vctrl, icp))
     kvco = float(parameters.kvco(point.band, point.vctrl))
     r, c1, c2 = parameters.filter(rsel)
     found = loop.figures(icp_a, kvco, parameters.ratio, r, c1, c2, point.reference_hz)
-    return {"icp_a": icp_a, "kvco_hz_v": kvco, **found}
+    return {"icp_a": icp_a, "pump_gain": float(parameters.gain(point.vctrl)), "kvco_hz_v": kvco, **found}
 
 
 def crossed(parameters, temperature, found, rsel=RSEL_CODE):
-    """The parameters with the filter and pump gain characterised at another temperature."""
+    """The parameters with the filter and the charge gain table characterised at another temperature."""
     r, c1, c2, _, _ = found["filter"]
     return dataclasses.replace(parameters, corner=f"{parameters.corner} at {temperature:g} C",
                                filter_r_ohm={str(rsel): r}, filter_c1_f=c1, filter_c2_f=c2,
-                               pump_gain=found["pump_gain"])
+                               pump_gain=found["pump_gain"], pump_gain_vctrl=found.get("pump_gain_vctrl", []))
 
 
 def describe(point, found):
-    return (f"band {point.band} at {point.vctrl:.3f} V ({point.name}): Icp {found['icp_a'] * 1e6:.1f} uA, "
+    return (f"band {point.band} at {point.vctrl:.3f} V ({point.name}): charge gain {found['pump_gain']:.3f}, "
+            f"Icp {found['icp_a'] * 1e6:.1f} uA, "
             f"Kvco {found['kvco_hz_v'] / 1e6:.1f} MHz/V, crossover {found['crossover_hz'] / 1e6:.2f} MHz, "
             f"margin {found['phase_margin_deg']:.1f} deg, bandwidth {found['bandwidth_hz'] / 1e6:.3f} MHz, "
             f"peaking {found['peaking_db']:.2f} dB")
@@ -89,7 +90,7 @@ def lock_times(parameters_json, place, references=REFERENCES):
 
 
 def jitter(parameters, place):
-    """The random-jitter estimate at the 100 MHz lock point, with the pump gain folded into the pump tables."""
+    """The random-jitter estimate at the 100 MHz lock point, with the charge gain folded into the pump tables."""
     band, vctrl = noise.lock_point(parameters, parameters.ratio * parameters.reference_hz)
     started = time.monotonic()
     result = noise.estimate(parameters.gain_in_tables(), band, vctrl, place, ICP_CODE, RSEL_CODE)
@@ -113,7 +114,7 @@ def main():
         points = loop_points(parameters, figures["in_use"]) + window_points(parameters, band)
         for point in points:
             found = loop_figures(parameters, point)
-            print(f"# {describe(point, found)}, model with the pump gain {parameters.pump_gain:.3f}")
+            print(f"# {describe(point, found)}")
             sim.emit("bandwidth_mhz", found["bandwidth_hz"] / 1e6)
             sim.emit("peaking_db", found["peaking_db"])
             if point.lock:
@@ -140,7 +141,7 @@ def main():
         if corner.name in JITTER_CORNERS:
             band, vctrl, result, wall = parts.run("jitter", jitter, parameters, place / "noise")
             print(f"# random jitter estimate from .noise and the impulse sensitivity, 10 kHz to 40 MHz, band {band} "
-                  f"at {vctrl:.4f} V, Icp taken with the pump gain {parameters.pump_gain:.3f}")
+                  f"at {vctrl:.4f} V, Icp taken with the charge gain there, {float(parameters.gain(vctrl)):.3f}")
             noise.report(result, wall)
         else:
             print(f"# random jitter estimate not computed at {corner.name}: it runs at "

@@ -21,6 +21,9 @@ PHASE = 0.5                  # of a period after the pulses, where the charge is
 SEARCH_WARM_CYCLES = 0
 SEARCH_CYCLES = 2
 SEARCH_PHASE = 0.5
+# The charge gain still rises by a few percent a cycle over the first cycles of a run, while the vctrl ripple and
+# the dummy node settle, so it is read after five. The loop near lock sees the settled gain.
+GAIN_WARM_CYCLES = 5
 MAX_STEP = 100e-12           # quiet stretches only, the truncation control sets the steps at the pump's edges
 STEPS = 12                   # bound of the skew search
 RESOLUTION = 0.1e-12         # search stops once the zero is known this well
@@ -233,8 +236,43 @@ def _transient(session, skew, times):
     return charge_per_cycle(v_ctrl, v_c1), power, arrival
 
 
-def _search(point, index, place):
-    session = sim.Session(_body(DECK), f"point{index}", place, leaves=CELLS)
+def metered(text):
+    """The pfdcp deck with a 0 V source (vmeter) between the pump's output and vctrl."""
+    pattern = re.compile(r"(?im)^(xcp(?:[ \t]+\S+){6})[ \t]+vctrl[ \t]")
+    if len(pattern.findall(text)) != 1:
+        raise ValueError("the deck has no single pump instance xcp driving vctrl")
+    return pattern.sub(lambda line: f"vmeter pump_out vctrl 0\n{line[1]} pump_out ", text)
+
+
+def pump_charge(session, skew, warm=GAIN_WARM_CYCLES, cycles=CYCLES):
+    """Net pump charge per cycle (C) at one source skew, vmeter's current integrated between pump pulses."""
+    times = sample_times(warm, cycles, PHASE)
+    lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {times[-1] + 0.2e-9:.6e} 0 {MAX_STEP:.6e}",
+             f"meas tran pump_charge integ i(vmeter) from={times[0]:.6e} to={times[-1]:.6e}", "destroy all"]
+    numbers = _measures(session.command("\n".join(lines)))
+    if "pump_charge" not in numbers:
+        raise sim.SimulationError(f"{session.name}: measure pump_charge failed")
+    return numbers["pump_charge"] / cycles
+
+
+def gain_through(low, high, near=NEAR):
+    """Net charge per second of skew (A) from the charges near either side of a zero, and the zero's shift (s)."""
+    if not (np.isfinite(low) and np.isfinite(high)) or near <= 0:
+        raise ValueError("charges must be finite and the skew step positive")
+    gain = (high - low) / (2 * near)
+    if not gain > 0:
+        raise ValueError(f"pump charge {low:.3g} C then {high:.3g} C across the zero: no gain")
+    return float(gain), float(-(low + high) / 2 / gain)
+
+
+def _search(point, index, place, gain=False):
+    """Zero-charge skew at the pfd at one point, the pfd and cp supply current, the samples, and the charge gain.
+
+    The charge gain is measured around this point's own zero, because the near and far slopes differ and a pair of
+    skews that does not straddle the zero reads a slope of one side. It is None unless gain is set.
+    """
+    session = sim.Session(metered(_body(DECK)), f"point{index}", place, leaves=CELLS)
+    found = None
     try:
         session.command(f"alterparam point={point:.6f}")
         samples, arrivals, power = [], [], None
@@ -246,29 +284,48 @@ def _search(point, index, place):
             arrivals.append(arrival)
             if converged(samples):
                 break
+        if gain:
+            zero = zero_skew(samples)
+            found = gain_through(*(pump_charge(session, zero + sign * NEAR) for sign in (-1, 1)))[0]
     finally:
         session.close()
     offset = input_offset([skew for skew, _ in samples], arrivals)
-    return zero_skew(samples) + offset, power, samples
+    return zero_skew(samples) + offset, power, samples, found
 
 
-def static_phase_error(points=None, folder=None, details=False):
+def static_phase_error(points=None, folder=None, details=False, gain=False, serial=False):
     """Zero-charge skew (s) at each vctrl point, positive when ref leads fb at the pfd's own inputs.
 
     The bench's clock drivers are kit devices, so under mismatch they add a skew of their own. The search steps the
     source skew, and the result is shifted by the skew that the drivers added, measured at ref and fb of the pfd.
 
     A positive result means the loop settles with the reference edge ahead of the divided edge, which is what an
-    UP current weaker than DN asks for. Points default to five across vdd/2 +- 0.4 V.
+    UP current weaker than DN asks for. Points default to five across vdd/2 +- 0.4 V. With details it returns
+    (points, skews, supply currents, samples, charge gains), the gains (A) None unless gain is set. serial runs
+    the points one after the other, for a caller that already shares the workers among its own jobs.
     """
     vdd = sim.corner().vdd
     points = window(vdd) if points is None else np.asarray(points, float)
     place = sim.folder("pfdcp") / "phase" if folder is None else folder
-    results = sim.parallel(lambda item: _search(item[1], item[0], place), list(enumerate(points)))
+    items = list(enumerate(points))
+    search = lambda item: _search(item[1], item[0], place, gain)
+    results = [search(item) for item in items] if serial else sim.parallel(search, items)
     skews = np.array([result[0] for result in results])
     if details:
-        return points, skews, [result[1] for result in results], [result[2] for result in results]
+        return (points, skews, [result[1] for result in results], [result[2] for result in results],
+                [result[3] for result in results])
     return skews
+
+
+def gain_ratios(gains, up, dn):
+    """Charge gain over the mean DC current of UP and DN at each point."""
+    gains, up, dn = (np.asarray(values, float) for values in (gains, up, dn))
+    if gains.ndim != 1 or gains.size == 0 or gains.shape != up.shape or gains.shape != dn.shape:
+        raise ValueError("one gain and one UP and DN current are needed at each point")
+    middle = (up + dn) / 2
+    if not (np.all(np.isfinite(gains)) and np.all(np.isfinite(middle)) and np.all(middle > 0)):
+        raise ValueError("gains and currents must be finite and the currents positive")
+    return gains / middle
 
 
 # LINEARITY THROUGH ZERO
@@ -363,26 +420,32 @@ def pump_currents(points=None, folder=None, code=ICP_CODE):
 
 def main():
     vdd = sim.corner().vdd
-    points, skews, powers, samples = static_phase_error(details=True)
+    seeded = sim.seeded()
+    points, skews, powers, samples, gains = static_phase_error(details=True, gain=not seeded)
     for skew in skews:
         sim.emit("phase_error_ps", abs(skew) * 1e12)
     sim.emit("phase_error_span_ps", span(skews) * 1e12)
     for point, skew in zip(points, skews):
         print(f"signed error at vctrl {point:.3f} V: {skew * 1e12:+.2f} ps", flush=True)
-    _, up, dn = pump_currents([vdd / 2])
-    sim.emit("up_ua", up[0] * 1e6)
-    sim.emit("dn_ua", dn[0] * 1e6)
-    sim.emit("pfd_cp_power_mw", powers[len(powers) // 2] * vdd * 1e3)
+    _, up, dn = pump_currents(points)
+    middle = len(points) // 2
+    sim.emit("up_ua", up[middle] * 1e6)
+    sim.emit("dn_ua", dn[middle] * 1e6)
+    sim.emit("pfd_cp_power_mw", powers[middle] * vdd * 1e3)
 
-    # Under a mismatch sample only the static phase error is judged, so the reset width and the
+    # Under a mismatch sample only the static phase error is judged, so the charge gain, the reset width and the
     # linearity, whose rows hold at the corners, are left out to save their transients.
-    if sim.seeded():
-        print("mismatch sample: reset width and pump linearity are measured at the corners only", flush=True)
+    if seeded:
+        print("mismatch sample: charge gain, reset width and pump linearity are measured at the corners only", flush=True)
         return
+
+    for point, gain, ratio in zip(points, gains, gain_ratios(gains, up, dn)):
+        print(f"charge gain at vctrl {point:.3f} V around its own zero: {gain * 1e6:.1f} uA, "
+              f"{ratio:.3f} of the mean DC current {(up + dn)[list(points).index(point)] / 2 * 1e6:.1f} uA", flush=True)
+        sim.emit("charge_gain", ratio)
 
     sim.emit("reset_width_ps", reset_width() * 1e12)
 
-    middle = len(points) // 2
     near, far = linearity(zero_skew(samples[middle]), points[middle])
     for gain in near:
         sim.emit("charge_gain_ua", gain * 1e6)

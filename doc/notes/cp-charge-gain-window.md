@@ -1,0 +1,59 @@
+# Charge gain across the tuning window
+
+## What failed
+
+The pump's charge gain near lock (net charge per second of skew over the mean DC current of UP and DN) was measured at mid-rail only and used across the window. Measured at five points of each window, 10 ps either side of the mid-rail zero, it moved by up to 0.1 between neighbouring points and fell to 0.54 at the top of the window at ss_hot, where the model used 0.76.
+
+## Measurement or circuit
+
+We measured each point of the ss_hot window around its own zero, found first by the pfdcp search at that point, with the cells as landed (pfdcp deck through `mercer.bench.pfdcp`, schematic, icp 4, rsel 4). The charge is the pump's output current integrated over whole cycles.
+
+| vctrl | own zero | +-5 ps | +-10 ps | +-20 ps | below only | above only | cycles 2 to 5 | cycles 4 and 5 |
+|---|---|---|---|---|---|---|---|---|
+| 0.455 V | +6.4 ps | 0.631 | 0.631 | 0.624 | 0.626 | 0.635 | 0.640 | 0.650 |
+| 0.655 V | +0.8 ps | 0.667 | 0.662 | 0.667 | 0.670 | 0.654 | 0.672 | 0.682 |
+| 0.855 V | +14.5 ps | 0.766 | 0.757 | 0.746 | 0.770 | 0.744 | 0.772 | 0.787 |
+| 1.055 V | +17.8 ps | 0.684 | 0.700 | 0.699 | 0.727 | 0.674 | 0.721 | 0.741 |
+| 1.255 V | +21.1 ps | 0.532 | 0.523 | 0.526 | 0.532 | 0.515 | 0.549 | 0.575 |
+
+Unless a column says otherwise, the charge is read over cycles 2 and 3. The skew spacing moves a point by under 0.02, and the two sides of a zero differ by up to 0.05. Later cycles read 2 to 10 % higher, and a run of eight cycles at 0.855 V kept rising to 0.81 in its seventh. The step bound was not the cause either: the search and gain transients take their steps from the truncation control at the pump's edges (pfdcp-bench-time.md). The scatter between neighbouring points (0.66, 0.76, 0.70) is therefore in the circuit, and the measurement adds a few percent that depend on the cycles read. The bench now reads the gain over cycles 6 and 7.
+
+## Where the charge goes
+
+Single transients of the same deck at 0.855 V and ss_hot, 10 ps either side of the zero, separated the terms (gain over cycle 3, then cycle 7).
+
+| Deck | Gain |
+|---|---|
+| as landed | 0.76, 0.81 |
+| vctrl held by a source in place of the filter | 1.12 (0.98 at 1.255 V) |
+| 0.5 pF more on vctrl | 0.87, 0.90 |
+| buffer inputs on a 10 us RC of vctrl, so vx does not follow vctrl | 0.45, 0.41 |
+| replica amplifier inputs on the same RC | 0.71, 0.74 |
+| vx capacitor 5 pF in place of 0.8 pF | 0.64, 0.72 |
+
+The RC and the held vctrl are test decks only. The charge is lost through vctrl's own movement. Each pulse lead steps vctrl by its charge over the fast capacitance there (C2 and the pump's output, about 0.6 pF in the deck), and the cascode drain node of the side that is on (pd or nd, with its switch, about 0.14 pF from the two decks with and without the added 0.5 pF) follows vctrl. When the pulse ends, that node returns to vx, and between pulses both currents run into vx, so the charge it took from vctrl is settled against vx. The further vx lags vctrl's new level, the more is lost, which is why a slow vx (large capacitor, inputs on an RC) costs gain and a stiffer vctrl recovers it. The buffer's gm is lowest at the window's ends, where one input pair works alone, and so is the gain.
+
+The pfdcp deck loads vctrl with the filter alone, while the top level adds the varactor wells behind the oscillator's tuning resistor and the vwin gates. The loop may therefore see a slightly higher gain than the bench measures.
+
+## Changes tried on the pump
+
+Each row is the pfdcp bench's search and gain at the five points of the ss_hot window (schematic, gain over cycles 6 and 7), from the cells with the replica switch at a fifth of the main switch.
+
+| Pump | 0.455 V | 0.655 V | 0.855 V | 1.055 V | 1.255 V | Span of the static error | pfd and cp power |
+|---|---|---|---|---|---|---|---|
+| replica switch a fifth | 0.632 | 0.679 | 0.755 | 0.701 | 0.525 | 21.9 ps | 1.055 mW |
+| steering switches twice as wide | 0.612 | 0.720 | 0.679 | 0.598 | 0.591 | 29.5 ps | 1.086 mW |
+| reset 20 ps longer (15 fF on rst) | 0.542 | 0.582 | 0.650 | 0.601 | 0.423 | 23.8 ps | 1.060 mW |
+| switches between the units and two cascodes, out and dummy | 0.822 | 0.769 | 0.746 | 0.749 | 0.609 | 28.1 ps, all near -70 ps | 1.058 mW |
+| vx capacitor 0.2 pF | 0.724 | 0.728 | 0.812 | 0.751 | 0.565 | 23.5 ps | 1.055 mW |
+| vx capacitor removed | 0.765 | 0.739 | 0.817 | 0.694 | 0.507 | 27.1 ps | 1.055 mW |
+| buffer at twice the current and width | 0.720 | 0.726 | 0.826 | 0.815 | 0.661 | 17.3 ps | 1.175 mW |
+| buffer twice, vx capacitor 0.2 pF | 0.737 | 0.746 | 0.830 | 0.802 | 0.659 | 18.1 ps | 1.175 mW |
+
+The rows of the wider switches, the longer reset and the switches at the cascode sources were run before the buffer and capacitor rows, with the gain over cycles 2 and 3. Switching at the cascode sources removes the node that rides on vctrl, but each pfet switch at the sources turns on late and off early against its nfet counterpart, which left every point about 70 ps off, and the gain at mid-rail did not rise.
+
+## Fix
+
+The replica switch is a fifth of the main switch, as icp code 4 carries five units. The dummy-node buffer runs at 50 uA a pair with twice the widths (same finger widths), and vx keeps 0.2 pF. The gain at ss_hot now holds between 0.66 and 0.83 of the DC current across the window, against 0.53 to 0.76, and the static error's span fell from 21.9 to 18.1 ps, for 0.12 mW.
+
+The gain is still below one and still lowest at the top of the window, where the pump's pfet cascode has the least headroom and vctrl's step moves its current. The model now takes the measured gain as a table against vctrl (pump_gain and pump_gain_vctrl in the parameters), so each loop figure uses the gain measured at its own point.
