@@ -45,26 +45,40 @@ cwvx vx vss 2f $ wire estimate
 
 * REPLICA AMPLIFIER
 * The amplifier steers current into the pgate diode, so pgate stays a low-impedance node and vrep's cap sets the one dominant pole.
+* Both sides of both input pairs reach pgate, so its current is zero at balance whichever pair works, and vrep meets vctrl
+* at both ends of the window, where one pair alone works.
 xmpgd pgs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=69.6 l=0.75 nf=3 ad=13.46 as=13.46 pd=93.96 ps=93.96 $ 30 uA at the unit source density, L as the sources
 xmpgdc pgate vbpc pgs vdd sky130_fd_pr__pfet_01v8 w=23.2 l=0.25 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ cascode keeps the diode at the sources' drain voltage
-xmnpgc pgate ib pgn vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ cascode holds the base current against pgate
-xmnpg pgn ngate vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 40 uA base current of the pgate diode
+xmnpgc pgate ib pgn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ cascode holds the base current against pgate
+xmnpg pgn ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1.5 nf=5 ad=3.867 as=3.867 pd=28.6 ps=28.6 $ 33 uA base current, near the diode's unit density, as the amplifier adds none at balance
 xmnt2 t2n ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 10 uA tail, half of the reference
-xmn2a vdd vrep t2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 5 uA, covers the upper window
+xmn2a f2a vrep t2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 5 uA, covers the upper window
 xmn2b f2 vctrl t2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches mn2a
 xmpf2 f2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.25 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ 15 uA fold source
 xmpf2c pgate vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.25 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ fold cascode, sources into pgate as vrep rises
 xmpt2 t2p pref vdd vdd sky130_fd_pr__pfet_01v8 w=7.73 l=0.25 ad=2.2417 as=2.2417 pd=16.04 ps=16.04 $ 10 uA tail from pref
-xmp2c vss vctrl t2p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20 at 5 uA, covers the lower window
+xmp2c nm2c vctrl t2p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20 at 5 uA, covers the lower window
 xmp2d nm2 vrep t2p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mp2c
 xmnm2 nm2 nm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ folds the pmos pair's current
 xmnm2o pgate nm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks less from pgate as vrep rises
+xmpf2a f2a pref vdd vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.25 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ 15 uA fold source, as mpf2
+xmpf2ac nf2a vbpc f2a vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.25 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ fold cascode, as mpf2c
+xmnf2a nf2a nf2a vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ takes the fold current, long for matching
+xmnf2ao pgate nf2a vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sinks less from pgate as vrep rises
+xmnm2c nm2c nm2c vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches mnm2
+xmnm2co pm2 nm2c vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches mnm2o
+xmpm2 pm2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA at gm/ID near 14, long for matching
+xmpm2o pgate pm2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources into pgate as vrep rises
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the replica loop
 cwpgate pgate vss 2f $ wire estimate
 cwt2n t2n vss 2f $ wire estimate
 cwt2p t2p vss 2f $ wire estimate
 cwf2 f2 vss 2f $ wire estimate
 cwnm2 nm2 vss 2f $ wire estimate
+cwf2a f2a vss 2f $ wire estimate
+cwnf2a nf2a vss 2f $ wire estimate
+cwnm2c nm2c vss 2f $ wire estimate
+cwpm2 pm2 vss 2f $ wire estimate
 cwvrep vrep vss 2f $ wire estimate
 cwpgs pgs vss 2f $ wire estimate
 cwpgn pgn vss 2f $ wire estimate
