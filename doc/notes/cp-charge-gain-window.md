@@ -16,7 +16,7 @@ We measured each point of the ss_hot window around its own zero, found first by 
 | 1.055 V | +17.8 ps | 0.684 | 0.700 | 0.699 | 0.727 | 0.674 | 0.721 | 0.741 |
 | 1.255 V | +21.1 ps | 0.532 | 0.523 | 0.526 | 0.532 | 0.515 | 0.549 | 0.575 |
 
-Unless a column says otherwise, the charge is read over cycles 2 and 3. The skew spacing moves a point by under 0.02, and the two sides of a zero differ by up to 0.05. Later cycles read 2 to 10 % higher, and a run of eight cycles at 0.855 V kept rising to 0.81 in its seventh. The step bound was not the cause either: the search and gain transients take their steps from the truncation control at the pump's edges (pfdcp-bench-time.md). The scatter between neighbouring points (0.66, 0.76, 0.70) is therefore in the circuit, and the measurement adds a few percent that depend on the cycles read. The bench now reads the gain over cycles 6 and 7.
+Unless a column says otherwise, the charge is read over cycles 2 and 3. The skew spacing moves a point by under 0.02, and the two sides of a zero differ by up to 0.05. Later cycles read 2 to 10 % higher, and a run of eight cycles at 0.855 V kept rising to 0.81 in its seventh. The step bound was not the cause either: the search and gain transients take their steps from the truncation control at the pump's edges, as the note on the pfdcp bench's run time describes. The scatter between neighbouring points (0.66, 0.76, 0.70) is therefore in the circuit, and the measurement adds a few percent that depend on the cycles read. The bench now reads the gain over cycles 6 and 7.
 
 ## Where the charge goes
 
@@ -54,6 +54,16 @@ The rows of the wider switches, the longer reset and the switches at the cascode
 
 ## Fix
 
-The replica switch is a fifth of the main switch, as icp code 4 carries five units. The dummy-node buffer runs at 50 uA a pair with twice the widths (same finger widths), and vx keeps 0.2 pF. The gain at ss_hot now holds between 0.66 and 0.83 of the DC current across the window, against 0.53 to 0.76, and the static error's span fell from 21.9 to 18.1 ps, for 0.12 mW.
+- The replica switch is a fifth of the main switch, as icp code 4 carries five units.
+- The dummy-node buffer runs at 50 uA a pair with twice the widths (same finger widths), and vx keeps 0.2 pF.
+- The replica amplifier folds both sides of both input pairs into pgate, so vrep meets vctrl at both ends of the window. This is the third attempt of the note on the static phase error under mismatch at ss_hot. It moved the gain at the window's ends (0.678 and 0.703 at ss_hot, against 0.737 and 0.659).
 
-The gain is still below one and still lowest at the top of the window, where the pump's pfet cascode has the least headroom and vctrl's step moves its current. The model now takes the measured gain as a table against vctrl (pump_gain and pump_gain_vctrl in the parameters), so each loop figure uses the gain measured at its own point.
+| Corner | vdd/2 - 0.4 V | - 0.2 V | vdd/2 | + 0.2 V | + 0.4 V | Run |
+|---|---|---|---|---|---|---|
+| tt | TT0 | TT1 | TT2 | TT3 | TT4 | TTRUN |
+| ss_hot | 0.678 | 0.733 | 0.840 | 0.834 | 0.703 | pfdcp, commit 88fdc37 |
+| ff_cold | FF0 | FF1 | FF2 | FF3 | FF4 | FFRUN |
+
+The figures are the pfdcp bench's charge_gain (`signoff sim signoff/mercer_quad.toml pfdcp --corner CORNER --samples 0`, schematic with wire estimates), each point around its own zero, over the mean DC current of UP and DN at that point. At ss_hot the gain now holds between 0.68 and 0.84 of the DC current across the window, against 0.53 to 0.76 as landed, for 0.15 mW more in the pfd and cp (1.20 against 1.06 mW at ss_hot).
+
+The gain is still below one and still lowest at the window's ends. The model takes the measured gain as a table against vctrl (pump_gain and pump_gain_vctrl in the parameters), measured at the window's five points and at every lock point of the bands in use, so each loop figure uses the gain measured at its own point. The project row pump_charge_gain holds the pfdcp figure at every corner between 0.53 and 0.95. The loop is sized for a gain of 0.70 (icp 4, rsel 4), the loop-gain range of x0.62 to x1.6 gives 2 to 6 MHz and under 2.5 dB, and after Kvco's x0.82 to x1.18 across the window it leaves x0.76 to x1.36 of 0.70 for the charge gain.
