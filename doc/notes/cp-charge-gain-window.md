@@ -60,10 +60,10 @@ The rows of the wider switches, the longer reset and the switches at the cascode
 
 | Corner | vdd/2 - 0.4 V | - 0.2 V | vdd/2 | + 0.2 V | + 0.4 V | Run |
 |---|---|---|---|---|---|---|
-| tt | TT0 | TT1 | TT2 | TT3 | TT4 | TTRUN |
+| tt | 0.740 | 0.734 | 0.756 | 0.813 | 0.741 | pfdcp, commit 88fdc37 |
 | ss_hot | 0.678 | 0.733 | 0.840 | 0.834 | 0.703 | pfdcp, commit 88fdc37 |
-| ff_cold | FF0 | FF1 | FF2 | FF3 | FF4 | FFRUN |
+| ff_cold | 0.738 | 0.726 | 0.622 | 0.729 | 0.704 | pfdcp, commit 88fdc37 |
 
-The figures are the pfdcp bench's charge_gain (`signoff sim signoff/mercer_quad.toml pfdcp --corner CORNER --samples 0`, schematic with wire estimates), each point around its own zero, over the mean DC current of UP and DN at that point. At ss_hot the gain now holds between 0.68 and 0.84 of the DC current across the window, against 0.53 to 0.76 as landed, for 0.15 mW more in the pfd and cp (1.20 against 1.06 mW at ss_hot).
+The figures are the pfdcp bench's charge_gain (`signoff sim signoff/mercer_quad.toml pfdcp --corner CORNER --samples 0`, schematic with wire estimates), each point around its own zero, over the mean DC current of UP and DN at that point. Across the three corners the gain now holds between 0.62 and 0.84 of the DC current, against 0.53 to 0.76 as landed. The pfd and cp take 1.41, 1.20 and 1.72 mW at tt, ss_hot and ff_cold, against 1.25, 1.06 and 1.54 mW as landed, most of it in the doubled buffer. At ff_cold the gain dips at mid-rail (0.622 against 0.73 at the points either side), as it did as landed (0.553). The dummy node holds within 3.3 mV of vctrl between pulses at 0.745 and 0.945 V there, and its excursions through a cycle are alike at both points, so the dip is not in vx. It was not traced further.
 
 The gain is still below one and still lowest at the window's ends. The model takes the measured gain as a table against vctrl (pump_gain and pump_gain_vctrl in the parameters), measured at the window's five points and at every lock point of the bands in use, so each loop figure uses the gain measured at its own point. The project row pump_charge_gain holds the pfdcp figure at every corner between 0.53 and 0.95. The loop is sized for a gain of 0.70 (icp 4, rsel 4), the loop-gain range of x0.62 to x1.6 gives 2 to 6 MHz and under 2.5 dB, and after Kvco's x0.82 to x1.18 across the window it leaves x0.76 to x1.36 of 0.70 for the charge gain.
