@@ -733,7 +733,8 @@ def characterise(place, scope="model", figures=None):
 
     jobs = [("filter", temperature, None) for temperature in temperatures]
     jobs += [("gain", None, voltage) for voltage in voltages if round(voltage, 6) not in measured]
-    jobs += [("gain", temperature, voltage) for temperature in temperatures[1:] for voltage in voltages]
+    # At the other temperatures the gain is read at the window's points alone, to bound the bench's time.
+    jobs += [("gain", temperature, float(voltage)) for temperature in temperatures[1:] for voltage in window]
     results = dict(zip(jobs, clock.run("filter_and_gain", sim.parallel, job, jobs)))
     filters = results["filter", None, None]
     gains = [measured[round(voltage, 6)][0] if round(voltage, 6) in measured else results["gain", None, voltage][0]
@@ -741,10 +742,10 @@ def characterise(place, scope="model", figures=None):
     ratios = gain_ratios(voltages, gains, grid, up, down)
     crossed = {}
     for temperature in temperatures[1:]:
-        there = [results["gain", temperature, voltage][0] for voltage in voltages]
-        crossed[temperature] = {"filter": results["filter", temperature, None][RSEL_CODE], "pump_gain_vctrl": voltages,
-                                "charge_gain_a": there,
-                                "pump_gain": [float(ratio) for ratio in gain_ratios(voltages, there, grid, up, down)]}
+        there = [results["gain", temperature, float(voltage)][0] for voltage in window]
+        crossed[temperature] = {"filter": results["filter", temperature, None][RSEL_CODE],
+                                "pump_gain_vctrl": [float(voltage) for voltage in window], "charge_gain_a": there,
+                                "pump_gain": [float(ratio) for ratio in gain_ratios(window, there, grid, up, down)]}
     chain = benches["divider"]
 
     powers = {}
