@@ -21,6 +21,9 @@ PHASE = 0.5                  # of a period after the pulses, where the charge is
 SEARCH_WARM_CYCLES = 0
 SEARCH_CYCLES = 2
 SEARCH_PHASE = 0.5
+# The charge gain still rises over the first cycles of a run, while the vctrl ripple and the dummy node settle, and
+# the loop near lock sees the settled gain, so it is read after three cycles.
+GAIN_WARM_CYCLES = 3
 MAX_STEP = 100e-12           # quiet stretches only, the truncation control sets the steps at the pump's edges
 STEPS = 12                   # bound of the skew search
 RESOLUTION = 0.1e-12         # search stops once the zero is known this well
@@ -241,7 +244,7 @@ def metered(text):
     return pattern.sub(lambda line: f"vmeter pump_out vctrl 0\n{line[1]} pump_out ", text)
 
 
-def pump_charge(session, skew, warm=WARM_CYCLES, cycles=CYCLES):
+def pump_charge(session, skew, warm=GAIN_WARM_CYCLES, cycles=CYCLES):
     """Net pump charge per cycle (C) at one source skew, vmeter's current integrated between pump pulses."""
     times = sample_times(warm, cycles, PHASE)
     lines = [f"alterparam skew={skew:.6e}", "reset", f"tran 5p {times[-1] + 0.2e-9:.6e} 0 {MAX_STEP:.6e}",
