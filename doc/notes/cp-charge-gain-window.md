@@ -16,7 +16,7 @@ We measured each point of the ss_hot window around its own zero, found first by 
 | 1.055 V | +17.8 ps | 0.684 | 0.700 | 0.699 | 0.727 | 0.674 | 0.721 | 0.741 |
 | 1.255 V | +21.1 ps | 0.532 | 0.523 | 0.526 | 0.532 | 0.515 | 0.549 | 0.575 |
 
-Unless a column says otherwise, the charge is read over cycles 2 and 3. The skew spacing moves a point by under 0.02, and the two sides of a zero differ by up to 0.05. Later cycles read 2 to 10 % higher, and a run of eight cycles at 0.855 V kept rising to 0.81 in its seventh. The step bound was not the cause either: the search and gain transients take their steps from the truncation control at the pump's edges, as the note on the pfdcp bench's run time describes. The scatter between neighbouring points (0.66, 0.76, 0.70) is therefore in the circuit, and the measurement adds a few percent that depend on the cycles read. The bench now reads the gain over cycles 6 and 7.
+Unless a column says otherwise, the charge is read over cycles 2 and 3. The skew spacing moves a point by under 0.02, and the two sides of a zero differ by up to 0.05. Later cycles read 2 to 10 % higher, and a run of eight cycles at 0.855 V kept rising to 0.81 in its seventh. The time step is not the cause either: with the final cells at 0.855 V and ss_hot, the gain read 270.21 uA with the bench's 100 ps maximum step and 270.35 uA with 10 ps (commit a21b560). The scatter between neighbouring points (0.66, 0.76, 0.70) is therefore in the circuit, and the measurement adds a few percent that depend on the cycles read. The bench reads the gain over cycles 4 and 5, after three warm cycles. With the final cells (commit a21b560) the five points at ss_hot read 0.636 to 0.783 over cycles 2 and 3, 0.666 to 0.824 over cycles 4 and 5, and 0.678 to 0.840 over cycles 6 and 7, so the later reading is within about 2 % of the one after it, and each gain transient stays short.
 
 ## Where the charge goes
 
@@ -56,14 +56,25 @@ The rows of the wider switches, the longer reset and the switches at the cascode
 
 - The replica switch is a fifth of the main switch, as icp code 4 carries five units.
 - The dummy-node buffer runs at 50 uA a pair with twice the widths (same finger widths), and vx keeps 0.2 pF.
-- The replica amplifier folds both sides of both input pairs into pgate, so vrep meets vctrl at both ends of the window. This is the third attempt of the note on the static phase error under mismatch at ss_hot. It moved the gain at the window's ends (0.678 and 0.703 at ss_hot, against 0.737 and 0.659).
+- The replica amplifier folds both sides of both input pairs into pgate, so vrep meets vctrl at both ends of the window. This is the third attempt of the note on the static phase error under mismatch at ss_hot. It moved the gain at the window's ends (0.678 and 0.703 at ss_hot over cycles 6 and 7, against 0.737 and 0.659).
 
-| Corner | vdd/2 - 0.4 V | - 0.2 V | vdd/2 | + 0.2 V | + 0.4 V | Run |
-|---|---|---|---|---|---|---|
-| tt | 0.740 | 0.734 | 0.756 | 0.813 | 0.741 | pfdcp, commit 88fdc37 |
-| ss_hot | 0.678 | 0.733 | 0.840 | 0.834 | 0.703 | pfdcp, commit 88fdc37 |
-| ff_cold | 0.738 | 0.726 | 0.622 | 0.729 | 0.704 | pfdcp, commit 88fdc37 |
+| Corner | vdd/2 - 0.4 V | - 0.2 V | vdd/2 | + 0.2 V | + 0.4 V |
+|---|---|---|---|---|---|
+| tt | 0.725 | 0.717 | 0.745 | 0.791 | 0.723 |
+| ss_hot | 0.666 | 0.721 | 0.824 | 0.811 | 0.672 |
+| ff_cold | 0.724 | 0.718 | 0.617 | 0.720 | 0.690 |
 
-The figures are the pfdcp bench's charge_gain (`signoff sim signoff/mercer_quad.toml pfdcp --corner CORNER --samples 0`, schematic with wire estimates), each point around its own zero, over the mean DC current of UP and DN at that point. Across the three corners the gain now holds between 0.62 and 0.84 of the DC current, against 0.53 to 0.76 as landed. The pfd and cp take 1.41, 1.20 and 1.72 mW at tt, ss_hot and ff_cold, against 1.25, 1.06 and 1.54 mW as landed, most of it in the doubled buffer. At ff_cold the gain dips at mid-rail (0.622 against 0.73 at the points either side), as it did as landed (0.553). The dummy node holds within 3.3 mV of vctrl between pulses at 0.745 and 0.945 V there, and its excursions through a cycle are alike at both points, so the dip is not in vx. It was not traced further.
+The figures are the pfdcp bench's charge_gain at commit a21b560 (`signoff sim signoff/mercer_quad.toml pfdcp --corner tt,ss_hot,ff_cold --samples 0 -j 3`, MERCER_JOBS=1, schematic with wire estimates, 3 min 13 s wall and 8.2 CPU-minutes), each point around its own zero over cycles 4 and 5, over the mean DC current of UP and DN at that point. Across the three corners the gain now holds between 0.62 and 0.82 of the DC current, against 0.53 to 0.76 as landed. The pfd and cp take 1.41, 1.20 and 1.72 mW at tt, ss_hot and ff_cold, against 1.25, 1.06 and 1.54 mW as landed, most of it in the doubled buffer. At ff_cold the gain dips at mid-rail (0.617 against 0.72 at the points either side), as it did as landed (0.553). The dummy node holds within 3.3 mV of vctrl between pulses at 0.745 and 0.945 V there, and its excursions through a cycle are alike at both points, so the dip is not in vx. It was not traced further.
 
 The gain is still below one and still lowest at the window's ends. The model takes the measured gain as a table against vctrl (pump_gain and pump_gain_vctrl in the parameters), measured at the window's five points and at every lock point of the bands in use, so each loop figure uses the gain measured at its own point. The project row pump_charge_gain holds the pfdcp figure at every corner between 0.53 and 0.95. The loop is sized for a gain of 0.70 (icp 4, rsel 4), the loop-gain range of x0.62 to x1.6 gives 2 to 6 MHz and under 2.5 dB, and after Kvco's x0.82 to x1.18 across the window it leaves x0.76 to x1.36 of 0.70 for the charge gain.
+
+## Loop figures
+
+The model bench takes the table at each of its points (`signoff sim signoff/mercer_quad.toml model --corner CORNER`, MERCER_JOBS=3, commit a21b560, model on schematic parameters). It reads the oscillator as it stands, whose Kvco at ss_hot falls to 32.1 MHz/V at the window's high end against 66.5 MHz/V at mid-rail.
+
+| Corner | Charge gain at the points | Bandwidth | Peaking, highest | Crossed bandwidth | Crossed peaking, highest | Wall, CPU |
+|---|---|---|---|---|---|---|
+| ss_hot | 0.666 to 0.874 | 2.07 to 4.71 MHz | 1.92 dB | 1.04 to 4.68 MHz | 2.97 dB | 7 min 40 s, 15.1 min |
+| ff_cold | 0.617 to 0.724 | 3.18 to 3.99 MHz | 2.06 dB | 3.47 to 4.79 MHz | 1.84 dB | 8 min 48 s, 17.3 min |
+
+The lowest bandwidth at ss_hot is band 12 at the window's high end (charge gain 0.672, Kvco 32.1 MHz/V), inside the 2 to 6 MHz row but under the 2.3 MHz that leaves room for temperature. The crossed figures at ss_hot miss at the same point, as the note on the pump at the slow and cold crossing describes. The reset codes were not moved, because the point that limits the bandwidth is set by Kvco there.

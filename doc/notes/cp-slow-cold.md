@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the charge gain measured across the window, the model bench's crossed figures at ss_hot take the gain at -20 C point by point. At the window's high end (band 12, 1.255 V) the gain there is 0.324 of the DC current, and the sampled loop reads 1.04 MHz and 2.97 dB against the 2 MHz and 2.5 dB of the crossed rows (`signoff sim signoff/mercer_quad.toml model --corner ss_hot`, commit 88fdc37, schematic). The pfdcp bench at the same crossing (`--corner ss_hot --at temp=-20`) reads the same gains and a static phase error above 50 ps at the window's top.
+With the charge gain measured across the window, the model bench's crossed figures at ss_hot take the gain at -20 C point by point. At the window's high end (band 12, 1.255 V) the gain there is 0.326 of the DC current, and the sampled loop reads 1.04 MHz and 2.97 dB against the 2 MHz and 2.5 dB of the crossed rows (`signoff sim signoff/mercer_quad.toml model --corner ss_hot`, commit a21b560, schematic, MERCER_JOBS=3, 7 min 40 s wall, 15.1 CPU-minutes). The pfdcp bench at the same crossing (`--corner ss_hot --at temp=-20`, commit 88fdc37, which read the gain over cycles 6 and 7) reads gains close to those and a static phase error above 50 ps at the window's top.
 
 | Cells | 0.455 V | 0.655 V | 0.855 V | 1.055 V | 1.255 V |
 |---|---|---|---|---|---|
