@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and got only the requirements and the plan.
 Each fault below was shown with a failing case and recomputed, and the plan was changed without easing a requirement.
-A second reading of the plan added the cases R2-1 to R2-5, and a review of the first cut added DR-11 to DR-18.
+A second reading of the plan added the cases R2-1 to R2-5, a review of the first cut added DR-11 to DR-18, and a review of the model, the logic and the drawn divider added DR-19 to DR-25.
 The last column names the test or run that covers each case, and says plainly where that test is not built yet.
 
 .. list-table::
@@ -59,7 +59,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - With a quadrature sigma of 1.5 degrees a fixed 20-sample seed set fails 4 degrees 37 to 46 % of the time.
      - degrades margin
      - Budget sigma at or under 1.0 degree per phase, nominal error at or under 0.5 degree.
-     - quad bench under 20 mismatch samples. `make quad-mismatch` runs 100 samples into runs/, and its result is not recorded yet.
+     - quad bench under 20 mismatch samples, and `make quad-mismatch`, whose 100-sample run and the sigma of each phase are recorded in runs/quad-mismatch.txt.
    * - DR-10
      - Spine converters budgeted at 2 mW each cannot drive 250 fF at 1.6 GHz with their taper.
      - minor
@@ -69,7 +69,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - The drawn divider and buffers are never checked as a layout. The only configuration is of kind models, so a layout with an LVS mismatch or 6 degrees of I-to-Q coupling passes every row.
      - blocks rows
      - A configuration of kind analog for cml_div2 and its converters, with quadrature and duty judged on the extracted netlist, which the loop deck then uses.
-     - Not built yet. The layout is listed in signoff/pending.
+     - signoff/quadrature_divider.toml (Magic and KLayout DRC, netgen LVS, extraction and the divquad bench on the extraction), the layout fault layout_converter_via, and the extraction in every bench of signoff/mercer_quad.toml that holds the two cells.
    * - R2-2
      - The corners pair hot with high R and cold with low R, so the mobility and resistor drifts cancel. A hot chip with low R reaches about 7 MHz and a cold one with high R about 1.8 MHz.
      - blocks a row
@@ -79,7 +79,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - A band chosen cold may not hold lock hot, because the search leaves only 0.13 V of window and a loaded tank drifts more than 14 ppm/C.
      - blocks a row
      - A bench that keeps each chosen code across the temperature and supply ranges, and a tuning range sized for the measured drift plus the 11 MHz search error.
-     - Not built yet. Listed in signoff/pending.
+     - `make band-hold` (runs/band-hold.txt). No corner's band holds lock from one end of the temperature range to the other, so relock after drift (DR-20) is needed. The tuning range was not widened.
    * - R2-4
      - In lock the fb domain samples ref/2 at a fixed phase, and where that phase sits on a transition, eight cycles without a toggle come within microseconds, so the watchdog trips on a good reference.
      - blocks a row
@@ -124,9 +124,44 @@ The last column names the test or run that covers each case, and says plainly wh
      - The quad bench typed in the band of each corner, so a crossing at another temperature judged the band of the nominal one.
      - minor
      - The band is chosen at each run by the project's own search function and handed to the quad bench.
-     - The project row quad_band (ph0 within half a band step of 1.6 GHz) at every corner.
+     - The project row quad_band at every corner. The quad bench runs the band that the loop's characterisation chooses, at that band's lock vctrl, and the row holds ph0 within 0.2 band step of 1.6 GHz.
    * - DR-18
      - The CML tail mirrors use a diode of one 2 um finger against tails of 5 um fingers, so the tails run about 20 % above their stated current.
      - minor
      - Diodes of the tails' finger width, and the ratio restated, when the divider and converters are drawn.
      - Each diode is one finger of the tails' 5 um, and the tails are 40 and 20 such fingers. The quad bench at tt gives cml_div2 2.92 mW against 3.37 mW before (``notes/cml-tail-mirrors.md``); the power row and the quad bench's block powers cover it.
+   * - DR-19
+     - The pump's charge gain near lock was measured at mid-rail and used across the window. At ss_hot it was 0.757 at 0.855 V and 0.53 at 1.255 V, and Kvco fell there to 32.4 MHz/V against 66.3 at mid-rail, so band 12 at the window's high end had a sampled bandwidth of 1.69 MHz while the model reported 2.34 MHz. The replica switch was sized for icp code 3 while the loop runs code 4.
+     - blocks a row
+     - The charge is lost while vctrl steps during each pulse and the dummy node lags it. The dummy-node buffer runs at 50 uA a pair with 0.2 pF on vx, the replica amplifier folds both sides of both input pairs into pgate, and the replica switch is a fifth of the main switch. The model holds the charge gain as a table against vctrl, measured around each point's own zero at the window's ends and middle and every lock point, and uses it in the loop figures and the edge-by-edge pump alike. Kvco at the window's ends was not brought closer to mid-rail: three varactor designs are recorded in ``notes/vco-varactor-window-gain.md``, and the cell keeps its varactors.
+     - The project row pump_charge_gain (0.53 to 0.95 at every window point and corner, pfdcp bench). The model bench's loop_bandwidth and peaking at every lock point and the window's ends with the gain and Kvco measured there. The vco bench prints Kvco at the window's ends (kvco_end_ratio_min and kvco_end_ratio_max). crossed_bandwidth and crossed_peaking at ss_hot are missed at the window's high end at -20 C and stand in signoff/pending.
+   * - DR-20
+     - A part calibrated at room temperature warms up, vctrl leaves the window, and the sequencer waits in TRACK for a clean run that never comes.
+     - unsafe mode
+     - Leaving the window in lock is loss of lock. With auto_relock the sequencer searches again, and without it the status shows lol.
+     - Not built yet (logic). Listed in signoff/pending as relock_after_drift. The band-hold sweep shows the drift that the logic must follow.
+   * - DR-21
+     - A dead pump leaves vctrl at the hold voltage, and 256 clean cycles allow a phase walk of twice the lock_win threshold, so a small residual can assert lock.
+     - false status
+     - The detector's evidence is strengthened within the lock-time limit, and the residual below which a dead pump can still read as lock is stated and tested on both sides.
+     - Not built yet (logic). Listed in signoff/pending as dead_pump_lock.
+   * - DR-22
+     - The settling run's behavioural oscillator sensed vctrl but did not load it, and vwin and lock_win were missing, so its loop had a third pole near 10 MHz instead of 5.
+     - degrades margin
+     - The settling deck carries the vco cell with its tank held at the running common mode, vwin on vctrl and lock_win on UP and DN, as the top level wires them.
+     - The project row settle_filter_match: the filter fitted at vctrl in the settling deck agrees with the top level's within 10 % at every corner (loop bench).
+   * - DR-23
+     - The model's only check against the transistors was a ten-cycle 50 ps step, which a loop gain off by 30 % passes.
+     - degrades margin
+     - The model is also compared with the whole settling run from the same preset state, and the loop-gain ratio that fits the transistors best is printed.
+     - The project row settle_model_agreement (at most 6 % of the 1 ns start at every edge, loop bench), which stands in signoff/pending, because the model's pump gives more charge than the transistors over the settling (``notes/loop-settling-model.md``). A test on a recorded case at tt shows a gain scaled by 1.25 failing. The same case at the model's own gain and at 0.8 of it are listed misses.
+   * - DR-24
+     - The static phase error under mismatch ran at tt only. The same ten seeds at ss_hot gave 120.1 ps, because the charge gain fell at the window's ends.
+     - blocks a row
+     - The pump fix of DR-19. The buffer and replica changes bring the worst of ten samples at ss_hot to 32.9 ps (``notes/cp-mismatch-slow.md``).
+     - The locked row static_phase_error_mismatch_slow (ten samples at ss_hot) beside static_phase_error_mismatch at tt.
+   * - DR-25
+     - The bank's open bottom plates settled over about 100 ns, while every band is read within 16 ns of a start, so at ff_cold band 8 read two band steps low.
+     - degrades margin
+     - Each bit's bottom plates are biased by one 56 kohm leg a unit from inverters sized a unit, with 8 pF on the plate divider, so every bit settles like the smallest in about 1.4 ns. The band deck keeps its start at ff_cold, where the operating point had dropped its initial conditions.
+     - The project row band_settled: two carry pairs read at the bench's time and 150 ns later agree within 1 MHz at every corner (vco bench). It is missed at tt by 0.08 MHz and stands in signoff/pending, because the ib node of cml_div2 drifts for about 40 ns after the tank starts (``notes/vco-bank-settling.md``).
