@@ -214,7 +214,7 @@ class _State:
     __slots__ = ("time", "phase", "vctrl", "vc1", "band", "icp", "rsel", "hold", "pfd_en", "clr",
                  "running", "offset", "next_target", "next_rise", "up", "down", "reset_pending", "pfd_id",
                  "difference_id", "reference_index", "reference_pfd_index", "ref", "fb", "wide", "above",
-                 "below", "last_ref_rise", "last_fb_rise", "phase_error", "queue", "sequence", "outputs")
+                 "below", "last_ref_rise", "last_fb_rise", "phase_error", "queue", "sequence", "outputs", "single_since")
 
     def copy(self):
         twin = copy.copy(self)
@@ -263,6 +263,7 @@ class Loop:
         s.offset = 0.0
         s.phase, s.next_target, s.next_rise = parameters.ratio / 2, float(parameters.ratio), True
         s.up = s.down = s.reset_pending = False
+        s.single_since = -math.inf
         s.pfd_id = s.difference_id = 0
         s.reference_index, s.reference_pfd_index = 0, 0
         s.ref = s.fb = s.wide = 0
@@ -430,7 +431,12 @@ class Loop:
     def pump_current(self, s):
         if not (s.up or s.down):
             return 0.0
-        scale = (s.icp + 1) / (self.parameters.icp_code_measured + 1) * self.parameters.gain_table.point(s.vctrl)[0]
+        if (self.parameters.tail_tables is not None and s.up != s.down
+                and s.time >= s.single_since + self.parameters.pump_near_s):
+            gain = self.parameters.tail_gain(s.vctrl, s.up)
+        else:
+            gain = self.parameters.gain_table.point(s.vctrl)[0]
+        scale = (s.icp + 1) / (self.parameters.icp_code_measured + 1) * gain
         current = 0.0
         if s.up:
             current += self.up_table.point(s.vctrl)[0]
@@ -542,6 +548,8 @@ class Loop:
             if value == s.difference_id and s.up != s.down and not s.wide:
                 s.wide = 1
                 edges.append(Edge(s.time, "wide", 1))
+        elif kind == "knee":
+            pass
         elif kind == "offset":
             s.offset += value
         elif kind == "start":
@@ -561,6 +569,12 @@ class Loop:
                 return
             s.down = True
         s.difference_id += 1
+        if s.up != s.down:
+            # A single-sided pulse carries the near gain for pump_near_s, then the tail gain, so the stretch
+            # is cut there.
+            s.single_since = s.time
+            if self.parameters.tail_tables is not None:
+                self._push(s, s.time + self.parameters.pump_near_s, "knee")
         if s.up and s.down:
             if not s.reset_pending:
                 s.reset_pending = True

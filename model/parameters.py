@@ -130,6 +130,13 @@ class Parameters:
     pump_gain: object = 1.0
     source: str = ""
     pump_gain_vctrl: list = dataclasses.field(default_factory=list)
+    # Net charge per second of skew from the zero to pump_far_s past it, over the same mean DC current, with
+    # UP leading and with DN leading, at each point of pump_gain_vctrl. Empty lists hold the near gain at every
+    # width. pump_near_s is the skew either side of the zero over which pump_gain was read.
+    pump_gain_far_up: list = dataclasses.field(default_factory=list)
+    pump_gain_far_dn: list = dataclasses.field(default_factory=list)
+    pump_near_s: float = 0.0
+    pump_far_s: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -220,6 +227,34 @@ class Parameters:
             object.__setattr__(self, "pump_gain_vctrl", [])
             gain_table = _Table([self.vdd / 2], [self.pump_gain])
 
+        # Far charge gain tables
+        far_up, far_down = self.pump_gain_far_up, self.pump_gain_far_dn
+        if not isinstance(far_up, (list, tuple)) or not isinstance(far_down, (list, tuple)):
+            raise ValueError("pump_gain_far_up and pump_gain_far_dn must be lists")
+        near_s = _positive("pump_near_s", self.pump_near_s, zero=True)
+        far_s = _positive("pump_far_s", self.pump_far_s, zero=True)
+        tails = None
+        if len(far_up) or len(far_down):
+            if not isinstance(self.pump_gain, list):
+                raise ValueError("far charge gains need the near gain as a table against vctrl")
+            count = len(self.pump_gain_vctrl)
+            far_up = [_positive(f"pump_gain_far_up[{index}]", gain)
+                      for index, gain in enumerate(_numbers("pump_gain_far_up", far_up, count))]
+            far_down = [_positive(f"pump_gain_far_dn[{index}]", gain)
+                        for index, gain in enumerate(_numbers("pump_gain_far_dn", far_down, count))]
+            if not 0 < near_s < far_s:
+                raise ValueError(f"far gains need 0 < pump_near_s < pump_far_s, got {near_s} and {far_s}")
+            near = np.asarray(self.pump_gain)
+            tails = [_Table(self.pump_gain_vctrl, (np.asarray(far) * far_s - near * near_s) / (far_s - near_s))
+                     for far in (far_up, far_down)]
+            if min(tails[0].values.min(), tails[1].values.min()) <= 0:
+                raise ValueError("a far charge gain leaves no charge past the near skew")
+        object.__setattr__(self, "pump_gain_far_up", list(far_up))
+        object.__setattr__(self, "pump_gain_far_dn", list(far_down))
+        object.__setattr__(self, "pump_near_s", near_s)
+        object.__setattr__(self, "pump_far_s", far_s)
+        object.__setattr__(self, "tail_tables", tails)
+
         object.__setattr__(self, "_curves", curves)
         object.__setattr__(self, "up_table", _Table(pump_vctrl, up))
         object.__setattr__(self, "down_table", _Table(pump_vctrl, down))
@@ -253,6 +288,16 @@ class Parameters:
         """Charge gain near lock at vctrl, linear between the measured points and flat beyond the ends."""
         return self.gain_table(vctrl)
 
+    def tail_gain(self, vctrl, up_leading):
+        """Charge gain of a single-sided pulse past pump_near_s at vctrl, None without far gains.
+
+        The far gain spans the zero to pump_far_s, whose first pump_near_s carries the near gain, so the rest
+        of the width carries (far * far_s - near * near_s) / (far_s - near_s).
+        """
+        if self.tail_tables is None:
+            return None
+        return self.tail_tables[0 if up_leading else 1].point(vctrl)[0]
+
     def gain_points(self):
         """(vctrl, gain) of each measured point, one point at mid-rail for a flat table."""
         return list(zip(self.gain_table.voltages.tolist(), self.gain_table.values.tolist()))
@@ -272,7 +317,7 @@ class Parameters:
         up, down = self.up_table(voltages) * gains, self.down_table(voltages) * gains
         return dataclasses.replace(self, pump_vctrl=[float(value) for value in voltages],
                                    pump_up_a=[float(value) for value in up], pump_dn_a=[float(value) for value in down],
-                                   pump_gain=1.0, pump_gain_vctrl=[])
+                                   pump_gain=1.0, pump_gain_vctrl=[], pump_gain_far_up=[], pump_gain_far_dn=[])
 
     def one_point(self, code):
         """True for a band read at one tuning voltage only."""

@@ -568,3 +568,58 @@ def test_without_a_start_the_first_point_warms_up_alone_and_starts_the_rest(monk
     found = character.loaded_points([(45, 0.85), (45, 0.95), (46, 0.85)], tmp_path)
     assert [point.preset for point in found] == [0.85, 0.95, 0.85]
     assert calls == [([(45, 0.85)], None), ([(45, 0.95), (46, 0.85)], (1.05, 0.61))]
+
+
+class _BentSession(_Session):
+    """A pump whose charge rises at up above its zero of 11 ps and at down below it."""
+
+    def __init__(self, up, down, fail=False):
+        super().__init__(up, fail)
+        self.down = down
+
+    def command(self, text):
+        if "alterparam skew=" in text:
+            self.skew = float(text.split("alterparam skew=")[1].split()[0])
+        if "integ i(vmeter)" not in text or self.fail:
+            return ""
+        slope = self.gain if self.skew >= 11e-12 else self.down
+        return f"pump_charge         =  {2 * slope * (self.skew - 11e-12):.12e} from=  2.5e-08 to=  4.5e-08"
+
+
+def test_far_gains_read_each_side_of_the_zero(monkeypatch, tmp_path):
+    session = _BentSession(180e-6, 240e-6)
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
+    assert character.far_gains(11e-12, 1.4, tmp_path) == pytest.approx((180e-6, 240e-6), rel=1e-6)
+    assert session.closed
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _BentSession(240e-6, 90e-6))
+    assert character.far_gains(11e-12, 1.4, tmp_path) == pytest.approx((240e-6, 90e-6), rel=1e-6)
+
+
+def test_far_gains_refuse_a_dead_side_and_a_failed_measure(monkeypatch, tmp_path):
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _BentSession(0.0, 200e-6))
+    with pytest.raises(MeasureError, match="no far gain"):
+        character.far_gains(11e-12, 1.7, tmp_path)
+    session = _BentSession(200e-6, 200e-6, fail=True)
+    monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
+    with pytest.raises(sim.SimulationError, match="pump_charge"):
+        character.far_gains(11e-12, 0.9, tmp_path)
+    assert session.closed
+
+
+def test_reach_stops_where_a_pump_side_falls_under_half():
+    grid = [0.0, 0.4, 0.9, 1.6, 1.7, 1.8]
+    up, down = [300e-6, 380e-6, 385e-6, 370e-6, 150e-6, 0.0], [0.0, 380e-6, 385e-6, 390e-6, 390e-6, 391e-6]
+    offsets = (-0.5, -0.2, 0.2, 0.7, 0.8)
+    assert character.reach_voltages(1.8, offsets, grid, up, down) == pytest.approx([0.4, 0.7, 1.1, 1.6])
+    weak_down = [0.0, 150e-6, 385e-6, 390e-6, 390e-6, 391e-6]
+    assert character.reach_voltages(1.8, offsets, grid, up, weak_down) == pytest.approx([0.7, 1.1, 1.6])
+    assert character.reach_voltages(1.8, offsets, grid, weak_down, up) == pytest.approx([0.7, 1.1, 1.6])
+    assert character.reach_voltages(1.8, (), grid, up, down) == []
+    with pytest.raises(MeasureError, match="no DC current"):
+        character.reach_voltages(1.8, offsets, grid, [0.0] * 6, down)
+
+
+def test_the_loop_scope_reaches_where_a_large_start_drives_vctrl():
+    reach = character.SCOPES["loop"].reach
+    assert min(reach) <= -0.5 and max(reach) >= 0.8 and character.SCOPES["loop"].far
+    assert not character.SCOPES["model"].reach and not character.SCOPES["model"].far

@@ -165,6 +165,39 @@ def test_the_pump_takes_the_gain_of_the_table_where_vctrl_sits():
         0.75 * float(CASE.up_table(0.9) - CASE.down_table(0.9)), abs=1e-12)
 
 
+def _far(up, down, near=0.7):
+    return dataclasses.replace(CASE, pump_gain=[near, near], pump_gain_vctrl=[0.5, 1.3], pump_gain_far_up=[up, up],
+                               pump_gain_far_dn=[down, down], pump_near_s=10e-12, pump_far_s=100e-12)
+
+
+def test_a_single_sided_pulse_takes_the_tail_gain_past_the_near_skew():
+    loop = started(_far(0.6, 0.5))
+    early = SimpleNamespace(up=True, down=False, icp=3, vctrl=0.9, time=5e-12, single_since=0.0)
+    late = SimpleNamespace(up=True, down=False, icp=3, vctrl=0.9, time=10e-12, single_since=0.0)
+    falling = SimpleNamespace(up=False, down=True, icp=3, vctrl=0.9, time=50e-12, single_since=0.0)
+    both = SimpleNamespace(up=True, down=True, icp=3, vctrl=0.9, time=50e-12, single_since=0.0)
+    assert loop.pump_current(early) == pytest.approx(0.7 * float(CASE.up_table(0.9)), rel=1e-9)
+    assert loop.pump_current(late) == pytest.approx(53 / 90 * float(CASE.up_table(0.9)), rel=1e-9)
+    assert loop.pump_current(falling) == pytest.approx(-43 / 90 * float(CASE.down_table(0.9)), rel=1e-9)
+    assert loop.pump_current(both) == pytest.approx(0.7 * float(CASE.up_table(0.9) - CASE.down_table(0.9)), abs=1e-12)
+
+
+def test_the_charge_of_a_wide_pulse_follows_the_far_gain():
+    # Far gains equal to the near one leave the loop as it was, and a lower far gain slows the settling by its ratio
+    plain = settling(dataclasses.replace(CASE, pump_gain=[0.7, 0.7], pump_gain_vctrl=[0.5, 1.3]), HOME, 3, 3, 0.9,
+                     1e-9, 60)
+    same = settling(_far(0.7, 0.7), HOME, 3, 3, 0.9, 1e-9, 60)
+    assert same["error_s"] == pytest.approx(plain["error_s"], abs=1e-13)
+    slow = settling(_far(0.35, 0.35), HOME, 3, 3, 0.9, 1e-9, 60)
+    scaled = settling(dataclasses.replace(CASE, pump_gain=[0.7, 0.7], pump_gain_vctrl=[0.5, 1.3]), HOME, 3, 3, 0.9,
+                      1e-9, 60, gain_scale=0.5)
+    assert np.max(np.abs(slow["error_s"] - scaled["error_s"])) < 0.06e-9
+    assert np.max(np.abs(slow["error_s"] - plain["error_s"])) > 0.2e-9
+    lopsided = settling(_far(0.7, 0.35), HOME, 3, 3, 0.9, 1e-9, 60)
+    assert np.max(np.abs(lopsided["error_s"] - plain["error_s"])) > 0.03e-9
+    assert np.max(np.abs(lopsided["error_s"] - settling(_far(0.35, 0.7), HOME, 3, 3, 0.9, 1e-9, 60)["error_s"])) > 0.03e-9
+
+
 def _searched_only(parameters, code):
     """The case with one band read at mid-rail only."""
     index = parameters.band_codes.index(code)

@@ -148,6 +148,43 @@ def test_a_garbled_gain_table_is_refused(gains, voltages):
         dataclasses.replace(typed_case(), pump_gain=gains, pump_gain_vctrl=voltages)
 
 
+def _far(case=None, up=(0.6, 0.42), down=(0.5, 0.33), near=(0.7, 0.6)):
+    return dataclasses.replace(case or typed_case(), pump_gain=list(near), pump_gain_vctrl=[0.9, 1.5],
+                               pump_gain_far_up=list(up), pump_gain_far_dn=list(down), pump_near_s=10e-12,
+                               pump_far_s=100e-12)
+
+
+def test_the_tail_gain_carries_the_far_charge_past_the_near_skew():
+    case = _far()
+    # UP at 0.9 V: 0.6 over 100 ps, of which the first 10 ps carry 0.7, leaves (60 - 7) / 90 past them
+    assert case.tail_gain(0.9, True) == pytest.approx(53 / 90)
+    assert case.tail_gain(0.9, False) == pytest.approx(43 / 90)
+    assert case.tail_gain(1.5, True) == pytest.approx((42 - 6) / 90)
+    assert case.tail_gain(1.2, False) == pytest.approx(((43 / 90) + (33 - 6) / 90) / 2)
+    assert case.tail_gain(1.8, True) == pytest.approx(36 / 90)
+    swapped = _far(up=(0.5, 0.33), down=(0.6, 0.42))
+    assert swapped.tail_gain(0.9, False) == pytest.approx(53 / 90) and swapped.tail_gain(0.9, True) == pytest.approx(43 / 90)
+    assert typed_case().tail_gain(0.9, True) is None
+
+
+def test_far_gains_survive_a_save_and_load_and_leave_the_folded_tables(tmp_path):
+    case = _far()
+    case.save(tmp_path / "far.json")
+    loaded = Parameters.load(tmp_path / "far.json")
+    assert loaded.pump_gain_far_up == [0.6, 0.42] and loaded.pump_far_s == 100e-12
+    assert loaded.tail_gain(1.5, False) == pytest.approx(case.tail_gain(1.5, False))
+    assert case.gain_in_tables().tail_tables is None
+
+
+@pytest.mark.parametrize("change", [dict(pump_gain_far_up=[0.6]), dict(pump_gain_far_dn=[0.5, -0.3]),
+                                    dict(pump_gain_far_up=[0.6, float("nan")]), dict(pump_far_s=5e-12),
+                                    dict(pump_near_s=0.0), dict(pump_gain_far_up=[0.06, 0.42]),
+                                    dict(pump_gain=0.7, pump_gain_vctrl=[]), dict(pump_gain_far_dn="0.5")])
+def test_garbled_far_gains_are_refused(change):
+    with pytest.raises(ValueError):
+        dataclasses.replace(_far(), **change)
+
+
 def test_a_case_without_a_pump_gain_takes_one(tmp_path):
     values = json.loads(CASE.read_text())
     assert values["pump_gain"] == 1.0

@@ -50,6 +50,9 @@ LOCK_HALVINGS = 6  # 0.2 to 1 ns in 12.5 ps steps, where the model compares it w
 VWIN = ROOT / "benches" / "vwin.sp"
 GAIN_STEPS = 4  # straight-line steps of a charge gain towards its own zero
 GAIN_APART = 0.005  # lock points closer than this to a table point share its gain
+# A reach point is measured only where both pump sides still carry half their mid-rail DC current, because past
+# that the zero-charge skew runs off towards the period and no loop settles there.
+REACH_CURRENT = 0.5
 
 
 # BAND SEARCH
@@ -529,6 +532,40 @@ def gain_at(point, guess, place, temperature=None, steps=GAIN_STEPS):
                                f"{guess * 1e12:+.1f} ps")
 
 
+def far_gains(zero, point, place):
+    """Net pump charge per second of skew (A) from the zero-charge source skew to pfdcp.FAR either side, at vctrl point.
+
+    Three transients of the metered pfdcp deck at the loop's codes, at zero - FAR, zero and zero + FAR. Returns
+    (UP leading, DN leading), UP leading being the later skew, where ref comes first.
+    """
+    body = pfdcp.metered(with_code(with_code(deck.body(pfdcp.DECK), "i", ICP_CODE), "r", RSEL_CODE))
+    session = sim.Session(body, "far", Path(place), leaves=pfdcp.CELLS)
+    try:
+        session.command(f"alterparam point={point:.6f}")
+        early, middle, late = (pfdcp.pump_charge(session, zero + sign * pfdcp.FAR) for sign in (-1, 0, 1))
+    finally:
+        session.close()
+    up, down = (late - middle) / pfdcp.FAR, (middle - early) / pfdcp.FAR
+    if not (np.isfinite(up) and np.isfinite(down) and up > 0 and down > 0):
+        raise measure.MeasureError(f"the pump charge at {point:.3f} V reads {early:.3g}, {middle:.3g} and {late:.3g} C "
+                                   f"at the zero and {pfdcp.FAR * 1e12:g} ps either side: no far gain")
+    return float(up), float(down)
+
+
+def reach_voltages(vdd, offsets, grid, up, down, least=REACH_CURRENT):
+    """The points vdd/2 + offset at which both pump sides carry at least least of their DC current at vdd/2."""
+    if not offsets:
+        return []
+    grid, up, down = (np.asarray(values, float) for values in (grid, up, down))
+    middle = vdd / 2
+    floors = least * np.interp(middle, grid, up), least * np.interp(middle, grid, down)
+    if not min(floors) > 0:
+        raise measure.MeasureError("the pump carries no DC current at mid-rail")
+    points = [middle + offset for offset in offsets]
+    return [round(float(point), 6) for point in points
+            if np.interp(point, grid, up) >= floors[0] and np.interp(point, grid, down) >= floors[1]]
+
+
 def gain_ratios(voltages, gains, grid, up, down):
     """Charge gains over the mean DC current of UP and DN at each voltage, read from the pump tables."""
     middle = np.interp(np.asarray(voltages, float), np.asarray(grid, float), (np.asarray(up) + np.asarray(down)) / 2)
@@ -562,10 +599,14 @@ class Scope:
     logic: bool  # every band that the logic's search may race or choose is covered
     crossed: bool  # filter and pump gain again at the other ends of the temperature range
     gain_points: int  # points across the window where the charge gain is measured, besides the lock points
+    reach: tuple = ()  # further charge-gain points, as offsets from vdd/2, where a large start drives vctrl
+    far: bool = False  # the charge gain over pfdcp.FAR either side of the zero at every point of the table
 
 
+# The loop's 1 ns start swings vctrl from about 0.1 V under the window's low end to about 0.8 V above mid-rail.
 SCOPES = {"model": Scope((97.5e6, 100e6, 102.5e6), tuple(range(8)), True, True, True, 5),
-          "loop": Scope((100e6,), (RSEL_CODE,), False, False, False, 3)}
+          "loop": Scope((100e6,), (RSEL_CODE,), False, False, False, 3,
+                        (-0.5, -0.3, -0.2, 0.2, 0.3, 0.5, 0.6, 0.7, 0.8), True)}
 
 
 class Clock:
@@ -716,8 +757,10 @@ def characterise(place, scope="model", figures=None):
     window_zeros = [pfdcp.zero_skew(found) for found in samples]
     locks = sorted({round(float(lock_point(*curves[code], reference * RATIO)[0]), 6)
                     for reference in scope.references for code in in_use[reference]})
-    voltages = table_voltages(window, locks)
+    reach = reach_voltages(vdd, scope.reach, grid, up, down)
+    voltages = table_voltages(list(window) + reach, locks)
     measured = {round(float(point), 6): (float(gain), skew) for point, gain, skew in zip(window, window_gains, window_zeros)}
+    reached = {round(voltage, 6) for voltage in table_voltages(reach, [])}
     temperatures = [None] + (crossed_temperatures(corner.temp) if scope.crossed else [])
 
     def guess(voltage):
@@ -729,17 +772,34 @@ def characterise(place, scope="model", figures=None):
         if kind == "filter":
             codes = scope.rsel_codes if temperature is None else (RSEL_CODE,)
             return filter_figures(filter_impedance(folder / "impedance", band, lock_vctrl, codes, temperature))
-        return gain_at(voltage, guess(voltage), folder / f"gain_{voltage:.4f}", temperature)
+        gain_place = folder / f"gain_{voltage:.4f}"
+        if kind == "far":
+            return None, None, far_gains(measured[round(voltage, 6)][1], voltage, gain_place / "far")
+        if kind == "reach":
+            _, _, _, found, gains = pfdcp.static_phase_error([voltage], folder=gain_place, details=True, gain=True,
+                                                             serial=True)
+            gain, zero = gains[0], pfdcp.zero_skew(found[0])
+        else:
+            gain, zero = gain_at(voltage, guess(voltage), gain_place, temperature)
+        far = far_gains(zero, voltage, gain_place / "far") if scope.far and temperature is None else None
+        return gain, zero, far
 
     jobs = [("filter", temperature, None) for temperature in temperatures]
-    jobs += [("gain", None, voltage) for voltage in voltages if round(voltage, 6) not in measured]
+    jobs += [("reach" if round(voltage, 6) in reached else "gain", None, voltage)
+             for voltage in voltages if round(voltage, 6) not in measured]
+    if scope.far:
+        jobs += [("far", None, voltage) for voltage in voltages if round(voltage, 6) in measured]
     # At the other temperatures the gain is read at the window's points alone, to bound the bench's time.
     jobs += [("gain", temperature, float(voltage)) for temperature in temperatures[1:] for voltage in window]
     results = dict(zip(jobs, clock.run("filter_and_gain", sim.parallel, job, jobs)))
     filters = results["filter", None, None]
-    gains = [measured[round(voltage, 6)][0] if round(voltage, 6) in measured else results["gain", None, voltage][0]
+    at = {round(voltage, 6): results[kind, None, voltage] for kind, temperature, voltage in jobs
+          if kind != "filter" and temperature is None}
+    gains = [measured[round(voltage, 6)][0] if round(voltage, 6) in measured else at[round(voltage, 6)][0]
              for voltage in voltages]
     ratios = gain_ratios(voltages, gains, grid, up, down)
+    far = [at[round(voltage, 6)][2] for voltage in voltages] if scope.far else []
+    far_ratios = [gain_ratios(voltages, [pair[side] for pair in far], grid, up, down) for side in (0, 1)] if far else [[], []]
     crossed = {}
     for temperature in temperatures[1:]:
         there = [results["gain", temperature, float(voltage)][0] for voltage in window]
@@ -777,7 +837,9 @@ def characterise(place, scope="model", figures=None):
         static_phase_error_s=float(skews[centre]), lock_threshold_s=benches["lockwin"]["threshold_ns"] * 1e-9,
         window_low_v=benches["vwin"]["below_on_v"], window_high_v=benches["vwin"]["above_on_v"],
         oscillator_start_s=0.0, powers_w=powers, pump_gain=[float(ratio) for ratio in ratios],
-        pump_gain_vctrl=voltages,
+        pump_gain_vctrl=voltages, pump_gain_far_up=[float(ratio) for ratio in far_ratios[0]],
+        pump_gain_far_dn=[float(ratio) for ratio in far_ratios[1]],
+        pump_near_s=pfdcp.NEAR if far else 0.0, pump_far_s=pfdcp.FAR if far else 0.0,
         source=f"block benches at corner {corner.name}, {'signoff netlist' if 'SIGNOFF_NETLIST' in os.environ else 'schematics'}")
     if scope.logic:
         check_search(parameters, scope.references)
@@ -787,7 +849,8 @@ def characterise(place, scope="model", figures=None):
     figures.update({"chosen": chosen, "in_use": in_use, "searched": searched, "offsets": offsets,
                     "first_offset": (start.code, first_offset),
                     "push_v": power_point.vctrl - power_point.preset, "lock_vctrl_v": lock_vctrl, "kvco_hz_v": kvco,
-                    "filters": filters, "charge_gain_a": gains, "lock_points_v": locks, "zero_skew_s": zero,
+                    "filters": filters, "charge_gain_a": gains, "far_gain_a": far, "lock_points_v": locks,
+                    "zero_skew_s": zero,
                     "crossed": crossed, "tank_to_clk_s": power_point.clock_delay,
                     "clk_to_fb_s": float(chain["fb_delay_s"]), "amplitude_v": power_point.amplitude,
                     "times": clock.parts})
@@ -838,6 +901,12 @@ def report(parameters, figures):
               f"{gain * 1e6:.1f} uA, {ratio:.3f} of the mean DC current")
         sim.emit("charge_gain_ua", gain * 1e6)
         sim.emit("pump_gain", ratio)
+    for index, (voltage, pair) in enumerate(zip(parameters.pump_gain_vctrl, figures.get("far_gain_a") or [])):
+        print(f"# charge gain over {parameters.pump_far_s * 1e12:g} ps from the zero at {voltage:.3f} V: "
+              f"UP leading {pair[0] * 1e6:.1f} uA, {parameters.pump_gain_far_up[index]:.3f}, DN leading "
+              f"{pair[1] * 1e6:.1f} uA, {parameters.pump_gain_far_dn[index]:.3f} of the mean DC current")
+        sim.emit("pump_gain_far_up", parameters.pump_gain_far_up[index])
+        sim.emit("pump_gain_far_dn", parameters.pump_gain_far_dn[index])
     for temperature, crossed in figures["crossed"].items():
         r, c1, c2, zero, pole = crossed["filter"]
         print(f"# at {temperature:g} C: rsel {RSEL_CODE} R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "

@@ -488,6 +488,9 @@ def read_case(path):
 def compare_settling(parameters, band, record):
     """Prints the model against the settling run: at its own loop gain and a quarter off it, at the gain
     that fits best, and the smaller gap of a quarter off that."""
+    voltages = parameters.gain_table.voltages
+    print(f"# the model's charge gain is measured from {voltages[0]:.3f} to {voltages[-1]:.3f} V"
+          + (f", with far gains over {parameters.pump_far_s * 1e12:g} ps" if parameters.tail_tables else ""))
     sim.emit("settle_model_error_pct", settling_error_pct(parameters, band, record))
     for scale in GAIN_OFF:
         sim.emit(f"settle_model_error_x{scale:g}_pct".replace(".", "p"), settling_error_pct(parameters, band, record, scale))
@@ -593,6 +596,8 @@ def main():
         print(f"# lock condition {name}: {'met' if met else 'missed'}")
     sim.emit("locked", loop_measure.locked(record))
 
+    print(f"# step response start: vctrl {response['vctrl']:.6f} V, C1 {response['c1']:.6f} V, "
+          f"first error {response['first_error'] * 1e12:.3f} ps")
     try:
         modelled = model_difference(parameters, band, response)
         for index, (transistors, model) in enumerate(zip(response["fb_difference"], modelled)):
