@@ -337,6 +337,9 @@ class Parameters:
         values = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
         if values["oscillator_start_s"] == float("inf"):
             values["oscillator_start_s"] = None
+        if self.tail_tables is None:
+            for name in ("pump_gain_far_up", "pump_gain_far_dn", "pump_near_s", "pump_far_s"):
+                del values[name]
         return values
 
     @classmethod
