@@ -12,7 +12,7 @@ The model's pump delivers the UP or DN DC current at vctrl times a charge gain, 
 
 so a 100 ps pulse carries exactly the far charge, and a wider one goes on at the tail gain. The model cuts its filter stretch at the 10 ps point of each pulse.
 
-The loop bench's characterisation (scope "loop") measures both gains at the window's three points, at the lock point, and at vdd/2 - 0.5, - 0.3, - 0.2, + 0.2, + 0.3, + 0.5, + 0.6, + 0.7 and + 0.8 V, each around its own zero. A point is left out where either pump side carries under half its mid-rail DC current, because its zero runs off towards the period there. At ss_hot that drops vdd/2 + 0.8 V (1.655 V). Beyond the last point the tables hold their end values. The model bench's scope is unchanged.
+The loop bench's characterisation (scope "loop") measures both gains at the window's three points, at the lock point, and at vdd/2 - 0.5, - 0.3, - 0.2, + 0.2, + 0.3, + 0.5, + 0.6, + 0.7 and + 0.8 V, each around its own zero. A point is left out where either pump side carries under half its mid-rail DC current, because its zero runs off towards the period there. At ss_hot that drops vdd/2 + 0.8 V (1.655 V). Beyond the last point the tables hold their end values. The model bench's scope is unchanged, so its parameters carry no far gain and its figures stay as they were (`MERCER_JOBS=1 signoff sim signoff/mercer_quad.toml model --corner tt --samples 0 -j 1` on commit 498dfd2, schematic, 17.5 minutes wall and 17.1 CPU-minutes: loop_bandwidth 5.09 MHz, peaking 1.74 dB and lock_time 37.1 us, every row of the bench met).
 
 At tt (loop bench, schematic with the drawn cells' extraction) the gains read:
 
