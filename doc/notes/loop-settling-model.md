@@ -4,6 +4,52 @@ The loop bench compares the edge model with the settling run over the whole sett
 
 The bench also fits the loop gain. A scale on the model's pump charge (gain_scale of model.edges.settling) is searched by a golden section from 0.5 to 2 in 16 trials, which leaves the ratio within 0.2 %, and the scale with the smallest gap is printed as settle_fit_gain_ratio with its gap. The gaps at the model's own gain times 1.25 and 0.8, and the smaller gap a quarter either side of the fitted ratio (settle_fit_off_error_pct), are printed beside it.
 
+## A trial with the far charge gain, not carried into the design
+
+The design's model takes the near gain as a table against vctrl, measured at the window's points and the lock point, for every pulse. A trial (commit 498dfd2 and its parents, kept in the history by a merge that took none of their code) gave the model's pump a second gain for long pulses, measured over the whole reach of the settling. The near gain (net charge per second of skew over the mean DC current, 10 ps either side of the pump's own zero) holds while both sides are on and for the first 10 ps of a single-sided pulse. Past those 10 ps a pulse carries the tail gain, taken from the far gain that the pfdcp deck reads from the zero to 100 ps beyond it, with UP leading and with DN leading:
+
+    tail = (far x 100 ps - near x 10 ps) / 90 ps
+
+so a 100 ps pulse carries exactly the far charge, and a wider one goes on at the tail gain. The model cut its filter stretch at the 10 ps point of each pulse.
+
+In the trial the loop bench's characterisation (scope "loop") measured both gains at the window's three points, at the lock point, and at vdd/2 - 0.5, - 0.3, - 0.2, + 0.2, + 0.3, + 0.5, + 0.6, + 0.7 and + 0.8 V, each around its own zero. A point is left out where either pump side carries under half its mid-rail DC current, because its zero runs off towards the period there. At ss_hot that drops vdd/2 + 0.8 V (1.655 V). Beyond the last point the tables hold their end values. The model bench's scope was unchanged, so its parameters carried no far gain and its figures stayed as they were (`MERCER_JOBS=1 signoff sim signoff/mercer_quad.toml model --corner tt --samples 0 -j 1` on commit 498dfd2, schematic, 17.5 minutes wall and 17.1 CPU-minutes: loop_bandwidth 5.09 MHz, peaking 1.74 dB and lock_time 37.1 us, every row of the bench met).
+
+At tt (loop bench, schematic with the drawn cells' extraction) the gains read:
+
+| vctrl (V) | 0.40 | 0.50 | 0.60 | 0.70 | 0.90 | 0.957 (lock) | 1.10 | 1.20 | 1.30 | 1.40 | 1.50 | 1.60 | 1.70 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| near | 0.634 | 0.725 | 0.742 | 0.717 | 0.745 | 0.790 | 0.791 | 0.737 | 0.723 | 0.660 | 0.483 | 0.288 | 0.041 |
+| far, UP leading | 0.654 | 0.666 | 0.651 | 0.585 | 0.677 | 0.670 | 0.580 | 0.555 | 0.525 | 0.431 | 0.321 | 0.200 | 0.023 |
+| far, DN leading | 0.422 | 0.493 | 0.519 | 0.526 | 0.556 | 0.624 | 0.748 | 0.687 | 0.592 | 0.544 | 0.378 | 0.212 | 0.031 |
+
+The far gain lies 5 to 45 % under the near gain at every point but the lowest, where the UP-leading side reads 3 % above it. The settling's first pulses (UP leading, hundreds of picoseconds, vctrl rising to 1.53 V) therefore carry much less charge than the near gain at mid-rail gives.
+
+## Figures
+
+Loop bench, `MERCER_JOBS=1 signoff sim signoff/mercer_quad.toml loop --corner tt,ss_hot,ff_cold --samples 0 -j 3`, on commit 498dfd2 (run on its code just before the commit, schematic with the drawn cells' extraction, 39 minutes wall on three cores, 101 CPU-minutes for the three corners):
+
+| Corner | settle_model_error_pct | x 1.25 | x 0.8 | Fitted ratio | Gap at the fit | settle_fit_off_error_pct | vctrl in the settling |
+|---|---|---|---|---|---|---|---|
+| tt | 4.19 % | 6.70 % | 8.39 % | 1.078 | 2.89 % | 6.96 % | 0.862 to 1.529 V |
+| ss_hot | 2.73 % | 5.71 % | 7.61 % | 1.069 | 1.74 % | 5.92 % | 0.728 to 1.387 V |
+| ff_cold | 3.63 % | 6.38 % | 11.59 % | 1.088 | 3.11 % | 7.90 % | 0.789 to 1.591 V |
+
+Every row of the loop bench is met at every corner: lock_typical, lock_corners, divide_count, tran_drift, settle_filter_match (3.45, 1.96 and 8.14 %) and model_agreement. The ten-cycle 50 ps step (model_agreement) reads 11.75 % at tt, 14.66 % at ss_hot and 9.42 % at ff_cold against at most 20. With the near gain alone the same records read 2.17, 1.14 and 3.85 % there (driver outside the bench, from the step response's start and cycles that the bench prints). The step's pulses of 10 to 50 ps carry close to the near gain in the transistors, while the model gives them the tail gain past 10 ps, so the model's loop is now 10 to 15 % slow on that step. The far gain over 100 ps does not tell how the charge per picosecond falls between 10 and 100 ps. A second far point (300 ps or 1 ns) would give the pulse's charge curve its shape, and is the next step for this model.
+
+The trial was not carried into the design for three reasons: the step comparison fell from 2 to 4 % to 9 to 15 % of the step, at ss_hot a loop gain a quarter high read 5.71 % and passed the 6 % row, and the loop bench's CPU time rose from about 16 to 29 to 39 minutes a corner, which the CI's time can't carry. settle_model_agreement therefore stays unmet on the design and is listed in signoff/pending.
+
+The same settling records with the model's pump cut back (a driver outside the bench, on the parameters that each run wrote with its record) show the share of each part:
+
+| Model's pump | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| near gain at the window's points and the lock point, as before | 17.18 % | 10.39 % | 15.11 % |
+| near gain at every point above | 11.25 % | 8.01 % | 13.08 % |
+| near and far gains at every point above | 4.19 % | 2.73 % | 3.63 % |
+
+The first row reproduces the bench's 17.17 % at tt on the parent commit. The gain table against vctrl alone leaves the model's loop gain 24 to 33 % high (fitted ratios 0.768, 0.808 and 0.751), and the width of the pulses takes the rest. With both the fitted ratio lies within 9 % of the model's own gain.
+
+The charge gains at the extra points cost time. Each reach point runs the pfdcp zero search and the near gain (about 30 s of CPU), and every point of the table three far transients (about 25 s). The characterisation took 917 s of CPU at tt, 807 s at ss_hot and 1047 s at ff_cold, against about 240 s before, and the whole loop bench 33.0, 29.4 and 38.5 CPU-minutes. Left out of this run's tables, the points at vdd/2 - 0.3, - 0.2 and + 0.3 V move the settling figures by under 0.1 % at every corner (4.19, 2.79 and 3.68 %), so the list can be cut by three points, about 3 CPU-minutes a corner, once a run has confirmed it.
+
 ## The limit
 
 The ten-cycle step sees mostly the proportional path, so a loop gain off by 30 % moves it by 17 to 19 % of the step. The whole settling from 1 ns sees the integral path and the damping as well. To find where a limit separates a right loop gain from a wrong one, we ran the model at many scales against the settling record that the loop bench wrote at each corner (`signoff sim signoff/mercer_quad.toml loop --corner CORNER` on commit 229832b and again on 62020a3 with the same figures, schematic with the drawn cells' extraction). The gap left at the fitted ratio is what a model with the right loop gain leaves. It holds what no gain can fit, mostly the pump's charge falling with vctrl and with the width of the pulse (below). The gaps a quarter either side of the fit are what a loop gain off by 25 % gives.
@@ -17,11 +63,13 @@ The ten-cycle step sees mostly the proportional path, so a loop gain off by 30 %
 | ss_hot, pump gain against vctrl | 0.882 | 1.27 % | 7.40 % | 7.64 % | |
 | ff_cold, pump gain against vctrl | 0.811 | 3.34 % | 8.26 % | 10.18 % | |
 
+The rows above were taken with the near gain alone. With the far gain of the trial (Figures, above) the gaps at the fit read 1.74 to 3.11 %, and the gaps a quarter off the fit 5.92 % (ss_hot), 6.96 % (tt) and 7.90 % (ff_cold). At ss_hot the model's own gain times 1.25 reads 5.71 % and passes, so there the row alone does not catch a loop gain a quarter high; at tt (6.70 %) and ff_cold (6.38 %) it does, and a loop gain a fifth low fails at every corner (7.61 to 11.59 %).
+
 The model against itself takes the model at the fitted ratio as the truth. The last three rows take the pump's charge gain as a table against vctrl (below). A loop gain too low is mostly the harder case, because the slower loop is also better damped. Every gap at the fit lies at or under 4.63 %, and every gap a quarter off lies at or above 6.67 %, so the row settle_model_agreement holds the gap at 6 %. The bench prints the smaller of the two gaps a quarter off the fit at every corner (settle_fit_off_error_pct: 8.33, 7.86 and 10.47 %), so each run shows that its own comparison can fail. The test on the recorded case at tt does the same.
 
-## What failed
+## What failed before
 
-The model as it stands misses the row at every corner (loop bench, commit 229832b, schematic):
+The model with the near gain at mid-rail missed the row at every corner (loop bench, commit 229832b, schematic):
 
 | Corner | Gap at the model's gain | x 1.25 | x 0.8 | Fitted ratio |
 |---|---|---|---|---|
@@ -50,6 +98,10 @@ The pump gain is used on one line of the model's Loop, which is being changed el
 | 1. model as it stands (loop bench) | 13.98 % | 14.12 % | 6.89 % |
 | 2. charge gain as a table against vctrl, from the nine points above at each corner | 7.31 % | 4.91 % | 9.76 % |
 | 3. as 2, with R, C1 and C2 from the settling deck's own fit | 7.17 % | 4.74 % | 9.57 % |
+| 4. near gain across the window and the lock point, as the design has it (loop bench on the pump with its charge gain held across the window, commit eda518a, tt only) | 17.17 % | | |
+| 5. near and far gains from vdd/2 - 0.5 to vdd/2 + 0.8 V (loop bench on the trial, commit 498dfd2), not carried into the design | 4.19 % | 2.73 % | 3.63 % |
+
+Attempts 4 and 5 ran on the pump with its charge gain held across the window, whose settling records differ from those of attempts 1 to 3. Attempt 4 fitted best at 0.731 of its loop gain, with a gap of 5.95 % there.
 
 With the table the fitted ratio is still 0.81 to 0.89, so the charge gain near lock does not explain all of the excess. The table at ff_cold reads 0.552 at 0.9 V between 0.695 and 0.748 on either side, so its points are not smooth enough to judge there.
 
@@ -63,4 +115,4 @@ The rest follows from the width of the pulses. We drove the settling deck's own 
 | 1 ns | 0.563 | 0.569 | 0.516 |
 | model's pump_gain | 0.694 | 0.756 | 0.565 |
 
-The pulses of the first fifteen cycles of the settling are hundreds of picoseconds wide. There the pump delivers 0.81 to 0.86 (tt), 0.75 to 0.79 (ss_hot) and 0.84 to 0.91 (ff_cold) of the charge that the model's pump gain gives, which is the size of the fitted ratios (0.793, 0.744 and 0.864). These figures already hold vctrl's rise during each pulse, so they overlap the charge gain's fall with vctrl and can't simply be multiplied with it. The model would need the pump's charge as a function of the pulse width as well as of vctrl. At ss_hot even the 10 ps figure lies 19 % under the pfdcp deck's 0.756, which this one-cycle start from a preset vctrl does not explain. The row stays unmet and is listed in signoff/pending.
+The pulses of the first fifteen cycles of the settling are hundreds of picoseconds wide. There the pump delivers 0.81 to 0.86 (tt), 0.75 to 0.79 (ss_hot) and 0.84 to 0.91 (ff_cold) of the charge that the model's pump gain gives, which is the size of the fitted ratios (0.793, 0.744 and 0.864). These figures already hold vctrl's rise during each pulse, so they overlap the charge gain's fall with vctrl and can't simply be multiplied with it. The model would need the pump's charge as a function of the pulse width as well as of vctrl. At ss_hot even the 10 ps figure lies 19 % under the pfdcp deck's 0.756, which this one-cycle start from a preset vctrl does not explain. The far gain of each side, measured at each point of the table, gives the model this dependence on the width without losing the one on vctrl, and the trial met the row at every corner (attempt 5), at the cost given above.
