@@ -59,4 +59,4 @@ The crossed bandwidth follows the gain there closely (1.04 MHz at 0.326, 1.90 MH
 
 ## Status
 
-Mended for the pump's own rows at the three corners and at the crossing. crossed_peaking is met and left signoff/pending. crossed_bandwidth stays there at 1.90 MHz, its best figure with every pump row met. The model bench at tt and ff_cold and the loop bench have not been run on the mended pump, and the crossings stay listed until `make crossings` records them again.
+Mended for the pump's own rows at the three corners and at the crossing. crossed_peaking is met and left signoff/pending. crossed_bandwidth stays there at 1.90 MHz, its best figure with every pump row met. The model bench at tt and ff_cold and the loop bench have not been run on the mended pump. `make crossings` on commit 8318733 repeated the crossing's figures above, and the pump there still misses static_phase_span with ss transistors and low passives, as the note on the static phase error at the crossings describes.

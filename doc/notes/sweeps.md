@@ -1,6 +1,6 @@
 # Sweeps outside CI
 
-Three make targets run the sweeps that are too long for CI. Each writes its record to runs/, starting with the make command, the commit (marked where tracked files differ from it) and the machine's cores, names for each bench the cells that come from their extracted layout and those that stay schematic, and keeps every failed run and missed row in the record as a result. The crossings record of commit 39fcdd8 predates that line, and there signoff's own line ("Schematic of ...") names the schematic cells. SWEEP_JOBS sets the cores (1 by default).
+Three make targets run the sweeps that are too long for CI. Each writes its record to runs/, starting with the make command, the commit (marked where tracked files differ from it) and the machine's cores, names for each bench the cells that come from their extracted layout and those that stay schematic, and keeps every failed run and missed row in the record as a result. SWEEP_JOBS sets the cores (1 by default).
 
 | Target | Record | What it runs |
 |---|---|---|
@@ -18,14 +18,16 @@ signoff sim sets the process, supply, temperature and parameters of a corner, bu
 
 The quad deck prints each phase's signed offset (phase_offset_deg) beside its magnitude. ph90, ph180 and ph270 are measured against ph0, and ph0 against the grid that the other three imply. The sigma is the sample standard deviation over the samples that printed every figure, and every sample that failed or never ran is listed with its reason.
 
-## Trial runs
+## Records
 
-One core, the quad-mismatch run reduced to three samples. The full runs on the merged design are still to be made (signoff/pending).
+The crossings ran on two cores. The other two rows are the targets' trial runs on one core, the quad-mismatch run reduced to three samples.
 
 | Record | Command | Commit | Wall | Outcome |
 |---|---|---|---|---|
 | runs/quad-mismatch.txt | `make quad-mismatch QUAD_SAMPLES=3` | 39fcdd8 | 285 s | 3 of 3 samples; offset sigma 0.69, 1.34, 0.81 and 0.82 degree for ph0 to ph270, worst error 2.33 degrees (sample 1, ph90), duty 50.20 to 50.78 % |
-| runs/crossings.txt | `make crossings` | 39fcdd8 | 1555 s | every bench ran at the four crossings; every row met but the pump's, which misses both static phase error rows at slow and cold and the span with ss transistors and low passives (see the note on the static phase error at the crossings) |
+| runs/crossings.txt | `make crossings SWEEP_JOBS=2` | 8318733 | 1371 s (33.5 CPU-minutes) | every bench ran at the four crossings and met every row, but the pump with ss transistors and low passives misses static_phase_span (see below) |
 | runs/band-hold.txt | `make band-hold` | eecf7a8 | 526 s | every point ran; no band chosen at one end of the temperature range holds lock at the other (see the note on the band hold across temperature) |
+
+The crossings of commit 8318733 were the first on the mended pump (commit 3f88a6c). bias, lockwin, pfdcp and quad met every row they hold at slow and cold, at fast and hot with low supply and at ff with high passives, and vwin and divider ran there with no row of their own on nominal devices. With ss transistors and low passives every bench ran and every row was met but static_phase_span of pfdcp, at 30.53 ps against at most 25. The pump's charge gain there (0.568 at its lowest) now meets pump_charge_gain, which it missed at 0.525 on commit eda518a. The note on the static phase error at the crossings gives the pump's figures and the cause. make exits 2 for the missed row, and the wall and CPU times are those of `/usr/bin/time` around the make run.
 
 Three samples give no useful sigma. They show that the target runs and reads its figures. At about 70 s of CPU a sample, the 100-sample run takes about two CPU-hours.
