@@ -48,4 +48,6 @@ As an estimate at 1.255 V, a 20 ps lead at 444 uA leaves about 23 mV on C2 (0.38
 
 ## Status
 
-Not mended. A fix would give the UP source cascode more headroom at the window's top and the UP switch more width in its nmos half at the bottom, at a current a third above the one the pump was sized for. That half was narrowed for the slow and cold crossing, and either change moves the currents and the charge gain at every corner, where ss_hot keeps only 1.7 ps to the span row, and would call for the pfdcp bench at the three corners, its mismatch runs and the loop and model benches, which read the pump's gain. The case stays in signoff/pending under corner_crossings with its figure.
+One probe tried the top end alone and was not kept. With the pmos cascode bias resistor (xrbp) shortened from 24.33 to 19.5 um, so that the source drains sit lower, the UP source cascode at 1.255 V and low resistors read vds 141 mV against a vdsat of 146 mV, and its change for the step fell from 755 to 503 uS. The error there fell from +20.07 to +18.36 ps and the span from 30.53 to 29.05 ps, while the low end stayed at -10.68 ps. ss_hot read a span of 23.48 ps (23.29 before) and ss_hot at -20 C 15.86 ps (18.43 before), with its worst error 30.49 ps. These were the outside runs above, on a copy of the cell file with that one resistor changed (3.5 min wall). The low end follows the nmos half of the UP switch and the DN sink's headroom, which this resistor does not move, so the span stays 4 ps over the row.
+
+The pump is not mended. A fix would give the UP source cascode more headroom at the window's top and the UP switch more width in its nmos half at the bottom, at a current a third above the one the pump was sized for. That half was narrowed for the slow and cold crossing, and either change moves the currents and the charge gain at every corner, where ss_hot keeps only 1.7 ps to the span row, and would call for the pfdcp bench at the three corners, its mismatch runs and the loop and model benches, which read the pump's gain. The case stays in signoff/pending under corner_crossings with its figure.
