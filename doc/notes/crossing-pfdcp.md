@@ -17,7 +17,7 @@ Before the pump was mended the same crossings missed more. On commit 39fcdd8 slo
 
 ## Cause
 
-The resistors set the miss, and the capacitors play almost no part. We ran the bench's search and its pump currents at ss_hot with the passives moved apart, outside signoff through mercer/sim.py (`mercer.bench.pfdcp`'s static_phase_error and pump_currents, MERCER_CORNER=ss_hot with MERCER_AT, MERCER_JOBS=2, commit 8318733, 4 min wall for the four runs).
+The resistors set the miss, and the capacitors play almost no part. We ran the bench's search and its pump currents at ss_hot with the passives moved apart, outside signoff through mercer/sim.py (`mercer.bench.pfdcp`'s static_phase_error and pump_currents, MERCER_CORNER=ss_hot with MERCER_AT, MERCER_JOBS=2, schematic cells of commit 8318733, 4 min wall for the four runs).
 
 | Passives | Signed error, 0.455 to 1.255 V | Span | DC UP current | UP less DN |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ The first row repeats, to the hundredth of a picosecond, the bench's figures at 
 
 Low resistors raise the pump current by a third, because the bias sets it against a res_high_po resistor so that its product with the filter resistor holds. The switches and cascodes are the same, so the window's ends lose headroom. The replica loop still trims the DC currents to within 1.32 uA of each other. Between the window's ends their difference moves by 1.33 uA, against 0.48 uA with high resistors, which is worth about 4 ps more of span at the rule of 5 ps a microampere. The rest comes from the pump's output conductance before that loop responds.
 
-We read that conductance on the bench's own pump deck with UP or DN held on at code 4: a 20 mV step of vctrl in 10 ps, and the current 0.3 ns later against the current before (probe deck outside the project, cells of commit 8318733). The replica loop brings every change under 80 uS by 58 ns.
+We read that conductance on the bench's own pump deck with UP or DN held on at code 4: a 20 mV step of vctrl in 10 ps, and the current 0.3 ns later against the current before (probe deck outside the project, schematic cells of commit 8318733). The replica loop brings every change under 80 uS by 58 ns.
 
 | Point | res high, cap high | res low, cap low |
 |---|---|---|
