@@ -7,8 +7,8 @@ xc11 c1 vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ quarter of C1 10 pF, 2.5 
 xc12 c1 vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ quarter of C1 10 pF, 2.5 pF each
 xc13 c1 vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ quarter of C1 10 pF, 2.5 pF each
 
-* ZERO RESISTOR, 15 KOHM PLUS 5 KOHM PER CODE STEP
-xrbase vctrl n1 vss sky130_fd_pr__res_high_po w=0.35 l=13.95 $ 15 kohm at code 0 less one closed switch, width of the pump reference resistors
+* ZERO RESISTOR, 17 KOHM PLUS 5 KOHM PER CODE STEP
+xrbase vctrl n1 vss sky130_fd_pr__res_high_po w=0.35 l=15.96 $ 17 kohm at code 0 less one closed switch, width of the pump reference resistors, so rsel 4 holds the bandwidth at the window's high end
 xrseg0 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=4.03 $ 5 kohm step, bit r0
 xrseg1 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ 10 kohm, bit r1
 xrseg2 n3 c1 vss sky130_fd_pr__res_high_po w=0.35 l=19.14 $ 20 kohm, bit r2

@@ -2,12 +2,12 @@
 
 * BIAS
 xmdiode ib ib dsource vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at 5 uA/um, gm/ID near 12.5 at L 0.5 (tables), long L for the mirror ratio
-xrdiode dsource vss vss sky130_fd_pr__res_high_po w=0.35 l=6.45 $ 7.4 kohm, 114 times xrtail so that the mirror keeps its ratio
+xrdiode dsource vss vss sky130_fd_pr__res_high_po w=0.35 l=6.45 $ 7.4 kohm, 128 times xrtail so that the mirror keeps its ratio
 cwdsource dsource vss 2f $ wire estimate
 xrfilter ib gate vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm, with cfilter a 2.9 MHz pole against bias noise
 xcfilter gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF filter capacitor
-xmtail tail gate tsource vss sky130_fd_pr__nfet_01v8 w=456 l=0.5 nf=114 ad=66.12 as=67.28 pd=489.06 ps=497.64 $ 114 fingers of the diode, 2.5 mA in oscillation, Vdsat 0.13 V under the 0.23 V or more left above xrtail
-xrtail tsource vss vss sky130_fd_pr__res_high_po w=5.73 l=1 m=2 mult=2 $ 65 ohm, gm R near 1.9 at gm/ID 12 (tables), so noise on the gate reaches the tail current 2.9 times weaker
+xmtail tail gate tsource vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=75.4 pd=549.12 ps=557.7 $ 128 fingers of the diode, 2.8 mA in oscillation for a swing that flattens the varactors' gain across the window, Vdsat 0.13 V under the 0.23 V or more left above xrtail
+xrtail tsource vss vss sky130_fd_pr__res_high_po w=6.44 l=1 m=2 mult=2 $ 58 ohm, gm R near 1.9 at gm/ID 12 (tables), so noise on the gate reaches the tail current 2.9 times weaker
 cwtsource tsource vss 10f $ wire estimate
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shorts the tail node at the second harmonic
 cwtail tail vss 15f $ wire estimate
@@ -22,7 +22,7 @@ cwta ta vss 15f $ wire estimate
 cwtb tb vss 15f $ wire estimate
 
 * FIXED CAPACITANCE
-xcfixed ta tb sky130_fd_pr__cap_mim_m3_1 w=14.72 l=14.72 $ 0.44 pF differential, places code 0 at 3.52 GHz at tt
+xcfixed ta tb sky130_fd_pr__cap_mim_m3_1 w=14.49 l=14.49 $ 0.43 pF differential, places code 0 at 3.52 GHz at tt with the 2.8 mA swing
 
 * TUNING ISOLATION
 * The varactors' nonlinear charge puts a 6.4 GHz current on their wells. It is shunted here by a

@@ -194,7 +194,7 @@ Loop codes
 ----------
 
 A LOOP write goes straight to the pump and the filter, so every pair of codes sets the loop's bandwidth and stability at once.
-The pump carries 75 uA x (icp + 1) and the filter resistor is 15 kohm + 5 kohm x rsel.
+The pump carries 75 uA x (icp + 1) and the filter resistor is 17 kohm + 5 kohm x rsel.
 The table below gives each pair's loop from the model on the parameters that the model bench characterised at each corner: the span of the sampled loop's bandwidth, its least phase margin and its greatest peaking over every lock point of the bands in use and the window's ends and middle.
 The model scales the UP and DN currents measured at icp 4 as (icp + 1) / 5 and keeps the charge gain measured there.
 
