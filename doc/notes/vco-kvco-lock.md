@@ -50,7 +50,7 @@ The attempt-2 figures come from `signoff sim signoff/mercer_quad.toml model --co
 
 The oscillator of attempt 2 was kept, and the zero resistor's fixed part went to 17 kohm (xrbase 15.96 um), 2 kohm over the first cut, so R at rsel 4 rises by about 6 %. `model.loop.figures` on the attempt-2 parameters at -20 C gave 1.913 MHz at the window's high end for 1 kohm more, with the peaking at ss_hot's lock points rising by about 0.11 dB.
 
-Every figure below comes from `signoff sim signoff/mercer_quad.toml BENCH --corner C --samples 0 -j 4` with MERCER_JOBS=4 on the cells of this attempt, schematic with the drawn cells' extraction. The vco bench does not hold the filter, so its ss_hot run is the one of attempt 2. The rows of the model bench span every lock point of the bands in use and the window's ends and middle.
+Every figure below comes from `signoff sim signoff/mercer_quad.toml BENCH --corner C --samples 0 -j 4` with MERCER_JOBS=4 on the cells of this attempt (those of commit a36c9c7), schematic with the drawn cells' extraction. The vco bench does not hold the filter, so its ss_hot run is the one of attempt 2. The rows of the model bench span every lock point of the bands in use and the window's ends and middle.
 
 | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -80,7 +80,7 @@ Every figure below comes from `signoff sim signoff/mercer_quad.toml BENCH --corn
 | vco, ss_hot (attempt 2) | 155 s | 538 s |
 | vco, ff_cold | 230 s | 873 s |
 
-At ss_hot the window's high end on band 11 reads Kvco 31.4 MHz/V (0.48 of the 65.1 MHz/V at mid-rail), R 41.94 kohm at the corner and 39.76 kohm at -20 C, and a charge gain of 0.634 at -20 C. The steepest lock point is band 4 at 0.745 V, at 71.2 MHz/V with 2.20 dB of peaking. The power row holds at tt alone, where the sum rose from 27.04 to 27.53 mW. The jitter rows hold at ss_hot alone, and the model bench computes the estimate at tt and ss_hot only, so `signoff sim` at ff_cold lists them as not measured.
+At ss_hot the window's high end on band 11 reads Kvco 31.4 MHz/V (0.48 of the 65.1 MHz/V at mid-rail), R 41.94 kohm at the corner and 39.76 kohm at -20 C, and a charge gain of 0.634 at -20 C. The steepest lock point is band 4 at 0.745 V, at 71.2 MHz/V with 2.20 dB of peaking. Because the filter changed, the pfdcp bench ran at ss_hot as well (142 s wall, 281 s CPU). It met every row, with a static phase error of 6.51 to 16.76 ps, a span of 23.27 ps (23.29 ps at 83a686c), a pump linearity of 1.109 to 1.147 and a charge gain of 0.674 to 0.918. The power row holds at tt alone, where the sum rose from 27.04 to 27.53 mW. The jitter rows hold at ss_hot alone, and the model bench computes the estimate at tt and ss_hot only, so `signoff sim` at ff_cold lists them as not measured.
 
 ## Decision
 
