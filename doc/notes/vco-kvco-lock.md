@@ -31,7 +31,7 @@ The varactors went from 45 to 43 fingers a side (43/0.5), and xcfixed from 14.72
 
 ## Attempt 2: a larger swing
 
-The vco tail went from 114 to 128 fingers of the diode (2.5 to 2.8 mA in oscillation), with xrtail widened to 6.44 um so that the mirror keeps its ratio (58 ohm), and xcfixed cut to 14.49 um a side for the varactors' larger mean capacitance. The differential amplitude rose by 6 to 7 % at ss_hot and by 5 % at ff_cold. The wider swing smears the C-V step further, so the gain fell by about 6 % in the window's middle, near its peak, but by only 2 % at the window's high end. The vco bench read the ends of the window at 0.52 to 1.06 of the mid-rail gain at ss_hot, where it read 0.46 to 1.03 on commit 41bf7a6 (see the note on the tuning gain at the window's ends). The extra 0.3 mA takes the core about 0.5 mW over its 4.5 mW line in the architecture's power budget, and it leaves the tail node near 0.47 V at ss_hot. At ff_cold with code 0 at the top of the window the tank reaches 1.90 V (1.88 V before) and the bank's open plates 1.67 V (1.64 V), on the 1.89 V supply (dev runs of the vco bench's deck with every plate saved, schematic).
+The vco tail went from 114 to 128 fingers of the diode (2.5 to 2.8 mA in oscillation), with xrtail widened to 6.44 um so that the mirror keeps its ratio (58 ohm), and xcfixed cut to 14.49 um a side for the varactors' larger mean capacitance. The differential amplitude rose by 6 to 7 % at ss_hot and by 5 % at ff_cold. The wider swing smears the C-V step further, so the gain fell by about 6 % in the window's middle, near its peak, but by only 2 % at the window's high end. The vco bench read the ends of the window at 0.52 to 1.06 of the mid-rail gain at ss_hot, where it read 0.46 to 1.03 on commit 41bf7a6 (see the note on the tuning gain at the window's ends). The extra 0.3 mA raises the core's power at tt from 4.06 to 4.55 mW (block powers of the model bench at 83a686c and in attempt 3), just over the 4.5 mW of the architecture's power budget, and it leaves the tail node near 0.47 V at ss_hot. At ff_cold with code 0 at the top of the window the tank reaches 1.90 V (1.88 V before) and the bank's open plates 1.67 V (1.64 V), on the 1.89 V supply (dev runs of the vco bench's deck with every plate saved, schematic).
 
 The zero resistor's fixed part went from 15 to 16 kohm (xrbase 14.96 um), which raises R at rsel 4 by about 3 %.
 
