@@ -18,7 +18,7 @@ A reading moved by up to 0.1 MHz between the two runs. The secants of single 25 
 
 ## Result
 
-The grid reads 0.2 to 0.9 % below the local slope, inside about 1 %, and never above it. Points at +-25 mV around each lock point would not measure the slope better, because a central difference over 50 mV takes the reading scatter of about 0.05 MHz as roughly 1.5 % of Kvco. The characterisation is left as it is. The miss of kvco_lock at ss_hot (75.05 MHz/V in the .ci/run of 83a686c) is a real slope of the curve, and the local slope there is slightly higher still.
+The grid reads 0.2 to 0.9 % below the local slope, inside about 1 %, and never above it. Points at +-25 mV around each lock point would not measure the slope better, because a central difference over 50 mV turns a reading scatter of about 0.05 MHz into about 2 % of Kvco. The characterisation is left as it is. The miss of kvco_lock at ss_hot (75.05 MHz/V in the .ci/run of 83a686c) is a real slope of the curve, and the local slope there is slightly higher still.
 
 ## Settled bank
 
