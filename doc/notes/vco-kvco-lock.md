@@ -80,7 +80,7 @@ Every figure below comes from `signoff sim signoff/mercer_quad.toml BENCH --corn
 | vco, ss_hot (attempt 2) | 155 s | 538 s |
 | vco, ff_cold | 230 s | 873 s |
 
-At ss_hot the window's high end on band 11 reads Kvco 31.4 MHz/V (0.48 of the 65.1 MHz/V at mid-rail), R 41.94 kohm at the corner and 39.76 kohm at -20 C, and a charge gain of 0.634 at -20 C. The steepest lock point is band 4 at 0.745 V, at 71.2 MHz/V with 2.20 dB of peaking. Because the filter changed, the pfdcp bench ran at ss_hot as well (142 s wall, 281 s CPU). It met every row, with a static phase error of 6.51 to 16.76 ps, a span of 23.27 ps (23.29 ps at 83a686c), a pump linearity of 1.109 to 1.147 and a charge gain of 0.674 to 0.918. The quad bench, whose converters see the larger swing through cml_div2, met its rows at all three corners without mismatch samples (quadrature 0.50, 0.50 and 0.48 deg, duty cycle 50.54 to 50.61, 49.85 to 49.92 and 51.24 to 51.36 %, quad_band 0.024, 0.002 and 0.011 steps at tt, ss_hot and ff_cold; 66 to 98 s wall and 86 to 124 s CPU each). The loop bench at ss_hot met every row (969 s wall, 1514 s CPU): model_agreement 11.20 % (10.25 % at 83a686c), tran_drift 0.32 ps a cycle, settle_filter_match 1.82 % and settle_model_agreement 1.15 %. At ff_cold it met every row too (1078 s wall, 1655 s CPU), with model_agreement at 15.22 % against 12.18 % at 83a686c, tran_drift 0.04 ps a cycle, settle_filter_match 7.63 % (8.33 %) and settle_model_agreement 2.33 %. The power row holds at tt alone, where the sum rose from 27.04 to 27.53 mW. The jitter rows hold at ss_hot alone, and the model bench computes the estimate at tt and ss_hot only, so `signoff sim` at ff_cold lists them as not measured.
+At ss_hot the window's high end on band 11 reads Kvco 31.4 MHz/V (0.48 of the 65.1 MHz/V at mid-rail), R 41.94 kohm at the corner and 39.76 kohm at -20 C, and a charge gain of 0.634 at -20 C. The steepest lock point is band 4 at 0.745 V, at 71.2 MHz/V with 2.20 dB of peaking. Because the filter changed, the pfdcp bench ran at ss_hot as well (142 s wall, 281 s CPU). It met every row, with a static phase error of 6.51 to 16.76 ps, a span of 23.27 ps (23.29 ps at 83a686c), a pump linearity of 1.109 to 1.147 and a charge gain of 0.674 to 0.918. The quad bench, whose converters see the larger swing through cml_div2, met its rows at all three corners without mismatch samples (quadrature 0.50, 0.50 and 0.48 deg, duty cycle 50.54 to 50.61, 49.85 to 49.92 and 51.24 to 51.36 %, quad_band 0.024, 0.002 and 0.011 steps at tt, ss_hot and ff_cold; 66 to 98 s wall and 86 to 124 s CPU each). The loop bench at ss_hot met every row (969 s wall, 1514 s CPU): model_agreement 11.20 % (10.25 % at 83a686c), tran_drift 0.32 ps a cycle, settle_filter_match 1.82 % and settle_model_agreement 1.15 %. At ff_cold it met every row too (1078 s wall, 1655 s CPU), with model_agreement at 15.22 % against 12.18 % at 83a686c, tran_drift 0.04 ps a cycle, settle_filter_match 7.63 % (8.33 %) and settle_model_agreement 2.33 %. At tt it met every row (1095 s wall, 1711 s CPU), with model_agreement at 9.47 % (9.93 %), tran_drift 0.04 ps a cycle, settle_filter_match 2.71 % and settle_model_agreement 2.52 %. The power row holds at tt alone, where the sum rose from 27.04 to 27.53 mW. The jitter rows hold at ss_hot alone, and the model bench computes the estimate at tt and ss_hot only, so `signoff sim` at ff_cold lists them as not measured.
 
 ## Decision
 
