@@ -61,3 +61,15 @@ We estimate the CI run from its own split and the shares measured above, because
 | in all | 244.5 | about 12 | |
 
 That leaves the whole run at about 232 CPU-minutes, and the flow and the C bring-up will add a few more, so the run is still over the 200 that a two-core machine can give. The one large cut found, the 6.2 ps step in the loop's transistor runs, would save about 17 more CPU-minutes over the three corners, but it moves model_agreement by more than a tenth of its margin.
+
+## The whole run, measured again
+
+The `.ci/run` of commit e865b44 on a clean clone (empty HOME, 8 cores, `/usr/bin/time -v`) exited 0 in 59 min 18 s and took 342 CPU-minutes (user 20,329 s, system 204 s). A loop bench at tt on four workers shared the machine for the first 16 minutes of that run, so both figures are somewhat high. The run holds parts that the 244.5 CPU-minute figure above did not have: the flow, the C bring-up, the failure cases in the model bench, the far-gain pulses of the loop bench and the settling deck loaded with the oscillator's tuning port.
+
+| Stage | Wall | CPU, where a bench's part timers give it |
+|---|---|---|
+| tests, tables, drawn cells, quadrature_divider | 3 min | not split |
+| mercer_quad spec group | 2745 s | loop 1770, 1706 and 1782 s (tt, ss_hot, ff_cold), model 1311, 1214 and 1227 s |
+| mercer_quad faults | 616 s | the power fault's model bench at tt 997 s |
+
+The times of the files in each run folder show the order in which signoff ran the benches, each with two workers (a third of the cores, the default of mercer/sim.py). The vco, pfdcp and quad benches with their forty mismatch samples ran first, from 20:28 to 20:50. The model and loop benches began only then and ran alone at the end, the model benches for 16 to 17 minutes and the loop benches for 23 to 24 minutes, so the machine was partly idle for the last eight minutes of the spec group. The wall time leaves under a minute to the 60 minutes on 8 cores, and the CPU time is 1.7 times the 200 CPU-minutes of a two-core machine.
