@@ -87,7 +87,7 @@ cwpgn pgn vss 2f $ wire estimate
 xmpr rps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=174 l=0.75 nf=6 ad=33.64 as=33.64 pd=234.3 ps=234.3 $ unit source, 75 uA at gm/ID 14, 29 um fingers as the main units
 xmprc rpd vbpc rps vdd sky130_fd_pr__pfet_01v8 w=78 l=0.25 nf=2 ad=22.62 as=22.62 pd=157.16 ps=157.16 $ unit cascode, 1.14 uA/um at 89 uA, the density of ss_hot at 66 uA on 58 um
 xmprs vrep vss rpd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ a fifth of the main switch, as code 4 carries five units
-xmprsn vrep vdd rpd vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ nmos half of the always-on gate, a fifth of the main one
+xmprsn vrep vdd rpd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nmos half of the always-on gate, a fifth of the main one
 xmnrs vrep vdd rnd vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ a fifth of the main switch, as code 4 carries five units
 xmnrsp vrep vss rnd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 $ pmos half of the always-on gate, a fifth of the main one
 xmnrc rnd ib rns vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode, 11 uA/um at 89 uA, the density of ss_hot at 66 uA on 6 um
@@ -163,9 +163,9 @@ cwnd nd vss 5f $ wire estimate
 * of vctrl several times over and took that charge out of the lead's. At 0.4 of that width it still holds the charge
 * gain in the window's middle under 0.95 of the DC current when hot, where the loop is sized for 0.70.
 xmpso vctrl upb pd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ UP to vctrl, sets pd by its own gate drive where vctrl is low, 36 um so its drop at the window's top leaves the cascodes their vds
-xmnso vctrl up pd vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ UP to vctrl at the low end, 0.6 of its former 12 um, as 0.4 left 222 mV across it at 0.455 V with low resistors
+xmnso vctrl up pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ UP to vctrl at the low end, 0.4 of its former 12 um, as 0.4 left 222 mV across it at 0.455 V with low resistors
 xmpsd vx up pd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches mpso
-xmnsd vx upb pd vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ matches mnso
+xmnsd vx upb pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ matches mnso
 xmnto vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ DN from vctrl, sets nd by its own gate drive where vctrl is high
 xmpto vctrl dnb nd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ DN from vctrl at the low end, 0.4 of its former 24 um so its vctrl-led current stays a small share
 xmntd vx dnb nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches mnto
