@@ -160,10 +160,10 @@ cwnd nd vss 5f $ wire estimate
 * One half of each switch has its source on the pump's own node (pmos for UP, nmos for DN), so where it saturates it
 * works as a cascode and its current does not follow vctrl. The other half has its source on vctrl. At full width, with
 * slow transistors when cold, it conducted alone near saturation at the window's ends, so pd or nd followed each step
-* of vctrl several times over and took that charge out of the lead's. At 0.4 of that width it still holds the charge
+* of vctrl several times over and took that charge out of the lead's. At 0.35 of that width it still holds the charge
 * gain in the window's middle under 0.95 of the DC current when hot, where the loop is sized for 0.70.
 xmpso vctrl upb pd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ UP to vctrl, sets pd by its own gate drive where vctrl is low, 36 um so its drop at the window's top leaves the cascodes their vds
-xmnso vctrl up pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ UP to vctrl at the low end, 0.4 of its former 12 um, as 0.4 left 222 mV across it at 0.455 V with low resistors
+xmnso vctrl up pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ UP to vctrl at the low end, 0.35 of its former 12 um, as 0.6 moved the low end's error away from zero with low resistors and 0.3 cost slow and cold its charge gain there
 xmpsd vx up pd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches mpso
 xmnsd vx upb pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ matches mnso
 xmnto vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ DN from vctrl, sets nd by its own gate drive where vctrl is high
