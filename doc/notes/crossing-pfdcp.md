@@ -64,7 +64,7 @@ With the pmos cascode bias resistor (xrbp) shortened from 24.33 to 19.5 um, whic
 
 The sizes were chosen on DC operating points of the bench's own pump deck with UP or DN held on at code 4 (a probe deck outside the project, about 20 s a corner, some fifty corner runs in under 2 min wall and about 9 CPU-minutes).
 
-| Devices | Main | Attempt 2 | Reason |
+| Devices | Commit e865b44 | Attempt 2 | Reason |
 |---|---|---|---|
 | UP source cascodes (xmpc0 to xmpc3, xmprc), reference cascode xmpprefc | 58 um a unit, 15.47 um | 78 um a unit, 20.8 um | 1.14 uA/um at 89 uA a unit, the density of ss_hot |
 | DN sink cascodes (xmnc0 to xmnc3, xmnrc), reference cascode xmnrefc | 6 um a unit, 1.6 um | 8 um a unit, 2.13 um | 11 uA/um at 89 uA a unit, the density of ss_hot |
@@ -86,9 +86,9 @@ With low resistors at 1.255 V the UP source cascode went from vds 107 mV against
 
 The seven runs took 7 min 55 s wall and 27.6 CPU-minutes. The window's top came in (+7.54 ps at 1.255 V with low resistors), but the low end moved out to -11.58 ps, so the span missed by 2.6 ps. Slow and cold read +49.85 ps at 0.655 V, 0.15 ps inside static_phase_error, which is the case of the note on the pump at the slow and cold crossing coming back with the wider nmos half. ss_hot kept only 0.12 ps to the span row.
 
-To see which change moved the low end, we ran the bench's own search (static_phase_error with the charge gain, one point a run) on copies of main's cell with the changes taken apart, with ss transistors and low passives (MERCER_CORNER=ss_hot, MERCER_AT=res=low,cap=low, MERCER_NETLIST, MERCER_JOBS=1, a script outside the project, 15 to 45 s a point, at most six at once). Main's cell read -10.45 ps at 0.455 V there, against -10.46 ps in the crossings record.
+To see which change moved the low end, we ran the bench's own search (static_phase_error with the charge gain, one point a run) on copies of the pump cell of commit e865b44 with the changes taken apart, with ss transistors and low passives (MERCER_CORNER=ss_hot, MERCER_AT=res=low,cap=low, MERCER_NETLIST, MERCER_JOBS=1, a script outside the project, 15 to 45 s a point, at most six at once). That cell read -10.45 ps at 0.455 V there, against -10.46 ps in the crossings record.
 
-| Changes on main's cell | Signed error, 0.455 to 1.255 V | Span |
+| Changes on the cell of commit e865b44 | Signed error, 0.455 to 1.255 V | Span |
 |---|---|---|
 | none | -10.45 ps at 0.455 V | |
 | cascodes | -4.52, +9.51, +18.85, +19.80, +21.87 ps | 26.39 ps |
@@ -117,8 +117,8 @@ Attempt 3 is attempt 2 with the UP switch's nmos half (xmnso, xmnsd and the repl
 | ss_hot | -2.86, +10.08, +18.20, +13.33, +1.06 ps | 21.06 ps | 0.653 to 0.927 | 1.117 | 128 s, 3.2 min |
 | ff_cold | +0.06, +9.35, +17.33, +17.01, +6.06 ps | 17.27 ps | 0.749 to 0.818 | 1.148 | 165 s, 4.2 min |
 
-The seven runs took 7 min 29 s wall and 26.9 CPU-minutes, and every pfdcp row on nominal devices is met at the four crossings and the three corners. Against main the span falls at every corner and crossing (at ff_cold at 1.71 V and 100 C only from 21.04 to 20.42 ps), the worst error at slow and cold falls from 33.4 to 26.0 ps, and the charge gain at slow and cold rises at 1.255 V from 0.621 to 0.702. The margins that shrink are the charge gain at ss_hot in the window's middle (0.927 against 0.920, under the 0.95 of the row) and at slow and cold at 0.455 V (0.580 against 0.668, over the 0.53). The reset width (165 to 273 ps) and the pfd and cp power (1.13 to 1.70 mW) are as on main.
+The seven runs took 7 min 29 s wall and 26.9 CPU-minutes, and every pfdcp row on nominal devices is met at the four crossings and the three corners. Against the same pump before the attempts (the crossings record and the note on the pump at the slow and cold crossing, commits 8318733 and 3f88a6c) the span falls at every corner and crossing (at ff_cold at 1.71 V and 100 C only from 21.04 to 20.42 ps), the worst error at slow and cold falls from 33.4 to 26.0 ps, and the charge gain at slow and cold rises at 1.255 V from 0.621 to 0.702. The margins that shrink are the charge gain at ss_hot in the window's middle (0.927 against 0.920, under the 0.95 of the row) and at slow and cold at 0.455 V (0.580 against 0.668, over the 0.53). The reset width (165 to 273 ps) and the pfd and cp power (1.13 to 1.70 mW) are as before.
 
 ## Status
 
-Attempt 3 meets every pfdcp row at every crossing and corner, and adopting it is the next step. It is not adopted yet, and cells/cp.sp stays at main's design, because the loop and model benches read the pump's gain and were not run on any attempt. Still to run on attempt 3's cell are the loop and model benches at tt, ss_hot and ff_cold, the pfdcp bench's mismatch samples (static_phase_error_mismatch at tt and static_phase_error_mismatch_slow at ss_hot), and make crossings. Its charge gain at slow and cold and 1.255 V (0.702) is above the 0.68 that the note on the pump at the slow and cold crossing gives for crossed_bandwidth, but the model bench has not read it. The case stays in signoff/pending under corner_crossings with attempt 3's figure.
+Attempt 3 meets every pfdcp row at every crossing and corner, and adopting it is the next step. It is not adopted yet, and the pump cell stays at its design of commit e865b44, because the loop and model benches read the pump's gain and were not run on any attempt. Still to run on attempt 3's cell are the loop and model benches at tt, ss_hot and ff_cold, the pfdcp bench's mismatch samples (static_phase_error_mismatch at tt and static_phase_error_mismatch_slow at ss_hot), and make crossings. Its charge gain at slow and cold and 1.255 V (0.702) is above the 0.68 that the note on the pump at the slow and cold crossing gives for crossed_bandwidth, but the model bench has not read it. The case stays in signoff/pending under corner_crossings with attempt 3's figure.
