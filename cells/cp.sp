@@ -2,15 +2,15 @@
 
 * NMOS REFERENCE AND CASCODE BIAS
 xrbn ib ngate vss sky130_fd_pr__res_high_po w=0.69 l=29.26 $ ib R sets the sink drains near 0.22 V, low-voltage cascode
-xmnrefc ngate ib nrefs vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cascode at the unit density
+xmnrefc ngate ib nrefs vss sky130_fd_pr__nfet_01v8 w=2.13 l=0.25 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ cascode at the unit density
 xmnref nrefs ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 uA at the unit sink density, gm/ID 13, L 1.5 as the sinks
 cwngate ngate vss 4f $ wire estimate
 cwnrefs nrefs vss 1f $ wire estimate
 
 * PMOS REFERENCE AND CASCODE BIAS
 xmnpb vbpc ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 uA copy of ib
-xrbp pref vbpc vss sky130_fd_pr__res_high_po w=0.69 l=24.33 $ IR sets the source drains near vdd - 0.25 V
-xmpprefc pref vbpc prefs vdd sky130_fd_pr__pfet_01v8 w=15.47 l=0.25 ad=4.4863 as=4.4863 pd=31.52 ps=31.52 $ cascode at the unit density
+xrbp pref vbpc vss sky130_fd_pr__res_high_po w=0.69 l=17 $ IR sets the source drains near vdd - 0.19 V, so the cascodes keep their vds at the window's top with low resistors
+xmpprefc pref vbpc prefs vdd sky130_fd_pr__pfet_01v8 w=20.8 l=0.25 ad=6.032 as=6.032 pd=42.18 ps=42.18 $ cascode at the unit density
 xmppref prefs pref vdd vdd sky130_fd_pr__pfet_01v8 w=15.47 l=0.25 ad=4.4863 as=4.4863 pd=31.52 ps=31.52 $ 20 uA at the unit source density
 cwvbpc vbpc vss 3f $ wire estimate
 cwpref pref vss 3f $ wire estimate
@@ -85,12 +85,12 @@ cwpgn pgn vss 2f $ wire estimate
 
 * REPLICA BRANCH, ONE UNIT
 xmpr rps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=174 l=0.75 nf=6 ad=33.64 as=33.64 pd=234.3 ps=234.3 $ unit source, 75 uA at gm/ID 14, 29 um fingers as the main units
-xmprc rpd vbpc rps vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ unit cascode, gm/ID 14
-xmprs vrep vss rpd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ a fifth of the main switch, as code 4 carries five units
-xmprsn vrep vdd rpd vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ nmos half of the always-on gate, a fifth of the main one
+xmprc rpd vbpc rps vdd sky130_fd_pr__pfet_01v8 w=78 l=0.25 nf=2 ad=22.62 as=22.62 pd=157.16 ps=157.16 $ unit cascode, 1.14 uA/um at 89 uA, the density of ss_hot at 66 uA on 58 um
+xmprs vrep vss rpd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ a fifth of the main switch, as code 4 carries five units
+xmprsn vrep vdd rpd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nmos half of the always-on gate, a fifth of the main one
 xmnrs vrep vdd rnd vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ a fifth of the main switch, as code 4 carries five units
 xmnrsp vrep vss rnd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 $ pmos half of the always-on gate, a fifth of the main one
-xmnrc rnd ib rns vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit cascode, gm/ID 12
+xmnrc rnd ib rns vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode, 11 uA/um at 89 uA, the density of ss_hot at 66 uA on 6 um
 xmnr rns ngate vss vss sky130_fd_pr__nfet_01v8 w=45.6 l=1.5 nf=12 ad=7.714 as=7.714 pd=57.26 ps=57.26 $ unit sink, 75 uA at gm/ID 13, 3.8 um fingers as the main units
 cwrps rps vss 1f $ wire estimate
 cwrpd rpd vss 1f $ wire estimate
@@ -112,8 +112,8 @@ cwi2b i2b vss 1f $ wire estimate
 * Each unit must match the replica unit to a fraction of a percent. A microampere of UP and DN difference moves the
 * static phase error by about 5 ps, a third over the pulse and the rest through the vx offset that it causes.
 xmps0 ps0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=174 l=0.75 nf=6 ad=33.64 as=33.64 pd=234.3 ps=234.3 $ 1 unit source, 75 uA at gm/ID 14 (pfet L 0.5 and 1 rows), 130 um2 so UP matches the replica within 0.7 % sigma
-xmpc0 pd vbpc ps0 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit cascode, gm/ID 14
-xmnc0 nd ib ns0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit cascode, gm/ID 12
+xmpc0 pd vbpc ps0 vdd sky130_fd_pr__pfet_01v8 w=78 l=0.25 nf=2 ad=22.62 as=22.62 pd=157.16 ps=157.16 $ 1 unit cascode, as mprc
+xmnc0 nd ib ns0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit cascode, as mnrc
 xmns0 ns0 ngate vss vss sky130_fd_pr__nfet_01v8 w=45.6 l=1.5 nf=12 ad=7.714 as=7.714 pd=57.26 ps=57.26 $ 1 unit sink, 75 uA at gm/ID 13 (nfet L 1 and 2 rows), 68 um2 so DN matches the replica within 0.5 % sigma
 cwps0 ps0 vss 2f $ wire estimate
 cwns0 ns0 vss 2f $ wire estimate
@@ -124,8 +124,8 @@ xmpgo1 gp1 i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 cwgn1 gn1 vss 2f $ wire estimate
 cwgp1 gp1 vss 2f $ wire estimate
 xmps1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=174 l=0.75 nf=6 ad=33.64 as=33.64 pd=234.3 ps=234.3 $ 1 unit source, as mps0
-xmpc1 pd vbpc ps1 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16 $ 1 unit cascode, gm/ID 14
-xmnc1 nd ib ns1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit cascode, gm/ID 12
+xmpc1 pd vbpc ps1 vdd sky130_fd_pr__pfet_01v8 w=78 l=0.25 nf=2 ad=22.62 as=22.62 pd=157.16 ps=157.16 $ 1 unit cascode, as mprc
+xmnc1 nd ib ns1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit cascode, as mnrc
 xmns1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=45.6 l=1.5 nf=12 ad=7.714 as=7.714 pd=57.26 ps=57.26 $ 1 unit sink, as mns0
 cwps1 ps1 vss 2f $ wire estimate
 cwns1 ns1 vss 2f $ wire estimate
@@ -136,8 +136,8 @@ xmpgo2 gp2 i1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 cwgn2 gn2 vss 2f $ wire estimate
 cwgp2 gp2 vss 2f $ wire estimate
 xmps2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=348 l=0.75 nf=12 ad=58.87 as=58.87 pd=410.1 ps=410.1 $ 2 unit source, as mps0
-xmpc2 pd vbpc ps2 vdd sky130_fd_pr__pfet_01v8 w=116 l=0.25 nf=4 ad=25.23 as=25.23 pd=175.74 ps=175.74 $ 2 unit cascode, gm/ID 14
-xmnc2 nd ib ns2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 2 unit cascode, gm/ID 12
+xmpc2 pd vbpc ps2 vdd sky130_fd_pr__pfet_01v8 w=156 l=0.25 nf=4 ad=33.93 as=33.93 pd=235.74 ps=235.74 $ 2 unit cascode, as mprc
+xmnc2 nd ib ns2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 2 unit cascode, as mnrc
 xmns2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=91.2 l=1.5 nf=24 ad=14.33 as=14.33 pd=106.3 ps=106.3 $ 2 unit sink, as mns0
 cwps2 ps2 vss 2f $ wire estimate
 cwns2 ns2 vss 2f $ wire estimate
@@ -148,8 +148,8 @@ xmpgo3 gp3 i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 cwgn3 gn3 vss 2f $ wire estimate
 cwgp3 gp3 vss 2f $ wire estimate
 xmps3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=696 l=0.75 nf=24 ad=109.3 as=109.3 pd=761.5 ps=761.5 $ 4 unit source, as mps0
-xmpc3 pd vbpc ps3 vdd sky130_fd_pr__pfet_01v8 w=232 l=0.25 nf=8 ad=42.05 as=42.05 pd=292.9 ps=292.9 $ 4 unit cascode, gm/ID 14
-xmnc3 nd ib ns3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ 4 unit cascode, gm/ID 12
+xmpc3 pd vbpc ps3 vdd sky130_fd_pr__pfet_01v8 w=312 l=0.25 nf=8 ad=56.55 as=56.55 pd=392.9 ps=392.9 $ 4 unit cascode, as mprc
+xmnc3 nd ib ns3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 4 unit cascode, as mnrc
 xmns3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=182.4 l=1.5 nf=48 ad=27.55 as=27.55 pd=204.5 ps=204.5 $ 4 unit sink, as mns0
 cwps3 ps3 vss 2f $ wire estimate
 cwns3 ns3 vss 2f $ wire estimate
@@ -160,12 +160,12 @@ cwnd nd vss 5f $ wire estimate
 * One half of each switch has its source on the pump's own node (pmos for UP, nmos for DN), so where it saturates it
 * works as a cascode and its current does not follow vctrl. The other half has its source on vctrl. At full width, with
 * slow transistors when cold, it conducted alone near saturation at the window's ends, so pd or nd followed each step
-* of vctrl several times over and took that charge out of the lead's. At 0.4 of that width it still holds the charge
+* of vctrl several times over and took that charge out of the lead's. At 0.35 of that width it still holds the charge
 * gain in the window's middle under 0.95 of the DC current when hot, where the loop is sized for 0.70.
-xmpso vctrl upb pd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ UP to vctrl, sets pd by its own gate drive where vctrl is low
-xmnso vctrl up pd vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ UP to vctrl at the high end, 0.4 of its former 12 um so its vctrl-led current stays a small share
-xmpsd vx up pd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches mpso
-xmnsd vx upb pd vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ matches mnso
+xmpso vctrl upb pd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ UP to vctrl, sets pd by its own gate drive where vctrl is low, 36 um so its drop at the window's top leaves the cascodes their vds
+xmnso vctrl up pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ UP to vctrl at the low end, 0.35 of its former 12 um, as 0.6 moved the low end's error away from zero with low resistors and 0.3 cost slow and cold its charge gain there
+xmpsd vx up pd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches mpso
+xmnsd vx upb pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ matches mnso
 xmnto vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ DN from vctrl, sets nd by its own gate drive where vctrl is high
 xmpto vctrl dnb nd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ DN from vctrl at the low end, 0.4 of its former 24 um so its vctrl-led current stays a small share
 xmntd vx dnb nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches mnto
