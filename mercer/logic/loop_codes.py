@@ -21,7 +21,7 @@ BEGIN, END = "loop-code table, generated", "end of generated loop-code table"
 
 # Pairs that meet the loop_bandwidth and peaking rows at every loop point of every corner, from the
 # loop-code cases in tests/cases. A test holds this set to the table that the cases give.
-SUPPORTED = frozenset({(4, 4), (5, 2), (5, 3), (6, 2), (7, 1)})
+SUPPORTED = frozenset({(3, 5), (4, 3), (4, 4), (5, 2), (5, 3), (6, 2)})
 
 POINT_LINE = re.compile(r"^# band (\d+) at ([-+0-9.eE]+) V \((lock ([0-9.]+) MHz|window (?:low|middle|high))\): ")
 

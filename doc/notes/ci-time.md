@@ -73,3 +73,5 @@ The `.ci/run` of commit e865b44 on a clean clone (empty HOME, 8 cores, `/usr/bin
 | mercer_quad faults | 616 s | the power fault's model bench at tt 997 s |
 
 The times of the files in each run folder show the order in which signoff ran the benches, each with two workers (a third of the cores, the default of mercer/sim.py). The vco, pfdcp and quad benches with their forty mismatch samples ran first, from 20:28 to 20:50. The model and loop benches began only then and ran alone at the end, the model benches for 16 to 17 minutes and the loop benches for 23 to 24 minutes, so the machine was partly idle for the last eight minutes of the spec group. The wall time leaves under a minute to the 60 minutes on 8 cores, and the CPU time is 1.7 times the 200 CPU-minutes of a two-core machine.
+
+The `.ci/run` of commit 6890423 (the pump of the crossing note's third attempt) ran on a clean clone with nothing else on the machine. It exited 0 in 55 min 28 s (spec group 2351 s, faults 766 s) and took 317 CPU-minutes (user 18,835 s, system 198 s).

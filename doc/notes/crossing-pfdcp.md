@@ -121,16 +121,4 @@ The seven runs took 7 min 29 s wall and 26.9 CPU-minutes, and every pfdcp row on
 
 ## Status
 
-Attempt 3 meets every pfdcp row at every crossing and corner, and adopting it is the next step. It is not adopted yet, and the pump cell stays at its design of commit e865b44, because the loop and model benches read the pump's gain and were not run on any attempt. Still to run on attempt 3's cell are the loop and model benches at tt, ss_hot and ff_cold, the pfdcp bench's mismatch samples (static_phase_error_mismatch at tt and static_phase_error_mismatch_slow at ss_hot), and make crossings. Its charge gain at slow and cold and 1.255 V (0.702) is above the 0.68 that the note on the pump at the slow and cold crossing gives for crossed_bandwidth. The model bench at ss_hot alone has run on attempt 3's cell (`signoff sim signoff/mercer_quad.toml model --corner ss_hot --samples 0 -j 8`, MERCER_JOBS=8, commit 4ace029, schematic with the drawn cells' extraction, 406 s wall, 975 CPU-seconds). It met every row it holds there, crossed_bandwidth included:
-
-| Row at ss_hot | Pump of e865b44 (.ci/run) | Attempt 3 |
-|---|---|---|
-| crossed_bandwidth (MHz) | 1.924 (missed) | 2.109 |
-| crossed_peaking (dB) | at most 2.14 | at most 2.16 |
-| loop_bandwidth (MHz) | 2.22 to 5.06 | 2.40 to 5.05 |
-| peaking (dB) | at most 2.21 | at most 2.21 |
-| kvco_lock (MHz/V) | at most 71.9 | at most 72.0 |
-| jitter estimate (ps) | 0.69 | 0.67 |
-| lock_time (us) | at most 43.9 | at most 43.9 |
-
-The model bench at tt and ff_cold and the rest listed above have not run on it. The case stays in signoff/pending under corner_crossings with attempt 3's figure.
+Attempt 3 is the pump's design from commit 6890423. The .ci/run of that commit on a clean clone (55 min 28 s wall on 8 cores, 317 CPU-minutes) met every row of the specification at every corner, crossed_bandwidth included at 2.132 MHz at ss_hot (3.31 to 5.44 MHz at tt and 3.91 to 5.61 MHz at ff_cold), with static_phase_span 14.92, 21.06 and 17.27 ps at tt, ss_hot and ff_cold. The model bench at ss_hot on attempt 3's cell, before it was adopted, read crossed_bandwidth 2.109 MHz (signoff sim, MERCER_JOBS=8, commit 4ace029, 406 s wall, 975 CPU-seconds). make crossings has not been run on this pump, so corner_crossings stays in signoff/pending with the pfdcp figures of the crossings above.
