@@ -61,4 +61,4 @@ The crossed bandwidth follows the gain there closely (1.04 MHz at 0.326, 1.90 MH
 
 Mended for the pump's own rows at the three corners and at the crossing. crossed_peaking is met and left signoff/pending. crossed_bandwidth stays there at 1.90 MHz, its best figure with every pump row met. The model bench at tt and ff_cold and the loop bench have not been run on the mended pump. `make crossings` on commit 8318733 repeated the crossing's figures above, and the pump there still misses static_phase_span with ss transistors and low passives, as the note on the static phase error at the crossings describes.
 
-The pump of the third attempt in the note on the static phase error at the crossings (commit 6890423) raises the charge gain at slow and cold and 1.255 V from 0.621 to 0.702, and crossed_bandwidth at ss_hot reads 2.132 MHz in the .ci/run of that commit, so the row is met and has left signoff/pending.
+The pump of the third attempt in the note on the static phase error at the crossings (commit 6890423) raises the charge gain at slow and cold and 1.255 V from 0.621 to 0.702 (pfdcp bench through signoff sim at ss_hot and -20 C, schematic, on the cell of commit a171aeb), and crossed_bandwidth at ss_hot reads 2.132 MHz in the .ci/run of that commit, so the row is met and has left signoff/pending.
