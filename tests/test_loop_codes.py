@@ -171,6 +171,16 @@ def test_points_come_from_the_bench_log_at_its_own_temperature():
         loop_codes.points_from_log(text.replace("(lock", "(locked"), 100e6)
 
 
+def test_window_points_of_every_band_take_their_own_reference():
+    text = ("# band 19 at 1.3000 V (window high 97.5 MHz): charge gain 0.700, Icp 260.0 uA\n"
+            "# band 11 at 0.5000 V (window low 102.5 MHz): charge gain 0.700, Icp 260.0 uA\n"
+            "# band 14 at 0.9000 V (lock 100 MHz): charge gain 0.700, Icp 260.0 uA\n")
+    points = loop_codes.points_from_log(text, 100e6)
+    assert [(point.name, point.band, point.reference_hz, point.lock) for point in points] == [
+        ("window high 97.5 MHz", 19, 97.5e6, False), ("window low 102.5 MHz", 11, 102.5e6, False),
+        ("lock 100 MHz", 14, 100e6, True)]
+
+
 def test_a_missing_or_garbled_source_fails(tmp_path):
     with pytest.raises(loop_codes.LoopCodeError):
         loop_codes.read_case(tmp_path / "absent.json")

@@ -91,11 +91,42 @@ def test_a_lock_point_on_a_band_read_at_one_point_raises():
         bench.loop_points(searched, {97.5e6: [], 100e6: [HOME], 102.5e6: []})
 
 
-def test_window_points_span_the_window_on_one_band():
-    points = bench.window_points(CASE, HOME)
-    assert [point.vctrl for point in points] == pytest.approx([0.5, 0.9, 1.3])
-    assert {point.band for point in points} == {HOME} and not any(point.lock for point in points)
-    assert {point.reference_hz for point in points} == {100e6}
+def test_window_points_span_the_window_on_every_band_in_use():
+    in_use = {97.5e6: [33, 34], 100e6: [HOME], 102.5e6: [20]}
+    points = bench.window_points(CASE, in_use)
+    assert len(points) == 3 * 4 and not any(point.lock for point in points)
+    for reference, bands in in_use.items():
+        for band in bands:
+            mine = [point for point in points if point.band == band and point.reference_hz == reference]
+            assert [point.vctrl for point in mine] == pytest.approx([0.5, 0.9, 1.3])
+            assert [point.name for point in mine] == [f"window {end} {reference / 1e6:g} MHz"
+                                                      for end in ("low", "middle", "high")]
+
+
+def _flat_top(parameters, band, above=1.0, slope=0.3):
+    """The parameters with one band's curve flattened above a tuning voltage to slope of its own gain."""
+    vctrls, hzs = list(parameters.band_vctrl), list(parameters.band_hz)
+    index = parameters.band_codes.index(band)
+    vctrl, hz = list(vctrls[index]), list(hzs[index])
+    knee = float(parameters.frequency(band, above))
+    gain = float(parameters.kvco(band, above))
+    hzs[index] = [value if voltage <= above else knee + slope * gain * (voltage - above)
+                  for voltage, value in zip(vctrl, hz)]
+    return dataclasses.replace(parameters, band_hz=hzs)
+
+
+@pytest.mark.parametrize("order", [(33, HOME), (HOME, 33)])
+def test_worst_window_end_is_found_on_a_band_other_than_the_one_chosen_at_100_mhz(order):
+    flat = _flat_top(CASE, 33)
+    in_use = {97.5e6: [33], 100e6: [HOME], 102.5e6: []}
+    points = bench.window_points(flat, {97.5e6: [order[0]], 100e6: [order[1]], 102.5e6: []})
+    found = [(point, bench.loop_figures(flat, point)) for point in points]
+    worst_point, worst = min(found, key=lambda item: item[1]["bandwidth_hz"])
+    assert worst_point.band == 33 and worst_point.vctrl == pytest.approx(1.3)
+    chosen_only = [figures["bandwidth_hz"] for point, figures in found if point.band == HOME]
+    assert worst["bandwidth_hz"] < 0.8 * min(chosen_only)
+    gains = bench.window_gains(flat, bench.window_points(flat, in_use))
+    assert gains[33][2] < 0.5 * gains[33][0] and gains[HOME][2] > 0.5 * gains[HOME][0]
 
 
 def test_crossed_parameters_take_the_filter_and_gain_of_the_other_temperature():
@@ -166,9 +197,10 @@ def test_bench_prints_every_row_figure(monkeypatch, tmp_path, capsys):
     stand_in = _Run()
     assert _main(monkeypatch, tmp_path, stand_in) == 0
     found = _figures(capsys.readouterr().out)
-    assert len(found["bandwidth_mhz"]) == len(found["peaking_db"]) == 4 + 3
+    assert len(found["bandwidth_mhz"]) == len(found["peaking_db"]) == 4 + 3 * 4
     assert len(found["kvco_lock_mhz_v"]) == 4 and min(found["kvco_lock_mhz_v"]) > 40
-    assert len(found["crossed_bandwidth_mhz"]) == len(found["crossed_peaking_db"]) == 2 * 7
+    assert len(found["kvco_window_low_mhz_v"]) == len(found["kvco_window_high_mhz_v"]) == 4
+    assert len(found["crossed_bandwidth_mhz"]) == len(found["crossed_peaking_db"]) == 2 * 16
     assert found["lock_time_us"] == pytest.approx([39.75, 40.0, 40.25])
     assert found["spur_dbc"] == [-81.5]
     assert found["power_mw"] == pytest.approx([17.0])
@@ -197,7 +229,7 @@ def test_bench_names_its_commit(monkeypatch, tmp_path, capsys):
 def test_crossed_figures_follow_the_crossed_gain(monkeypatch, tmp_path, capsys):
     assert _main(monkeypatch, tmp_path, _Run()) == 0
     found = _figures(capsys.readouterr().out)
-    cold, hot = found["crossed_bandwidth_mhz"][:7], found["crossed_bandwidth_mhz"][7:]
+    cold, hot = found["crossed_bandwidth_mhz"][:16], found["crossed_bandwidth_mhz"][16:]
     assert all(first > second for first, second in zip(cold, hot))
     assert all(low < middle for low, middle in zip(hot, found["bandwidth_mhz"]))
 

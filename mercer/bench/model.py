@@ -38,11 +38,24 @@ def loop_points(parameters, in_use, references=REFERENCES):
     return points
 
 
-def window_points(parameters, band, window=WINDOW):
-    """The window's ends and middle on one band, at the nominal reference."""
+def window_points(parameters, in_use, references=REFERENCES, window=WINDOW):
+    """The window's low end, middle and high end of every band in use ({reference: [band, ...]}) at its reference.
+
+    vctrl can sit anywhere in the window on any band in use before relock after drift, so each is an operating point.
+    """
     middle = parameters.vdd / 2
-    return [Point(name, band, vctrl, parameters.reference_hz, False)
-            for name, vctrl in (("window low", middle - window), ("window middle", middle), ("window high", middle + window))]
+    ends = (("low", middle - window), ("middle", middle), ("high", middle + window))
+    return [Point(f"window {name} {reference / 1e6:g} MHz", band, vctrl, reference, False)
+            for reference in references for band in in_use[reference] for name, vctrl in ends]
+
+
+def window_gains(parameters, points):
+    """{band: [Kvco (Hz/V) at each window point of that band]}, in the order of the points, each band once."""
+    gains = {}
+    for point in points:
+        if not point.lock:
+            gains.setdefault(point.band, {})[round(point.vctrl, 6)] = float(parameters.kvco(point.band, point.vctrl))
+    return {band: [found[vctrl] for vctrl in sorted(found)] for band, found in gains.items()}
 
 
 def loop_figures(parameters, point, icp=ICP_CODE, rsel=RSEL_CODE):
@@ -123,8 +136,12 @@ def main():
         parameters_json = place / "character" / "parameters.json"
 
         # Loop figures at every lock point and across the window
-        band = figures["chosen"][parameters.reference_hz]
-        points = loop_points(parameters, figures["in_use"]) + window_points(parameters, band)
+        points = loop_points(parameters, figures["in_use"]) + window_points(parameters, figures["in_use"])
+        for band, gains in sorted(window_gains(parameters, points).items()):
+            print(f"# Kvco of band {band} at the window's low end, middle and high end: "
+                  f"{', '.join(f'{gain / 1e6:.1f}' for gain in gains)} MHz/V, high end x{gains[-1] / gains[0]:.2f} of low end")
+            sim.emit("kvco_window_low_mhz_v", gains[0] / 1e6)
+            sim.emit("kvco_window_high_mhz_v", gains[-1] / 1e6)
         for point in points:
             found = loop_figures(parameters, point)
             print(f"# {describe(point, found)}")

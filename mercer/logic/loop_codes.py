@@ -23,7 +23,7 @@ BEGIN, END = "loop-code table, generated", "end of generated loop-code table"
 # loop-code cases in tests/cases. A test holds this set to the table that the cases give.
 SUPPORTED = frozenset({(3, 5), (4, 3), (4, 4), (5, 2), (5, 3), (6, 2)})
 
-POINT_LINE = re.compile(r"^# band (\d+) at ([-+0-9.eE]+) V \((lock ([0-9.]+) MHz|window (?:low|middle|high))\): ")
+POINT_LINE = re.compile(r"^# band (\d+) at ([-+0-9.eE]+) V \((lock ([0-9.]+) MHz|window (?:low|middle|high)(?: ([0-9.]+) MHz)?)\): ")
 
 
 class LoopCodeError(ValueError):
@@ -41,8 +41,8 @@ def points_from_log(text, reference_hz):
         found = POINT_LINE.match(line)
         if not found:
             continue
-        band, vctrl, name, lock = found.groups()
-        reference = float(lock) * 1e6 if lock else reference_hz
+        band, vctrl, name, lock, window = found.groups()
+        reference = float(lock or window) * 1e6 if lock or window else reference_hz
         points.append(Point(name, int(band), float(vctrl), reference, lock is not None))
     if not any(point.lock for point in points) or not any(not point.lock for point in points):
         raise LoopCodeError("the model bench's log names no lock point or no window point")
