@@ -25,6 +25,8 @@ We held the loop figures of these three runs against the 5 % margin that the loo
 1. Loop constants alone. No icp and rsel pair, and no scale of R (x0.9 to x1.1), of the pump current (x0.9 to x1.2) or of C2 (down to 0.3 pF less) meets the margin at all three corners. The union of the corners spans x2.9 in bandwidth (1.97 MHz at ss_hot's window top, crossed, to 5.68 MHz at ff_cold's upper middle with the filter and gain of 100 C), where the margin leaves x2.71. The best setting for the rows alone, R x1.025 with 0.1 pF less C2, reads 2.011 to 5.922 MHz and 2.09 dB, which leaves half a percent at ss_hot.
 2. An icp step of one code above a vctrl threshold fixed against vdd/2. The only setting that meets the margin is icp 3, rsel 5 with the step above vdd/2 + 0.32 V (2.186 to 5.660 MHz, 2.33 dB). At +0.30 V ff_cold reads 5.745 MHz, and at +0.35 V ss_hot reads 1.98 MHz. ss_hot needs the step below about 1.19 V, where its Kvco has already fallen, and ff_cold must not step below about 1.25 V, where its Kvco still peaks. That leaves a window of about 15 mV for a comparator whose ladder threshold alone moves 20 mV with the supply, so this was not built.
 
+3. The same step at a threshold that follows the tank's running common mode (1.132, 1.072 and 1.199 V at tt, ss_hot and ff_cold, averaged over the last 2 ns of the vco bench's deck at each curve point). Kvco peaks about 0.23 V below the common mode at tt, 0.42 V at ss_hot and 0.18 V at ff_cold, so the common mode follows part of the varactor's own shift with temperature. icp 3, rsel 5 with the step above the common mode plus 0.06 to 0.10 V meets the margin at every corner (2.186 to 5.660 MHz and 2.33 dB at plus 0.06 V, 2.186 to 5.441 MHz at plus 0.10 V). That 40 mV window would need a common-mode sense on the tank, a third comparator, a debounced step in pll_ctrl and the charge gain measured at both codes, and was not built in this change.
+
 ## Decision
 
-The cells are unchanged. The margin needs a loop gain that follows the varactor's own step, for example a threshold or a pump current that tracks the tank's common mode, or varactors whose step is centred in the window at every corner. The margin row and the part that would meet it stand in signoff/pending as loop_margin, and crossed_bandwidth stands there with its figure.
+The cells are unchanged. The project rows loop_bandwidth_margin, peaking_margin, crossed_bandwidth_margin and crossed_peaking_margin hold the 5 % margin at every loop point. At icp 4 and rsel 4 only the crossed bandwidth misses it, at ss_hot's window top, and crossed_bandwidth and crossed_bandwidth_margin stand in signoff/pending with that figure. The step of study 3, or varactors whose step is centred in the window at every corner, is the part still to be built.
