@@ -310,9 +310,9 @@ def section_loop(models):
     lines = [f"The loop runs at the reset codes of LOOP, icp {loop_codes.ICP_CODE} ({75 * (loop_codes.ICP_CODE + 1)} uA DC) "
              f"and rsel {loop_codes.RSEL_CODE}.",
              "The bandwidth and peaking come from the loop sampled at the reference rate, and the phase margin from "
-             "its open-loop gain at crossover. At each lock point of every band in use, at the three references, and "
-             "at the window's ends and middle on the 100 MHz band, the model takes the pump's charge gain near lock "
-             "and Kvco (the band curve's slope) measured at that vctrl.", ""]
+             "its open-loop gain at crossover. At each lock point of every band in use at the three references, and at "
+             "the window's low end, middle and high end of every one of those bands, the model takes the pump's charge "
+             "gain near lock and Kvco (the band curve's slope) measured at that vctrl.", ""]
     for name in CORNERS:
         model = models[name]
         lines += [f"{name} ({source(model)}, with parameters from the block benches at {name}):", ""]
