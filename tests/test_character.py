@@ -408,34 +408,34 @@ class _Session:
 def test_charge_gain_integrates_the_pump_charge(monkeypatch, tmp_path):
     session = _Session(220e-6)
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
-    gain, shift = character.charge_gain(11e-12, 0.9, tmp_path)
+    gain, shift = character.charge_gain(11e-12, 0.9, tmp_path, 4)
     assert gain == pytest.approx(220e-6, rel=1e-6) and shift == pytest.approx(0, abs=1e-15) and session.closed
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(110e-6))
-    assert character.charge_gain(11e-12, 0.9, tmp_path)[0] == pytest.approx(110e-6, rel=1e-6)
+    assert character.charge_gain(11e-12, 0.9, tmp_path, 4)[0] == pytest.approx(110e-6, rel=1e-6)
 
 
 def test_charge_gain_gives_the_shift_of_its_own_zero(monkeypatch, tmp_path):
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(220e-6))
-    assert character.charge_gain(9e-12, 0.9, tmp_path)[1] == pytest.approx(2e-12, rel=1e-6)
-    assert character.charge_gain(14e-12, 0.9, tmp_path)[1] == pytest.approx(-3e-12, rel=1e-6)
+    assert character.charge_gain(9e-12, 0.9, tmp_path, 4)[1] == pytest.approx(2e-12, rel=1e-6)
+    assert character.charge_gain(14e-12, 0.9, tmp_path, 4)[1] == pytest.approx(-3e-12, rel=1e-6)
 
 
 def test_charge_gain_refuses_a_dead_pump_and_a_failed_measure(monkeypatch, tmp_path):
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(0.0))
     with pytest.raises(MeasureError, match="no gain"):
-        character.charge_gain(11e-12, 0.9, tmp_path)
+        character.charge_gain(11e-12, 0.9, tmp_path, 4)
     session = _Session(220e-6, fail=True)
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
     with pytest.raises(sim.SimulationError, match="pump_charge"):
-        character.charge_gain(11e-12, 0.9, tmp_path)
+        character.charge_gain(11e-12, 0.9, tmp_path, 4)
     assert session.closed
 
 
 def _refining(zero, gain=220e-6, seen=None):
-    """charge_gain of a pump whose charge is a line through zero, recording each guess."""
-    def measure(guess, point, place, temperature=None):
+    """charge_gain of a pump whose charge is a line through zero, recording each guess, code and temperature."""
+    def measure(guess, point, place, code, temperature=None):
         if seen is not None:
-            seen.append((guess, temperature))
+            seen.append((guess, code, temperature))
         return gain, zero - guess
     return measure
 
@@ -443,17 +443,18 @@ def _refining(zero, gain=220e-6, seen=None):
 def test_gain_at_steps_to_its_own_zero(monkeypatch, tmp_path):
     seen = []
     monkeypatch.setattr(character, "charge_gain", _refining(23e-12, seen=seen))
-    gain, zero = character.gain_at(1.2, 4e-12, tmp_path, 100.0)
+    gain, zero = character.gain_at(1.2, 4e-12, tmp_path, 6, 100.0)
     assert gain == pytest.approx(220e-6) and zero == pytest.approx(23e-12)
-    assert [guess for guess, _ in seen] == pytest.approx([4e-12, 23e-12]) and {t for _, t in seen} == {100.0}
+    assert [guess for guess, _, _ in seen] == pytest.approx([4e-12, 23e-12])
+    assert {(code, t) for _, code, t in seen} == {(6, 100.0)}
     monkeypatch.setattr(character, "charge_gain", _refining(-6e-12))
-    assert character.gain_at(0.5, -5e-12, tmp_path)[1] == pytest.approx(-6e-12)
+    assert character.gain_at(0.5, -5e-12, tmp_path, 4)[1] == pytest.approx(-6e-12)
 
 
 def test_gain_at_gives_up_on_a_zero_it_never_reaches(monkeypatch, tmp_path):
     monkeypatch.setattr(character, "charge_gain", lambda guess, *arguments: (220e-6, 30e-12))
     with pytest.raises(MeasureError, match="no zero"):
-        character.gain_at(0.9, 0.0, tmp_path)
+        character.gain_at(0.9, 0.0, tmp_path, 4)
 
 
 def test_gain_ratios_read_the_pump_tables_at_each_voltage():

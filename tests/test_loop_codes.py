@@ -56,28 +56,42 @@ def test_codes_are_written_into_the_pump_deck():
     assert len(coded.split("\n")) == len(text.split("\n"))
 
 
-def test_charge_gain_runs_at_the_loop_codes(monkeypatch, tmp_path):
+class _DeadSession:
+    """An ngspice session that keeps each deck it is given and answers nothing."""
+
     bodies = []
+    name = "gain"
 
-    class Session:
-        name = "gain"
+    def __init__(self, body, *arguments, **keywords):
+        self.bodies.append(body)
 
-        def __init__(self, body, *arguments, **keywords):
-            bodies.append(body)
+    def command(self, text):
+        return ""
 
-        def command(self, text):
-            return ""
+    def close(self):
+        pass
 
-        def close(self):
-            pass
 
-    monkeypatch.setattr(character.sim, "Session", Session)
+@pytest.mark.parametrize("icp", [loop_codes.ICP_CODE, 6, 1])
+def test_charge_gain_runs_the_pump_at_its_code_and_the_filter_at_the_loop_code(monkeypatch, tmp_path, icp):
+    _DeadSession.bodies = []
+    monkeypatch.setattr(character.sim, "Session", _DeadSession)
     with pytest.raises(character.sim.SimulationError):
-        character.charge_gain(11e-12, 0.9, tmp_path)
-    lines = set(bodies[0].split("\n"))
-    for prefix, code in (("i", loop_codes.ICP_CODE), ("r", loop_codes.RSEL_CODE)):
+        character.charge_gain(11e-12, 0.9, tmp_path, icp)
+    lines = set(_DeadSession.bodies[0].split("\n"))
+    for prefix, code in (("i", icp), ("r", loop_codes.RSEL_CODE)):
         for bit in range(3):
             assert f"v{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" in lines
+
+
+@pytest.mark.parametrize("icp", [loop_codes.ICP_CODE, 6, 1])
+def test_the_static_phase_search_runs_the_pump_at_its_code(monkeypatch, tmp_path, icp):
+    _DeadSession.bodies = []
+    monkeypatch.setattr(pfdcp.sim, "Session", _DeadSession)
+    monkeypatch.setattr(pfdcp.sim, "corner", lambda: character.sim.corners()["tt"])
+    with pytest.raises(character.sim.SimulationError):
+        pfdcp.static_phase_error([0.9], folder=tmp_path, gain=True, serial=True, code=icp)
+    assert _DeadSession.bodies[0].split("\n")[-1] == pfdcp.code_params(icp, loop_codes.RSEL_CODE)
 
 
 def test_the_loaded_deck_runs_the_filter_at_the_loop_code():

@@ -490,16 +490,16 @@ def pump_tables(up, down, floor=PUMP_FLOOR):
     return tables
 
 
-def charge_gain(zero, point, place, temperature=None):
-    """Net pump charge per second of skew (A) through the zero-charge source skew, at vctrl point.
+def charge_gain(zero, point, place, code, temperature=None):
+    """Net pump charge per second of skew (A) through the zero-charge source skew, at vctrl point and icp code.
 
-    Two transients of the pfdcp deck at the loop's icp and rsel codes sit pfdcp.NEAR either side of
+    Two transients of the pfdcp deck at icp code and the loop's rsel code sit pfdcp.NEAR either side of
     zero, and the charge of each is the pump's output current integrated over whole cycles. The
     filter's voltages would miss the charge still held outside C1 and C2 at the samples, which grows
     with R. The shift from zero of the zero of the straight line through the two charges is returned
     too. Returns (A, s).
     """
-    body = pfdcp.metered(with_code(with_code(deck.body(pfdcp.DECK), "i", ICP_CODE), "r", RSEL_CODE))
+    body = pfdcp.metered(with_code(with_code(deck.body(pfdcp.DECK), "i", code), "r", RSEL_CODE))
     session = sim.Session(body + temperature_line(temperature), "gain", Path(place), leaves=pfdcp.CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
@@ -512,8 +512,8 @@ def charge_gain(zero, point, place, temperature=None):
         raise measure.MeasureError(str(error)) from None
 
 
-def gain_at(point, guess, place, temperature=None, steps=GAIN_STEPS):
-    """Charge gain (A) at vctrl point around its own zero, and that zero (source skew, s).
+def gain_at(point, guess, place, code, temperature=None, steps=GAIN_STEPS):
+    """Charge gain (A) at vctrl point and icp code around its own zero, and that zero (source skew, s).
 
     Each step measures the charge pfdcp.NEAR either side of the zero guessed so far, and moves the guess to the
     zero of the line through the two. The gain is taken once the pair straddles the zero within a quarter of NEAR,
@@ -521,7 +521,7 @@ def gain_at(point, guess, place, temperature=None, steps=GAIN_STEPS):
     """
     zero = guess
     for step in range(steps):
-        gain, shift = charge_gain(zero, point, Path(place) / f"step{step}", temperature)
+        gain, shift = charge_gain(zero, point, Path(place) / f"step{step}", code, temperature)
         if abs(shift) < pfdcp.NEAR / 4:
             return gain, zero + shift
         zero += shift
@@ -646,7 +646,7 @@ def _benches(place, vdd, grid, search_job, gain_points=3):
     """
     jobs = {"search": search_job,
             "phase": lambda: pfdcp.static_phase_error(pfdcp.window(vdd, gain_points), folder=place / "phase",
-                                                      details=True, gain=True, serial=True),
+                                                      details=True, gain=True, serial=True, code=ICP_CODE),
             "divider": lambda: divider.measure(folder=place / "divider"),
             "lockwin": lambda: lock_window(place / "lockwin"),
             "pump": lambda: pfdcp.pump_currents(grid, folder=place / "pump", code=ICP_CODE),
@@ -729,7 +729,7 @@ def characterise(place, scope="model", figures=None):
         if kind == "filter":
             codes = scope.rsel_codes if temperature is None else (RSEL_CODE,)
             return filter_figures(filter_impedance(folder / "impedance", band, lock_vctrl, codes, temperature))
-        return gain_at(voltage, guess(voltage), folder / f"gain_{voltage:.4f}", temperature)
+        return gain_at(voltage, guess(voltage), folder / f"gain_{voltage:.4f}", ICP_CODE, temperature)
 
     jobs = [("filter", temperature, None) for temperature in temperatures]
     jobs += [("gain", None, voltage) for voltage in voltages if round(voltage, 6) not in measured]

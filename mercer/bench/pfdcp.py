@@ -194,9 +194,9 @@ def code_params(icp=ICP_CODE, rsel=RSEL_CODE):
     return ".param " + " ".join(bits)
 
 
-def _body(path):
+def _body(path, icp=ICP_CODE):
     lines = [line for line in path.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
-    return "\n".join(lines + [code_params()])
+    return "\n".join(lines + [code_params(icp)])
 
 
 # STATIC PHASE ERROR
@@ -265,13 +265,14 @@ def gain_through(low, high, near=NEAR):
     return float(gain), float(-(low + high) / 2 / gain)
 
 
-def _search(point, index, place, gain=False):
+def _search(point, index, place, gain=False, code=ICP_CODE):
     """Zero-charge skew at the pfd at one point, the pfd and cp supply current, the samples, and the charge gain.
 
-    The charge gain is measured around this point's own zero, because the near and far slopes differ and a pair of
-    skews that does not straddle the zero reads a slope of one side. It is None unless gain is set.
+    The pump runs at icp code. The charge gain is measured around this point's own zero, because the near and far
+    slopes differ and a pair of skews that does not straddle the zero reads a slope of one side. It is None unless
+    gain is set.
     """
-    session = sim.Session(metered(_body(DECK)), f"point{index}", place, leaves=CELLS)
+    session = sim.Session(metered(_body(DECK, code)), f"point{index}", place, leaves=CELLS)
     found = None
     try:
         session.command(f"alterparam point={point:.6f}")
@@ -293,7 +294,7 @@ def _search(point, index, place, gain=False):
     return zero_skew(samples) + offset, power, samples, found
 
 
-def static_phase_error(points=None, folder=None, details=False, gain=False, serial=False):
+def static_phase_error(points=None, folder=None, details=False, gain=False, serial=False, code=ICP_CODE):
     """Zero-charge skew (s) at each vctrl point, positive when ref leads fb at the pfd's own inputs.
 
     The bench's clock drivers are kit devices, so under mismatch they add a skew of their own. The search steps the
@@ -302,13 +303,14 @@ def static_phase_error(points=None, folder=None, details=False, gain=False, seri
     A positive result means the loop settles with the reference edge ahead of the divided edge, which is what an
     UP current weaker than DN asks for. Points default to five across vdd/2 +- 0.4 V. With details it returns
     (points, skews, supply currents, samples, charge gains), the gains (A) None unless gain is set. serial runs
-    the points one after the other, for a caller that already shares the workers among its own jobs.
+    the points one after the other, for a caller that already shares the workers among its own jobs. The pump
+    runs at icp code.
     """
     vdd = sim.corner().vdd
     points = window(vdd) if points is None else np.asarray(points, float)
     place = sim.folder("pfdcp") / "phase" if folder is None else folder
     items = list(enumerate(points))
-    search = lambda item: _search(item[1], item[0], place, gain)
+    search = lambda item: _search(item[1], item[0], place, gain, code)
     results = [search(item) for item in items] if serial else sim.parallel(search, items)
     skews = np.array([result[0] for result in results])
     if details:

@@ -17,6 +17,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 LIMITS = ROOT / "signoff" / "mercer_quad.limits.toml"
 LOGIC_DOC = ROOT / "doc" / "logic.rst"
 CASES = ROOT / "tests" / "cases"
+CODES_FILE = "codes.json"
 BEGIN, END = "loop-code table, generated", "end of generated loop-code table"
 
 # Pairs that meet the loop_bandwidth and peaking rows at every loop point of every corner, from the
