@@ -75,9 +75,33 @@ plots: setup
 datasheet: setup
 	$(PYTHON) -m mercer.datasheet $(RUN)
 
-# The loop-code table of doc/logic.rst, from the model bench's folders at tt, ss_hot and ff_cold.
+# The loop-code table of doc/logic.rst and the loop-code cases. The codes bench runs at each corner through
+# signoff sim, one corner at a time, and the table takes the parameters and loop points of the model bench's
+# folders (tt, ss_hot, ff_cold in that order) and the charge gains of the codes runs. Recorded in runs/.
+MODEL_RUNS := $(RUN)/model/tt $(RUN)/model/ss_hot $(RUN)/model/ff_cold
+LOOP_CODE_CORNERS := tt ss_hot ff_cold
+LOOP_CODE_NAME := the model bench runs in $(RUN) and the codes bench runs of make loop-codes
+CODES_JOBS := 2
+
 loop-codes: setup
-	$(PYTHON) -m mercer.logic.loop_codes $(RUN)/model/tt $(RUN)/model/ss_hot $(RUN)/model/ff_cold --name "the model bench runs in $(RUN)"
+	@mkdir -p runs build/sweeps
+	@{ $(PYTHON) -m mercer.sweeps provenance "make loop-codes MODEL_RUNS='$(MODEL_RUNS)' CODES_JOBS=$(CODES_JOBS)"; \
+	for folder in $(MODEL_RUNS); do [ -s $$folder/character/parameters.json ] && [ -s $$folder/command.log ] || \
+		{ echo "== no model bench run in $$folder"; exit 1; }; done; \
+	$(PYTHON) -m mercer.sweeps netlist codes; \
+	failed=0; \
+	for corner in $(LOOP_CODE_CORNERS); do \
+		echo "== codes at $$corner, through signoff sim"; \
+		start=$$SECONDS; \
+		MERCER_JOBS=$(CODES_JOBS) signoff sim $(CONFIG) codes --corner $$corner --samples 0 -j 1 \
+			--out build/sweeps/codes/$$corner; status=$$?; \
+		echo "== codes at $$corner: signoff sim exit $$status, $$((SECONDS - start)) s wall"; \
+		[ $$status -eq 0 ] || failed=1; \
+	done; \
+	[ $$failed -eq 0 ] || { echo "== a codes run failed, so no table is built"; exit 1; }; \
+	$(PYTHON) -m mercer.logic.loop_codes $(MODEL_RUNS) \
+		--codes $(foreach corner,$(LOOP_CODE_CORNERS),build/sweeps/codes/$(corner)/spec/codes/$(corner)) \
+		--name "$(LOOP_CODE_NAME)" --write-cases "made by make loop-codes"; } 2>&1 | tee runs/loop-codes.txt
 
 # MAIN JOB AT TYPICAL
 # Every corner bench runs to its end at tt, four side by side on two cores each, the longest first.

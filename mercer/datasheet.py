@@ -341,22 +341,19 @@ def section_loop(models):
     return lines + list_table(["Figure"] + CORNERS, rows)
 
 
-def section_loop_codes(found, models, bounds):
-    least, greatest, peaking = bounds
+def section_loop_codes(found, bounds, made):
+    least, greatest, peaking = loop_codes.tightened(bounds)
     pairs = loop_codes.supported(found)
-    runs = "; ".join(source(models[name]) for name in CORNERS)
     lines = ["A LOOP write goes straight to the pump and the filter. The table gives, for every pair of codes, the "
-             "span of the sampled loop's bandwidth, its least phase margin and its greatest peaking over the same "
-             f"loop points as above, from the model on each corner's characterised parameters ({runs}).",
-             f"The model scales the measured UP and DN currents as (icp + 1) / {loop_codes.ICP_CODE + 1} and keeps the "
-             f"charge gain measured at icp {loop_codes.ICP_CODE}, and takes R for each rsel from the impedance measured "
-             "at vctrl.",
-             f"A pair is supported where it meets the loop_bandwidth row ({least / 1e6:g} to {greatest / 1e6:g} MHz) "
-             f"and the peaking row (at most {peaking:g} dB) at every point of every corner: {loop_codes.describe(pairs)}."]
-    if pairs != loop_codes.SUPPORTED:
-        lines.append("This run does not agree with the register description, which supports "
-                     f"{loop_codes.describe(loop_codes.SUPPORTED)} from the loop-code cases in tests/cases.")
-    lines.append("")
+             "span of the sampled loop's bandwidth, its least phase margin and its greatest peaking over every loop "
+             "point of the model bench (the window's ends and middle on every band in use, and the lock points), at "
+             "each corner's own temperature and at the other ends of the temperature range. The model takes the DC "
+             "currents and the charge gain that the codes bench measured at the pair's own icp code, and a pair "
+             "whose icp code the codes bench did not measure is not judged. The figures come from the loop-code "
+             f"cases in tests/cases, which make loop-codes cut from its runs ({made}), not from the run above.",
+             f"A pair is supported where it meets the loop_bandwidth and peaking rows with {loop_codes.MARGIN * 100:g} % "
+             f"of margin ({least / 1e6:g} to {greatest / 1e6:g} MHz, at most {peaking:g} dB) at every point of every "
+             f"corner. Supported pairs: {loop_codes.describe(pairs)}; {loop_codes.reset_words(found)}.", ""]
     body = loop_codes.rst_table(found, CORNERS, "loop codes")
     return lines + body[2:-2]
 
@@ -460,14 +457,16 @@ def build(run, run_name=None, template=TEMPLATE, assumed=None, limits=LIMITS, pe
     flow = read_flow(run)
     bounds = loop_codes.limits(limits)
     try:
-        found = loop_codes.table({name: loop_codes.read_case(run / "model" / name) for name in CORNERS}, bounds)
+        cases = loop_codes.read_cases()
+        found = loop_codes.table(cases, bounds)
     except loop_codes.LoopCodeError as error:
         raise DatasheetError(str(error)) from None
+    made = "; ".join(loop_codes.made_by(parameters) for parameters, _, _ in cases.values())
     sections = {"provenance": section_provenance(run_name, models),
                 "conditions": section_conditions(read_corners(limits)),
                 "results": section_results(rows, values, run_name, benches_by_row(configs)),
                 "loop": section_loop(models),
-                "loop_codes": section_loop_codes(found, models, bounds),
+                "loop_codes": section_loop_codes(found, bounds, made),
                 "jitter": section_jitter(models),
                 "power": section_power(models, flow),
                 "plots": section_plots(),

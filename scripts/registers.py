@@ -51,6 +51,8 @@ def load(path=TABLE):
                 raise TableError(f"{path}: {label} does not fit the data bus")
             if not 0 <= field["reset"] < 2 ** field["width"]:
                 raise TableError(f"{path}: {label} resets to a value wider than the field")
+            if "*/" in field["about"] or "\n" in field["about"]:
+                raise TableError(f"{path}: {label} has a description that can't stand in a C comment")
             mask = (2 ** field["width"] - 1) << field["lsb"]
             if used & mask:
                 raise TableError(f"{path}: {label} overlaps another field")
@@ -89,6 +91,7 @@ def c_header(table):
         lines.append("")
         for field in register["field"]:
             stem = f"{block}_{register['name']}_{field['name'].upper()}"
+            lines.append(f"/* {register['name']}.{field['name']}: {field['about']} */")
             lines.append(f"#define {stem}_SHIFT {field['lsb']}u")
             lines.append(f"#define {stem}_MASK 0x{mask(field):02x}u")
             lines.append(f"#define {stem}_RESET 0x{field['reset']:x}u")

@@ -28,13 +28,13 @@ def pump_currents(points, folder=None, code=None):
 
 
 def filter_impedance(place, band, vlock, rsel_codes, temperature):
-    assert band == codes.FILTER_BAND and list(rsel_codes) == list(range(8)) and temperature is not None
-    return {code: temperature for code in rsel_codes}
+    assert band == codes.FILTER_BAND and list(rsel_codes) == list(range(8))
+    return {code: (27.0 if temperature is None else temperature, vlock) for code in rsel_codes}
 
 
 def filter_figures(impedances):
-    return {code: (17e3 + 5e3 * code + 10 * temperature, 10e-12, 1e-12, 0.4e6, 4e6)
-            for code, temperature in impedances.items()}
+    return {code: (17e3 + 5e3 * code + 10 * temperature + 2e3 * vlock, 10e-12, 1e-12, 0.4e6, 4e6)
+            for code, (temperature, vlock) in impedances.items()}
 
 
 def gain_at(point, guess, place, code, temperature=None, steps=character.GAIN_STEPS):
@@ -61,7 +61,10 @@ def test_every_candidate_code_is_measured_at_both_temperature_ends(faked, monkey
     own = codes.label(sim.corners()[corner].temp)
     window = contents["window_v"]
     assert window == pytest.approx(list(pfdcp.window(contents["vdd"], 5)))
-    assert sorted(contents["icp"]) == ["3", "6"] and sorted(contents["filters"]) == others
+    assert sorted(contents["icp"]) == ["3", "6"] and sorted(contents["filters"]) == sorted(others + [own])
+    fitted = contents["filter_vctrl_v"]
+    assert len(fitted) == 17 and fitted[0] == pytest.approx(window[0]) and fitted[-1] == pytest.approx(window[-1])
+    assert np.diff(fitted) == pytest.approx([0.05] * 16)
     for code in (3, 6):
         found = contents["icp"][str(code)]
         assert found["pump_up_a"] == pytest.approx([(code + 1) * 75e-6] * len(contents["pump_vctrl"]))
@@ -72,7 +75,9 @@ def test_every_candidate_code_is_measured_at_both_temperature_ends(faked, monkey
             assert found["charge_gain_a"][where] == pytest.approx([(code + 1) * 50e-6 + float(where) * 1e-7] * 5)
             assert found["zero_skew_s"][where] == pytest.approx([own_zero(code, point) + 2e-12 for point in window])
     for where in others:
-        assert contents["filters"][where]["5"][0] == pytest.approx(42e3 + 10 * float(where))
+        fits = contents["filters"][where]["5"]
+        assert [fit[0] for fit in fits] == pytest.approx([42e3 + 10 * float(where) + 2e3 * vctrl for vctrl in fitted])
+    assert contents["filters"][own]["2"][0][0] == pytest.approx(27e3 + 270 + 2e3 * fitted[0]), "no .temp line"
     assert set(times) == {"own_temperature", "other_temperatures"}
 
 
@@ -84,7 +89,7 @@ def test_the_bench_writes_its_file_and_prints_each_figure(faked, monkeypatch, tm
     assert sorted(contents["icp"]) == [str(code) for code in codes.CANDIDATES]
     printed = capsys.readouterr().out
     assert "# icp 6 at 1.255 V, -20 C: charge gain 348.0 uA, 0.654 of the mean DC current" in printed
-    assert "# at -20 C: rsel 7 R 51.80 kohm" in printed
+    assert "# rsel 7 at 1.255 V, -20 C: R 54.31 kohm" in printed
     assert printed.count("pump_gain_icp3 = ") == 10
 
 

@@ -55,17 +55,13 @@ def test_mismatch_rows_say_where_their_samples_ran():
     assert rows_of(text, "loop_bandwidth")[2:] == ["3.084 to 5.091", "2.077 to 4.735", "3.165"]
 
 
-def test_the_loop_code_table_comes_from_each_corners_parameters():
+def test_the_loop_code_table_is_that_of_the_loop_code_cases():
     text, _ = datasheet.build(RUN, "the fixture run")
-    parameters, points = loop_codes.read_case(RUN / "model" / "ss_hot")
-
-    # icp 1 carries 2 / 5 of the 375 uA measured at icp 4, times the charge gain of 0.7
-    r, c1, c2 = parameters.filter(6)
-    bandwidths = [loop.figures(375e-6 * 2 / 5 * 0.7, 55e6, 32, r, c1, c2, point.reference_hz)["bandwidth_hz"]
-                  for point in points]
-    lines = text.split("\n")
-    index = next(i for i, line in enumerate(lines) if line == "   * - 1" and lines[i + 1] == "     - 6")
-    assert lines[index + 3].startswith(f"     - {min(bandwidths) / 1e6:.2f}")
+    cases = loop_codes.read_cases()
+    body = loop_codes.rst_table(loop_codes.table(cases, loop_codes.limits()), datasheet.CORNERS, "heading")
+    assert "\n".join(body[2:-2]) in text
+    for parameters, _, _ in cases.values():
+        assert loop_codes.made_by(parameters) in text
 
 
 def test_flow_figures_stand_beside_the_analog_total(run):
@@ -165,7 +161,7 @@ def test_a_good_run_writes_both_files(tmp_path):
     assert "| Row | Limit | Worst | Where | Status |" in readme.read_text() and readme.read_text().endswith("after\n")
 
 
-def test_a_run_that_disagrees_with_the_register_description_says_so():
+def test_the_loop_codes_name_the_supported_pairs_and_the_reset_verdict():
     text, _ = datasheet.build(RUN, "the fixture run")
-    assert "This run does not agree with the register description, which supports " \
-           f"{loop_codes.describe(loop_codes.SUPPORTED)}" in text
+    found = loop_codes.table(loop_codes.read_cases(), loop_codes.limits())
+    assert f"Supported pairs: {loop_codes.describe(loop_codes.SUPPORTED)}; {loop_codes.reset_words(found)}." in text

@@ -62,6 +62,13 @@ def test_headers_carry_positions_masks_and_resets(tmp_path):
     assert all(generator.NOTICE in text for text in texts.values())
 
 
+def test_the_c_header_carries_each_field_description(tmp_path):
+    text = generator.generate(table(tmp_path))["c"]
+    assert "/* LOOP.rsel: Filter resistor code */\n#define PLL_CTRL_LOOP_RSEL_SHIFT 3u" in text
+    with pytest.raises(generator.TableError, match="C comment"):
+        table(tmp_path, TABLE.replace('"Filter resistor code"', '"Filter resistor code */ int x;"'))
+
+
 def test_generated_module_follows_the_architecture():
     assert registers.ADDRESS == {"CTRL": 0, "BAND": 1, "LOOP": 2, "STATUS": 3, "BAND_FOUND": 4, "COUNT": 5}
     assert registers.FIELDS["LOOP"]["icp"]["reset"] == 4 and registers.FIELDS["LOOP"]["rsel"]["reset"] == 4

@@ -14,8 +14,11 @@ from . import character, pfdcp, vco
 # current. Each of icp 3 to 7 has a pair that does for some factor from x0.6 to x1.6, so only those are measured.
 CANDIDATES = (3, 4, 5, 6, 7)
 RSEL_CODES = tuple(range(8))
-# The filter is fitted with the oscillator on the BAND register's reset code at mid-rail, because the bench runs
-# without a band search. The band bank sits on the tank, not on vctrl.
+# The filter is fitted across the window in these steps, because the on-resistance of the resistor's bypass
+# switches peaks within about 0.1 V of vctrl (R at rsel 0 rises from 18 to 30 kohm near 0.95 V at ss_hot and -20 C).
+FILTER_STEP = 0.05
+# The oscillator runs on the BAND register's reset code, because the bench runs without a band search. The band
+# bank sits on the tank, not on vctrl, and the fit reads the same on bands 0, 11, 32 and 63.
 FILTER_BAND = FIELDS["BAND"]["code"]["reset"]
 
 
@@ -34,8 +37,15 @@ def own_gain(code, point, place):
     return float(gains[0]), float(pfdcp.zero_skew(samples[0]))
 
 
+def filter_voltages(vdd):
+    """vctrl points of the filter fits: the window in FILTER_STEP steps, both ends included."""
+    count = round(2 * vco.WINDOW / FILTER_STEP)
+    return [round(vdd / 2 + FILTER_STEP * (index - count / 2), 6) for index in range(count + 1)]
+
+
 def measure_codes(place, candidates=CANDIDATES):
-    """DC currents and charge gains at each candidate icp code, and the filter at every rsel code at the other ends.
+    """DC currents and charge gains at each candidate icp code, and the filter at every rsel code across the window,
+    at the corner's own temperature and at the other ends of the temperature range.
 
     Returns the contents of the codes file, and the wall and CPU seconds of each part.
     """
@@ -43,6 +53,7 @@ def measure_codes(place, candidates=CANDIDATES):
     vdd, own = corner.vdd, label(corner.temp)
     window = [float(point) for point in pfdcp.window(vdd, character.SCOPES["model"].gain_points)]
     grid = vco.curve_voltages(vdd, character.CURVE_STEP)
+    fitted = filter_voltages(vdd)
     others = character.crossed_temperatures(corner.temp)
     clock = character.Clock()
 
@@ -53,12 +64,15 @@ def measure_codes(place, candidates=CANDIDATES):
             return own_gain(code, value, place / f"icp{code}" / f"phase_{value:.4f}")
         if kind == "pump":
             return pfdcp.pump_currents(grid, folder=place / f"icp{code}" / "pump", code=code)
-        impedances = character.filter_impedance(place / f"filter_{label(value)}C", FILTER_BAND, vdd / 2, RSEL_CODES,
-                                                value)
+        temperature, vctrl = value
+        where = "own" if temperature is None else f"{label(temperature)}C"
+        impedances = character.filter_impedance(place / f"filter_{where}" / f"vctrl_{vctrl:.4f}", FILTER_BAND, vctrl,
+                                                RSEL_CODES, temperature)
         return character.filter_figures(impedances)
 
     jobs = [("gain", code, point) for code in candidates for point in window]
-    jobs += [("filter", None, temperature) for temperature in others] + [("pump", code, None) for code in candidates]
+    jobs += [("pump", code, None) for code in candidates]
+    jobs += [("filter", None, (temperature, vctrl)) for temperature in [None] + others for vctrl in fitted]
     found = dict(zip(jobs, clock.run("own_temperature", sim.parallel, first, jobs)))
 
     # Gains at the other ends, each from the zero that its code and point have at the corner's own temperature
@@ -82,14 +96,16 @@ def measure_codes(place, candidates=CANDIDATES):
             zeros[label(temperature)] = [crossed[code, temperature, point][1] for point in window]
         codes[str(code)] = {"pump_up_a": [float(value) for value in up], "pump_dn_a": [float(value) for value in down],
                             "charge_gain_a": gains, "zero_skew_s": zeros}
-    filters = {label(temperature): {str(code): [float(value) for value in fit]
-                                    for code, fit in found["filter", None, temperature].items()}
-               for temperature in others}
+    filters = {}
+    for temperature in [None] + others:
+        fits = [found["filter", None, (temperature, vctrl)] for vctrl in fitted]
+        filters[own if temperature is None else label(temperature)] = {
+            str(code): [[float(value) for value in fit[code]] for fit in fits] for code in RSEL_CODES}
     contents = {"corner": corner.name, "vdd": vdd, "temperature": corner.temp, "commit": sweeps.tree(),
                 "source": f"codes bench at corner {corner.name}, "
                           f"{'signoff netlist' if 'SIGNOFF_NETLIST' in os.environ else 'schematics'}",
                 "window_v": window, "pump_vctrl": [float(value) for value in grid], "icp": codes,
-                "filter_band": FILTER_BAND, "filter_vctrl_v": vdd / 2, "filters": filters}
+                "filter_band": FILTER_BAND, "filter_vctrl_v": fitted, "filters": filters}
     return contents, clock.parts
 
 
@@ -113,11 +129,12 @@ def report(contents, times):
                       f"mean DC current at the corner's own temperature, zero at {zero * 1e12:+.2f} ps of source skew")
                 sim.emit(f"pump_gain_icp{code}", ratio)
     for temperature, fits in contents["filters"].items():
-        for code, (r, c1, c2, zero, pole) in sorted(fits.items()):
-            print(f"# at {temperature} C: rsel {code} R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
-                  f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz, band {contents['filter_band']} at "
-                  f"{contents['filter_vctrl_v']:.3f} V")
-            sim.emit(f"filter_r_rsel{code}_kohm", r / 1e3)
+        where = "the corner's own temperature" if temperature == own else f"{temperature} C"
+        for code, values in sorted(fits.items()):
+            for vctrl, (r, c1, c2, zero, pole) in zip(contents["filter_vctrl_v"], values):
+                print(f"# rsel {code} at {vctrl:.3f} V, {where}: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, "
+                      f"C2 {c2 * 1e12:.3f} pF, zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz")
+                sim.emit(f"filter_r_rsel{code}_kohm", r / 1e3)
     for name, (wall, cpu) in times.items():
         print(f"# {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
         sim.emit(f"runtime_{name}_s", wall)
@@ -129,8 +146,8 @@ def report(contents, times):
 def main():
     place = sim.folder("codes")
     print(f"# commit: {sweeps.tree()}")
-    print(f"# icp codes measured: {', '.join(map(str, CANDIDATES))}; the filter at rsel 0 to 7 with the pump at icp "
-          f"{ICP_CODE}; the loop's rsel {RSEL_CODE} on the pfdcp deck")
+    print(f"# icp codes measured: {', '.join(map(str, CANDIDATES))}, with the loop's rsel {RSEL_CODE} on the pfdcp "
+          f"deck; the filter at rsel 0 to 7 with the pump at icp {ICP_CODE}, the oscillator on band {FILTER_BAND}")
     try:
         contents, times = measure_codes(place)
     except (sim.SimulationError, measure.MeasureError, pfdcp.SearchError, ValueError) as error:
