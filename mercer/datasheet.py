@@ -1,4 +1,5 @@
 import argparse
+import functools
 import re
 import sys
 import tomllib
@@ -442,6 +443,16 @@ def fill(template, sections):
     return "\n".join(out)
 
 
+@functools.cache
+def loop_code_table(bounds, folder=None):
+    """The loop-code table of the loop-code cases in folder (default tests/cases), and the runs they were cut from.
+
+    It is kept for the process, because the model takes about ten seconds a corner over every pair and point.
+    """
+    cases = loop_codes.read_cases(folder and [Path(folder) / f"loop_codes_{name}.json" for name in CORNERS])
+    return loop_codes.table(cases, bounds), "; ".join(loop_codes.made_by(parameters) for parameters, _, _ in cases.values())
+
+
 def build(run, run_name=None, template=TEMPLATE, assumed=None, limits=LIMITS, pending=PENDING, configs=(LIMITS, CONFIG)):
     """The datasheet's text and the README's results block from a run's spec folder; raises on any bad input."""
     run = Path(run)
@@ -455,13 +466,11 @@ def build(run, run_name=None, template=TEMPLATE, assumed=None, limits=LIMITS, pe
         commits = sorted({model["commit"] for model in models.values()})
         run_name = f"the run in {run}, whose model benches ran on commit {', '.join(commits)}"
     flow = read_flow(run)
-    bounds = loop_codes.limits(limits)
     try:
-        cases = loop_codes.read_cases()
-        found = loop_codes.table(cases, bounds)
+        bounds = loop_codes.limits(limits)
+        found, made = loop_code_table(bounds, loop_codes.CASES)
     except loop_codes.LoopCodeError as error:
         raise DatasheetError(str(error)) from None
-    made = "; ".join(loop_codes.made_by(parameters) for parameters, _, _ in cases.values())
     sections = {"provenance": section_provenance(run_name, models),
                 "conditions": section_conditions(read_corners(limits)),
                 "results": section_results(rows, values, run_name, benches_by_row(configs)),

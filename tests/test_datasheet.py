@@ -5,7 +5,6 @@ import pytest
 
 from mercer import datasheet
 from mercer.logic import loop_codes
-from model import loop
 
 RUN = Path(__file__).parent / "cases" / "datasheet_run"
 
@@ -57,11 +56,11 @@ def test_mismatch_rows_say_where_their_samples_ran():
 
 def test_the_loop_code_table_is_that_of_the_loop_code_cases():
     text, _ = datasheet.build(RUN, "the fixture run")
-    cases = loop_codes.read_cases()
-    body = loop_codes.rst_table(loop_codes.table(cases, loop_codes.limits()), datasheet.CORNERS, "heading")
-    assert "\n".join(body[2:-2]) in text
-    for parameters, _, _ in cases.values():
-        assert loop_codes.made_by(parameters) in text
+    found, made = datasheet.loop_code_table(loop_codes.limits(), loop_codes.CASES)
+    body = loop_codes.rst_table(found, datasheet.CORNERS, "heading")
+    assert "\n".join(body[2:-2]) in text and made in text
+    for parameters, _, _ in loop_codes.read_cases().values():
+        assert loop_codes.made_by(parameters) in made
 
 
 def test_flow_figures_stand_beside_the_analog_total(run):
@@ -79,7 +78,6 @@ def test_flow_figures_stand_beside_the_analog_total(run):
 
 @pytest.mark.parametrize("damage", [
     lambda run: (run / "model" / "ss_hot" / "command.log").unlink(),
-    lambda run: (run / "model" / "tt" / "character" / "parameters.json").unlink(),
     lambda run: (run / "values.csv").unlink(),
     lambda run: (run / "table.md").write_text("| Row | Limit |\n|---|---|\n| torn |\n"),
     lambda run: (run / "values.csv").write_text((run / "values.csv").read_text().replace("tt sample 2", "tt/2")),
@@ -89,6 +87,16 @@ def test_a_missing_or_garbled_file_fails(run, damage):
     damage(run)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.build(run, "the fixture run")
+
+
+@pytest.mark.parametrize("damage", [lambda cases: (cases / "loop_codes_ss_hot.json").unlink(),
+                                    lambda cases: (cases / "loop_codes_tt.json").write_text('{"parameters": {')])
+def test_missing_or_garbled_loop_code_cases_fail(tmp_path, monkeypatch, damage):
+    shutil.copytree(loop_codes.CASES, tmp_path / "cases")
+    damage(tmp_path / "cases")
+    monkeypatch.setattr(loop_codes, "CASES", tmp_path / "cases")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.build(RUN, "the fixture run")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -163,5 +171,5 @@ def test_a_good_run_writes_both_files(tmp_path):
 
 def test_the_loop_codes_name_the_supported_pairs_and_the_reset_verdict():
     text, _ = datasheet.build(RUN, "the fixture run")
-    found = loop_codes.table(loop_codes.read_cases(), loop_codes.limits())
+    found, _ = datasheet.loop_code_table(loop_codes.limits(), loop_codes.CASES)
     assert f"Supported pairs: {loop_codes.describe(loop_codes.SUPPORTED)}; {loop_codes.reset_words(found)}." in text
