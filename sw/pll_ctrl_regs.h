@@ -9,50 +9,64 @@
 #define PLL_CTRL_BAND_FOUND 0x4u
 #define PLL_CTRL_COUNT 0x5u
 
+/* CTRL.start: Restarts the sequence from the wait for fb, from any state; a search under way is abandoned */
 #define PLL_CTRL_CTRL_START_SHIFT 0u
 #define PLL_CTRL_CTRL_START_MASK 0x01u
 #define PLL_CTRL_CTRL_START_RESET 0x0u
+/* CTRL.band_override: Skip the search and use BAND; read when the warm-up of a sequence ends */
 #define PLL_CTRL_CTRL_BAND_OVERRIDE_SHIFT 1u
 #define PLL_CTRL_CTRL_BAND_OVERRIDE_MASK 0x02u
 #define PLL_CTRL_CTRL_BAND_OVERRIDE_RESET 0x0u
+/* CTRL.auto_relock: Start a new sequence by itself after a watchdog trip, once the reference is back, and after a loss of lock that returns the loop to hold */
 #define PLL_CTRL_CTRL_AUTO_RELOCK_SHIFT 2u
 #define PLL_CTRL_CTRL_AUTO_RELOCK_MASK 0x04u
 #define PLL_CTRL_CTRL_AUTO_RELOCK_RESET 0x0u
 
+/* BAND.code: Band used when band_override is set; a write during a search is stored and taken by the next sequence */
 #define PLL_CTRL_BAND_CODE_SHIFT 0u
 #define PLL_CTRL_BAND_CODE_MASK 0x3fu
 #define PLL_CTRL_BAND_CODE_RESET 0x20u
 
+/* LOOP.icp: Pump current code, 75 uA x (icp + 1); drives the cp at once, also during a search. A pair of icp and rsel is supported when, with the DC currents and charge gain measured at its own icp code, it meets the loop rows with 5 % of margin at every loop point of every corner. Supported pairs: none; the reset pair, icp 4 with rsel 4, misses the loop rows */
 #define PLL_CTRL_LOOP_ICP_SHIFT 0u
 #define PLL_CTRL_LOOP_ICP_MASK 0x07u
 #define PLL_CTRL_LOOP_ICP_RESET 0x4u
+/* LOOP.rsel: Filter resistor code, 17 kohm + 5 kohm x rsel; drives the lf at once, also during a search. A pair of icp and rsel is supported when, with the DC currents and charge gain measured at its own icp code, it meets the loop rows with 5 % of margin at every loop point of every corner. Supported pairs: none; the reset pair, icp 4 with rsel 4, misses the loop rows */
 #define PLL_CTRL_LOOP_RSEL_SHIFT 3u
 #define PLL_CTRL_LOOP_RSEL_MASK 0x38u
 #define PLL_CTRL_LOOP_RSEL_RESET 0x4u
 
+/* STATUS.lock: Loop locked by phase */
 #define PLL_CTRL_STATUS_LOCK_SHIFT 0u
 #define PLL_CTRL_STATUS_LOCK_MASK 0x01u
 #define PLL_CTRL_STATUS_LOCK_RESET 0x0u
+/* STATUS.lol: Loss of lock or watchdog trip since last cleared */
 #define PLL_CTRL_STATUS_LOL_SHIFT 1u
 #define PLL_CTRL_STATUS_LOL_MASK 0x02u
 #define PLL_CTRL_STATUS_LOL_RESET 0x0u
+/* STATUS.cal_done: Band chosen, or taken from BAND, and its count within 2 of 512 */
 #define PLL_CTRL_STATUS_CAL_DONE_SHIFT 2u
 #define PLL_CTRL_STATUS_CAL_DONE_MASK 0x04u
 #define PLL_CTRL_STATUS_CAL_DONE_RESET 0x0u
+/* STATUS.cal_fail: Sequence failed: no fb, stalled race, count off by more than 2, or no lock within 975 reference cycles of release */
 #define PLL_CTRL_STATUS_CAL_FAIL_SHIFT 3u
 #define PLL_CTRL_STATUS_CAL_FAIL_MASK 0x08u
 #define PLL_CTRL_STATUS_CAL_FAIL_RESET 0x0u
+/* STATUS.ref_present: Watchdog sees the reference */
 #define PLL_CTRL_STATUS_REF_PRESENT_SHIFT 4u
 #define PLL_CTRL_STATUS_REF_PRESENT_MASK 0x10u
 #define PLL_CTRL_STATUS_REF_PRESENT_RESET 0x1u
+/* STATUS.busy: Sequence running, from start to lock or failure */
 #define PLL_CTRL_STATUS_BUSY_SHIFT 5u
 #define PLL_CTRL_STATUS_BUSY_MASK 0x20u
 #define PLL_CTRL_STATUS_BUSY_RESET 0x0u
 
+/* BAND_FOUND.code: Band chosen by the last search */
 #define PLL_CTRL_BAND_FOUND_CODE_SHIFT 0u
 #define PLL_CTRL_BAND_FOUND_CODE_MASK 0x3fu
 #define PLL_CTRL_BAND_FOUND_CODE_RESET 0x0u
 
+/* COUNT.value: fb edges of the last race minus 512, two's complement, held at -128 and 127 */
 #define PLL_CTRL_COUNT_VALUE_SHIFT 0u
 #define PLL_CTRL_COUNT_VALUE_MASK 0xffu
 #define PLL_CTRL_COUNT_VALUE_RESET 0x0u

@@ -15,7 +15,7 @@ from . import character, pfdcp, vco
 CANDIDATES = (3, 4, 5, 6, 7)
 RSEL_CODES = tuple(range(8))
 # The filter is fitted across the window in these steps, because the on-resistance of the resistor's bypass
-# switches peaks within about 0.1 V of vctrl (R at rsel 0 rises from 18 to 30 kohm near 0.95 V at ss_hot and -20 C).
+# switches peaks over about 0.1 V of vctrl (R at rsel 0 rises from 18 to 30 kohm near 0.95 V at ss and -20 C).
 FILTER_STEP = 0.05
 # The oscillator runs on the BAND register's reset code, because the bench runs without a band search. The band
 # bank sits on the tank, not on vctrl, and the fit reads the same on bands 0, 11, 32 and 63.

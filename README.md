@@ -86,9 +86,9 @@ Two commands do the whole set-up on a fresh machine:
 | `make test` | passes the unit tests, then runs `signoff run` on `signoff/quadrature_divider.toml` (the drawn cells: DRC, LVS, extraction and their bench) and on `signoff/mercer_quad.toml` (every row of the specification) at every corner, and prints `signoff/pending` |
 
 `.ci/run` calls `make test`.
-After a sign-off run, `make datasheet` writes `doc/datasheet.rst` and the table above from `build/signoff/mercer_quad/spec` (or `RUN=FOLDER`), `make plots` draws the datasheet's plots from the same folder, and `make loop-codes` writes the loop-code table of `doc/logic.rst`. Each fails, and writes nothing, on a missing or garbled input.
+After a sign-off run, `make datasheet` writes `doc/datasheet.rst` and the table above from `build/signoff/mercer_quad/spec` (or `RUN=FOLDER`), and `make plots` draws the datasheet's plots from the same folder. Each fails, and writes nothing, on a missing or garbled input.
 `make layout` writes the drawn cells' GDS to build/gds and their merged extraction to build/merged, and `make layout-plots` renders their pictures in doc/plots.
-Three longer sweeps run outside CI and record their output, failures too, in runs/ with the command and commit at the top: `make quad-mismatch` (100 fixed-seed quadrature samples at tt, with the sigma of each phase), `make crossings` (the block benches at slow and cold, at fast and hot with low supply, and with passives against transistors) and `make band-hold` (each corner's band kept across temperature and supply).
+Four longer sweeps run outside CI and record their output, failures too, in runs/ with the command and commit at the top: `make quad-mismatch` (100 fixed-seed quadrature samples at tt, with the sigma of each phase), `make crossings` (the block benches at slow and cold, at fast and hot with low supply, and with passives against transistors), `make band-hold` (each corner's band kept across temperature and supply) and `make loop-codes` (the codes bench at tt, ss_hot and ff_cold, then the loop-code table of `doc/logic.rst` and its cases in tests/cases from those runs and the model bench's folders of a sign-off run, `MODEL_RUNS` to name others; it writes no table when a run fails or an input is missing or garbled).
 `make logic` runs the logic's cocotb bench in Icarus, and `make registers` writes the register header, the C header and the bench's table from `rtl/registers.toml`.
 While working, one bench at one corner runs as `signoff sim signoff/mercer_quad.toml loop --corner tt`.
 
