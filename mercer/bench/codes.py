@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from .. import measure, sim, sweeps
-from ..logic.loop_codes import CODES_FILE, ICP_CODE, RSEL_CODE
+from ..logic.loop_codes import CODES_FILE, ICP_CODE, RSEL_CODE, label
 from ..logic.registers import FIELDS
 from . import character, pfdcp, vco
 
@@ -20,11 +20,6 @@ FILTER_STEP = 0.05
 # The oscillator runs on the BAND register's reset code, because the bench runs without a band search. The band
 # bank sits on the tank, not on vctrl, and the fit reads the same on bands 0, 11, 32 and 63.
 FILTER_BAND = FIELDS["BAND"]["code"]["reset"]
-
-
-def label(temperature):
-    """A temperature as the codes file keys it, '-20' for -20 C."""
-    return f"{float(temperature):g}"
 
 
 def own_gain(code, point, place):
