@@ -73,7 +73,7 @@ def test_charge_gain_runs_at_the_loop_codes(monkeypatch, tmp_path):
 
     monkeypatch.setattr(character.sim, "Session", Session)
     with pytest.raises(character.sim.SimulationError):
-        character.charge_gain(11e-12, 0.9, tmp_path)
+        character.charge_gain(11e-12, 0.9, 1.07, tmp_path)
     lines = set(bodies[0].split("\n"))
     for prefix, code in (("i", loop_codes.ICP_CODE), ("r", loop_codes.RSEL_CODE)):
         for bit in range(3):
