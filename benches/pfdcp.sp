@@ -49,8 +49,8 @@ xlf vdd 0 vctrl r2 r1 r0 hold lf
 * mercer.bench.pfdcp measures on the loaded oscillator and writes in as common. Held there, the
 * varactor wells take within 0.05 pF of the charge that a running tank's take from vctrl across
 * the window, and the pump's charge gain and zero agree with a running tank's to 1.1 % and 0.7 ps
-* (ss_hot, mid-window and top). A running tank costs each transient about twenty times the CPU
-* time. The bank can't reach vctrl while the tank is held, so it sits at the middle code. These
+* (ss_hot, mid-window and top). A running tank costs each transient ten times the CPU time or
+* more. The bank can't reach vctrl while the tank is held, so it sits at the middle code. These
 * loads sit on the plain supply, so the pfd and cp power stays their own.
 xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco
 vta ta 0 {common}
