@@ -283,8 +283,8 @@ def tank_common(place, temperature=None, band=FIRST_TRIAL):
     """Running tank common mode (V) of one point of the loaded deck at band, preset to mid-rail.
 
     The pfdcp deck holds its tank there, so that the varactor wells load vctrl as the running tank's do. The
-    common mode moves by about 13 mV across the bands at ss_hot, which moves the wells' load on vctrl by a few fF,
-    so one band serves every lock point.
+    common mode spans 26 mV across the bands at ss_hot, which moves the wells' load on vctrl by a few fF, so one
+    band serves every lock point.
     """
     point, = loaded_points([(band, sim.corner().vdd / 2)], place, temperature=temperature)
     if not 0 < point.running_common < sim.corner().vdd:

@@ -6,7 +6,7 @@ The pfdcp deck now carries on vctrl what the pll carries there:
 - vwin on vctrl;
 - lock_win on UP and DN, as before.
 
-The vco's own input diode now takes ib_vco, in place of the deck's stand-in. The bench first runs one point of the loaded oscillator deck (`benches/vco_loaded.sp`, band 32, preset to mid-rail) and holds the tank at the mean of ta and tb over its measured periods. The characterisation does the same at the corner and at the other end of the temperature range, and reads its static phase error, charge gains and reset width on the same deck. Every figure of the bench (static phase error, charge gain, linearity, reset width) and the characterisation's pump gain that the loop model uses come from the loaded deck.
+The vco's own input diode now takes ib_vco, in place of the deck's stand-in. The bench first runs one point of the loaded oscillator deck (`benches/vco_loaded.sp`, band 32, preset to mid-rail) and holds the tank at the mean of ta and tb over its measured periods. The characterisation does the same at the corner and at the other end of the temperature range, and reads its static phase error, charge gains and reset width on the same deck. The bench's static phase error, charge gain, linearity and reset width, and the characterisation's pump gain that the loop model uses, now come from the loaded deck. The DC pump currents still come from the pump alone with vctrl on a source, where the load on vctrl plays no part.
 
 The bench also fits R, C1 and C2 at its own vctrl and prints them beside the top level's. For the fit the pfd is disabled, so that UP and DN stay low as between the pulses of lock, and a source holds vctrl at mid-window. The AC sweep and the fit are those that the characterisation runs on `benches/vctrl_impedance.sp`, and the top level's fit comes from that deck at the same vctrl. The largest difference of R, C1, C2, zero and upper pole is the row pump_filter_match, at most 10 % at every corner. The loop bench's settling deck makes the same comparison through the same code.
 
@@ -129,3 +129,5 @@ The characterisation's pump gain, the table that the loop model reads, moved as 
 | bench, wall and CPU (s) | 358, 614 | 496, 808 |
 
 Every row of the model bench holds at ss_hot as before. The band curves and kvco_lock do not depend on the pump deck and did not move.
+
+The tt samples of the loaded deck (same command at tt, 8.9 min wall and 16.8 CPU-minutes) read 34.12 ps at worst (sample 10, sigma 9.33 ps over the fifty values), where the deck as it was read 26.92 ps (sample 5) in the sign-off run of commit 6890423. Those samples are also other devices than before.
