@@ -21,7 +21,8 @@ vb0 b0 0 {vdd*code0}
 
 * OSCILLATOR AND QUADRATURE DIVIDER
 xcoil ta tb 0 coil
-xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco
+* The tail filter's bypass is open, as in lock.
+xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco 0 vco
 xquad vdd 0 ta tb ip in qp qn ibcml cml_div2
 
 * CONVERTERS

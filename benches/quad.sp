@@ -28,7 +28,7 @@ vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb0 b0 0 {vdd*(band-2*floor(band/2))}
-xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco
+xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vdd vco
 xcoil ta tb 0 coil
 
 * QUADRATURE DIVIDER

@@ -47,7 +47,7 @@ xlf vdd 0 vctrl r2 r1 r0 hold lf
 * LOADS ON VCTRL, UP AND DN
 * The tank is shorted across, so it cannot start and its varactors load vctrl as at the oscillator's
 * operating point, the load that an AC run of the vco cell shows.
-xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco
+xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco hold vco
 vtank ta tb 0
 xlock vdd 0 up dn clr wide lock_win
 xwindow vdd 0 vctrl above below vwin

@@ -23,7 +23,8 @@ vb1 b1 0 {vdd*code1}
 vb0 b0 0 {vdd*code0}
 
 * OSCILLATOR, COIL AND DIVIDER LOAD
-xvco vddcore 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco
+* The tail filter's bypass is closed, as during the band search. The tail's dc point is the same open.
+xvco vddcore 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vdd vco
 xcoil ta tb 0 coil
 xdivider vdd 0 ta tb ip in qp qn ibcml cml_div2
 cip ip 0 20f

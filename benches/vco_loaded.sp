@@ -35,7 +35,7 @@ xsinkcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 p
 * Nothing drives vctrl. The charge that .ic puts on C1 and C2 holds it, as the pump leaves it in lock,
 * and the tank's start moves it by tens of millivolts, so each point is read at the vctrl it settles to.
 xcoil ta tb 0 coil
-xvco vddcore 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco
+xvco vddcore 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco hold vco
 xlf vddfilter 0 vctrl r2 r1 r0 hold lf
 
 * QUADRATURE DIVIDER AND CONVERTERS

@@ -30,7 +30,7 @@ xsinkbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.1
 * BLOCKS ON VCTRL
 * The pfd held in reset keeps UP and DN low, the pump's state between its pulses in lock.
 xcoil ta tb 0 coil
-xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco
+xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco hold vco
 xpfd vdd 0 ref fb pfden up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp i2 i1 i0 cp
 xlf vdd 0 vctrl r2 r1 r0 hold lf

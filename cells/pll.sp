@@ -5,7 +5,9 @@ xbias vdd vss en ib_vco ib_cp ib_cml ib_buf bias
 
 * OSCILLATOR
 xcoil ta tb vss coil
-xvco vdd vss ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco
+* hold also closes the bypass of the tail's gate filter, so the gate settles during the warm-up and
+* the band search and the filter is whole once the loop closes.
+xvco vdd vss ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco hold vco
 
 * QUADRATURE DIVIDER
 xquad vdd vss ta tb ip in qp qn ib_cml cml_div2

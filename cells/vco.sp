@@ -1,11 +1,12 @@
-.subckt vco vdd vss ta tb vctrl b5 b4 b3 b2 b1 b0 ib
+.subckt vco vdd vss ta tb vctrl b5 b4 b3 b2 b1 b0 ib settle
 
 * BIAS
 xmdiode ib ib dsource vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at 5 uA/um, gm/ID near 12.5 at L 0.5 (tables), long L for the mirror ratio
 xrdiode dsource vss vss sky130_fd_pr__res_high_po w=0.35 l=6.45 $ 7.4 kohm, 128 times xrtail so that the mirror keeps its ratio
 cwdsource dsource vss 2f $ wire estimate
-xrfilter ib gate vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm, with cfilter a 2.9 MHz pole against bias noise
-xcfilter gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF filter capacitor
+xrfilter ib gate vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2.0 Mohm, with the gate's 5.4 pF a pole of 12 to 21 kHz over corners, so noise on ib at the 3 MHz loop bandwidth reaches the gate over 40 dB weaker
+xcfilter gate vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4 $ 3.6 pF, twice the tail's own gate, kept to what ib_vco's 20 uA charges through the bypass well inside the 1 us warm-up
+xmsettle ib settle gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ bypass under hold, 10 kohm at ss_hot with the gate near 0.94 V, so the gate is within 0.3 mV of its final value after the warm-up; 2.5 um left 3.4 mV
 xmtail tail gate tsource vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=75.4 pd=549.12 ps=557.7 $ 128 fingers of the diode, 2.8 mA in oscillation for a swing that flattens the varactors' gain across the window, Vdsat 0.13 V under the 0.23 V or more left above xrtail
 xrtail tsource vss vss sky130_fd_pr__res_high_po w=6.44 l=1 m=2 mult=2 $ 58 ohm, gm R near 1.9 at gm/ID 12 (tables), so noise on the gate reaches the tail current 2.9 times weaker
 cwtsource tsource vss 10f $ wire estimate

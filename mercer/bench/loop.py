@@ -174,7 +174,7 @@ def _settle_network(vdd, band, common):
         "* TUNING PORT AND MONITORS AS IN THE TOP LEVEL",
         "* The tank is held at its running common mode, so the varactor wells, the tuning RC and",
         "* the vco's input diode on ib_vco load the filter and the bias as in the pll.",
-        "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco",
+        "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco hold vco",
         _bits("b", band, character.BITS, vdd),
         f"vta ta 0 {common:.6g}", f"vtb tb 0 {common:.6g}",
         "xwindow vdd 0 vctrl above below vwin",

@@ -355,7 +355,7 @@ vr2 r2 0 0
 vr1 r1 0 {{vdd}}
 vr0 r0 0 {{vdd}}
 xlf vdd 0 vctrl r2 r1 r0 hold lf
-xvco vddcore 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco
+xvco vddcore 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vdd vco
 xcoil ta tb 0 coil
 xdivider vdd 0 ta tb ip in qp qn ibcml cml_div2
 cip ip 0 20f
