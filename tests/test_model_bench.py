@@ -202,17 +202,15 @@ def test_crossed_figures_follow_the_crossed_gain(monkeypatch, tmp_path, capsys):
     assert all(low < middle for low, middle in zip(hot, found["bandwidth_mhz"]))
 
 
-def test_bench_estimates_jitter_at_the_slow_and_typical_corners_only(monkeypatch, tmp_path, capsys):
-    stand_in = _Run(corner="ss_hot")
-    assert _main(monkeypatch, tmp_path, stand_in) == 0
-    assert _figures(capsys.readouterr().out)["jitter_ps"] == [1.25]
-    assert ("jitter", 0.7) in stand_in.ran
-    assert ("phase_noise", "estimate", Path("noise/phase_noise.csv")) in stand_in.ran
-    stand_in = _Run(corner="ff_cold")
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_bench_estimates_jitter_at_every_corner(monkeypatch, tmp_path, capsys, corner):
+    stand_in = _Run(corner=corner)
     assert _main(monkeypatch, tmp_path, stand_in) == 0
     out = capsys.readouterr().out
-    assert "jitter_ps" not in _figures(out) and "not computed at ff_cold" in out
-    assert not any(step[0] in ("jitter", "phase_noise") for step in stand_in.ran)
+    assert _figures(out)["jitter_ps"] == [1.25]
+    assert "not computed" not in out
+    assert ("jitter", 0.7) in stand_in.ran
+    assert ("phase_noise", "estimate", Path("noise/phase_noise.csv")) in stand_in.ran
 
 
 @pytest.mark.parametrize("fail", ["characterise", "lock_time", "failure_cases"])

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -236,6 +237,78 @@ def test_kick_times_fill_one_cycle():
     assert np.min(np.diff(kicks)) > (bench.KICK_SPACING - 1) * period
 
 
+def _tank(frequencies, stop=6e-9, step=1e-12, switch=3e-9):
+    """ta and tb of a tank at frequencies[0] up to switch and at frequencies[-1] after it, phase continuous."""
+    moments = np.arange(0.0, stop, step)
+    rate = np.where(moments < switch, frequencies[0], frequencies[-1])
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[:-1] * step)])
+    tank = 1.2 * np.sin(phase)
+    return {"time": moments, "v(ta)": 0.97 + tank / 2, "v(tb)": 0.97 - tank / 2}
+
+
+@pytest.mark.parametrize("frequency", [3.2e9, 1.6e9])
+def test_tank_period_reads_the_deck_period(frequency):
+    assert bench.tank_period(_tank([frequency])) == pytest.approx(1 / frequency, rel=1e-4)
+
+
+@pytest.mark.parametrize("frequencies", [(3.0e9, 3.2e9), (3.2e9, 3.0e9)])
+def test_tank_period_reads_only_from_its_start(frequencies):
+    assert bench.tank_period(_tank(frequencies), start=3.05e-9) == pytest.approx(1 / frequencies[1], rel=1e-4)
+
+
+def test_tank_period_refuses_a_missing_or_garbled_run():
+    table = _tank([3.2e9])
+    with pytest.raises(measure.MeasureError):
+        bench.tank_period({"time": table["time"], "v(ta)": table["v(ta)"]})
+    with pytest.raises(measure.MeasureError):
+        bench.tank_period(_tank([3.2e9], stop=3.5e-9))
+    table["v(tb)"][4000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        bench.tank_period(table)
+
+
+def test_kicks_spaced_by_a_period_off_by_a_few_tenths_of_a_percent_leave_a_gap():
+    # A deck at 3.1872 GHz kicked at the spacing of a 3.200 GHz curve leaves a gap of 0.164 cycle.
+    period = 1 / 3.1872e9
+    rises = np.arange(200) * period
+    curve = bench.kick_phases(rises, period, bench.kick_times(1 / 3.2e9))
+    own = bench.kick_phases(rises, period, bench.kick_times(period))
+    assert bench.largest_gap(curve) > bench.MAX_GAP
+    assert bench.largest_gap(own) < bench.MAX_GAP
+
+
+def test_isf_run_spaces_the_kicks_by_the_deck_period(monkeypatch, tmp_path):
+    decks = []
+
+    def table(path):
+        saved = re.search(r"(?m)^save (.*)$", decks[-1])[1].split()
+        return {"time": np.zeros(3), **{name: np.zeros(3) for name in saved}}
+
+    monkeypatch.setattr(bench, "deck_period", lambda band, vctrl, place: 0.3141e-9)
+    monkeypatch.setattr(bench, "_run", lambda body, name, place, **options: decks.append(body) or "")
+    monkeypatch.setattr(bench, "read_table", table)
+    _, kicks, _ = bench.isf_run(27, 0.85, tmp_path)
+    assert kicks == pytest.approx(bench.kick_times(0.3141e-9))
+    assert bench.kick_source(kicks) in decks[-1]
+
+
+def test_deck_period_runs_the_deck_unkicked_past_the_first_kick(monkeypatch, tmp_path):
+    decks = []
+
+    def run(body, name, place, **options):
+        decks.append(body)
+        table = _tank([3.1e9])
+        np.savetxt(tmp_path / "period.txt", np.column_stack([table["time"], table["v(ta)"], table["v(tb)"]]),
+                   header="time v(ta) v(tb)", comments=" ")
+        return ""
+
+    monkeypatch.setattr(bench, "_run", run)
+    assert bench.deck_period(27, 0.85, tmp_path) == pytest.approx(1 / 3.1e9, rel=1e-4)
+    assert "ikick" not in decks[0] and "{kicks}" not in decks[0]
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)", decks[0])[1])
+    assert stop == pytest.approx(bench.KICK_START + 1e-9)
+
+
 def _kicked_sine(gamma_a, frequency=3.2e9, peak=1.2, charge=30e-15, step=0.5e-12):
     """A tank waveform that moves its phase by Gamma_a(x) q / q_max at each kick into ta, with no settling."""
     period = 1 / frequency
@@ -275,6 +348,43 @@ def test_sensitivity_sign_follows_the_kick():
     assert isf.gamma_a(np.array([0.0]))[0] == pytest.approx(-0.5, rel=0.03)
 
 
+# FREE-RUNNING LEVEL
+
+def _free(level_at_1mhz, offsets=None):
+    offsets = noise.offsets() if offsets is None else offsets
+    density = 2 * 10 ** (level_at_1mhz / 10) * (1e6 / offsets) ** 2
+    return offsets, {bench.OSCILLATOR: 0.75 * density, bench.BIAS: 0.25 * density}
+
+
+def test_free_running_level_at_1_mhz_between_grid_points():
+    offsets, free = _free(-108.3)
+    assert not np.any(np.isclose(offsets, 1e6, rtol=1e-6))
+    assert bench.free_running_dbc(offsets, free) == pytest.approx(-108.3, abs=1e-6)
+
+
+def test_free_running_level_adds_both_sources():
+    offsets, free = _free(-108.3)
+    doubled = {bench.OSCILLATOR: 2 * free[bench.OSCILLATOR], bench.BIAS: free[bench.BIAS]}
+    alone = {bench.OSCILLATOR: free[bench.OSCILLATOR], bench.BIAS: np.full_like(offsets, 1e-300)}
+    assert bench.free_running_dbc(offsets, doubled) == pytest.approx(-108.3 + 10 * np.log10(1.75), abs=1e-6)
+    assert bench.free_running_dbc(offsets, alone) == pytest.approx(-108.3 + 10 * np.log10(0.75), abs=1e-6)
+
+
+def test_free_running_level_refuses_missing_or_garbled_input():
+    offsets, free = _free(-108.3)
+    with pytest.raises(bench.NoiseError):
+        bench.free_running_dbc(offsets, {bench.OSCILLATOR: free[bench.OSCILLATOR]})
+    garbled = dict(free)
+    garbled[bench.BIAS] = free[bench.BIAS].copy()
+    garbled[bench.BIAS][5] = np.nan
+    with pytest.raises(bench.NoiseError):
+        bench.free_running_dbc(offsets, garbled)
+    with pytest.raises(bench.NoiseError):
+        bench.free_running_dbc(offsets[:100], {name: density[:100] for name, density in free.items()})
+    with pytest.raises(bench.NoiseError):
+        bench.free_running_dbc(offsets, {name: density[:-1] for name, density in free.items()})
+
+
 # SLOW DRIVE SIGNS
 
 def test_slow_sign_of_pair_tail_and_bias_devices():
@@ -287,7 +397,7 @@ def test_slow_sign_of_pair_tail_and_bias_devices():
 
 
 def test_device_terminals_take_drain_and_source():
-    text = "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco\nxcoil ta tb 0 coil"
+    text = "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco 0 vco\nxcoil ta tb 0 coil"
     terminals = bench.device_terminals(text, ["xvco", "xcoil"])
     assert terminals["xvco.xmn1"] == ("ta", "xvco.tail")
     assert terminals["xvco.xmtail"] == ("xvco.tail", "xvco.tsource")

@@ -11,9 +11,6 @@ from . import character, logic, noise, pfdcp, spur
 
 REFERENCES = (97.5e6, 100e6, 102.5e6)
 WINDOW = 0.4  # the tuning window is vdd/2 +- this
-# The jitter rows hold at ss_hot. The estimate, about a minute and a half of CPU time, also runs at tt,
-# because a bench run by signoff sim at tt (make typical) is judged on every row it holds.
-JITTER_CORNERS = ("tt", "ss_hot")
 
 
 # LOOP POINTS
@@ -112,7 +109,6 @@ def jitter(parameters, place):
 # BENCH
 
 def main():
-    corner = sim.corner()
     place = sim.folder("model")
     print(f"# commit: {sweeps.tree()}")
     parts = Parts()
@@ -155,15 +151,11 @@ def main():
         sim.emit("failure_case_misses", misses)
 
         # Random jitter
-        if corner.name in JITTER_CORNERS:
-            band, vctrl, result, wall = parts.run("jitter", jitter, parameters, place / "noise")
-            print(f"# random jitter estimate from .noise and the impulse sensitivity, 10 kHz to 40 MHz, band {band} "
-                  f"at {vctrl:.4f} V, Icp taken with the charge gain there, {float(parameters.gain(vctrl)):.3f}")
-            noise.report(result, wall)
-            noise.write_phase_noise(result, place / "noise" / "phase_noise.csv")
-        else:
-            print(f"# random jitter estimate not computed at {corner.name}: it runs at "
-                  f"{', '.join(JITTER_CORNERS)} only, and its rows hold at ss_hot")
+        band, vctrl, result, wall = parts.run("jitter", jitter, parameters, place / "noise")
+        print(f"# random jitter estimate from .noise and the impulse sensitivity, 10 kHz to 40 MHz, band {band} "
+              f"at {vctrl:.4f} V, Icp taken with the charge gain there, {float(parameters.gain(vctrl)):.3f}")
+        noise.report(result, wall)
+        noise.write_phase_noise(result, place / "noise" / "phase_noise.csv")
     except (sim.SimulationError, measure.MeasureError, pfdcp.SearchError, noise.NoiseError, run.BenchError,
             ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

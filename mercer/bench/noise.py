@@ -22,6 +22,7 @@ BITS = 6
 KICKS = 24
 KICK_SPACING = 4  # cycles from kick to kick; the settling that overlaps the next kick is fitted
 KICK_START = 4e-9  # the tank's amplitude has settled to 0.1 % by 3 ns, and six cycles before the kicks fix the drift
+PERIOD_FROM = 3e-9  # the unkicked run reads the deck's own period from here to a nanosecond past KICK_START
 KICK_CHARGE = 30e-15  # about 2 % of the tank's peak charge, small enough to stay linear
 KICK_EDGE = 3e-12
 KICK_FLAT = 4e-12
@@ -58,6 +59,7 @@ FILTER = "filter resistor"
 DIVIDERS = "dividers and retiming"
 OUTPUT = "CML divider and converters"
 SOURCES = [OSCILLATOR, PUMP, BIAS, FILTER, DIVIDERS, OUTPUT]
+FREE_RUNNING_HZ = 1e6
 
 
 class NoiseError(RuntimeError):
@@ -461,9 +463,33 @@ def _isf_saved(deck_text):
     return nets
 
 
-def isf_run(parameters, band, vctrl, place):
+def tank_period(table, start=PERIOD_FROM):
+    """Mean period (s) of ta - tb over its whole cycles from start."""
+    if "time" not in table or "v(ta)" not in table or "v(tb)" not in table:
+        raise measure.MeasureError("the period needs time, v(ta) and v(tb)")
+    return 1 / measure.frequency(table["time"], table["v(ta)"] - table["v(tb)"], 0.0, start=start)
+
+
+def deck_period(band, vctrl, place):
+    """The period of the isf deck itself, unkicked, over the cycles around the first kick's time.
+
+    The kicks are spaced by this period, not by the band curve's, because the kicked deck can run a few
+    tenths of a percent away from the curve (3.183 against 3.200 GHz at ff_cold), and over 24 kicks that
+    leaves gaps in the phases that the fit does not accept.
+    """
+    stop = KICK_START + 1e-9
+    control = "\n".join(_bits(band) + [f"alterparam vtune={vctrl:.6g}", "reset", sim.WRDATA, "save v(ta) v(tb)",
+                                       f"tran 1p {stop:.6e} {ISF_SAVE_FROM:.6e} {ISF_STEP:.6e}",
+                                       "wrdata period.txt v(ta) v(tb)"])
+    deck = ISF_DECK.read_text().replace("{kicks}", "").replace("{control}", control)
+    body = "\n".join(line for line in deck.split("\n")[1:] if line.strip().lower() != ".end")
+    _run(body, "isf_period", place, title="isf_period", leaves=ISF_CELLS)
+    return tank_period(read_table(Path(place) / "period.txt"))
+
+
+def isf_run(band, vctrl, place):
     """The kicked transient of the loaded tank; returns (table of saved nets, kick times, deck text)."""
-    period = 1 / float(parameters.frequency(band, vctrl))
+    period = deck_period(band, vctrl, place)
     kicks = kick_times(period)
     template = ISF_DECK.read_text()
     circuit = template.replace("{kicks}", kick_source(kicks)).replace("{control}", "")
@@ -509,7 +535,7 @@ def oscillator_deck(band, vctrl, deck_text, snapshots, gains):
              f"vtune vctrl 0 dc {vctrl:.6g}",
              *[f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(BITS)],
              "xcoil ta tb 0 coil",
-             "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco",
+             "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco 0 vco",
              "xquad vdd 0 ta tb ip in qp qn ibcml cml_div2",
              f"vta ta 0 dc {first['ta']:.6g}",
              f"vtb tb 0 dc {first['tb']:.6g}",
@@ -754,7 +780,7 @@ def estimate(parameters, band, vctrl, place, icp=ICP_CODE, rsel=RSEL_CODE):
     inductance = COIL_HENRY * float(sim.corner().param("coil_l_scale", 1.0))
 
     # Simulations
-    jobs = [lambda: isf_run(parameters, band, vctrl, place / "isf"),
+    jobs = [lambda: isf_run(band, vctrl, place / "isf"),
             lambda: (feedback_run(parameters, vctrl, icp, place / "edges"),
                      pump_noise(vctrl, icp, place / "pump"),
                      filter_noise(vctrl, rsel, offsets, place / "filter", vdd))]
@@ -858,6 +884,22 @@ def lock_point(parameters, target):
     return band, float(vctrl)
 
 
+def free_running_dbc(offsets, free, offset=FREE_RUNNING_HZ):
+    """L (dBc/Hz) of the free-running oscillator, tank and bias devices together, at offset, in log-log."""
+    offsets = np.asarray(offsets, float)
+    missing = [name for name in (OSCILLATOR, BIAS) if name not in free]
+    if missing:
+        raise NoiseError(f"free-running phase noise lacks {', '.join(missing)}")
+    total = np.asarray(free[OSCILLATOR], float) + np.asarray(free[BIAS], float)
+    if offsets.ndim != 1 or total.shape != offsets.shape or np.any(np.diff(offsets) <= 0):
+        raise NoiseError("free-running phase noise needs one density at each of its rising offsets")
+    if not np.all(np.isfinite(total)) or np.any(total <= 0):
+        raise NoiseError("free-running phase noise must be positive and finite")
+    if not offsets[0] <= offset <= offsets[-1]:
+        raise NoiseError(f"{offset:g} Hz lies outside the offsets {offsets[0]:g} to {offsets[-1]:g} Hz")
+    return float(noise.dbc([np.exp(np.interp(np.log(offset), np.log(offsets), np.log(total)))])[0])
+
+
 def report(result, wall):
     for name in SOURCES:
         share = (result.jitter[name] / result.jitter["total"]) ** 2 * 100
@@ -866,18 +908,17 @@ def report(result, wall):
     print(f"# isf: {len(isf.phases)} kicks into ta, differential Gamma rms {isf.gamma_rms:.3f}, "
           f"common-mode Gamma dc {isf.common_dc:+.4f}, "
           f"q_max {isf.charge * 1e12:.3f} pC, settling {isf.ratio:.2f} a crossing, "
-          f"fit rms {isf.residual * 1e15:.1f} fs")
+          f"fit rms {isf.residual * 1e15:.1f} fs, largest phase gap {largest_gap(isf.phases):.3f} cycle")
     devices = {name: value for name, value in result.details["devices"].items() if name != "total"}
     for name in sorted(devices, key=devices.get, reverse=True)[:6]:
         print(f"# estimate, tank device {name.split('.msky130')[0]}: {devices[name] * 1e12:.3f} ps rms")
     for name, value in result.details["parts"].items():
         if name != "total":
             print(f"# estimate, part {name}: {value * 1e12:.3f} ps rms")
-    free = result.details["free"]
-    index = np.argmin(np.abs(result.offsets - 1e6))
-    level = noise.dbc(free[OSCILLATOR][index:index + 1] + free[BIAS][index:index + 1])[0]
-    print(f"# estimate, free-running oscillator at 1 MHz: {level:.1f} dBc/Hz")
+    level = free_running_dbc(result.offsets, result.details["free"])
+    print(f"# estimate, free-running oscillator at 1 MHz: {level:.1f} dBc/Hz, from .noise and the impulse sensitivity")
     sim.emit("jitter_ps", result.jitter["total"] * 1e12)
+    sim.emit("free_running_dbc_hz", level)
     sim.emit("jitter_estimate_wall_s", wall)
 
 
