@@ -53,8 +53,13 @@ xretimedummy vdd 0 dummy 0 dummyq retime_ff
 * By the tank's symmetry tb's response is ta's half a cycle later, and the common mode is kept.
 {kicks}
 
-* Start from a differential kick to shorten the start-up.
-.ic v(ta)={vdd/2+0.1} v(tb)={vdd/2-0.1}
+* Start from a differential kick to shorten the start-up. The kick and the tail's step as the tank grows
+* carry the tail gate, whose filter takes microseconds, tens of millivolts off its operating point through
+* the tail device's capacitances. mercer.bench.noise finds that shift in an unkicked run and starts the gate
+* against it (gateop from the operating point, gateshift), so that the gate runs at ib as in lock. The default
+* holds the gate low, and a run that sets neither has no oscillation to measure.
+.param gateop=0 gateshift=0
+.ic v(ta)={vdd/2+0.1} v(tb)={vdd/2-0.1} v(xvco.gate)={gateop+gateshift}
 .options method=trap
 
 .control

@@ -277,36 +277,90 @@ def test_kicks_spaced_by_a_period_off_by_a_few_tenths_of_a_percent_leave_a_gap()
     assert bench.largest_gap(own) < bench.MAX_GAP
 
 
-def test_isf_run_spaces_the_kicks_by_the_deck_period(monkeypatch, tmp_path):
+def _isf_table(decks, offset=0.0):
+    """A stand-in isf.txt holding every net that the last deck saves, the tail gate offset from ib_vco."""
+    saved = re.search(r"(?m)^save (.*)$", decks[-1])[1].split()
+    table = {"time": np.linspace(0, 40e-9, 5), **{name: np.full(5, 0.9) for name in saved}}
+    table["v(xvco.gate)"] = table["v(ibvco)"] + offset
+    return table
+
+
+def test_isf_run_spaces_the_kicks_by_the_deck_period_and_starts_the_gate(monkeypatch, tmp_path):
     decks = []
-
-    def table(path):
-        saved = re.search(r"(?m)^save (.*)$", decks[-1])[1].split()
-        return {"time": np.zeros(3), **{name: np.zeros(3) for name in saved}}
-
-    monkeypatch.setattr(bench, "deck_period", lambda band, vctrl, place: 0.3141e-9)
+    start = bench.DeckStart(0.3141e-9, 0.93, -0.0337, 0.0)
+    monkeypatch.setattr(bench, "deck_start", lambda band, vctrl, place: start)
     monkeypatch.setattr(bench, "_run", lambda body, name, place, **options: decks.append(body) or "")
-    monkeypatch.setattr(bench, "read_table", table)
+    monkeypatch.setattr(bench, "read_table", lambda path: _isf_table(decks))
     _, kicks, _ = bench.isf_run(27, 0.85, tmp_path)
     assert kicks == pytest.approx(bench.kick_times(0.3141e-9))
     assert bench.kick_source(kicks) in decks[-1]
+    assert "alterparam gateop=0.93\n" in decks[-1] and "alterparam gateshift=-0.0337\n" in decks[-1]
 
 
-def test_deck_period_runs_the_deck_unkicked_past_the_first_kick(monkeypatch, tmp_path):
+@pytest.mark.parametrize("offset", [0.6e-3, -0.6e-3])
+def test_isf_run_refuses_a_gate_off_ib_either_way(monkeypatch, tmp_path, offset):
     decks = []
+    monkeypatch.setattr(bench, "deck_start", lambda band, vctrl, place: bench.DeckStart(0.3141e-9, 0.93, -0.03, 0.0))
+    monkeypatch.setattr(bench, "_run", lambda body, name, place, **options: decks.append(body) or "")
+    monkeypatch.setattr(bench, "read_table", lambda path: _isf_table(decks, offset))
+    with pytest.raises(bench.NoiseError):
+        bench.isf_run(27, 0.85, tmp_path)
+    monkeypatch.setattr(bench, "deck_start", lambda band, vctrl, place: bench.DeckStart(0.3141e-9, 0.93, -0.03, offset))
+    monkeypatch.setattr(bench, "read_table", lambda path: _isf_table(decks))
+    with pytest.raises(bench.NoiseError):
+        bench.isf_run(27, 0.85, tmp_path)
 
+
+def _start_run(tmp_path, decks, log="gate_op = 0.93\ngate_shift = -0.0337\n", offset=0.02e-3):
     def run(body, name, place, **options):
         decks.append(body)
         table = _tank([3.1e9])
-        np.savetxt(tmp_path / "period.txt", np.column_stack([table["time"], table["v(ta)"], table["v(tb)"]]),
-                   header="time v(ta) v(tb)", comments=" ")
-        return ""
+        ib = np.full_like(table["time"], 0.93)
+        np.savetxt(tmp_path / "period.txt",
+                   np.column_stack([table["time"], table["v(ta)"], table["v(tb)"], ib + offset, ib]),
+                   header="time v(ta) v(tb) v(xvco.gate) v(ibvco)", comments=" ")
+        return log
+    return run
 
-    monkeypatch.setattr(bench, "_run", run)
-    assert bench.deck_period(27, 0.85, tmp_path) == pytest.approx(1 / 3.1e9, rel=1e-4)
+
+def test_deck_start_reads_period_and_gate_from_unkicked_runs(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(bench, "_run", _start_run(tmp_path, decks))
+    start = bench.deck_start(27, 0.85, tmp_path)
+    assert start.period == pytest.approx(1 / 3.1e9, rel=1e-4)
+    assert (start.gate_op, start.gate_shift) == (0.93, -0.0337)
+    assert start.gate_offset == pytest.approx(0.02e-3, rel=1e-6)
     assert "ikick" not in decks[0] and "{kicks}" not in decks[0]
-    stop = float(re.search(r"(?m)^tran \S+ (\S+)", decks[0])[1])
-    assert stop == pytest.approx(bench.KICK_START + 1e-9)
+    stops = [float(stop) for stop in re.findall(r"(?m)^tran \S+ (\S+)", decks[0])]
+    assert stops == pytest.approx([bench.KICK_START + 1e-9] * 3)
+    assert decks[0].index("alterparam gateshift = $&gate_shift") > decks[0].index("let gate_shift")
+
+
+def test_deck_start_refuses_a_log_without_the_gate(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "_run", _start_run(tmp_path, [], log="gate_op = 0.93\n"))
+    with pytest.raises(bench.NoiseError):
+        bench.deck_start(27, 0.85, tmp_path)
+
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3, 0.8e-3])
+def test_gate_offset_is_the_mean_from_its_start(offset):
+    moments = np.linspace(0, 10e-9, 1001)
+    ib = np.full_like(moments, 0.94)
+    gate = ib + np.where(moments < 4e-9, 0.05, offset) + 2e-3 * np.sin(2 * np.pi * 6.4e9 * moments)
+    table = {"time": moments, "v(xvco.gate)": gate, "v(ibvco)": ib}
+    assert bench.gate_offset(table, 4e-9) == pytest.approx(offset, abs=2e-5)
+
+
+def test_gate_offset_refuses_missing_or_garbled_vectors():
+    moments = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        bench.gate_offset({"time": moments, "v(ibvco)": moments}, 0.0)
+    gate = np.full_like(moments, 0.9)
+    gate[60] = np.nan
+    with pytest.raises(measure.MeasureError):
+        bench.gate_offset({"time": moments, "v(xvco.gate)": gate, "v(ibvco)": moments}, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.gate_offset({"time": moments, "v(xvco.gate)": moments, "v(ibvco)": moments}, 20e-9)
 
 
 def _kicked_sine(gamma_a, frequency=3.2e9, peak=1.2, charge=30e-15, step=0.5e-12):
@@ -480,3 +534,21 @@ def test_phase_noise_curves_add_the_sources():
     assert frequency is offsets
     assert curves["a"] == pytest.approx(np.full_like(offsets, -120.0))
     assert curves["total"] == pytest.approx(np.full_like(offsets, -120.0 + 10 * np.log10(2)))
+
+
+# REPORT
+
+def test_report_prints_each_source_and_the_free_running_level_as_estimates(capsys):
+    offsets, free = _free(-110.0)
+    jitter = {name: 0.1e-12 for name in bench.SOURCES}
+    jitter["total"] = math.sqrt(len(bench.SOURCES)) * 0.1e-12
+    isf = bench.Sensitivity(3.2e9, 1.2, 1.6e-12, np.linspace(0, 6, 24), np.zeros(24), np.zeros(9), 0.7, 1e-14,
+                            0.0, 1 / 3.2e9)
+    details = {"devices": {"xvco.xmtail": 0.08e-12, "total": 0.1e-12}, "parts": {"oscillator: tank": 0.1e-12},
+               "free": free}
+    bench.report(bench.Estimate(offsets, {}, jitter, isf, details), 12.0)
+    out = capsys.readouterr().out
+    for name in bench.SOURCES:
+        assert f"# estimate, {name}: 0.100 ps rms" in out
+    assert "# estimate, free-running oscillator at 1 MHz: -110.0 dBc/Hz, from .noise and the impulse sensitivity" in out
+    assert "free_running_dbc_hz = -110\n" in out and "jitter_ps = 0.244949\n" in out

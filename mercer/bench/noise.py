@@ -23,6 +23,7 @@ KICKS = 24
 KICK_SPACING = 4  # cycles from kick to kick; the settling that overlaps the next kick is fitted
 KICK_START = 4e-9  # the tank's amplitude has settled to 0.1 % by 3 ns, and six cycles before the kicks fix the drift
 PERIOD_FROM = 3e-9  # the unkicked run reads the deck's own period from here to a nanosecond past KICK_START
+GATE_TOLERANCE = 0.5e-3  # the tail gate against ib_vco; a millivolt moves the tank by about 0.6 MHz
 KICK_CHARGE = 30e-15  # about 2 % of the tank's peak charge, small enough to stay linear
 KICK_EDGE = 3e-12
 KICK_FLAT = 4e-12
@@ -470,32 +471,73 @@ def tank_period(table, start=PERIOD_FROM):
     return 1 / measure.frequency(table["time"], table["v(ta)"] - table["v(tb)"], 0.0, start=start)
 
 
-def deck_period(band, vctrl, place):
-    """The period of the isf deck itself, unkicked, over the cycles around the first kick's time.
+def gate_offset(table, start):
+    """Mean (V) of the tail gate less ib_vco from start to the end of the run."""
+    names = ["time", "v(xvco.gate)", "v(ibvco)"]
+    if any(name not in table for name in names):
+        raise measure.MeasureError("the gate's offset needs time, v(xvco.gate) and v(ibvco)")
+    moments, offset = table["time"], table["v(xvco.gate)"] - table["v(ibvco)"]
+    inside = moments >= start
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(offset[inside])):
+        raise measure.MeasureError(f"no finite gate offset after {start * 1e9:.3f} ns")
+    return float(np.trapezoid(offset[inside], moments[inside]) / np.ptp(moments[inside]))
 
-    The kicks are spaced by this period, not by the band curve's, because the kicked deck can run a few
-    tenths of a percent away from the curve (3.183 against 3.200 GHz at ff_cold), and over 24 kicks that
-    leaves gaps in the phases that the fit does not accept.
+
+@dataclasses.dataclass(frozen=True)
+class DeckStart:
+    period: float  # s, of the unkicked deck around the first kick's time
+    gate_op: float  # V, the tail gate at the operating point
+    gate_shift: float  # V, added to the gate's start so that it runs at ib_vco
+    gate_offset: float  # V, the gate less ib_vco that is left in the unkicked run so started
+
+
+def deck_start(band, vctrl, place):
+    """The isf deck's own period and the tail gate's start, from three unkicked runs.
+
+    The tank's start carries the tail gate off ib_vco. The first run finds how far, the second starts the gate
+    that far the other way, and the third takes the secant of the two, because a gate started lower also
+    slows the tank's start. The last run gives the period over the cycles around the first kick's time. The
+    kicks are spaced by this period, not by the band curve's, because the kicked deck can run a few tenths of
+    a percent away from the curve (3.183 against 3.200 GHz at ff_cold), and over 24 kicks that leaves gaps in
+    the phases that the fit does not accept.
     """
     stop = KICK_START + 1e-9
-    control = "\n".join(_bits(band) + [f"alterparam vtune={vctrl:.6g}", "reset", sim.WRDATA, "save v(ta) v(tb)",
-                                       f"tran 1p {stop:.6e} {ISF_SAVE_FROM:.6e} {ISF_STEP:.6e}",
-                                       "wrdata period.txt v(ta) v(tb)"])
+
+    def run(index):
+        return ["reset", f"tran 1p {stop:.6e} {ISF_SAVE_FROM:.6e} {ISF_STEP:.6e}",
+                "wrdata period.txt v(ta) v(tb) v(xvco.gate) v(ibvco)", "let gate_less_ib = v(xvco.gate) - v(ibvco)",
+                f"meas tran carried{index} avg gate_less_ib from={PERIOD_FROM:.6e} to={stop:.6e}",
+                f'set carried{index} = "$&carried{index}"']
+
+    control = "\n".join(_bits(band) + [
+        f"alterparam vtune={vctrl:.6g}", "reset", "op", "let gate_op = v(xvco.gate)", "print gate_op",
+        "alterparam gateop = $&gate_op", sim.WRDATA, "save v(ta) v(tb) v(xvco.gate) v(ibvco)",
+        "alterparam gateshift = 0", *run(0),
+        "let shift1 = -($carried0)", 'set shift1 = "$&shift1"', "alterparam gateshift = $shift1", *run(1),
+        "let gate_shift = ($shift1) - ($carried1) * ($shift1) / (($carried1) - ($carried0))", "print gate_shift",
+        "alterparam gateshift = $&gate_shift", *run(2)])
     deck = ISF_DECK.read_text().replace("{kicks}", "").replace("{control}", control)
     body = "\n".join(line for line in deck.split("\n")[1:] if line.strip().lower() != ".end")
-    _run(body, "isf_period", place, title="isf_period", leaves=ISF_CELLS)
-    return tank_period(read_table(Path(place) / "period.txt"))
+    numbers = sim.values(_run(body, "isf_start", place, title="isf_start", leaves=ISF_CELLS))
+    if "gate_op" not in numbers or "gate_shift" not in numbers:
+        raise NoiseError(f"isf_start: no gate_op or gate_shift in the log in {place}")
+    table = read_table(Path(place) / "period.txt")
+    return DeckStart(tank_period(table), numbers["gate_op"], numbers["gate_shift"], gate_offset(table, PERIOD_FROM))
 
 
 def isf_run(band, vctrl, place):
     """The kicked transient of the loaded tank; returns (table of saved nets, kick times, deck text)."""
-    period = deck_period(band, vctrl, place)
+    start = deck_start(band, vctrl, place)
+    if abs(start.gate_offset) > GATE_TOLERANCE:
+        raise NoiseError(f"the started tail gate still runs {start.gate_offset * 1e3:+.3f} mV off ib_vco")
+    period = start.period
     kicks = kick_times(period)
     template = ISF_DECK.read_text()
     circuit = template.replace("{kicks}", kick_source(kicks)).replace("{control}", "")
     nets = _isf_saved(circuit)
     stop = kicks[-1] + ISF_TAIL * period
-    control = "\n".join(_bits(band) + [f"alterparam vtune={vctrl:.6g}", "reset", sim.WRDATA,
+    control = "\n".join(_bits(band) + [f"alterparam vtune={vctrl:.6g}", f"alterparam gateop={start.gate_op:.9g}",
+                                       f"alterparam gateshift={start.gate_shift:.9g}", "reset", sim.WRDATA,
                                        "save " + " ".join(_vector(net) for net in nets),
                                        f"tran 1p {stop:.6e} {ISF_SAVE_FROM:.6e} {ISF_STEP:.6e}",
                                        "wrdata isf.txt " + " ".join(_vector(net) for net in nets)])
@@ -506,6 +548,9 @@ def isf_run(band, vctrl, place):
     missing = [net for net in nets if _vector(net) not in table]
     if missing or "time" not in table:
         raise measure.MeasureError(f"isf.txt lacks {missing[:3]}")
+    offset = gate_offset(table, kicks[0])
+    if abs(offset) > GATE_TOLERANCE:
+        raise NoiseError(f"the tail gate runs {offset * 1e3:+.3f} mV off ib_vco across the kicks")
     return table, kicks, circuit
 
 
