@@ -363,13 +363,14 @@ def test_gate_offset_refuses_missing_or_garbled_vectors():
         bench.gate_offset({"time": moments, "v(xvco.gate)": moments, "v(ibvco)": moments}, 20e-9)
 
 
-def _kicked_sine(gamma_a, frequency=3.2e9, peak=1.2, charge=30e-15, step=0.5e-12):
-    """A tank waveform that moves its phase by Gamma_a(x) q / q_max at each kick into ta, with no settling."""
+def _kicked_sine(gamma_a, frequency=3.2e9, peak=1.2, charge=30e-15, step=0.5e-12, drift=None):
+    """A tank waveform that moves its phase by Gamma_a(x) q / q_max at each kick into ta, with no settling,
+    and drift(time) added to its phase."""
     period = 1 / frequency
     kicks = bench.kick_times(period)
     q_max = bench.tank_charge(frequency, peak, 2e-9)
     moments = np.arange(bench.ISF_SAVE_FROM, kicks[-1] + bench.ISF_TAIL * period, step)
-    phase = 2 * np.pi * frequency * moments
+    phase = 2 * np.pi * frequency * moments + (drift(moments) if drift else 0.0)
     for kick in kicks:
         before = moments <= kick
         x = (phase[before][-1] + 2 * np.pi * frequency * (kick - moments[before][-1])) % (2 * np.pi)
@@ -437,6 +438,23 @@ def test_free_running_level_refuses_missing_or_garbled_input():
         bench.free_running_dbc(offsets[:100], {name: density[:100] for name, density in free.items()})
     with pytest.raises(bench.NoiseError):
         bench.free_running_dbc(offsets, {name: density[:-1] for name, density in free.items()})
+
+
+def _settling_drift(moments):
+    """A 20 MHz frequency offset that dies away in 5 ns, as a slow node of the deck settling."""
+    return 2 * np.pi * 20e6 * 5e-9 * (1 - np.exp(-(moments - bench.ISF_SAVE_FROM) / 5e-9))
+
+
+def test_sensitivity_follows_a_settling_drift_at_the_bench_degree():
+    table, kicks = _kicked_sine(lambda x: 0.5 * np.cos(x), drift=_settling_drift)
+    isf = bench.sensitivity(table, kicks, 2e-9)
+    assert isf.gamma_rms == pytest.approx(1 / math.sqrt(2), rel=0.03)
+
+
+def test_sensitivity_refuses_a_drift_fit_that_has_not_converged():
+    table, kicks = _kicked_sine(lambda x: 0.5 * np.cos(x), drift=_settling_drift)
+    with pytest.raises(measure.MeasureError, match="not converged"):
+        bench.sensitivity(table, kicks, 2e-9, degree=2)
 
 
 # SLOW DRIVE SIGNS

@@ -33,7 +33,10 @@ COIL_HENRY = 2.0e-9  # the coil cell's inductance, which only scales the reporte
 ISF_SAVE_FROM = 2e-9
 ISF_TAIL = 6  # cycles after the last kick
 HARMONICS = 4
-DRIFT_DEGREE = 6
+# The deck whose tail gate starts at its running level drifts in a shape that degree 6 missed: the fit then took
+# the drift for a settling of 0.9 a crossing and gave twice the Gamma rms. From degree 8 on the fit holds.
+DRIFT_DEGREE = 10
+DRIFT_AGREEMENT = 0.05  # Gamma rms with two more degrees of drift must agree within this share
 MAX_GAP = 0.15  # largest phase gap between kicks, in cycles
 
 # Tank noise
@@ -285,8 +288,8 @@ def tank_charge(frequency, peak, inductance):
     return peak / ((2 * np.pi * frequency) ** 2 * inductance)
 
 
-def sensitivity(table, kicks, inductance, charge=KICK_CHARGE):
-    """Impulse sensitivity from the tank waveform of the kicked run."""
+def sensitivity(table, kicks, inductance, charge=KICK_CHARGE, degree=DRIFT_DEGREE):
+    """Impulse sensitivity from the tank waveform of the kicked run, refused where more drift terms change it."""
     moments = table["time"]
     tank = table["v(ta)"] - table["v(tb)"]
     rises = measure.crossings(moments, tank, 0.0)
@@ -297,7 +300,8 @@ def sensitivity(table, kicks, inductance, charge=KICK_CHARGE):
     crossings = crossings[order]
 
     width = 2 * KICK_EDGE + KICK_FLAT
-    delays, ratio, residual = kick_shifts(crossings, rising, kicks, width)
+    delays, ratio, residual = kick_shifts(crossings, rising, kicks, width, degree)
+    more, _, _ = kick_shifts(crossings, rising, kicks, width, degree + 2)
     before = rises[rises < kicks[0] - width]
     if len(before) < 4:
         raise measure.MeasureError("too few rising crossings before the first kick")
@@ -309,6 +313,11 @@ def sensitivity(table, kicks, inductance, charge=KICK_CHARGE):
     # Crossings that come later are a phase lag, so the shift per coulomb is minus the delay over the period.
     shifts = -2 * np.pi * delays / period / charge
     coefficients = noise.isf_fit(phases, shifts, HARMONICS)
+    check = noise.isf_fit(phases, -2 * np.pi * more / period / charge, HARMONICS)
+    change = abs(noise.isf_rms(check) / noise.isf_rms(coefficients) - 1)
+    if change > DRIFT_AGREEMENT:
+        raise measure.MeasureError(f"two more drift terms move the ISF's rms by {change * 100:.1f} %: the drift fit "
+                                   f"of degree {degree} has not converged")
     origin = float(before[-2])
     window = (moments >= origin) & (moments <= origin + period)
     peak = float(np.ptp(tank[window]) / 2)
