@@ -82,7 +82,7 @@ loop-codes: setup
 # MAIN JOB AT TYPICAL
 # Every corner bench runs to its end at tt, four side by side on two cores each, the longest first.
 # The job fails after the last bench if any bench failed or missed a row that it holds.
-TYPICAL := loop model vco quad pfdcp divider pfdlock lockwin vwin bias divquad
+TYPICAL := loop model vco quad pfdcp divider pfdlock lockwin vwin bias tailstart divquad
 TYPICAL_JOBS := 4
 
 # Each bench runs from the configuration that holds it.
@@ -124,7 +124,7 @@ SWEEP_JOBS := 1
 
 # Slow and cold, and fast and hot at low supply, for each block's shortest bench, through signoff sim.
 CROSSINGS := "ss_hot --at temp=-20" "ff_cold --at vdd=1.71 --at temp=100"
-CROSSING_BENCHES := bias vwin lockwin divider pfdcp quad
+CROSSING_BENCHES := bias vwin lockwin divider pfdcp quad tailstart
 # signoff sim can't set passives apart from the process, so ff with high res and cap and ss with low
 # ones run outside signoff, through mercer/sim.py, with the drawn cells' extraction.
 PASSIVE_CROSSINGS := ff_cold:res=high,cap=high ss_hot:res=low,cap=low

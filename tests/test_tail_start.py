@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from mercer import ROOT, sim
+from mercer.bench import tailstart
 
 DECK = ROOT / "benches/tail_start.sp"
 FINAL = 0.93
@@ -76,3 +77,16 @@ def test_a_missing_gate_fails_the_run(tmp_path):
     figures, log, code = run_measure(tmp_path, gate="other")
     assert sim.ERROR.search(log) or code != 0
     assert "tail_gate_error_mv" not in figures
+
+
+def test_bench_module_emits_the_deck_figures(monkeypatch, capsys):
+    log = "tail_gate_final_v = 0.93\ntail_gate_error_mv = 0.058\ntail_gate_release_mv = -0.95\ntank_swing_v = 1.2\n"
+    monkeypatch.setattr(tailstart.deck, "run", lambda path, leaves, bench: log)
+    tailstart.main()
+    assert capsys.readouterr().out.split("\n")[1] == "tail_gate_error_mv = 0.058"
+
+
+def test_bench_module_fails_on_a_missing_figure(monkeypatch):
+    monkeypatch.setattr(tailstart.deck, "run", lambda path, leaves, bench: "tail_gate_final_v = 0.93\n")
+    with pytest.raises(sim.SimulationError, match="tail_gate_error_mv"):
+        tailstart.main()

@@ -82,7 +82,7 @@ Two commands do the whole set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typical` | creates the Python environment, generates the sizing tables, draws and extracts the two drawn cells, and runs the main job at the typical corner: every corner bench (loop, model, vco, quad, pfdcp, divider, pfdlock, lockwin, vwin, bias, and divquad of the drawn cells) at tt, four at a time on two cores each. It exits 0 only when every bench ran to its end and met the rows it holds at tt. On a clean clone of commit fac5dc9, with an empty HOME, it exited 0 after 18 minutes on 8 cores (58 CPU-minutes), the making of the Python environment included |
+| `make typical` | creates the Python environment, generates the sizing tables, draws and extracts the two drawn cells, and runs the main job at the typical corner: every corner bench (loop, model, vco, quad, pfdcp, divider, pfdlock, lockwin, vwin, bias, tailstart, and divquad of the drawn cells) at tt, four at a time on two cores each. It exits 0 only when every bench ran to its end and met the rows it holds at tt. On a clean clone of commit fac5dc9, with an empty HOME, it exited 0 after 18 minutes on 8 cores (58 CPU-minutes), the making of the Python environment included |
 | `make test` | passes the unit tests, then runs `signoff run` on `signoff/quadrature_divider.toml` (the drawn cells: DRC, LVS, extraction and their bench) and on `signoff/mercer_quad.toml` (every row of the specification) at every corner, and prints `signoff/pending` |
 
 `.ci/run` calls `make test`.
