@@ -5,14 +5,18 @@ xmdiode ib ib dsource vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16
 xrdiode dsource vss vss sky130_fd_pr__res_high_po w=0.35 l=6.45 $ 7.4 kohm, 128 times xrtail so that the mirror keeps its ratio
 cwdsource dsource vss 2f $ wire estimate
 xrfilter ib gate vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2.0 Mohm, with the gate's 5.4 pF a pole of 12 to 21 kHz over corners, so noise on ib at the 3 MHz loop bandwidth reaches the gate over 40 dB weaker
-xcfilter gate vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4 $ 3.6 pF, twice the tail's own gate, kept to what ib_vco's 20 uA charges through the bypass well inside the 1 us warm-up
-xmsettle ib settle gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ bypass under hold, 10 kohm at ss_hot with the gate near 0.94 V, so the gate is within 0.3 mV of its final value after the warm-up; 2.5 um left 3.4 mV
+xcfilter gate vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4 $ 3.6 pF, twice the tail's own gate, kept to what ib_vco's 20 uA charges through the bypass inside the 1 us warm-up
+xmsettle ib settle gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nmos half of the bypass that hold closes; with the pmos half the gate is within 0.8 mV of its final value 1 us after en rises at ss and -20 C, the slowest start
+xmsettlep ib settleb gate vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pmos half, twice the nmos for its weaker drive at the gate's 0.92 to 0.97 V; its opposite charge cuts the step that opening leaves on the gate from 0.95 to 0.28 mV at tt
+xmsettlebn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter for the pmos half, static input
+xmsettlebp settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
 xmtail tail gate tsource vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=75.4 pd=549.12 ps=557.7 $ 128 fingers of the diode, 2.8 mA in oscillation for a swing that flattens the varactors' gain across the window, Vdsat 0.13 V under the 0.23 V or more left above xrtail
 xrtail tsource vss vss sky130_fd_pr__res_high_po w=6.44 l=1 m=2 mult=2 $ 58 ohm, gm R near 1.9 at gm/ID 12 (tables), so noise on the gate reaches the tail current 2.9 times weaker
 cwtsource tsource vss 10f $ wire estimate
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shorts the tail node at the second harmonic
 cwtail tail vss 15f $ wire estimate
 cwgate gate vss 5f $ wire estimate
+cwsettleb settleb vss 1f $ wire estimate
 
 * CORE
 xmn1 ta tb tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ 7.8 uA/um, gm/ID near 15 (tables), gm with mp three times the tank loss
