@@ -52,7 +52,7 @@ xlf vdd 0 vctrl r2 r1 r0 hold lf
 * (ss_hot, mid-window and top). A running tank costs each transient ten times the CPU time or
 * more. The bank can't reach vctrl while the tank is held, so it sits at the middle code. These
 * loads sit on the plain supply, so the pfd and cp power stays their own.
-xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco vco
+xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco hold vco
 vta ta 0 {common}
 vtb tb 0 {common}
 vb5 b5 0 {vdd}

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -236,13 +237,140 @@ def test_kick_times_fill_one_cycle():
     assert np.min(np.diff(kicks)) > (bench.KICK_SPACING - 1) * period
 
 
-def _kicked_sine(gamma_a, frequency=3.2e9, peak=1.2, charge=30e-15, step=0.5e-12):
-    """A tank waveform that moves its phase by Gamma_a(x) q / q_max at each kick into ta, with no settling."""
+def _tank(frequencies, stop=6e-9, step=1e-12, switch=3e-9):
+    """ta and tb of a tank at frequencies[0] up to switch and at frequencies[-1] after it, phase continuous."""
+    moments = np.arange(0.0, stop, step)
+    rate = np.where(moments < switch, frequencies[0], frequencies[-1])
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[:-1] * step)])
+    tank = 1.2 * np.sin(phase)
+    return {"time": moments, "v(ta)": 0.97 + tank / 2, "v(tb)": 0.97 - tank / 2}
+
+
+@pytest.mark.parametrize("frequency", [3.2e9, 1.6e9])
+def test_tank_period_reads_the_deck_period(frequency):
+    assert bench.tank_period(_tank([frequency])) == pytest.approx(1 / frequency, rel=1e-4)
+
+
+@pytest.mark.parametrize("frequencies", [(3.0e9, 3.2e9), (3.2e9, 3.0e9)])
+def test_tank_period_reads_only_from_its_start(frequencies):
+    assert bench.tank_period(_tank(frequencies), start=3.05e-9) == pytest.approx(1 / frequencies[1], rel=1e-4)
+
+
+def test_tank_period_refuses_a_missing_or_garbled_run():
+    table = _tank([3.2e9])
+    with pytest.raises(measure.MeasureError):
+        bench.tank_period({"time": table["time"], "v(ta)": table["v(ta)"]})
+    with pytest.raises(measure.MeasureError):
+        bench.tank_period(_tank([3.2e9], stop=3.5e-9))
+    table["v(tb)"][4000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        bench.tank_period(table)
+
+
+def test_kicks_spaced_by_a_period_off_by_a_few_tenths_of_a_percent_leave_a_gap():
+    # A deck at 3.1872 GHz kicked at the spacing of a 3.200 GHz curve leaves a gap of 0.164 cycle.
+    period = 1 / 3.1872e9
+    rises = np.arange(200) * period
+    curve = bench.kick_phases(rises, period, bench.kick_times(1 / 3.2e9))
+    own = bench.kick_phases(rises, period, bench.kick_times(period))
+    assert bench.largest_gap(curve) > bench.MAX_GAP
+    assert bench.largest_gap(own) < bench.MAX_GAP
+
+
+def _isf_table(decks, offset=0.0):
+    """A stand-in isf.txt holding every net that the last deck saves, the tail gate offset from ib_vco."""
+    saved = re.search(r"(?m)^save (.*)$", decks[-1])[1].split()
+    table = {"time": np.linspace(0, 40e-9, 5), **{name: np.full(5, 0.9) for name in saved}}
+    table["v(xvco.gate)"] = table["v(ibvco)"] + offset
+    return table
+
+
+def test_isf_run_spaces_the_kicks_by_the_deck_period_and_starts_the_gate(monkeypatch, tmp_path):
+    decks = []
+    start = bench.DeckStart(0.3141e-9, 0.93, -0.0337, 0.0)
+    monkeypatch.setattr(bench, "deck_start", lambda band, vctrl, place: start)
+    monkeypatch.setattr(bench, "_run", lambda body, name, place, **options: decks.append(body) or "")
+    monkeypatch.setattr(bench, "read_table", lambda path: _isf_table(decks))
+    _, kicks, _ = bench.isf_run(27, 0.85, tmp_path)
+    assert kicks == pytest.approx(bench.kick_times(0.3141e-9))
+    assert bench.kick_source(kicks) in decks[-1]
+    assert "alterparam gateop=0.93\n" in decks[-1] and "alterparam gateshift=-0.0337\n" in decks[-1]
+
+
+@pytest.mark.parametrize("offset", [0.6e-3, -0.6e-3])
+def test_isf_run_refuses_a_gate_off_ib_either_way(monkeypatch, tmp_path, offset):
+    decks = []
+    monkeypatch.setattr(bench, "deck_start", lambda band, vctrl, place: bench.DeckStart(0.3141e-9, 0.93, -0.03, 0.0))
+    monkeypatch.setattr(bench, "_run", lambda body, name, place, **options: decks.append(body) or "")
+    monkeypatch.setattr(bench, "read_table", lambda path: _isf_table(decks, offset))
+    with pytest.raises(bench.NoiseError):
+        bench.isf_run(27, 0.85, tmp_path)
+    monkeypatch.setattr(bench, "deck_start", lambda band, vctrl, place: bench.DeckStart(0.3141e-9, 0.93, -0.03, offset))
+    monkeypatch.setattr(bench, "read_table", lambda path: _isf_table(decks))
+    with pytest.raises(bench.NoiseError):
+        bench.isf_run(27, 0.85, tmp_path)
+
+
+def _start_run(tmp_path, decks, log="gate_op = 0.93\ngate_shift = -0.0337\n", offset=0.02e-3):
+    def run(body, name, place, **options):
+        decks.append(body)
+        table = _tank([3.1e9])
+        ib = np.full_like(table["time"], 0.93)
+        np.savetxt(tmp_path / "period.txt",
+                   np.column_stack([table["time"], table["v(ta)"], table["v(tb)"], ib + offset, ib]),
+                   header="time v(ta) v(tb) v(xvco.gate) v(ibvco)", comments=" ")
+        return log
+    return run
+
+
+def test_deck_start_reads_period_and_gate_from_unkicked_runs(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(bench, "_run", _start_run(tmp_path, decks))
+    start = bench.deck_start(27, 0.85, tmp_path)
+    assert start.period == pytest.approx(1 / 3.1e9, rel=1e-4)
+    assert (start.gate_op, start.gate_shift) == (0.93, -0.0337)
+    assert start.gate_offset == pytest.approx(0.02e-3, rel=1e-6)
+    assert "ikick" not in decks[0] and "{kicks}" not in decks[0]
+    stops = [float(stop) for stop in re.findall(r"(?m)^tran \S+ (\S+)", decks[0])]
+    assert stops == pytest.approx([bench.KICK_START + 1e-9] * 3)
+    assert decks[0].index("alterparam gateshift = $&gate_shift") > decks[0].index("let gate_shift")
+
+
+def test_deck_start_refuses_a_log_without_the_gate(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "_run", _start_run(tmp_path, [], log="gate_op = 0.93\n"))
+    with pytest.raises(bench.NoiseError):
+        bench.deck_start(27, 0.85, tmp_path)
+
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3, 0.8e-3])
+def test_gate_offset_is_the_mean_from_its_start(offset):
+    moments = np.linspace(0, 10e-9, 1001)
+    ib = np.full_like(moments, 0.94)
+    gate = ib + np.where(moments < 4e-9, 0.05, offset) + 2e-3 * np.sin(2 * np.pi * 6.4e9 * moments)
+    table = {"time": moments, "v(xvco.gate)": gate, "v(ibvco)": ib}
+    assert bench.gate_offset(table, 4e-9) == pytest.approx(offset, abs=2e-5)
+
+
+def test_gate_offset_refuses_missing_or_garbled_vectors():
+    moments = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        bench.gate_offset({"time": moments, "v(ibvco)": moments}, 0.0)
+    gate = np.full_like(moments, 0.9)
+    gate[60] = np.nan
+    with pytest.raises(measure.MeasureError):
+        bench.gate_offset({"time": moments, "v(xvco.gate)": gate, "v(ibvco)": moments}, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.gate_offset({"time": moments, "v(xvco.gate)": moments, "v(ibvco)": moments}, 20e-9)
+
+
+def _kicked_sine(gamma_a, frequency=3.2e9, peak=1.2, charge=30e-15, step=0.5e-12, drift=None):
+    """A tank waveform that moves its phase by Gamma_a(x) q / q_max at each kick into ta, with no settling,
+    and drift(time) added to its phase."""
     period = 1 / frequency
     kicks = bench.kick_times(period)
     q_max = bench.tank_charge(frequency, peak, 2e-9)
     moments = np.arange(bench.ISF_SAVE_FROM, kicks[-1] + bench.ISF_TAIL * period, step)
-    phase = 2 * np.pi * frequency * moments
+    phase = 2 * np.pi * frequency * moments + (drift(moments) if drift else 0.0)
     for kick in kicks:
         before = moments <= kick
         x = (phase[before][-1] + 2 * np.pi * frequency * (kick - moments[before][-1])) % (2 * np.pi)
@@ -275,6 +403,60 @@ def test_sensitivity_sign_follows_the_kick():
     assert isf.gamma_a(np.array([0.0]))[0] == pytest.approx(-0.5, rel=0.03)
 
 
+# FREE-RUNNING LEVEL
+
+def _free(level_at_1mhz, offsets=None):
+    offsets = noise.offsets() if offsets is None else offsets
+    density = 2 * 10 ** (level_at_1mhz / 10) * (1e6 / offsets) ** 2
+    return offsets, {bench.OSCILLATOR: 0.75 * density, bench.BIAS: 0.25 * density}
+
+
+def test_free_running_level_at_1_mhz_between_grid_points():
+    offsets, free = _free(-108.3)
+    assert not np.any(np.isclose(offsets, 1e6, rtol=1e-6))
+    assert bench.free_running_dbc(offsets, free) == pytest.approx(-108.3, abs=1e-6)
+
+
+def test_free_running_level_adds_both_sources():
+    offsets, free = _free(-108.3)
+    doubled = {bench.OSCILLATOR: 2 * free[bench.OSCILLATOR], bench.BIAS: free[bench.BIAS]}
+    alone = {bench.OSCILLATOR: free[bench.OSCILLATOR], bench.BIAS: np.full_like(offsets, 1e-300)}
+    assert bench.free_running_dbc(offsets, doubled) == pytest.approx(-108.3 + 10 * np.log10(1.75), abs=1e-6)
+    assert bench.free_running_dbc(offsets, alone) == pytest.approx(-108.3 + 10 * np.log10(0.75), abs=1e-6)
+
+
+def test_free_running_level_refuses_missing_or_garbled_input():
+    offsets, free = _free(-108.3)
+    with pytest.raises(bench.NoiseError):
+        bench.free_running_dbc(offsets, {bench.OSCILLATOR: free[bench.OSCILLATOR]})
+    garbled = dict(free)
+    garbled[bench.BIAS] = free[bench.BIAS].copy()
+    garbled[bench.BIAS][5] = np.nan
+    with pytest.raises(bench.NoiseError):
+        bench.free_running_dbc(offsets, garbled)
+    with pytest.raises(bench.NoiseError):
+        bench.free_running_dbc(offsets[:100], {name: density[:100] for name, density in free.items()})
+    with pytest.raises(bench.NoiseError):
+        bench.free_running_dbc(offsets, {name: density[:-1] for name, density in free.items()})
+
+
+def _settling_drift(moments):
+    """A 20 MHz frequency offset that dies away in 5 ns, as a slow node of the deck settling."""
+    return 2 * np.pi * 20e6 * 5e-9 * (1 - np.exp(-(moments - bench.ISF_SAVE_FROM) / 5e-9))
+
+
+def test_sensitivity_follows_a_settling_drift_at_the_bench_degree():
+    table, kicks = _kicked_sine(lambda x: 0.5 * np.cos(x), drift=_settling_drift)
+    isf = bench.sensitivity(table, kicks, 2e-9)
+    assert isf.gamma_rms == pytest.approx(1 / math.sqrt(2), rel=0.03)
+
+
+def test_sensitivity_refuses_a_drift_fit_that_has_not_converged():
+    table, kicks = _kicked_sine(lambda x: 0.5 * np.cos(x), drift=_settling_drift)
+    with pytest.raises(measure.MeasureError, match="not converged"):
+        bench.sensitivity(table, kicks, 2e-9, degree=2)
+
+
 # SLOW DRIVE SIGNS
 
 def test_slow_sign_of_pair_tail_and_bias_devices():
@@ -287,7 +469,7 @@ def test_slow_sign_of_pair_tail_and_bias_devices():
 
 
 def test_device_terminals_take_drain_and_source():
-    text = "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco\nxcoil ta tb 0 coil"
+    text = "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco 0 vco\nxcoil ta tb 0 coil"
     terminals = bench.device_terminals(text, ["xvco", "xcoil"])
     assert terminals["xvco.xmn1"] == ("ta", "xvco.tail")
     assert terminals["xvco.xmtail"] == ("xvco.tail", "xvco.tsource")
@@ -370,3 +552,21 @@ def test_phase_noise_curves_add_the_sources():
     assert frequency is offsets
     assert curves["a"] == pytest.approx(np.full_like(offsets, -120.0))
     assert curves["total"] == pytest.approx(np.full_like(offsets, -120.0 + 10 * np.log10(2)))
+
+
+# REPORT
+
+def test_report_prints_each_source_and_the_free_running_level_as_estimates(capsys):
+    offsets, free = _free(-110.0)
+    jitter = {name: 0.1e-12 for name in bench.SOURCES}
+    jitter["total"] = math.sqrt(len(bench.SOURCES)) * 0.1e-12
+    isf = bench.Sensitivity(3.2e9, 1.2, 1.6e-12, np.linspace(0, 6, 24), np.zeros(24), np.zeros(9), 0.7, 1e-14,
+                            0.0, 1 / 3.2e9)
+    details = {"devices": {"xvco.xmtail": 0.08e-12, "total": 0.1e-12}, "parts": {"oscillator: tank": 0.1e-12},
+               "free": free}
+    bench.report(bench.Estimate(offsets, {}, jitter, isf, details), 12.0)
+    out = capsys.readouterr().out
+    for name in bench.SOURCES:
+        assert f"# estimate, {name}: 0.100 ps rms" in out
+    assert "# estimate, free-running oscillator at 1 MHz: -110.0 dBc/Hz, from .noise and the impulse sensitivity" in out
+    assert "free_running_dbc_hz = -110\n" in out and "jitter_ps = 0.244949\n" in out

@@ -22,6 +22,8 @@ BITS = 6
 KICKS = 24
 KICK_SPACING = 4  # cycles from kick to kick; the settling that overlaps the next kick is fitted
 KICK_START = 4e-9  # the tank's amplitude has settled to 0.1 % by 3 ns, and six cycles before the kicks fix the drift
+PERIOD_FROM = 3e-9  # the unkicked run reads the deck's own period from here to a nanosecond past KICK_START
+GATE_TOLERANCE = 0.5e-3  # the tail gate against ib_vco; a millivolt moves the tank by about 0.6 MHz
 KICK_CHARGE = 30e-15  # about 2 % of the tank's peak charge, small enough to stay linear
 KICK_EDGE = 3e-12
 KICK_FLAT = 4e-12
@@ -31,7 +33,10 @@ COIL_HENRY = 2.0e-9  # the coil cell's inductance, which only scales the reporte
 ISF_SAVE_FROM = 2e-9
 ISF_TAIL = 6  # cycles after the last kick
 HARMONICS = 4
-DRIFT_DEGREE = 6
+# The deck whose tail gate starts at its running level drifts in a shape that degree 6 missed: the fit then took
+# the drift for a settling of 0.9 a crossing and gave twice the Gamma rms. From degree 8 on the fit holds.
+DRIFT_DEGREE = 10
+DRIFT_AGREEMENT = 0.05  # Gamma rms with two more degrees of drift must agree within this share
 MAX_GAP = 0.15  # largest phase gap between kicks, in cycles
 
 # Tank noise
@@ -58,6 +63,7 @@ FILTER = "filter resistor"
 DIVIDERS = "dividers and retiming"
 OUTPUT = "CML divider and converters"
 SOURCES = [OSCILLATOR, PUMP, BIAS, FILTER, DIVIDERS, OUTPUT]
+FREE_RUNNING_HZ = 1e6
 
 
 class NoiseError(RuntimeError):
@@ -282,8 +288,8 @@ def tank_charge(frequency, peak, inductance):
     return peak / ((2 * np.pi * frequency) ** 2 * inductance)
 
 
-def sensitivity(table, kicks, inductance, charge=KICK_CHARGE):
-    """Impulse sensitivity from the tank waveform of the kicked run."""
+def sensitivity(table, kicks, inductance, charge=KICK_CHARGE, degree=DRIFT_DEGREE):
+    """Impulse sensitivity from the tank waveform of the kicked run, refused where more drift terms change it."""
     moments = table["time"]
     tank = table["v(ta)"] - table["v(tb)"]
     rises = measure.crossings(moments, tank, 0.0)
@@ -294,7 +300,8 @@ def sensitivity(table, kicks, inductance, charge=KICK_CHARGE):
     crossings = crossings[order]
 
     width = 2 * KICK_EDGE + KICK_FLAT
-    delays, ratio, residual = kick_shifts(crossings, rising, kicks, width)
+    delays, ratio, residual = kick_shifts(crossings, rising, kicks, width, degree)
+    more, _, _ = kick_shifts(crossings, rising, kicks, width, degree + 2)
     before = rises[rises < kicks[0] - width]
     if len(before) < 4:
         raise measure.MeasureError("too few rising crossings before the first kick")
@@ -306,6 +313,11 @@ def sensitivity(table, kicks, inductance, charge=KICK_CHARGE):
     # Crossings that come later are a phase lag, so the shift per coulomb is minus the delay over the period.
     shifts = -2 * np.pi * delays / period / charge
     coefficients = noise.isf_fit(phases, shifts, HARMONICS)
+    check = noise.isf_fit(phases, -2 * np.pi * more / period / charge, HARMONICS)
+    change = abs(noise.isf_rms(check) / noise.isf_rms(coefficients) - 1)
+    if change > DRIFT_AGREEMENT:
+        raise measure.MeasureError(f"two more drift terms move the ISF's rms by {change * 100:.1f} %: the drift fit "
+                                   f"of degree {degree} has not converged")
     origin = float(before[-2])
     window = (moments >= origin) & (moments <= origin + period)
     peak = float(np.ptp(tank[window]) / 2)
@@ -461,15 +473,80 @@ def _isf_saved(deck_text):
     return nets
 
 
-def isf_run(parameters, band, vctrl, place):
+def tank_period(table, start=PERIOD_FROM):
+    """Mean period (s) of ta - tb over its whole cycles from start."""
+    if "time" not in table or "v(ta)" not in table or "v(tb)" not in table:
+        raise measure.MeasureError("the period needs time, v(ta) and v(tb)")
+    return 1 / measure.frequency(table["time"], table["v(ta)"] - table["v(tb)"], 0.0, start=start)
+
+
+def gate_offset(table, start):
+    """Mean (V) of the tail gate less ib_vco from start to the end of the run."""
+    names = ["time", "v(xvco.gate)", "v(ibvco)"]
+    if any(name not in table for name in names):
+        raise measure.MeasureError("the gate's offset needs time, v(xvco.gate) and v(ibvco)")
+    moments, offset = table["time"], table["v(xvco.gate)"] - table["v(ibvco)"]
+    inside = moments >= start
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(offset[inside])):
+        raise measure.MeasureError(f"no finite gate offset after {start * 1e9:.3f} ns")
+    return float(np.trapezoid(offset[inside], moments[inside]) / np.ptp(moments[inside]))
+
+
+@dataclasses.dataclass(frozen=True)
+class DeckStart:
+    period: float  # s, of the unkicked deck around the first kick's time
+    gate_op: float  # V, the tail gate at the operating point
+    gate_shift: float  # V, added to the gate's start so that it runs at ib_vco
+    gate_offset: float  # V, the gate less ib_vco that is left in the unkicked run so started
+
+
+def deck_start(band, vctrl, place):
+    """The isf deck's own period and the tail gate's start, from three unkicked runs.
+
+    The tank's start carries the tail gate off ib_vco. The first run finds how far, the second starts the gate
+    that far the other way, and the third takes the secant of the two, because a gate started lower also
+    slows the tank's start. The last run gives the period over the cycles around the first kick's time. The
+    kicks are spaced by this period, not by the band curve's, because the kicked deck can run a few tenths of
+    a percent away from the curve (3.183 against 3.200 GHz at ff_cold), and over 24 kicks that leaves gaps in
+    the phases that the fit does not accept.
+    """
+    stop = KICK_START + 1e-9
+
+    def run(index):
+        return ["reset", f"tran 1p {stop:.6e} {ISF_SAVE_FROM:.6e} {ISF_STEP:.6e}",
+                "wrdata period.txt v(ta) v(tb) v(xvco.gate) v(ibvco)", "let gate_less_ib = v(xvco.gate) - v(ibvco)",
+                f"meas tran carried{index} avg gate_less_ib from={PERIOD_FROM:.6e} to={stop:.6e}",
+                f'set carried{index} = "$&carried{index}"']
+
+    control = "\n".join(_bits(band) + [
+        f"alterparam vtune={vctrl:.6g}", "reset", "op", "let gate_op = v(xvco.gate)", "print gate_op",
+        "alterparam gateop = $&gate_op", sim.WRDATA, "save v(ta) v(tb) v(xvco.gate) v(ibvco)",
+        "alterparam gateshift = 0", *run(0),
+        "let shift1 = -($carried0)", 'set shift1 = "$&shift1"', "alterparam gateshift = $shift1", *run(1),
+        "let gate_shift = ($shift1) - ($carried1) * ($shift1) / (($carried1) - ($carried0))", "print gate_shift",
+        "alterparam gateshift = $&gate_shift", *run(2)])
+    deck = ISF_DECK.read_text().replace("{kicks}", "").replace("{control}", control)
+    body = "\n".join(line for line in deck.split("\n")[1:] if line.strip().lower() != ".end")
+    numbers = sim.values(_run(body, "isf_start", place, title="isf_start", leaves=ISF_CELLS))
+    if "gate_op" not in numbers or "gate_shift" not in numbers:
+        raise NoiseError(f"isf_start: no gate_op or gate_shift in the log in {place}")
+    table = read_table(Path(place) / "period.txt")
+    return DeckStart(tank_period(table), numbers["gate_op"], numbers["gate_shift"], gate_offset(table, PERIOD_FROM))
+
+
+def isf_run(band, vctrl, place):
     """The kicked transient of the loaded tank; returns (table of saved nets, kick times, deck text)."""
-    period = 1 / float(parameters.frequency(band, vctrl))
+    start = deck_start(band, vctrl, place)
+    if abs(start.gate_offset) > GATE_TOLERANCE:
+        raise NoiseError(f"the started tail gate still runs {start.gate_offset * 1e3:+.3f} mV off ib_vco")
+    period = start.period
     kicks = kick_times(period)
     template = ISF_DECK.read_text()
     circuit = template.replace("{kicks}", kick_source(kicks)).replace("{control}", "")
     nets = _isf_saved(circuit)
     stop = kicks[-1] + ISF_TAIL * period
-    control = "\n".join(_bits(band) + [f"alterparam vtune={vctrl:.6g}", "reset", sim.WRDATA,
+    control = "\n".join(_bits(band) + [f"alterparam vtune={vctrl:.6g}", f"alterparam gateop={start.gate_op:.9g}",
+                                       f"alterparam gateshift={start.gate_shift:.9g}", "reset", sim.WRDATA,
                                        "save " + " ".join(_vector(net) for net in nets),
                                        f"tran 1p {stop:.6e} {ISF_SAVE_FROM:.6e} {ISF_STEP:.6e}",
                                        "wrdata isf.txt " + " ".join(_vector(net) for net in nets)])
@@ -480,6 +557,9 @@ def isf_run(parameters, band, vctrl, place):
     missing = [net for net in nets if _vector(net) not in table]
     if missing or "time" not in table:
         raise measure.MeasureError(f"isf.txt lacks {missing[:3]}")
+    offset = gate_offset(table, kicks[0])
+    if abs(offset) > GATE_TOLERANCE:
+        raise NoiseError(f"the tail gate runs {offset * 1e3:+.3f} mV off ib_vco across the kicks")
     return table, kicks, circuit
 
 
@@ -509,7 +589,7 @@ def oscillator_deck(band, vctrl, deck_text, snapshots, gains):
              f"vtune vctrl 0 dc {vctrl:.6g}",
              *[f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(BITS)],
              "xcoil ta tb 0 coil",
-             "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco vco",
+             "xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ibvco 0 vco",
              "xquad vdd 0 ta tb ip in qp qn ibcml cml_div2",
              f"vta ta 0 dc {first['ta']:.6g}",
              f"vtb tb 0 dc {first['tb']:.6g}",
@@ -754,7 +834,7 @@ def estimate(parameters, band, vctrl, place, icp=ICP_CODE, rsel=RSEL_CODE):
     inductance = COIL_HENRY * float(sim.corner().param("coil_l_scale", 1.0))
 
     # Simulations
-    jobs = [lambda: isf_run(parameters, band, vctrl, place / "isf"),
+    jobs = [lambda: isf_run(band, vctrl, place / "isf"),
             lambda: (feedback_run(parameters, vctrl, icp, place / "edges"),
                      pump_noise(vctrl, icp, place / "pump"),
                      filter_noise(vctrl, rsel, offsets, place / "filter", vdd))]
@@ -858,6 +938,22 @@ def lock_point(parameters, target):
     return band, float(vctrl)
 
 
+def free_running_dbc(offsets, free, offset=FREE_RUNNING_HZ):
+    """L (dBc/Hz) of the free-running oscillator, tank and bias devices together, at offset, in log-log."""
+    offsets = np.asarray(offsets, float)
+    missing = [name for name in (OSCILLATOR, BIAS) if name not in free]
+    if missing:
+        raise NoiseError(f"free-running phase noise lacks {', '.join(missing)}")
+    total = np.asarray(free[OSCILLATOR], float) + np.asarray(free[BIAS], float)
+    if offsets.ndim != 1 or total.shape != offsets.shape or np.any(np.diff(offsets) <= 0):
+        raise NoiseError("free-running phase noise needs one density at each of its rising offsets")
+    if not np.all(np.isfinite(total)) or np.any(total <= 0):
+        raise NoiseError("free-running phase noise must be positive and finite")
+    if not offsets[0] <= offset <= offsets[-1]:
+        raise NoiseError(f"{offset:g} Hz lies outside the offsets {offsets[0]:g} to {offsets[-1]:g} Hz")
+    return float(noise.dbc([np.exp(np.interp(np.log(offset), np.log(offsets), np.log(total)))])[0])
+
+
 def report(result, wall):
     for name in SOURCES:
         share = (result.jitter[name] / result.jitter["total"]) ** 2 * 100
@@ -866,18 +962,17 @@ def report(result, wall):
     print(f"# isf: {len(isf.phases)} kicks into ta, differential Gamma rms {isf.gamma_rms:.3f}, "
           f"common-mode Gamma dc {isf.common_dc:+.4f}, "
           f"q_max {isf.charge * 1e12:.3f} pC, settling {isf.ratio:.2f} a crossing, "
-          f"fit rms {isf.residual * 1e15:.1f} fs")
+          f"fit rms {isf.residual * 1e15:.1f} fs, largest phase gap {largest_gap(isf.phases):.3f} cycle")
     devices = {name: value for name, value in result.details["devices"].items() if name != "total"}
     for name in sorted(devices, key=devices.get, reverse=True)[:6]:
         print(f"# estimate, tank device {name.split('.msky130')[0]}: {devices[name] * 1e12:.3f} ps rms")
     for name, value in result.details["parts"].items():
         if name != "total":
             print(f"# estimate, part {name}: {value * 1e12:.3f} ps rms")
-    free = result.details["free"]
-    index = np.argmin(np.abs(result.offsets - 1e6))
-    level = noise.dbc(free[OSCILLATOR][index:index + 1] + free[BIAS][index:index + 1])[0]
-    print(f"# estimate, free-running oscillator at 1 MHz: {level:.1f} dBc/Hz")
+    level = free_running_dbc(result.offsets, result.details["free"])
+    print(f"# estimate, free-running oscillator at 1 MHz: {level:.1f} dBc/Hz, from .noise and the impulse sensitivity")
     sim.emit("jitter_ps", result.jitter["total"] * 1e12)
+    sim.emit("free_running_dbc_hz", level)
     sim.emit("jitter_estimate_wall_s", wall)
 
 
