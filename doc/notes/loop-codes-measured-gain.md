@@ -48,3 +48,5 @@ The codes bench's icp 4 figures reproduce the model bench's exactly (208.4 to 29
 No pair is supported, and the reset pair misses the loop rows. The register description, the C header, the logic document and the loop-code cases say so. A pair can be supported only once the spread of Kvco across the window is brought down or the loop gain follows it, and the pump keeps its charge gain at the window's low end when cold at the higher codes.
 
 The codes bench took 1224 s at tt (three temperatures), 789 s at ss_hot and 931 s at ff_cold on two workers. `make loop-codes` took 49 min 22 s wall and 5833 s of CPU. The tree held edits to files that neither bench reads (README.md, doc/datasheet.rst.in, mercer/datasheet.py and its tests) while the ss_hot and ff_cold runs ran, so those runs name their commit "with local changes".
+
+The codes bench runs above used the pump deck before it carried the oscillator's tuning port (note on the pump deck's tuning port). That change moved the charge gains by at most 0.013 of the DC current at the reset code, and `make loop-codes` has not been run again since, so the table and the cases still come from the unloaded deck.
