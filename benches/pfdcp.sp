@@ -22,8 +22,8 @@ vhold hold 0 0
 vclr clr 0 0
 
 * BIAS, UNUSED OUTPUTS INTO THEIR BLOCKS' DIODES
-* The vco's own input diode takes ib_vco.
 xbias vdd 0 en ib_vco ib_cp ib_cml ib_buf bias
+xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode like the blocks' own
 xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode like the blocks' own
 xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode like the blocks' own
 
@@ -44,24 +44,8 @@ xpfd vpc 0 ref fb en up upb dn dnb pfd
 xcp vpc 0 up upb dn dnb vctrl ib_cp i2 i1 i0 cp
 xlf vdd 0 vctrl r2 r1 r0 hold lf
 
-* TUNING PORT AND MONITORS AS IN THE TOP LEVEL
-* The vco hangs on vctrl as in the pll, with its tank held at the running tank common mode that
-* mercer.bench.pfdcp measures on the loaded oscillator and writes in as common. Held there, the
-* varactor wells take within 0.05 pF of the charge that a running tank's take from vctrl across
-* the window, and the pump's charge gain and zero agree with a running tank's to 1.1 % and 0.7 ps
-* (ss_hot, mid-window and top). A running tank costs each transient ten times the CPU time or
-* more. The bank can't reach vctrl while the tank is held, so it sits at the middle code. These
-* loads sit on the plain supply, so the pfd and cp power stays their own.
-xvco vdd 0 ta tb vctrl b5 b4 b3 b2 b1 b0 ib_vco hold vco
-vta ta 0 {common}
-vtb tb 0 {common}
-vb5 b5 0 {vdd}
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-xwindow vdd 0 vctrl above below vwin
+* LOCK DETECTOR AS A LOAD ON UP AND DN
+* It sits on the plain supply, so the pfd and cp power stays their own.
 xlock vdd 0 up dn clr wide lock_win
 .ic v(vctrl)={point} v(xlf.c1)={point}
 

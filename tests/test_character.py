@@ -85,7 +85,6 @@ def test_point_reads_frequency_delay_vctrl_and_powers():
     assert found["vctrl"] == pytest.approx(0.93)
     assert found["amplitude"] == pytest.approx(1.2, rel=1e-3)
     assert found["tail"] == pytest.approx(0.55)
-    assert found["running_common"] == pytest.approx(0.97, abs=1e-9)
     for block, current in currents.items():
         assert found["powers"][block] == pytest.approx(current * VDD, rel=1e-6)
 
@@ -140,11 +139,6 @@ def test_loaded_deck_sets_each_point():
         character.loaded_deck([(64, 0.9)])
 
 
-def test_loaded_deck_runs_at_another_temperature_when_asked():
-    assert character.loaded_deck([(37, 0.5)], temperature=-20.0).endswith("\n.temp -20")
-    assert ".temp" not in character.loaded_deck([(37, 0.5)])
-
-
 def test_loaded_deck_starts_from_a_given_tail_without_a_warm_up():
     text = character.loaded_deck([(37, 0.5)], begin=(0.973, 0.556))
     assert "alterparam common=0.973" in text and "alterparam tail=0.556" in text
@@ -184,72 +178,6 @@ def test_impedance_control_sweeps_each_rsel_code():
     assert "alterparam code4=1" in text and "alterparam code2=0" in text
     with pytest.raises(ValueError):
         character.filter_impedance(None, 27, 0.9, [8])
-
-
-# TANK HELD ON THE PUMP'S DECK
-
-def test_tank_common_is_the_running_common_mode_of_one_point_at_mid_rail(monkeypatch, tmp_path):
-    asked = []
-
-    def points(requests, place, temperature=None):
-        asked.append((requests, temperature))
-        return [character.Point(32, 0.9, 0.93, 3.2e9, 1.2, 186e-12, {}, 0.47, 0.957, running)]
-
-    running = 1.0734
-    monkeypatch.setattr(character, "loaded_points", points)
-    assert character.tank_common(tmp_path, -20.0) == pytest.approx(1.0734)
-    assert asked == [([(32, 0.9)], -20.0)]
-    for running in (0.0, 1.9, np.nan):
-        with pytest.raises(MeasureError):
-            character.tank_common(tmp_path)
-
-
-def test_pump_deck_filter_probes_the_held_pump_deck_and_the_top_level_at_one_point(monkeypatch, tmp_path):
-    from mercer.bench import pfdcp
-    from mercer.logic.loop_codes import RSEL_CODE
-
-    seen = {}
-    monkeypatch.setattr(character, "probed_filter", lambda text, name, place, leaves: seen.update(
-        text=text, leaves=leaves) or (1.0,) * 5)
-    monkeypatch.setattr(character, "filter_impedance", lambda place, band, vlock: seen.update(
-        band=band, vlock=vlock) or {RSEL_CODE: "top"})
-    monkeypatch.setattr(character, "filter_figures", lambda impedances: {RSEL_CODE: (2.0,) * 5}
-                        if impedances == {RSEL_CODE: "top"} else None)
-    own, top = character.pump_deck_filter(1.07, 0.855, tmp_path)
-    assert own == (1.0,) * 5 and top == (2.0,) * 5 and seen["band"] == 32 and seen["vlock"] == 0.855
-    lines = seen["text"].split("\n")
-    assert "vprobe vctrl 0 dc 0.855000 ac 1" in lines and ".param common=1.070000" in lines
-    assert "vpfden pfd_en 0 0" in lines and seen["leaves"] == pfdcp.CELLS
-
-
-def test_a_probed_deck_is_fitted_from_its_own_sweep(monkeypatch, tmp_path):
-    frequency = np.geomspace(10e3, 20e6, 60)
-
-    def run(text, name, place, leaves):
-        assert text.endswith(character.probe_control()) and "ac dec 20 10000 2e+07" in text
-        impedance = loop.impedance(frequency, 35e3, 10.2e-12, 0.95e-12)
-        np.savetxt(place / "impedance.txt", np.column_stack([frequency, impedance.real, impedance.imag]))
-        return ""
-
-    monkeypatch.setattr(character.sim, "run", run)
-    r, c1, c2, zero, pole = character.probed_filter("vprobe vctrl 0 dc 0.9 ac 1", "probe", tmp_path, [])
-    assert (r, c1, c2) == pytest.approx((35e3, 10.2e-12, 0.95e-12), rel=1e-4)
-    assert zero == pytest.approx(1 / (2 * np.pi * 35e3 * 10.2e-12), rel=1e-4)
-    monkeypatch.setattr(character.sim, "run", lambda *arguments, **keywords: "")
-    with pytest.raises(MeasureError):
-        character.probed_filter("vprobe vctrl 0 dc 0.9 ac 1", "probe", tmp_path / "empty", [])
-
-
-def test_a_filter_beside_the_top_level_prints_both_and_the_largest_difference(capsys):
-    top = (35e3, 10e-12, 0.93e-12, 0.45e6, 5.4e6)
-    character.compare_filters("pfdcp deck", (35e3, 10e-12, 0.97e-12, 0.45e6, 5.13e6), top, "")
-    printed = capsys.readouterr().out
-    assert "# filter at vctrl, top level: R 35.00 kohm" in printed and "# filter at vctrl, pfdcp deck:" in printed
-    assert "filter_c2_pf = 0.97\n" in printed and "top_filter_c2_pf = 0.93\n" in printed
-    assert float(printed.split("filter_difference_pct = ")[1].split()[0]) == pytest.approx(5)
-    character.compare_filters("settling deck", top, (35e3, 10e-12, 0.97e-12, 0.45e6, 5.13e6), "settle_")
-    printed = capsys.readouterr().out
-    assert float(printed.split("settle_filter_difference_pct = ")[1].split()[0]) == pytest.approx(100 * (5.4 / 5.13 - 1))
 
 
 # FILTER FIT
@@ -480,32 +408,32 @@ class _Session:
 def test_charge_gain_integrates_the_pump_charge(monkeypatch, tmp_path):
     session = _Session(220e-6)
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
-    gain, shift = character.charge_gain(11e-12, 0.9, 1.07, tmp_path, 4)
+    gain, shift = character.charge_gain(11e-12, 0.9, tmp_path, 4)
     assert gain == pytest.approx(220e-6, rel=1e-6) and shift == pytest.approx(0, abs=1e-15) and session.closed
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(110e-6))
-    assert character.charge_gain(11e-12, 0.9, 1.07, tmp_path, 4)[0] == pytest.approx(110e-6, rel=1e-6)
+    assert character.charge_gain(11e-12, 0.9, tmp_path, 4)[0] == pytest.approx(110e-6, rel=1e-6)
 
 
 def test_charge_gain_gives_the_shift_of_its_own_zero(monkeypatch, tmp_path):
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(220e-6))
-    assert character.charge_gain(9e-12, 0.9, 1.07, tmp_path, 4)[1] == pytest.approx(2e-12, rel=1e-6)
-    assert character.charge_gain(14e-12, 0.9, 1.07, tmp_path, 4)[1] == pytest.approx(-3e-12, rel=1e-6)
+    assert character.charge_gain(9e-12, 0.9, tmp_path, 4)[1] == pytest.approx(2e-12, rel=1e-6)
+    assert character.charge_gain(14e-12, 0.9, tmp_path, 4)[1] == pytest.approx(-3e-12, rel=1e-6)
 
 
 def test_charge_gain_refuses_a_dead_pump_and_a_failed_measure(monkeypatch, tmp_path):
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: _Session(0.0))
     with pytest.raises(MeasureError, match="no gain"):
-        character.charge_gain(11e-12, 0.9, 1.07, tmp_path, 4)
+        character.charge_gain(11e-12, 0.9, tmp_path, 4)
     session = _Session(220e-6, fail=True)
     monkeypatch.setattr(character.sim, "Session", lambda *arguments, **keywords: session)
     with pytest.raises(sim.SimulationError, match="pump_charge"):
-        character.charge_gain(11e-12, 0.9, 1.07, tmp_path, 4)
+        character.charge_gain(11e-12, 0.9, tmp_path, 4)
     assert session.closed
 
 
 def _refining(zero, gain=220e-6, seen=None):
     """charge_gain of a pump whose charge is a line through zero, recording each guess, code and temperature."""
-    def measure(guess, point, common, place, code, temperature=None):
+    def measure(guess, point, place, code, temperature=None):
         if seen is not None:
             seen.append((guess, code, temperature))
         return gain, zero - guess
@@ -515,18 +443,18 @@ def _refining(zero, gain=220e-6, seen=None):
 def test_gain_at_steps_to_its_own_zero(monkeypatch, tmp_path):
     seen = []
     monkeypatch.setattr(character, "charge_gain", _refining(23e-12, seen=seen))
-    gain, zero = character.gain_at(1.2, 4e-12, 1.07, tmp_path, 6, 100.0)
+    gain, zero = character.gain_at(1.2, 4e-12, tmp_path, 6, 100.0)
     assert gain == pytest.approx(220e-6) and zero == pytest.approx(23e-12)
     assert [guess for guess, _, _ in seen] == pytest.approx([4e-12, 23e-12])
     assert {(code, t) for _, code, t in seen} == {(6, 100.0)}
     monkeypatch.setattr(character, "charge_gain", _refining(-6e-12))
-    assert character.gain_at(0.5, -5e-12, 1.07, tmp_path, 4)[1] == pytest.approx(-6e-12)
+    assert character.gain_at(0.5, -5e-12, tmp_path, 4)[1] == pytest.approx(-6e-12)
 
 
 def test_gain_at_gives_up_on_a_zero_it_never_reaches(monkeypatch, tmp_path):
     monkeypatch.setattr(character, "charge_gain", lambda guess, *arguments: (220e-6, 30e-12))
     with pytest.raises(MeasureError, match="no zero"):
-        character.gain_at(0.9, 0.0, 1.07, tmp_path, 4)
+        character.gain_at(0.9, 0.0, tmp_path, 4)
 
 
 def test_gain_ratios_read_the_pump_tables_at_each_voltage():
@@ -617,15 +545,14 @@ def test_lock_window_needs_both_bounds_and_every_figure(monkeypatch, tmp_path, l
 def test_a_late_loaded_point_runs_again_longer(monkeypatch, tmp_path):
     calls = []
 
-    def spread(requests, place, stop, start, periods, begin, temperature):
-        calls.append((list(requests), stop, temperature))
+    def spread(requests, place, stop, start, periods, begin):
+        calls.append((list(requests), stop))
         return [MeasureError("amplitude still moving") if stop == character.POINT_STOP and code == 58
                 else _point(vco=4.5e-3) for code, _ in requests]
 
     monkeypatch.setattr(character, "_spread", spread)
-    assert len(character.loaded_points([(57, 0.5), (58, 0.5)], tmp_path, begin=(1.0, 0.6), temperature=-20.0)) == 2
+    assert len(character.loaded_points([(57, 0.5), (58, 0.5)], tmp_path, begin=(1.0, 0.6))) == 2
     assert calls[-1][0] == [(58, 0.5)] and calls[-1][1] > character.POINT_STOP
-    assert {call[2] for call in calls} == {-20.0}
     monkeypatch.setattr(character, "_spread", lambda requests, *rest: [MeasureError("no oscillation") for _ in requests])
     with pytest.raises(MeasureError, match="band 58"):
         character.loaded_points([(58, 0.5)], tmp_path)
@@ -634,7 +561,7 @@ def test_a_late_loaded_point_runs_again_longer(monkeypatch, tmp_path):
 def test_without_a_start_the_first_point_warms_up_alone_and_starts_the_rest(monkeypatch, tmp_path):
     calls = []
 
-    def spread(requests, place, stop, start, periods, begin, temperature):
+    def spread(requests, place, stop, start, periods, begin):
         calls.append((list(requests), begin))
         return [dataclasses.replace(_point(), code=code, preset=preset, tail=0.61, common=1.05) for code, preset in requests]
 

@@ -15,16 +15,8 @@ def own_zero(code, point):
     return (10 + code + 10 * point) * 1e-12
 
 
-COMMONS = {None: 1.07, -20.0: 0.99, 100.0: 1.08, 27.0: 1.13}
-
-
-def tank_common(place, temperature=None):
-    return COMMONS[temperature]
-
-
-def static_phase_error(common, points, folder=None, details=False, gain=False, serial=False, code=None):
+def static_phase_error(points, folder=None, details=False, gain=False, serial=False, code=None):
     assert details and gain and serial and len(points) == 1
-    assert common == COMMONS[None], "the own-temperature tank holds its own common mode"
     zero = own_zero(code, points[0])
     samples = [(zero - 1e-12, -1.0), (zero + 1e-12, 1.0)]
     return points, [zero], [1e-3], [samples], [(code + 1) * 60e-6 + points[0] * 10e-6]
@@ -45,9 +37,8 @@ def filter_figures(impedances):
             for code, (temperature, vlock) in impedances.items()}
 
 
-def gain_at(point, guess, common, place, code, temperature=None, steps=character.GAIN_STEPS):
+def gain_at(point, guess, place, code, temperature=None, steps=character.GAIN_STEPS):
     assert guess == pytest.approx(own_zero(code, point)), "the guess is the zero of the same code and point"
-    assert common == COMMONS[temperature], "the tank is held at the common mode of the gain's own temperature"
     return (code + 1) * 50e-6 + temperature * 1e-7, guess + 2e-12
 
 
@@ -58,7 +49,6 @@ def faked(monkeypatch):
     monkeypatch.setattr(character, "filter_impedance", filter_impedance)
     monkeypatch.setattr(character, "filter_figures", filter_figures)
     monkeypatch.setattr(character, "gain_at", gain_at)
-    monkeypatch.setattr(character, "tank_common", tank_common)
     monkeypatch.setenv("MERCER_JOBS", "2")
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "MERCER_AT"):
         monkeypatch.delenv(name, raising=False)
@@ -88,7 +78,7 @@ def test_every_candidate_code_is_measured_at_both_temperature_ends(faked, monkey
         fits = contents["filters"][where]["5"]
         assert [fit[0] for fit in fits] == pytest.approx([42e3 + 10 * float(where) + 2e3 * vctrl for vctrl in fitted])
     assert contents["filters"][own]["2"][0][0] == pytest.approx(27e3 + 270 + 2e3 * fitted[0]), "no .temp line"
-    assert set(times) == {"tank_common", "own_temperature", "other_temperatures"}
+    assert set(times) == {"own_temperature", "other_temperatures"}
 
 
 def test_the_bench_writes_its_file_and_prints_each_figure(faked, monkeypatch, tmp_path, capsys):

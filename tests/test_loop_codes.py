@@ -78,7 +78,7 @@ def test_charge_gain_runs_the_pump_at_its_code_and_the_filter_at_the_loop_code(m
     _DeadSession.bodies = []
     monkeypatch.setattr(character.sim, "Session", _DeadSession)
     with pytest.raises(character.sim.SimulationError):
-        character.charge_gain(11e-12, 0.9, 1.07, tmp_path, icp)
+        character.charge_gain(11e-12, 0.9, tmp_path, icp)
     lines = set(_DeadSession.bodies[0].split("\n"))
     for prefix, code in (("i", icp), ("r", loop_codes.RSEL_CODE)):
         for bit in range(3):
@@ -91,8 +91,8 @@ def test_the_static_phase_search_runs_the_pump_at_its_code(monkeypatch, tmp_path
     monkeypatch.setattr(pfdcp.sim, "Session", _DeadSession)
     monkeypatch.setattr(pfdcp.sim, "corner", lambda: character.sim.corners()["tt"])
     with pytest.raises(character.sim.SimulationError):
-        pfdcp.static_phase_error(1.07, [0.9], folder=tmp_path, gain=True, serial=True, code=icp)
-    assert pfdcp.code_params(icp, loop_codes.RSEL_CODE) in _DeadSession.bodies[0].split("\n")
+        pfdcp.static_phase_error([0.9], folder=tmp_path, gain=True, serial=True, code=icp)
+    assert _DeadSession.bodies[0].split("\n")[-1] == pfdcp.code_params(icp, loop_codes.RSEL_CODE)
 
 
 def test_the_loaded_deck_runs_the_filter_at_the_loop_code():

@@ -253,60 +253,42 @@ def test_charge_gains_refuse_bad_input(skews, charges):
 
 # FIGURES UNDER A MISMATCH SAMPLE
 
-TOP = (34.9e3, 10.24e-12, 0.926e-12, 0.445e6, 5.37e6)
-
-
-def _stub_benches(monkeypatch, tmp_path, gains=None, own=TOP):
-    from mercer.bench import character
-
+def _stub_benches(monkeypatch, gains=None):
     ran = []
     points = pfdcp.window(1.8)
     samples = [[(0.0, -1e-15), (5e-12, 1e-15)] for _ in points]
 
-    def phase(common, details, gain):
-        ran.append(f"phase common={common} gain={gain}")
+    def phase(details, gain):
+        ran.append(f"phase gain={gain}")
         found = list(gains) if gain else [None] * len(points)
         return points, np.full(len(points), 4e-12), [6e-4] * len(points), samples, found
 
-    def tank(place):
-        ran.append("tank")
-        return 1.07
-
-    def filters(common, point, place):
-        ran.append(f"filter common={common} point={point:.3f}")
-        return own, TOP
-
-    monkeypatch.setattr(pfdcp.sim, "folder", lambda bench: tmp_path)
-    monkeypatch.setattr(character, "tank_common", tank)
-    monkeypatch.setattr(character, "pump_deck_filter", filters)
     monkeypatch.setattr(pfdcp, "static_phase_error", phase)
     monkeypatch.setattr(pfdcp, "pump_currents", lambda points: (points, np.full(len(points), 300e-6),
                                                                 np.full(len(points), 302e-6)))
-    monkeypatch.setattr(pfdcp, "reset_width", lambda common: ran.append(f"width common={common}") or 210e-12)
-    monkeypatch.setattr(pfdcp, "linearity", lambda common, zero, point: ran.append(f"linearity common={common}") or (
-        (2.2e-4, 2.1e-4), (1.8e-4, 2.0e-4)))
+    monkeypatch.setattr(pfdcp, "reset_width", lambda: ran.append("width") or 210e-12)
+    monkeypatch.setattr(pfdcp, "linearity", lambda zero, point: ran.append("linearity") or ((2.2e-4, 2.1e-4),
+                                                                                            (1.8e-4, 2.0e-4)))
     return ran
 
 
-def test_a_mismatch_sample_leaves_gain_width_linearity_and_filter_to_the_corners(monkeypatch, capsys, tmp_path):
-    ran = _stub_benches(monkeypatch, tmp_path)
+def test_a_mismatch_sample_leaves_gain_width_and_linearity_to_the_corners(monkeypatch, capsys):
+    ran = _stub_benches(monkeypatch)
     monkeypatch.setenv("SIGNOFF_SEED", "4")
     pfdcp.main()
     printed = capsys.readouterr().out
-    assert ran == ["tank", "phase common=1.07 gain=False"]
+    assert ran == ["phase gain=False"]
     assert printed.count("phase_error_ps = 4") == 5
-    assert "reset_width_ps" not in printed and "charge_gain" not in printed and "filter_" not in printed
+    assert "reset_width_ps" not in printed and "charge_gain" not in printed
 
 
-def test_a_corner_run_prints_the_gain_at_each_point_width_linearity_and_filter(monkeypatch, capsys, tmp_path):
-    ran = _stub_benches(monkeypatch, tmp_path, gains=[301e-6, 290e-6, 280e-6, 150.5e-6, 602e-6])
+def test_a_corner_run_prints_the_gain_at_each_point_width_and_linearity(monkeypatch, capsys):
+    ran = _stub_benches(monkeypatch, gains=[301e-6, 290e-6, 280e-6, 150.5e-6, 602e-6])
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     pfdcp.main()
     printed = capsys.readouterr().out
-    assert ran == ["tank", "phase common=1.07 gain=True", "width common=1.07", "linearity common=1.07",
-                   "filter common=1.07 point=0.900"]
-    assert "tank_common_v = 1.07" in printed and "reset_width_ps = 210" in printed
-    assert "filter_difference_pct = 0\n" in printed
+    assert ran == ["phase gain=True", "width", "linearity"]
+    assert "reset_width_ps = 210" in printed
     assert printed.count("charge_gain_ratio = ") == 2
     ratios = [float(line.split("=")[1]) for line in printed.split("\n") if line.startswith("charge_gain = ")]
     assert ratios == pytest.approx([1.0, 290 / 301, 280 / 301, 0.5, 2.0], rel=1e-5)
@@ -390,80 +372,3 @@ def test_the_bench_runs_at_the_loop_codes():
     assert lines[-1] == pfdcp.code_params(ICP_CODE, RSEL_CODE)
     assert {"vi2 i2 0 {vdd*icp2}", "vi0 i0 0 {vdd*icp0}", "vr1 r1 0 {vdd*rsel1}"} <= set(lines)
     assert pfdcp.pump_currents.__defaults__[-1] == ICP_CODE
-
-
-# LOADS ON VCTRL, UP AND DN
-
-def _pll_line(name):
-    text = (pfdcp.ROOT / "cells" / "pll.sp").read_text()
-    return next(line for line in text.splitlines() if line.startswith(name + " ")).replace(" vss ", " 0 ")
-
-
-def test_the_deck_loads_vctrl_up_and_dn_as_the_top_level():
-    lines = pfdcp._body(pfdcp.DECK).split("\n")
-    for name in ("xvco", "xwindow", "xlock", "xlf"):
-        assert _pll_line(name) in lines
-    assert "vta ta 0 {common}" in lines and "vtb tb 0 {common}" in lines
-    assert not any(line.startswith(("xdvco", "xcoil")) for line in lines)
-    assert [line.split()[3] for line in lines if line.startswith("vb")] == ["{vdd}", "0", "0", "0", "0", "0"]
-
-
-def test_the_tank_is_held_at_the_given_common_mode():
-    text = pfdcp.held(pfdcp._body(pfdcp.DECK), 1.0734)
-    assert text.split("\n")[-1] == ".param common=1.073400"
-    for common in (0.0, -1.0, np.nan):
-        with pytest.raises(ValueError):
-            pfdcp.held("", common)
-
-
-def test_the_probe_disables_the_pfd_and_holds_vctrl():
-    text = pfdcp.probed(pfdcp._body(pfdcp.DECK), 0.9)
-    lines = text.split("\n")
-    assert "vpfden pfd_en 0 0" in lines and "xpfd vpc 0 ref fb pfd_en up upb dn dnb pfd" in lines
-    assert "vprobe vctrl 0 dc 0.900000 ac 1" in lines and ".save i(vprobe)" in lines
-    assert "xbias vdd 0 en ib_vco ib_cp ib_cml ib_buf bias" in lines
-    with pytest.raises(ValueError):
-        pfdcp.probed(text, 0.9)
-    with pytest.raises(ValueError):
-        pfdcp.probed(pfdcp._body(pfdcp.DECK).replace("xpfd ", "xdetector "), 0.9)
-
-
-# LINEARITY
-
-class _BentSession:
-    """The pump's charge per cycle rises 300 uA a second of skew within 10 ps of the zero and 200 uA beyond,
-    UP leading, and 250 and 150 uA DN leading."""
-
-    name = "linearity"
-
-    def __init__(self, body, *arguments, **keywords):
-        self.body, self.skew, self.commands, self.closed = body, 0.0, [], False
-
-    def charge(self, skew, zero=7e-12):
-        offset = skew - zero
-        near, far = (300e-6, 200e-6) if offset > 0 else (250e-6, 150e-6)
-        inside = float(np.clip(offset, -pfdcp.NEAR, pfdcp.NEAR))
-        return near * inside + far * (offset - inside)
-
-    def command(self, text):
-        self.commands.append(text)
-        if "alterparam skew=" in text:
-            self.skew = float(text.split("alterparam skew=")[1].split()[0])
-        if "integ i(vmeter)" not in text:
-            return ""
-        return f"pump_charge = {2 * self.charge(self.skew):.12e} from= 1.7e-08 to= 3.7e-08"
-
-    def close(self):
-        self.closed = True
-
-
-def test_linearity_reads_the_pump_current_around_the_zero(monkeypatch, tmp_path):
-    sessions = []
-    monkeypatch.setattr(pfdcp.sim, "Session", lambda *arguments, **keywords: sessions.append(
-        _BentSession(*arguments, **keywords)) or sessions[-1])
-    near, far = pfdcp.linearity(1.07, 7e-12, 0.9, tmp_path)
-    assert near == pytest.approx((250e-6, 300e-6), rel=1e-6)
-    assert far == pytest.approx(((250e-6 * 10 + 150e-6 * 90) / 100, (300e-6 * 10 + 200e-6 * 90) / 100), rel=1e-6)
-    session, = sessions
-    assert session.closed and "vmeter pump_out vctrl 0" in session.body and session.body.endswith(".param common=1.070000")
-    assert all("from=1.700000e-08 to=3.700000e-08" in command for command in session.commands if "integ" in command)

@@ -71,11 +71,3 @@ def test_pulse_deck_saves_what_pulse_charge_reads():
     saved = " ".join(line.lower() for line in loop.pulse_deck(1.8, 28, 1.13).split("\n") if line.lower().startswith(".save"))
     for vector in ("i(vmeter)", "v(vctrl)"):
         assert vector in saved
-
-
-def test_the_probed_pfdcp_deck_saves_what_the_sweep_reads():
-    from mercer.bench import character
-
-    needed = used(character.probe_control())
-    assert needed == {"i(vprobe)"}
-    assert needed <= saved(pfdcp.probed(pfdcp._body(pfdcp.DECK), 0.9))

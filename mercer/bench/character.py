@@ -13,7 +13,7 @@ from model import loop
 from model.parameters import Parameters
 from .. import ROOT, measure, sim
 from ..logic.loop_codes import ICP_CODE, RSEL_CODE
-from . import deck, divider, loop_measure, pfdcp, vco
+from . import deck, divider, pfdcp, vco
 
 REFERENCE_HZ = 100e6
 RATIO = 32
@@ -156,7 +156,6 @@ class Point:
     powers: dict
     tail: float = 0.0  # running level of the vco tail node
     common: float = 0.0  # tank common mode that the run started from
-    running_common: float = 0.0  # mean tank common mode over the measured periods
 
 
 def mean_over(time, value, start, stop):
@@ -194,8 +193,7 @@ def measure_point(vectors, vdd, periods):
     powers = {block: -vdd * mean_over(time, vectors[f"i({source})"], first, last) for block, source in SUPPLIES.items()}
     return {"vctrl": mean_over(time, vectors["v(vctrl)"], first, last), "frequency": float(frequency),
             "amplitude": float(amplitude), "clock_delay": delay, "powers": powers,
-            "tail": mean_over(time, vectors["v(xvco.tail)"], first, last),
-            "running_common": mean_over(time, (vectors["v(ta)"] + vectors["v(tb)"]) / 2, first, last)}
+            "tail": mean_over(time, vectors["v(xvco.tail)"], first, last)}
 
 
 def _point_lines(index, code, preset, stop, start, begin=None, warm=False):
@@ -211,20 +209,18 @@ def _point_lines(index, code, preset, stop, start, begin=None, warm=False):
                     f"wrdata point{index}.txt {' '.join(PROBES)}", *vco.carry_lines(start, stop), "destroy all"]
 
 
-def loaded_deck(requests, stop=POINT_STOP, start=POINT_FROM, begin=None, temperature=None):
+def loaded_deck(requests, stop=POINT_STOP, start=POINT_FROM, begin=None):
     """The loaded deck with one run for each (code, preset), each started from the running tail of the one before."""
     lines = [sim.WRDATA]
     for index, (code, preset) in enumerate(requests):
         lines += _point_lines(index, code, preset, stop, start, begin if index == 0 else None, index == 0)
-    text = with_code(deck.body(LOADED), "r", RSEL_CODE).replace("{control}", "\n".join(lines))
-    return text + temperature_line(temperature)
+    return with_code(deck.body(LOADED), "r", RSEL_CODE).replace("{control}", "\n".join(lines))
 
 
 def _loaded_batch(job):
     """A Point for each run of a batch, or the MeasureError that its measurement raised."""
-    requests, place, stop, start, periods, begin, temperature = job
-    log = sim.run(loaded_deck(requests, stop, start, begin, temperature), "vco_loaded", place, title="vco_loaded",
-                  leaves=LOADED_LEAVES)
+    requests, place, stop, start, periods, begin = job
+    log = sim.run(loaded_deck(requests, stop, start, begin), "vco_loaded", place, title="vco_loaded", leaves=LOADED_LEAVES)
     common = begin[0] if begin is not None else sim.values(log).get("common_op")
     if common is None:
         raise sim.SimulationError(f"vco_loaded: no common_op in {place}")
@@ -238,58 +234,42 @@ def _loaded_batch(job):
     return found
 
 
-def _spread(requests, place, stop, start, periods, begin, temperature=None):
+def _spread(requests, place, stop, start, periods, begin):
     count = max(1, min(sim.workers(), len(requests)))
     batches = [requests[first::count] for first in range(count)]
-    jobs = [(batch, Path(place) / f"batch{index}", stop, start, periods, begin, temperature)
-            for index, batch in enumerate(batches)]
+    jobs = [(batch, Path(place) / f"batch{index}", stop, start, periods, begin) for index, batch in enumerate(batches)]
     results = [None] * len(requests)
     for first, found in enumerate(sim.parallel(_loaded_batch, jobs)):
         results[first::count] = found
     return results
 
 
-def loaded_points(requests, place, stop=POINT_STOP, start=POINT_FROM, periods=POINT_PERIODS, begin=None,
-                  temperature=None):
+def loaded_points(requests, place, stop=POINT_STOP, start=POINT_FROM, periods=POINT_PERIODS, begin=None):
     """A Point for each (code, preset) of the loaded deck, in batches across the workers.
 
     Each batch starts from begin, the (tank common mode, tail level) of a run of the same band.
     Without it the first point runs alone after a warm-up and gives it to the rest. A point whose
-    tank is still settling at the end of its run gets a second, longer run. temperature, if given,
-    replaces the corner's own.
+    tank is still settling at the end of its run gets a second, longer run.
     """
     requests = [(int(code), float(preset)) for code, preset in requests]
     results = []
     if begin is None and len(requests) > 1:
-        results = _spread(requests[:1], Path(place) / "first", stop, start, periods, None, temperature)
+        results = _spread(requests[:1], Path(place) / "first", stop, start, periods, None)
         if not isinstance(results[0], measure.MeasureError):
             begin = (results[0].common, results[0].tail)
-        results += _spread(requests[1:], place, stop, start, periods, begin, temperature)
+        results += _spread(requests[1:], place, stop, start, periods, begin)
     else:
-        results = _spread(requests, place, stop, start, periods, begin, temperature)
+        results = _spread(requests, place, stop, start, periods, begin)
     late = [index for index, result in enumerate(results) if isinstance(result, measure.MeasureError)]
     if late:
         print(f"# {len(late)} loaded points ran again for {vco.LATE_STOP * 1e9:g} ns", flush=True)
         again = _spread([requests[index] for index in late], Path(place) / "late", max(stop, vco.LATE_STOP),
-                        max(start, vco.LATE_FROM), periods, begin, temperature)
+                        max(start, vco.LATE_FROM), periods, begin)
         for index, result in zip(late, again):
             if isinstance(result, measure.MeasureError):
                 raise measure.MeasureError(f"band {requests[index][0]} from {requests[index][1]:.3f} V: {result}")
             results[index] = result
     return results
-
-
-def tank_common(place, temperature=None, band=FIRST_TRIAL):
-    """Running tank common mode (V) of one point of the loaded deck at band, preset to mid-rail.
-
-    The pfdcp deck holds its tank there, so that the varactor wells load vctrl as the running tank's do. The
-    common mode spans 26 mV across the bands at ss_hot, which moves the wells' load on vctrl by a few fF, so one
-    band serves every lock point.
-    """
-    point, = loaded_points([(band, sim.corner().vdd / 2)], place, temperature=temperature)
-    if not 0 < point.running_common < sim.corner().vdd:
-        raise measure.MeasureError(f"tank common mode {point.running_common:.3f} V outside the supply")
-    return point.running_common
 
 
 # THE VCO BENCH'S DECK
@@ -433,34 +413,6 @@ def filter_figures(impedances):
     return figures
 
 
-def probe_control():
-    """Control block of an AC sweep that writes the impedance that vprobe sees at vctrl."""
-    return "\n".join([".control", "set wr_singlescale",
-                      f"ac dec {IMPEDANCE_PER_DECADE} {IMPEDANCE_FROM:g} {IMPEDANCE_TO:g}",
-                      "let zreal = real(-1 / i(vprobe))", "let zimag = imag(-1 / i(vprobe))",
-                      "wrdata impedance.txt zreal zimag", ".endc"])
-
-
-def probed_filter(text, name, place, leaves):
-    """(R, C1, C2, zero Hz, pole Hz) fitted to the impedance at vctrl of a deck whose vprobe holds vctrl."""
-    sim.run(f"{text}\n{probe_control()}", name, place, leaves=leaves)
-    frequency, impedance = read_impedance(Path(place) / "impedance.txt")
-    return filter_figures({0: (frequency, impedance)})[0]
-
-
-def compare_filters(name, fit, top, prefix):
-    """Prints a filter fitted at vctrl beside the top level's, and emits C2 and the pole of each and the largest
-    difference of the five figures (prefix + filter_difference_pct)."""
-    for label, (r, c1, c2, zero, pole) in (("top level", top), (name, fit)):
-        print(f"# filter at vctrl, {label}: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
-              f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz", flush=True)
-    sim.emit("top_filter_c2_pf", top[2] * 1e12)
-    sim.emit("top_filter_pole_mhz", top[4] / 1e6)
-    sim.emit(f"{prefix}filter_c2_pf", fit[2] * 1e12)
-    sim.emit(f"{prefix}filter_pole_mhz", fit[4] / 1e6)
-    sim.emit(f"{prefix}filter_difference_pct", loop_measure.filter_difference_pct(fit, top))
-
-
 # BLOCK POWERS
 
 def block_powers(point, chain_w, pump_w, lock_win_w, vwin_w):
@@ -538,31 +490,16 @@ def pump_tables(up, down, floor=PUMP_FLOOR):
     return tables
 
 
-def pump_deck(code=ICP_CODE):
-    """The pfdcp deck at icp code and the loop's rsel code."""
-    return with_code(with_code(deck.body(pfdcp.DECK), "i", code), "r", RSEL_CODE)
-
-
-def pump_deck_filter(common, point, place, band=FIRST_TRIAL):
-    """(R, C1, C2, zero Hz, pole Hz) fitted at vctrl of the pfdcp deck, its tank held at common (V), and of the
-    top level's deck, both with vctrl at point and the filter at the loop's rsel code."""
-    place = Path(place)
-    own = probed_filter(pfdcp.probed(pfdcp.held(pump_deck(), common), point), "pfdcp_impedance", place / "pfdcp",
-                        pfdcp.CELLS)
-    top = filter_figures(filter_impedance(place / "top", band, point))[RSEL_CODE]
-    return own, top
-
-
-def charge_gain(zero, point, common, place, code, temperature=None):
+def charge_gain(zero, point, place, code, temperature=None):
     """Net pump charge per second of skew (A) through the zero-charge source skew, at vctrl point and icp code.
 
-    Two transients of the pfdcp deck at icp code and the loop's rsel code, its tank held at common (V),
-    sit pfdcp.NEAR either side of zero, and the charge of each is the pump's output current
-    integrated over whole cycles. The filter's voltages would miss the charge still held outside C1
-    and C2 at the samples, which grows with R. The shift from zero of the zero of the straight line
-    through the two charges is returned too. Returns (A, s).
+    Two transients of the pfdcp deck at icp code and the loop's rsel code sit pfdcp.NEAR either side of
+    zero, and the charge of each is the pump's output current integrated over whole cycles. The
+    filter's voltages would miss the charge still held outside C1 and C2 at the samples, which grows
+    with R. The shift from zero of the zero of the straight line through the two charges is returned
+    too. Returns (A, s).
     """
-    body = pfdcp.held(pfdcp.metered(pump_deck(code)), common)
+    body = pfdcp.metered(with_code(with_code(deck.body(pfdcp.DECK), "i", code), "r", RSEL_CODE))
     session = sim.Session(body + temperature_line(temperature), "gain", Path(place), leaves=pfdcp.CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
@@ -575,7 +512,7 @@ def charge_gain(zero, point, common, place, code, temperature=None):
         raise measure.MeasureError(str(error)) from None
 
 
-def gain_at(point, guess, common, place, code, temperature=None, steps=GAIN_STEPS):
+def gain_at(point, guess, place, code, temperature=None, steps=GAIN_STEPS):
     """Charge gain (A) at vctrl point and icp code around its own zero, and that zero (source skew, s).
 
     Each step measures the charge pfdcp.NEAR either side of the zero guessed so far, and moves the guess to the
@@ -584,7 +521,7 @@ def gain_at(point, guess, common, place, code, temperature=None, steps=GAIN_STEP
     """
     zero = guess
     for step in range(steps):
-        gain, shift = charge_gain(zero, point, common, Path(place) / f"step{step}", code, temperature)
+        gain, shift = charge_gain(zero, point, Path(place) / f"step{step}", code, temperature)
         if abs(shift) < pfdcp.NEAR / 4:
             return gain, zero + shift
         zero += shift
@@ -701,19 +638,19 @@ def bands_in_use(search, offsets, scope):
     return chosen, in_use
 
 
-def _benches(place, vdd, grid, search_job, common, gain_points=3):
+def _benches(place, vdd, grid, search_job, gain_points=3):
     """The band search and the benches that need no band, side by side across the workers.
 
     The static phase error runs at gain_points across the window, the middle one at vdd/2, each with the charge
-    gain around its own zero, on the pfdcp deck with its tank held at common (V).
+    gain around its own zero.
     """
     jobs = {"search": search_job,
-            "phase": lambda: pfdcp.static_phase_error(common, pfdcp.window(vdd, gain_points), folder=place / "phase",
+            "phase": lambda: pfdcp.static_phase_error(pfdcp.window(vdd, gain_points), folder=place / "phase",
                                                       details=True, gain=True, serial=True, code=ICP_CODE),
             "divider": lambda: divider.measure(folder=place / "divider"),
             "lockwin": lambda: lock_window(place / "lockwin"),
             "pump": lambda: pfdcp.pump_currents(grid, folder=place / "pump", code=ICP_CODE),
-            "width": lambda: pfdcp.reset_width(common, folder=place / "width"),
+            "width": lambda: pfdcp.reset_width(folder=place / "width"),
             "vwin": lambda: deck_figures(VWIN, ["vwin"], place / "vwin", ["above_on_v", "below_on_v", "power_uw"])}
     names = list(jobs)
     return dict(zip(names, sim.parallel(lambda name: jobs[name](), names)))
@@ -747,19 +684,12 @@ def characterise(place, scope="model", figures=None):
     figures = {} if figures is None else figures
     clock = Clock()
 
-    # Tank common mode at each temperature, where the pump's deck holds its tank
-    temperatures = [None] + (crossed_temperatures(corner.temp) if scope.crossed else [])
-    tank = lambda temperature: tank_common(place / ("tank" if temperature is None else f"tank_{temperature:g}C"),
-                                           temperature)
-    commons = dict(zip(temperatures, clock.run("tank_common", sim.parallel, tank, temperatures)))
-
     # Band search and the benches that need no band
     grid = vco.curve_voltages(vdd, CURVE_STEP)
     search = Search(place / "search", vdd)
     try:
         benches = clock.run("search_and_benches", _benches, place, vdd, grid,
-                            lambda: first_search(search, place / "search", vdd, scope), commons[None],
-                            scope.gain_points)
+                            lambda: first_search(search, place / "search", vdd, scope), scope.gain_points)
         start, chosen = benches["search"]
         power_reference = REFERENCE_HZ if REFERENCE_HZ in chosen else scope.references[0]
         first_offset = search.offset
@@ -788,6 +718,7 @@ def characterise(place, scope="model", figures=None):
                     for reference in scope.references for code in in_use[reference]})
     voltages = table_voltages(window, locks)
     measured = {round(float(point), 6): (float(gain), skew) for point, gain, skew in zip(window, window_gains, window_zeros)}
+    temperatures = [None] + (crossed_temperatures(corner.temp) if scope.crossed else [])
 
     def guess(voltage):
         return float(np.interp(voltage, window, window_zeros))
@@ -798,7 +729,7 @@ def characterise(place, scope="model", figures=None):
         if kind == "filter":
             codes = scope.rsel_codes if temperature is None else (RSEL_CODE,)
             return filter_figures(filter_impedance(folder / "impedance", band, lock_vctrl, codes, temperature))
-        return gain_at(voltage, guess(voltage), commons[temperature], folder / f"gain_{voltage:.4f}", ICP_CODE, temperature)
+        return gain_at(voltage, guess(voltage), folder / f"gain_{voltage:.4f}", ICP_CODE, temperature)
 
     jobs = [("filter", temperature, None) for temperature in temperatures]
     jobs += [("gain", None, voltage) for voltage in voltages if round(voltage, 6) not in measured]
@@ -857,7 +788,7 @@ def characterise(place, scope="model", figures=None):
                     "first_offset": (start.code, first_offset),
                     "push_v": power_point.vctrl - power_point.preset, "lock_vctrl_v": lock_vctrl, "kvco_hz_v": kvco,
                     "filters": filters, "charge_gain_a": gains, "lock_points_v": locks, "zero_skew_s": zero,
-                    "crossed": crossed, "tank_commons_v": commons, "tank_to_clk_s": power_point.clock_delay,
+                    "crossed": crossed, "tank_to_clk_s": power_point.clock_delay,
                     "clk_to_fb_s": float(chain["fb_delay_s"]), "amplitude_v": power_point.amplitude,
                     "times": clock.parts})
     return parameters
@@ -907,10 +838,6 @@ def report(parameters, figures):
               f"{gain * 1e6:.1f} uA, {ratio:.3f} of the mean DC current")
         sim.emit("charge_gain_ua", gain * 1e6)
         sim.emit("pump_gain", ratio)
-    for temperature, common in figures["tank_commons_v"].items():
-        where = "the corner's own temperature" if temperature is None else f"{temperature:g} C"
-        print(f"# tank common mode held on the pump's deck at {where}: {common:.4f} V")
-    sim.emit("tank_common_v", figures["tank_commons_v"][None])
     for temperature, crossed in figures["crossed"].items():
         r, c1, c2, zero, pole = crossed["filter"]
         print(f"# at {temperature:g} C: rsel {RSEL_CODE} R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "

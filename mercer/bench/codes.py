@@ -22,14 +22,13 @@ FILTER_STEP = 0.05
 FILTER_BAND = FIELDS["BAND"]["code"]["reset"]
 
 
-def own_gain(code, point, common, place):
+def own_gain(code, point, place):
     """Charge gain (A) at the corner's own temperature at vctrl point and icp code, and its zero (source skew, s).
 
-    As in the characterisation, the static phase error's search finds the zero and the gain is read around it, on
-    the pfdcp deck with its tank held at common (V).
+    As in the characterisation, the static phase error's search finds the zero and the gain is read around it.
     """
-    _, _, _, samples, gains = pfdcp.static_phase_error(common, [point], folder=place, details=True, gain=True,
-                                                       serial=True, code=code)
+    _, _, _, samples, gains = pfdcp.static_phase_error([point], folder=place, details=True, gain=True, serial=True,
+                                                       code=code)
     return float(gains[0]), float(pfdcp.zero_skew(samples[0]))
 
 
@@ -53,16 +52,11 @@ def measure_codes(place, candidates=CANDIDATES):
     others = character.crossed_temperatures(corner.temp)
     clock = character.Clock()
 
-    # Running tank common mode at each temperature, where the pfdcp deck holds its tank
-    temperatures = [None] + others
-    commons = dict(zip(temperatures, clock.run("tank_common", sim.parallel, lambda temperature: character.tank_common(
-        place / f"common_{'own' if temperature is None else label(temperature)}", temperature), temperatures)))
-
     # DC currents, filters and the gains at the corner's own temperature
     def first(job):
         kind, code, value = job
         if kind == "gain":
-            return own_gain(code, value, commons[None], place / f"icp{code}" / f"phase_{value:.4f}")
+            return own_gain(code, value, place / f"icp{code}" / f"phase_{value:.4f}")
         if kind == "pump":
             return pfdcp.pump_currents(grid, folder=place / f"icp{code}" / "pump", code=code)
         temperature, vctrl = value
@@ -80,8 +74,8 @@ def measure_codes(place, candidates=CANDIDATES):
     def second(job):
         code, temperature, point = job
         guess = found["gain", code, point][1]
-        return character.gain_at(point, guess, commons[temperature],
-                                 place / f"icp{code}" / f"gain_{label(temperature)}C_{point:.4f}", code, temperature)
+        return character.gain_at(point, guess, place / f"icp{code}" / f"gain_{label(temperature)}C_{point:.4f}", code,
+                                 temperature)
 
     crossed_jobs = [(code, temperature, point) for code in candidates for temperature in others for point in window]
     crossed = dict(zip(crossed_jobs, clock.run("other_temperatures", sim.parallel, second, crossed_jobs)))
@@ -105,8 +99,7 @@ def measure_codes(place, candidates=CANDIDATES):
     contents = {"corner": corner.name, "vdd": vdd, "temperature": corner.temp, "commit": sweeps.tree(),
                 "source": f"codes bench at corner {corner.name}, "
                           f"{'signoff netlist' if 'SIGNOFF_NETLIST' in os.environ else 'schematics'}",
-                "window_v": window, "tank_commons_v": {own if temperature is None else label(temperature): commons[temperature]
-                                                 for temperature in temperatures}, "pump_vctrl": [float(value) for value in grid], "icp": codes,
+                "window_v": window, "pump_vctrl": [float(value) for value in grid], "icp": codes,
                 "filter_band": FILTER_BAND, "filter_vctrl_v": fitted, "filters": filters}
     return contents, clock.parts
 

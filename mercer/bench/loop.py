@@ -188,15 +188,16 @@ def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, 
 
     The vco cell hangs on vctrl as in the top level, with its tank held at the running common mode
     (common), so that its wells and tuning RC load vctrl while the phase node stands in for its tank.
-    With probe, ref and fb are held low instead of the clocks, and a source (vprobe) holds vctrl at the
-    start, for an AC sweep of the current that the network at vctrl takes. The behavioural oscillator
-    draws nothing from vctrl, and its phase node has no operating point, so it is left out there.
+    With probe, ref and fb are held low instead of the clocks, a source holds vctrl at the start, and
+    an AC sweep reads the current that the network at vctrl takes. The behavioural oscillator draws
+    nothing from vctrl, and its phase node has no operating point, so it is left out there.
     """
     curve = ", ".join(f"{v:.4f}, {f / RATIO - REFERENCE:.6e}" for v, f in zip(curve_vctrl, curve_hz))
     offset = REFERENCE * (FIRST_EDGE + START_ERROR - fb_delay)
     lines = _settle_network(vdd, band, common)
     if probe:
-        return "\n".join(lines + ["vref ref 0 0", "vfb fb 0 0", f"vprobe vctrl 0 dc {lock_vctrl:.6g} ac 1"])
+        return "\n".join(lines + ["vref ref 0 0", "vfb fb 0 0", f"vprobe vctrl 0 dc {lock_vctrl:.6g} ac 1",
+                                   impedance_control()])
     return "\n".join(lines + [
         "* REFERENCE",
         f"vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {1 / REFERENCE / 2 - EDGE:.6e} {1 / REFERENCE:.6e})",
@@ -312,10 +313,19 @@ def report_far_gains(parameters):
                 sim.emit(f"pump_gain_far_{side}", gain)
 
 
+def impedance_control():
+    return "\n".join([".control", "set wr_singlescale",
+                      f"ac dec {character.IMPEDANCE_PER_DECADE} {character.IMPEDANCE_FROM:g} {character.IMPEDANCE_TO:g}",
+                      "let zreal = real(-1 / i(vprobe))", "let zimag = imag(-1 / i(vprobe))",
+                      "wrdata impedance.txt zreal zimag", ".endc"])
+
+
 def settle_impedance(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, place):
     """(R, C1, C2, zero Hz, pole Hz) fitted to the impedance at vctrl of the settling deck at its start."""
-    return character.probed_filter(settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, probe=True),
-                                   "loop_settle_impedance", place, LEAVES_SETTLE)
+    sim.run(settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, probe=True),
+            "loop_settle_impedance", place, leaves=LEAVES_SETTLE)
+    frequency, impedance = character.read_impedance(Path(place) / "impedance.txt")
+    return character.filter_figures({RSEL_CODE: (frequency, impedance)})[RSEL_CODE]
 
 
 def judge_settling(vectors, vdd):
@@ -623,7 +633,16 @@ def main():
         with _Timer("settle_impedance"):
             loaded = settle_impedance(vdd, curve_vctrl, curve_hz, parameters.fb_delay_s, lock_vctrl, band,
                                       warmup["common"], place / "settle_impedance")
-        character.compare_filters("settling deck", loaded, found["filters"][RSEL_CODE], "settle_")
+        top = found["filters"][RSEL_CODE]
+        for name, fit in (("top level", top), ("settling deck", loaded)):
+            r, c1, c2, zero, pole = fit
+            print(f"# filter at vctrl, {name}: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
+                  f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.2f} MHz")
+        sim.emit("top_filter_c2_pf", top[2] * 1e12)
+        sim.emit("top_filter_pole_mhz", top[4] / 1e6)
+        sim.emit("settle_filter_c2_pf", loaded[2] * 1e12)
+        sim.emit("settle_filter_pole_mhz", loaded[4] / 1e6)
+        sim.emit("settle_filter_difference_pct", loop_measure.filter_difference_pct(loaded, top))
 
         with _Timer("settle"):
             settle = run_settling(vdd, curve_vctrl, curve_hz, parameters.fb_delay_s, lock_vctrl, band,

@@ -3,11 +3,11 @@ import sys
 
 import numpy as np
 
-from .. import ROOT, measure, sim
+from .. import ROOT, sim
 from ..logic.loop_codes import ICP_CODE, RSEL_CODE
 
 DECK = ROOT / "benches" / "pfdcp.sp"
-CELLS = ["pfd", "cp", "lf", "bias", "lock_win", "vco", "vwin"]
+CELLS = ["pfd", "cp", "lf", "bias", "lock_win"]
 
 C1 = 10e-12                  # filter caps, nominal; only their ratio moves the zero
 C2 = 0.38e-12
@@ -199,23 +199,6 @@ def _body(path, icp=ICP_CODE):
     return "\n".join(lines + [code_params(icp)])
 
 
-def held(text, common):
-    """Deck text with the vco's tank held at common (V), the running tank common mode of the loaded oscillator."""
-    if not (np.isfinite(common) and common > 0):
-        raise ValueError(f"tank common mode {common} V can't hold the tank")
-    return f"{text}\n.param common={common:.6f}"
-
-
-def probed(text, point):
-    """The deck for an AC run at vctrl: the pfd disabled, so that UP and DN stay low as between the pulses of lock,
-    and vprobe holding vctrl at point, whose current is what the network at vctrl takes."""
-    pattern = re.compile(r"(?im)^(xpfd(?:[ \t]+\S+){4})[ \t]+en[ \t]")
-    if len(pattern.findall(text)) != 1 or re.search(r"(?im)^vprobe[ \t]", text):
-        raise ValueError("the deck has no single pfd instance xpfd enabled by en, or already a probe")
-    text = pattern.sub(lambda line: f"vpfden pfd_en 0 0\n{line[1]} pfd_en ", text)
-    return f"{text}\nvprobe vctrl 0 dc {point:.6f} ac 1\n.save i(vprobe)"
-
-
 # STATIC PHASE ERROR
 
 def _measures(log):
@@ -282,14 +265,14 @@ def gain_through(low, high, near=NEAR):
     return float(gain), float(-(low + high) / 2 / gain)
 
 
-def _search(point, index, place, common, gain=False, code=ICP_CODE):
+def _search(point, index, place, gain=False, code=ICP_CODE):
     """Zero-charge skew at the pfd at one point, the pfd and cp supply current, the samples, and the charge gain.
 
     The pump runs at icp code. The charge gain is measured around this point's own zero, because the near and far
     slopes differ and a pair of skews that does not straddle the zero reads a slope of one side. It is None unless
     gain is set.
     """
-    session = sim.Session(held(metered(_body(DECK, code)), common), f"point{index}", place, leaves=CELLS)
+    session = sim.Session(metered(_body(DECK, code)), f"point{index}", place, leaves=CELLS)
     found = None
     try:
         session.command(f"alterparam point={point:.6f}")
@@ -311,9 +294,8 @@ def _search(point, index, place, common, gain=False, code=ICP_CODE):
     return zero_skew(samples) + offset, power, samples, found
 
 
-def static_phase_error(common, points=None, folder=None, details=False, gain=False, serial=False, code=ICP_CODE):
-    """Zero-charge skew (s) at each vctrl point, positive when ref leads fb at the pfd's own inputs, with the vco's
-    tank held at common (V) and the pump at icp code.
+def static_phase_error(points=None, folder=None, details=False, gain=False, serial=False, code=ICP_CODE):
+    """Zero-charge skew (s) at each vctrl point, positive when ref leads fb at the pfd's own inputs.
 
     The bench's clock drivers are kit devices, so under mismatch they add a skew of their own. The search steps the
     source skew, and the result is shifted by the skew that the drivers added, measured at ref and fb of the pfd.
@@ -328,7 +310,7 @@ def static_phase_error(common, points=None, folder=None, details=False, gain=Fal
     points = window(vdd) if points is None else np.asarray(points, float)
     place = sim.folder("pfdcp") / "phase" if folder is None else folder
     items = list(enumerate(points))
-    search = lambda item: _search(item[1], item[0], place, common, gain, code)
+    search = lambda item: _search(item[1], item[0], place, gain, code)
     results = [search(item) for item in items] if serial else sim.parallel(search, items)
     skews = np.array([result[0] for result in results])
     if details:
@@ -350,19 +332,18 @@ def gain_ratios(gains, up, dn):
 
 # LINEARITY THROUGH ZERO
 
-def linearity(common, zero, point=None, folder=None):
+def linearity(zero, point=None, folder=None):
     """Pump gains as charge_gains returns them, around zero (the source skew of zero charge) at vctrl point.
 
-    point defaults to vdd/2. The charge of each skew is the pump's output current integrated over the third and
-    fourth cycles, because the vco's tuning port holds charge on vctrl that the filter's voltages do not count.
+    point defaults to vdd/2.
     """
     point = sim.corner().vdd / 2 if point is None else point
     place = sim.folder("pfdcp") / "linearity" if folder is None else folder
     skews = [zero - FAR, zero - NEAR, zero, zero + NEAR, zero + FAR]
-    session = sim.Session(held(metered(_body(DECK)), common), "linearity", place, leaves=CELLS)
+    session = sim.Session(_body(DECK), "linearity", place, leaves=CELLS)
     try:
         session.command(f"alterparam point={point:.6f}")
-        charges = [pump_charge(session, skew, WARM_CYCLES) for skew in skews]
+        charges = [_transient(session, skew, sample_times())[0] for skew in skews]
     finally:
         session.close()
     return charge_gains(skews, charges)
@@ -370,7 +351,7 @@ def linearity(common, zero, point=None, folder=None):
 
 # RESET WIDTH
 
-def reset_width(common, folder=None):
+def reset_width(folder=None):
     """Time UP and DN are both high at zero skew (s), pfd loaded by the pump and lock_win, vctrl at vdd/2."""
     place = sim.folder("pfdcp") / "width" if folder is None else folder
     half = sim.corner().vdd / 2
@@ -380,7 +361,7 @@ def reset_width(common, folder=None):
         lines.append(f"meas tran {name}_rise when v({name})={half:.6f} rise=1 td={after:.6e}")
         lines.append(f"meas tran {name}_fall when v({name})={half:.6f} fall=1 td={after:.6e}")
     lines.append(".endc")
-    log = sim.run(held(_body(DECK), common) + "\n" + "\n".join(lines), "width", place, leaves=CELLS)
+    log = sim.run(_body(DECK) + "\n" + "\n".join(lines), "width", place, leaves=CELLS)
     numbers = sim.values(log)
     try:
         return overlap(numbers["up_rise"], numbers["up_fall"], numbers["dn_rise"], numbers["dn_fall"])
@@ -441,15 +422,9 @@ def pump_currents(points=None, folder=None, code=ICP_CODE):
 
 
 def main():
-    # character builds on this module's deck and search, so it is imported here and not at the top.
-    from . import character
-
     vdd = sim.corner().vdd
     seeded = sim.seeded()
-    place = sim.folder("pfdcp")
-    common = character.tank_common(place / "tank")
-    sim.emit("tank_common_v", common)
-    points, skews, powers, samples, gains = static_phase_error(common, details=True, gain=not seeded)
+    points, skews, powers, samples, gains = static_phase_error(details=True, gain=not seeded)
     for skew in skews:
         sim.emit("phase_error_ps", abs(skew) * 1e12)
     sim.emit("phase_error_span_ps", span(skews) * 1e12)
@@ -472,9 +447,9 @@ def main():
               f"{ratio:.3f} of the mean DC current {(up + dn)[list(points).index(point)] / 2 * 1e6:.1f} uA", flush=True)
         sim.emit("charge_gain", ratio)
 
-    sim.emit("reset_width_ps", reset_width(common) * 1e12)
+    sim.emit("reset_width_ps", reset_width() * 1e12)
 
-    near, far = linearity(common, zero_skew(samples[middle]), points[middle])
+    near, far = linearity(zero_skew(samples[middle]), points[middle])
     for gain in near:
         sim.emit("charge_gain_ua", gain * 1e6)
     for gain in far:
@@ -482,13 +457,10 @@ def main():
     for ratio in np.divide(near, far):
         sim.emit("charge_gain_ratio", ratio)
 
-    own, top = character.pump_deck_filter(common, points[middle], place / "filter")
-    character.compare_filters("pfdcp deck", own, top, "")
-
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, measure.MeasureError, SearchError, ValueError) as error:
+    except (sim.SimulationError, SearchError, ValueError) as error:
         print(f"pfdcp: {error}", file=sys.stderr)
         sys.exit(1)
