@@ -167,7 +167,7 @@ xmnso vctrl up pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=
 xmpsd vx up pd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches mpso
 xmnsd vx upb pd vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ matches mnso
 xmnto vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ DN from vctrl, sets nd by its own gate drive where vctrl is high
-xmpto vctrl dnb nd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ DN from vctrl at the low end, 0.4 of its former 24 um so its vctrl-led current stays a small share
+xmpto vctrl dnb nd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ DN from vctrl at the high end, 0.4 of its former 24 um so its vctrl-led current stays a small share
 xmntd vx dnb nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches mnto
 xmptd vx dn nd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matches mpto
 .ends cp
