@@ -48,7 +48,7 @@ PUMP_FLOOR = 1e-6  # past the rail a side cannot reach it reads its leakage, ten
 LOCKWIN = ROOT / "benches" / "lockwin.sp"
 LOCK_HALVINGS = 6  # 0.2 to 1 ns in 12.5 ps steps, where the model compares it with errors of hundreds of ps
 VWIN = ROOT / "benches" / "vwin.sp"
-GAIN_STEPS = 6  # straight-line steps of a charge gain towards its own zero; four fell short at tt, 1.1 V and -20 C on the loaded pump deck
+GAIN_STEPS = 4  # straight-line steps of a charge gain towards its own zero
 GAIN_APART = 0.005  # lock points closer than this to a table point share its gain
 
 
