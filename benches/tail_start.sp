@@ -3,8 +3,8 @@
 .csparam supply={vdd}
 .csparam ton={ton}
 .csparam warm={warm}
-* The run reads the gate, not the tank's frequency, so 15 steps a cycle serve. At ss_hot 10 ps steps
-* gave a gate 0.06 mV nearer its final value at twice the time.
+* The run reads the gate, not the tank's frequency, so 15 steps a cycle serve. At ss_hot, on a bypass of
+* the nmos alone, 10 ps steps gave a gate 0.06 mV nearer its final value at twice the time.
 .options method=trap klu
 
 * SUPPLY

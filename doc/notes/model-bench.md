@@ -8,17 +8,17 @@
 | bandwidth_mhz, peaking_db | model.loop.figures sampled at the reference rate, at the lock point of every band in use and at vdd/2 - 0.4, vdd/2 and vdd/2 + 0.4 V on the band chosen for 100 MHz, at LOOP's reset codes in pll_ctrl's register table |
 | kvco_lock_mhz_v | slope of the band curve at each lock point |
 | crossed_bandwidth_mhz, crossed_peaking_db | the same points with R, C1, C2 and the pump gain characterised at the other end of the temperature range (both ends at tt), the corner's curves otherwise |
-| jitter_ps | mercer.bench.noise estimate from .noise and the impulse sensitivity, 10 kHz to 40 MHz, at the 100 MHz lock point, tt and ss_hot only |
+| jitter_ps | mercer.bench.noise estimate from .noise and the impulse sensitivity, 10 kHz to 40 MHz, at the 100 MHz lock point, printed by source at every corner |
+| free_running_dbc_hz | the same estimate's free-running oscillator, tank and bias devices, at 1 MHz |
 | spur_dbc | mercer.bench.spur from the transistor pfd, cp and lf in lock and the curve's Kvco |
 | power_mw | sum of the block powers of the characterisation, each block printed |
 
 The loop current in every transfer function is the mean of UP and DN at the point times the measured pump gain, and the edge model scales its pump pulses by the same gain (see the note on the model against the transistors on the phase step). The jitter estimate reads Icp from the pump tables, so it is given the parameters with the gain folded into them.
 
-The bench saves time in four ways, each a choice and not a loss of a judged figure:
+The bench saves time in three ways, each a choice and not a loss of a judged figure:
 - The oscillator is read mostly on the vco bench's deck, as the characterisation note describes.
 - Bands that a search only visits are read at mid-rail only, and the model refuses them anywhere else.
 - The curves of the bands in use have 0.2 V steps outside the tuning window.
-- The jitter estimate, about 90 s of CPU time, runs at tt and ss_hot only. Its rows hold at ss_hot, and at ff_cold the bench prints that it was not computed.
 
 ## Results
 
@@ -36,7 +36,7 @@ Model on schematic parameters at icp 4 and rsel 4, with the oscillator's degener
 | reference_spur (dBc) | at most -40 | -85.6 | -87.7 | -86.6 |
 | power (mW) | at most 35, tt | 27.04 | 24.63 | 31.56 |
 
-The note on the loop gain at the window's ends has the codes behind the bandwidth and peaking rows, and the note on the tail current noise the change that brought the jitter estimate from 1.62 ps to 0.87 ps at ss_hot. The estimate runs at tt as well as ss_hot, because `signoff sim` at tt (as in `make typical`) judges every row that the bench holds.
+The note on the loop gain at the window's ends has the codes behind the bandwidth and peaking rows, and the note on the tail current noise the change that brought the jitter estimate from 1.62 ps to 0.87 ps at ss_hot. The estimate now runs at every corner, about 80 s of CPU time, and the note on the tail gate filter below the loop bandwidth has its figures on the filtered tail.
 
 ## Run time
 

@@ -1,6 +1,6 @@
 # Oscillator band plan
 
-The oscillator is a complementary cross-coupled pair on the 2.0 nH coil. The NMOS pair (160/0.15) sits on a tail mirrored 128 to 1 from the ib diode, so the core draws 2.8 mA in oscillation (2.5 mA before the note on the tuning gain at the lock points), and the PMOS pair (250/0.15) returns to vdd. Both mirror devices sit on res_high_po source resistors, 58 ohm under the tail and 7.4 kohm under the diode, which keep the ratio and weaken the noise of the tail gate in the tail current (see the note on tail current noise). The tank capacitance comes from the core devices, a fixed 0.43 pF cap_mim_m3_1 across the tank, two pfet_01v8 varactors (45/0.5, gate on the tank, well on vctrl through the tuning node's 3 kohm and 0.1 pF, source and drain on vss) and a binary bank of 63 units of cap_mim_m3_1 (2.92 x 2.92 um, about 19 fF) a side. Each bit puts its units in series with an nfet switch between the two sides, 5 um of switch a unit. With the bit low, an inverter lifts both bottom plates to a divider near 0.6 vdd (81 and 101 kohm, held by 8 pF), which keeps the open switch off under the full tank swing without stressing its gate. Each plate is biased through one 56 kohm leg per unit, so every bit settles within a few nanoseconds and loses the same per unit, and the inverters are sized per unit with their wells on the divider (see the note on the settling of the bank's plate bias). A set bit adds capacitance, so code 0 is the fastest band.
+The oscillator is a complementary cross-coupled pair on the 2.0 nH coil. The NMOS pair (160/0.15) sits on a tail mirrored 128 to 1 from the ib diode, so the core draws 2.8 mA in oscillation (2.5 mA before the note on the tuning gain at the lock points), and the PMOS pair (250/0.15) returns to vdd. Both mirror devices sit on res_high_po source resistors, 58 ohm under the tail and 7.4 kohm under the diode, which keep the ratio and weaken the noise of the tail gate in the tail current (see the note on tail current noise). The tail gate is filtered by 2.0 Mohm into 3.6 pF, a pole of 12 to 21 kHz, and a bypass closes the filter while the sequencer holds the loop, so the gate settles within the warm-up (see the note on the tail gate filter). The tank capacitance comes from the core devices, a fixed 0.43 pF cap_mim_m3_1 across the tank, two pfet_01v8 varactors (45/0.5, gate on the tank, well on vctrl through the tuning node's 3 kohm and 0.1 pF, source and drain on vss) and a binary bank of 63 units of cap_mim_m3_1 (2.92 x 2.92 um, about 19 fF) a side. Each bit puts its units in series with an nfet switch between the two sides, 5 um of switch a unit. With the bit low, an inverter lifts both bottom plates to a divider near 0.6 vdd (81 and 101 kohm, held by 8 pF), which keeps the open switch off under the full tank swing without stressing its gate. Each plate is biased through one 56 kohm leg per unit, so every bit settles within a few nanoseconds and loses the same per unit, and the inverters are sized per unit with their wells on the divider (see the note on the settling of the bank's plate bias). A set bit adds capacitance, so code 0 is the fastest band.
 
 ## Results
 

@@ -120,6 +120,8 @@ The resistor takes its headroom from the tail device, not from the core. In the 
 
 ## What remains
 
-The bias cell's noise on ib_vco is now the largest source, 0.777 of the 0.959 ps at ss_hot and 0.935 of the 1.123 ps at tt. The vco cell can only filter it, and a filter pole well below the loop bandwidth makes the tail gate a node of hundreds of nanoseconds, which the benches' short runs cannot settle. A quieter ib_vco from the bias cell would lower it directly.
-
-At ff_cold the estimate does not complete on this cell. Its kicks are spaced by the period of the characterised curve (3.200 GHz), while the kicked deck runs at 3.183 GHz in its first nanoseconds, and the kick phases leave a gap of 0.16 cycle at the cell's lock point (band 48 at 0.976 V) and 0.17 cycle at the first cell's (band 48 at 0.905 V), above the 0.15 the fit accepts. The jitter row holds at ss_hot only, so the model bench does not run the estimate there. The first cell's estimate at ff_cold is 2.60 ps (oscillator 2.279 ps, bias 1.232 ps), above its figure at ss_hot because the loop there is narrower (2.9 to 3.2 MHz).
+Both items that this note left are settled in the note on the tail gate filter below the loop bandwidth, and the tail is no longer as this note describes it:
+- The tail gate's filter is 2.0 Mohm into 3.6 pF with a bypass under hold, a pole of 12 to 21 kHz in place of 2.9 MHz. The bias's noise into the tail fell from 0.727 to 0.035 ps at tt, so the bias cell is left as it is.
+- The estimate completes at ff_cold, with its kicks spaced by the kicked deck's own period.
+- The tail now has 128 fingers and 2.8 mA, and xrtail is 58 ohm (see the note on the tuning gain at the lock points).
+- The kicked runs above started the tail gate off its running level. With the 2.0 Mohm filter that shift was 38 mV at ss_hot, and with the filter of this note it partly decayed within the run, by an amount we did not measure. The figures above are those runs' own. The estimate now starts the gate at its running level and fits the drift to degree 10.
