@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and got only the requirements and the plan.
 Each fault below was shown with a failing case and recomputed, and the plan was changed without easing a requirement.
-A second reading of the plan added the cases R2-1 to R2-5, a review of the first cut added DR-11 to DR-18, and a review of the model, the logic and the drawn divider added DR-19 to DR-25.
+A second reading of the plan added the cases R2-1 to R2-5, a review of the first cut added DR-11 to DR-18, a review of the model, the logic and the drawn divider added DR-19 to DR-25, and a review of the landed design added DR-26 to DR-30.
 The last column names the test or run that covers each case, and says plainly where that test is not built yet.
 
 .. list-table::
@@ -134,7 +134,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - The pump's charge gain near lock was measured at mid-rail and used across the window. At ss_hot it was 0.757 at 0.855 V and 0.53 at 1.255 V, and Kvco fell there to 32.4 MHz/V against 66.3 at mid-rail, so band 12 at the window's high end had a sampled bandwidth of 1.69 MHz while the model reported 2.34 MHz. The replica switch was sized for icp code 3 while the loop runs code 4.
      - blocks a row
      - The charge is lost while vctrl steps during each pulse and the dummy node lags it. The dummy-node buffer runs at 50 uA a pair with 0.2 pF on vx, the replica amplifier folds both sides of both input pairs into pgate, and the replica switch is a fifth of the main switch. The model holds the charge gain as a table against vctrl, measured around each point's own zero at the window's ends and middle and every lock point, and uses it in the loop figures and the edge-by-edge pump alike. Kvco at the window's ends was not brought closer to mid-rail: three varactor designs are recorded in ``notes/vco-varactor-window-gain.md``, and the cell keeps its varactors.
-     - The project row pump_charge_gain (0.53 to 0.95 at every window point and corner, pfdcp bench). The model bench's loop_bandwidth and peaking at every lock point and the window's ends with the gain and Kvco measured there. The vco bench prints Kvco at the window's ends (kvco_end_ratio_min and kvco_end_ratio_max). crossed_bandwidth and crossed_peaking at ss_hot are missed at the window's high end at -20 C and stand in signoff/pending.
+     - The project row pump_charge_gain (0.53 to 0.95 at every window point and corner, pfdcp bench). The model bench's loop_bandwidth and peaking at every lock point and the window's ends with the gain and Kvco measured there. The vco bench prints Kvco at the window's ends (kvco_end_ratio_min and kvco_end_ratio_max). crossed_bandwidth and crossed_peaking at ss_hot were missed at the window's high end at -20 C when this was written, and both were met once the pump and oscillator changes of the crossing and Kvco notes were made. DR-26 takes every band's window ends, where crossed_bandwidth is missed again.
    * - DR-20
      - A part calibrated at room temperature warms up, vctrl leaves the window, and the sequencer waits in TRACK for a clean run that never comes.
      - unsafe mode
@@ -154,7 +154,7 @@ The last column names the test or run that covers each case, and says plainly wh
      - The model's only check against the transistors was a ten-cycle 50 ps step, which a loop gain off by 30 % passes.
      - degrades margin
      - The model is also compared with the whole settling run from the same preset state, and the loop-gain ratio that fits the transistors best is printed.
-     - The project row settle_model_agreement (at most 6 % of the 1 ns start at every edge, loop bench), which stands in signoff/pending, because the model's pump gives more charge than the transistors over the settling (``notes/loop-settling-model.md``). A test on a recorded case at tt shows a gain scaled by 1.25 failing. The same case at the model's own gain and at 0.8 of it are listed misses.
+     - The project row settle_model_agreement (at most 6 % of the 1 ns start at every edge, loop bench). It stood in signoff/pending while the model's pump gave more charge than the transistors over the settling, and left it once the far charge gain was measured on the settling deck's own network (``notes/loop-settling-model.md``). A test on a recorded case at tt shows a gain scaled by 1.25 failing. The same case at the model's own gain and at 0.8 of it are listed misses.
    * - DR-24
      - The static phase error under mismatch ran at tt only. The same ten seeds at ss_hot gave 120.1 ps, because the charge gain fell at the window's ends.
      - blocks a row
@@ -165,3 +165,28 @@ The last column names the test or run that covers each case, and says plainly wh
      - degrades margin
      - Each bit's bottom plates are biased by one 56 kohm leg a unit from inverters sized a unit, with 8 pF on the plate divider, so every bit settles like the smallest in about 1.4 ns. The band deck keeps its start at ff_cold, where the operating point had dropped its initial conditions. cml_div2 carries 4 pF of gate capacitance on ib, so the tank's common-mode rise at a start lifts its clock gate level by 17 mV, not 93 mV.
      - The project row band_settled: two carry pairs read at the bench's time and 150 ns later agree within 1 MHz at every corner (vco bench), with 0.62 MHz at tt, 0.35 MHz at ss_hot and 0.46 MHz at ff_cold on commit 977c136, schematic with the extracted divider (``notes/vco-bank-settling.md``).
+   * - DR-26
+     - The window's ends were judged on one band only, the band chosen at 100 MHz. At ss_hot a 97.5 MHz reference chooses band 18 or 19, where Kvco at the window's high end (1.255 V) is 29.3 and 29.0 MHz/V against about 61 at the low end, and with the filter and charge gain characterised at -20 C the sampled bandwidth there is 1.98 and 1.97 MHz, under the 2 MHz of crossed_bandwidth, which read met at 2.13 MHz on band 11.
+     - blocks a row
+     - The model bench takes the loop figures at the window's low end, middle and high end of every band in use at every reference, beside the lock points, and prints Kvco at the window's ends of each. Three studies of a loop gain that holds 5 % of margin are recorded (``notes/loop-gain-every-band.md``), and none is built: loop constants alone, and an icp step at a vctrl threshold fixed against vdd/2 or following the tank's common mode. The varactors' three earlier attempts are in ``notes/vco-varactor-window-gain.md``.
+     - The model bench's loop figures at every band's window points, and a unit test in which a band other than the one chosen at 100 MHz holds the worst window end. The project rows loop_bandwidth_margin, peaking_margin, crossed_bandwidth_margin and crossed_peaking_margin (5 % of margin at every point). crossed_bandwidth and crossed_bandwidth_margin are missed at ss_hot and stand in signoff/pending with 1.971 MHz at ss_hot in the .ci/run of commit 4394b71.
+   * - DR-27
+     - Every LOOP pair other than icp 4 took icp 4's charge gain scaled by (icp + 1) / 5, and the pairs were judged on the restricted points, so the register description and the C header told users that six pairs meet the loop rows at every corner.
+     - false status
+     - A codes bench measures the DC currents and the charge gain across the window at icp 3 to 7 at both temperature ends, and the filter at every rsel code across the window. A pair is judged only with the gain measured at its own code, at every loop point, against the loop rows and against them with 5 % of margin. No pair meets them on today's cells, and the register description, the C header and ``logic.rst`` say so (``notes/loop-codes-measured-gain.md``).
+     - ``make loop-codes`` (runs/loop-codes.txt, outside CI) and the loop-code cases in tests/cases; a test rejects a pair whose gain was not measured at its code. The table comes from codes bench runs on the pump deck before its tuning port was added, and was not run again after it.
+   * - DR-28
+     - The pump's charge gain and static phase error are measured on the pfdcp deck, whose vctrl carries the filter alone, while the loop's vctrl carries about 1.0 pF with the oscillator's tuning port, vwin and lock_win.
+     - degrades margin
+     - A deck with the vco cell on vctrl, its tank held at the running common mode, and vwin beside it met every pfdcp row at the three corners and moved the charge gains by at most 0.013 (``notes/pfdcp-tuning-port.md``). In the .ci/run of its merge the loop bench's characterisation read 0.295 of the DC current at ff_cold's lock point, against 0.751 in the model bench, and model_agreement failed, so the deck was taken out again until that reading is explained.
+     - Not built. It stands in signoff/pending as pump_loaded_deck.
+   * - DR-29
+     - The model's pump gives pulses past 10 ps the far gain measured at 100 ps, while the transistors deliver the 10 to 50 ps pulses of the 50 ps step close to the near gain, so model_agreement rose to 10.7, 12.2 and 14.2 % at tt, ss_hot and ff_cold.
+     - degrades margin
+     - The pump's charge is to be measured against pulse width from 10 ps to 1 ns at each point and interpolated in the model. Not built yet.
+     - Not built yet. model_agreement (at most 20 %) and settle_model_agreement (at most 6 %) hold the model as it is.
+   * - DR-30
+     - The bias noise that reaches the oscillator's tail was left out of the jitter budget and was most of the jitter, 0.727 of 0.900 ps at tt, because the tail gate's filter pole sat at 2.9 MHz, at the loop bandwidth. The free-running oscillator read -91.6 dBc/Hz at 1 MHz at tt, and the estimate did not complete at ff_cold.
+     - degrades margin
+     - The tail gate is filtered by 2.0 Mohm into 3.6 pF (poles of 12 to 21 kHz), with a transmission-gate bypass on the vco's new settle port, which the top level drives from hold, so the gate settles during the warm-up and the band search. The estimate runs at every corner, with its kicks spaced by the deck's own period (``notes/vco-tail-filter.md``).
+     - The project rows jitter_every_corner (at most 0.6 ps at every corner), free_running_phase_noise (the free-running oscillator at most -100 dBc/Hz at 1 MHz at every corner) and tail_gate_settled (the gate within 1 mV of its final value 1 us after en rises under hold, tailstart bench), with a planted fault that takes the bypass out. The model bench on commit 1ab2fe1 (schematic, estimate from .noise and the impulse sensitivity) gives 0.274, 0.364 and 0.252 ps at tt, ss_hot and ff_cold, with the bias's share into the tail 0.035, 0.028 and 0.057 ps, and the free-running oscillator -112.9, -114.0 and -111.5 dBc/Hz at 1 MHz.

@@ -29,4 +29,4 @@ We held the loop figures of these three runs against the 5 % margin that the loo
 
 ## Decision
 
-The cells are unchanged. The project rows loop_bandwidth_margin, peaking_margin, crossed_bandwidth_margin and crossed_peaking_margin hold the 5 % margin at every loop point. At icp 4 and rsel 4 only the crossed bandwidth misses it, at ss_hot's window top, and crossed_bandwidth and crossed_bandwidth_margin stand in signoff/pending with that figure. The step of study 3, or varactors whose step is centred in the window at every corner, is the part still to be built.
+The cells are unchanged. The project rows loop_bandwidth_margin, peaking_margin, crossed_bandwidth_margin and crossed_peaking_margin hold the 5 % margin at every loop point. At icp 4 and rsel 4 only the crossed bandwidth misses it, at ss_hot's window top, and crossed_bandwidth and crossed_bandwidth_margin stand in signoff/pending with that figure. In the .ci/run of commit 4394b71, with the oscillator's tail gate filtered, the same point reads 1.971 MHz, the least bandwidth at the corner's own temperature 2.244 MHz and the greatest peaking 2.28 dB, both at ss_hot. The step of study 3, or varactors whose step is centred in the window at every corner, is the part still to be built.
