@@ -49,4 +49,4 @@ No pair is supported, and the reset pair misses the loop rows. The register desc
 
 The codes bench took 1224 s at tt (three temperatures), 789 s at ss_hot and 931 s at ff_cold on two workers. `make loop-codes` took 49 min 22 s wall and 5833 s of CPU. The tree held edits to files that neither bench reads (README.md, doc/datasheet.rst.in, mercer/datasheet.py and its tests) while the ss_hot and ff_cold runs ran, so those runs name their commit "with local changes".
 
-The codes bench runs above used the pump deck before it carried the oscillator's tuning port (note on the pump deck's tuning port). That change moved the charge gains by at most 0.013 of the DC current at the reset code, and `make loop-codes` has not been run again since, so the table and the cases still come from the unloaded deck.
+The codes bench runs above used the pump deck as it stands, with the filter and lock_win alone on vctrl. A deck with the oscillator's tuning port was tried and taken out again (note on the pump deck's tuning port). The model bench runs behind the table are those of commit ac74e48, before the oscillator's tail gate filter, which moved the band chosen at tt from 27 to 28; `make loop-codes` has not been run again since.
