@@ -39,7 +39,10 @@ xref2 vdd 0 refb ref edges_inverter
 
 * DETECTOR WITH ITS LOADS
 * In lock the filter holds vctrl through a pulse, so a source stands in for it.
-xpfd vdd 0 ref fb vdd up upb dn dnb pfd
+* The retiming flop can start with fb high (ss at -20 C does), which would leave dn set from the start with no
+* rising edge to trace, so en is released at 2 ns, after fb has fallen and long before the traced edges.
+ven en 0 pwl(0 0 2n 0 2.1n {vdd})
+xpfd vdd 0 ref fb en up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb vctrl ibcp i2 i1 i0 cp
 xlock vdd 0 up dn 0 wide lock_win
 vi2 i2 0 {vdd*icp2}
