@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/mercer_quad.toml
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup tables registers bringup logic flow layout layout-plots plots datasheet loop-codes typical test pytest signoff lock quad-mismatch crossings band-hold clean
+.PHONY: all setup tables registers bringup logic flow layout layout-plots plots datasheet loop-codes typical test pytest signoff lock quad-mismatch crossings band-hold cold-step clean
 
 all: typical
 
@@ -195,6 +195,20 @@ band-hold: layout
 	@{ $(PYTHON) -m mercer.sweeps provenance "make band-hold HOLD_CORNERS=$(HOLD_CORNERS) HOLD_TEMPERATURES=$(HOLD_TEMPERATURES) HOLD_SUPPLIES=$(HOLD_SUPPLIES) SWEEP_JOBS=$(SWEEP_JOBS)"; \
 	$(PYTHON) -m mercer.bench.band_hold --corners $(HOLD_CORNERS) --temperatures=$(HOLD_TEMPERATURES) \
 		--supplies $(HOLD_SUPPLIES) --jobs $(SWEEP_JOBS); } 2>&1 | tee runs/band-hold.txt
+
+# The whole transistor loop at slow and cold (ss_hot's process, passives and supply at -20 C) on the band chosen for
+# 102.5 MHz, started in lock: a 150 ps reference step over 40 cycles, and the model from the same start.
+STEP_JOBS := 2
+
+cold-step: layout
+	@mkdir -p runs build/sweeps
+	@{ $(PYTHON) -m mercer.sweeps provenance "make cold-step STEP_JOBS=$(STEP_JOBS)"; \
+	$(PYTHON) -m mercer.sweeps netlist loopstep; \
+	start=$$SECONDS; \
+	MERCER_JOBS=$(STEP_JOBS) signoff sim $(CONFIG) loopstep --corner ss_hot --at temp=-20 --samples 0 -j 1 \
+		--out build/sweeps/cold-step; status=$$?; \
+	echo "== loopstep at ss_hot with temp=-20: signoff sim exit $$status, $$((SECONDS - start)) s wall"; \
+	exit $$status; } 2>&1 | tee runs/cold-step.txt
 
 clean:
 	rm -rf build

@@ -243,6 +243,26 @@ def test_step_response_of_a_correcting_loop():
     assert response["vctrl"] == pytest.approx(0.9) and response["c1"] == pytest.approx(0.898)
 
 
+def test_step_response_pairs_edges_at_its_own_reference():
+    period = 1 / 102.5e6
+    moments = np.arange(0, 100e-9, 1e-12)
+    edges = 20e-9 + np.arange(8) * period
+    runs = []
+    for step in (0.0, 30e-12):
+        fb, ref = np.zeros_like(moments), np.zeros_like(moments)
+        for index, rise in enumerate(edges):
+            ref[(moments >= rise) & (moments < rise + period / 2)] = 1.8
+            late = rise + 12e-12 + (step if index >= 2 else 0.0)
+            fb[(moments >= late) & (moments < late + period / 2)] = 1.8
+        runs.append({"time": moments, "tank": np.sin(2 * np.pi * 3.28e9 * moments), "fb": fb, "ref": ref,
+                     "vctrl": np.full_like(moments, 0.9), "c1": np.full_like(moments, 0.9)})
+    response = loop.step_response(*runs, 1.8, 20e-9, 0.0, 102.5e6, 8)
+    assert response["first_error"] == pytest.approx(12e-12, abs=1e-12)
+    assert response["fb_difference"] == pytest.approx([0, 0] + [30e-12] * 6, abs=1e-12)
+    with pytest.raises(MeasureError):
+        loop.step_response(*runs, 1.8, 20e-9, 0.0, 102.5e6, 12)
+
+
 def test_step_response_shows_a_wrong_sign():
     plain = _run(0.0, 0.0, 0.0)
     stepped = _run(50e-12, 0.01, -20e-12)
@@ -519,6 +539,56 @@ def test_settling_deck_loads_vctrl_as_the_top_level():
     assert ".ic v(vctrl)=0.91 v(phase)=0" in lines and "tran 1p" in deck
 
 
+def test_settling_deck_runs_at_the_reference_it_is_given():
+    deck = loop.settle_deck(1.8, [0.5, 1.3], [3.1e9, 3.3e9], 300e-12, 0.91, 29, 1.12, reference=102.5e6)
+    period = 1 / 102.5e6
+    assert f"{period / 2 - loop.EDGE:.6e} {period:.6e})" in deck
+    assert f"0.5000, {3.1e9 / 32 - 102.5e6:.6e}, 1.3000, {3.3e9 / 32 - 102.5e6:.6e}" in deck
+    assert "(1.025e+08 * (time - " in deck
+
+
+# STIMULUS OF THE TRANSISTOR RUN
+
+def test_stimulus_defaults_to_the_loop_bench():
+    assert loop.stimulus_from([]) == loop.Stimulus(100e6, 50e-12, 11)
+
+
+def test_stimulus_from_the_command_line():
+    found = loop.stimulus_from(["--reference", "102.5e6", "--step", "150e-12", "--cycles", "40"])
+    assert found == loop.Stimulus(102.5e6, 150e-12, 40)
+
+
+@pytest.mark.parametrize("reference, step, cycles", [(51.25e6, 50e-12, 11), (100e6, 0.0, 11), (100e6, -50e-12, 11),
+                                                     (100e6, 3e-9, 11), (100e6, 50e-12, 2)])
+def test_stimulus_refuses_what_the_run_cannot_hold(reference, step, cycles):
+    with pytest.raises(ValueError):
+        loop.Stimulus(reference, step, cycles)
+
+
+def test_stimulus_refuses_a_garbled_command_line():
+    with pytest.raises(SystemExit):
+        loop.stimulus_from(["--cycles", "forty"])
+    with pytest.raises(SystemExit):
+        loop.stimulus_from(["--reference"])
+
+
+def test_transistor_runs_hold_the_stimulus(monkeypatch):
+    period = 1 / 102.5e6
+    preroll = {"time": np.arange(0, 15e-9, 1e-12)}
+    preroll["fb"] = np.where((preroll["time"] % period) < period / 2, 1.8, 0.0)
+    decks = []
+    monkeypatch.setattr(loop.sim, "parallel", lambda function, jobs: [decks.append(job[0]) for job in jobs])
+    start = loop.Start(0.9, 0.01, 1.1, 0.3)
+    first, _, _ = loop.run_transistor(1.8, 10, start, preroll, 5e-12, 40e-12, Path("unused"),
+                                      loop.Stimulus(102.5e6, 150e-12, 40))
+    plain, stepped = decks
+    rises = [first - 5e-12 - 40e-12 + index * period for index in range(40)]
+    assert f"{rises[-1] - loop.EDGE / 2:.6e}" in plain and f"{rises[-1] + 150e-12 - loop.EDGE / 2:.6e}" in stepped
+    assert f"{rises[0] - loop.EDGE / 2:.6e}" in stepped and f"{rises[1] + 150e-12 - loop.EDGE / 2:.6e}" in stepped
+    assert f"{rises[1] - loop.EDGE / 2:.6e}" not in stepped
+    assert f"tran 1p {rises[-1] + 150e-12 + loop.TAIL:.6e}" in plain
+
+
 def test_settling_impedance_deck_holds_vctrl_and_the_clocks():
     deck = loop.settle_deck(1.8, [0.5, 1.3], [3.1e9, 3.3e9], 300e-12, 0.91, 29, 1.12, probe=True)
     lines = deck.splitlines()
@@ -581,7 +651,8 @@ def _far_measured(monkeypatch, walk=0.02, fixed=None):
     case = Parameters.load(Path(__file__).parent / "cases" / "model_typical.json")
     case = dataclasses.replace(case, pump_gain=[0.7, 0.7], pump_gain_vctrl=[0.5, 1.3])
 
-    def charge(session, point, skew):
+    def charge(session, point, skew, reference):
+        assert reference == case.reference_hz
         offset = skew - case.static_phase_error_s
         if abs(offset) < 1e-15:
             return 0.3e-15, point

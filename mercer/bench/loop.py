@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import json
 import resource
@@ -58,6 +59,19 @@ PULSE_POINTS = (0.0, 0.25, 0.45)  # from the lock point, so that the pulses star
 TRAN_PROBES = ["v(xpll.ta)", "v(xpll.tb)", "v(fb)", "v(ref)", "v(vctrl)", "v(xpll.xlf.c1)", "v(xpll.xvco.tail)"]
 
 LEAVES_SETTLE = ["bias", "pfd", "cp", "lf", "vco", "vwin", "lock_win"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Stimulus:
+    """Reference of the loop and the phase step of its transistor run, and the reference cycles that run holds."""
+    reference: float = REFERENCE
+    step: float = STEP
+    cycles: int = REFERENCE_CYCLES
+
+    def __post_init__(self):
+        if not (90e6 <= self.reference <= 110e6 and 0 < self.step < 1 / self.reference / 4 and self.cycles >= 3):
+            raise ValueError(f"a {self.reference / 1e6:g} MHz reference with a {self.step * 1e12:g} ps step over "
+                             f"{self.cycles} cycles")
 
 
 # DECK PIECES
@@ -122,13 +136,13 @@ class _Timer:
 
 # SETTLING RUN
 
-def settle_control(stop=SETTLE_STOP):
+def settle_control(stop=SETTLE_STOP, reference=REFERENCE):
     """Control block that runs the settling deck until its phase node has been still for SETTLE_QUIET, or to stop.
 
     The phase node is the divided phase less the reference, so a span under half the settling
     tolerance over thirty cycles leaves the edge judgement at least twenty settled cycles.
     """
-    still = TOLERANCE * REFERENCE / 2
+    still = TOLERANCE * reference / 2
     probes = " ".join(SETTLE_PROBES)
     return "\n".join([
         ".control", sim.WRDATA, f"save {probes}",
@@ -182,7 +196,7 @@ def _settle_network(vdd, band, common):
         "vclr clr 0 0"]
 
 
-def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, probe=False):
+def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, probe=False, reference=REFERENCE):
     """The settling deck: transistor bias, pfd, cp and lf, the vco's tuning port, vwin and lock_win, and a
     behavioural oscillator and divider.
 
@@ -192,15 +206,15 @@ def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, 
     an AC sweep reads the current that the network at vctrl takes. The behavioural oscillator draws
     nothing from vctrl, and its phase node has no operating point, so it is left out there.
     """
-    curve = ", ".join(f"{v:.4f}, {f / RATIO - REFERENCE:.6e}" for v, f in zip(curve_vctrl, curve_hz))
-    offset = REFERENCE * (FIRST_EDGE + START_ERROR - fb_delay)
+    curve = ", ".join(f"{v:.4f}, {f / RATIO - reference:.6e}" for v, f in zip(curve_vctrl, curve_hz))
+    offset = reference * (FIRST_EDGE + START_ERROR - fb_delay)
     lines = _settle_network(vdd, band, common)
     if probe:
         return "\n".join(lines + ["vref ref 0 0", "vfb fb 0 0", f"vprobe vctrl 0 dc {lock_vctrl:.6g} ac 1",
                                    impedance_control()])
     return "\n".join(lines + [
         "* REFERENCE",
-        f"vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {1 / REFERENCE / 2 - EDGE:.6e} {1 / REFERENCE:.6e})",
+        f"vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {1 / reference / 2 - EDGE:.6e} {1 / reference:.6e})",
         _buffer("refbuf", "ref_source", "ref"),
 
         "* BEHAVIOURAL OSCILLATOR AND DIVIDERS",
@@ -209,18 +223,18 @@ def settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, 
         f"cphase phase 0 {PHASE_FARADS:g}",
         "rphase phase 0 1e15",
         f"bphase 0 phase i = {PHASE_FARADS:g} * pwl(v(vctrl), {curve})",
-        f"bfb fb_source 0 v = {vdd / 2:.6g} * (1 + tanh({SHARPNESS} * sin(2 * pi * ({REFERENCE:g} * (time - {fb_delay:.6e}) + v(phase) - {offset:.9g}))))",
+        f"bfb fb_source 0 v = {vdd / 2:.6g} * (1 + tanh({SHARPNESS} * sin(2 * pi * ({reference:g} * (time - {fb_delay:.6e}) + v(phase) - {offset:.9g}))))",
         _buffer("fbbuf", "fb_source", "fb"),
         f".options method=trap trtol={SETTLE_TRTOL:g} klu",
         "* The operating point holds vctrl and leaves C1 at the same voltage, because no dc current flows in R.",
         f".ic v(vctrl)={lock_vctrl:.6g} v(phase)=0",
-        settle_control()])
+        settle_control(reference=reference)])
 
 
-def pulse_deck(vdd, band, common):
+def pulse_deck(vdd, band, common, reference=REFERENCE):
     """The settling deck's network with ref and fb as clocks {skew} apart through the same buffers, and vmeter
     between the pump and vctrl, preset to {point}."""
-    period = 1 / REFERENCE
+    period = 1 / reference
     clock = f"{EDGE:g} {EDGE:g} {period / 2 - EDGE:.6e} {period:.6e}"
     return pfdcp.metered("\n".join(_settle_network(vdd, band, common) + [
         "* CLOCKS",
@@ -235,9 +249,9 @@ def pulse_deck(vdd, band, common):
         ".ic v(vctrl)={point}"]))
 
 
-def pulse_charge(session, point, skew):
+def pulse_charge(session, point, skew, reference=REFERENCE):
     """Pump charge (C) of the second of two equal pulses from vctrl preset to point, and vctrl before it."""
-    period = 1 / REFERENCE
+    period = 1 / reference
     begin, end = FIRST_EDGE + period / 2, FIRST_EDGE + period * 3 / 2
     before = FIRST_EDGE + period - max(PULSE_WIDTHS) - 0.2e-9
     numbers = sim.values(session.command("\n".join([
@@ -278,9 +292,10 @@ def measure_far_gains(parameters, band, common, lock_vctrl, place):
 
     def point_gains(item):
         index, point = item
-        session = sim.Session(pulse_deck(vdd, band, common), f"pulse{index}", Path(place), leaves=LEAVES_SETTLE)
+        session = sim.Session(pulse_deck(vdd, band, common, parameters.reference_hz), f"pulse{index}", Path(place),
+                              leaves=LEAVES_SETTLE)
         try:
-            charges = {skew: pulse_charge(session, point, skew) for skew in skews}
+            charges = {skew: pulse_charge(session, point, skew, parameters.reference_hz) for skew in skews}
         finally:
             session.close()
         return far_gains(charges, zero)
@@ -328,26 +343,26 @@ def settle_impedance(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, com
     return character.filter_figures({RSEL_CODE: (frequency, impedance)})[RSEL_CODE]
 
 
-def judge_settling(vectors, vdd):
+def judge_settling(vectors, vdd, reference=REFERENCE):
     """Figures of the settling run from its vectors by name."""
     moments = vectors["time"]
     rises = measure.crossings(moments, vectors["v(ref)"], vdd / 2)
     feedback = measure.crossings(moments, vectors["v(fb)"], vdd / 2)
-    reference, feedback = loop_measure.pair_edges(rises, feedback, 1 / REFERENCE)
-    errors = feedback - reference
-    settled, settle_time, final = loop_measure.settling(reference, errors, TOLERANCE, SETTLED_CYCLES)
+    edges, feedback = loop_measure.pair_edges(rises, feedback, 1 / reference)
+    errors = feedback - edges
+    settled, settle_time, final = loop_measure.settling(edges, errors, TOLERANCE, SETTLED_CYCLES)
     vctrl = vectors["v(vctrl)"]
-    final_vctrl = loop_measure.mean_over(moments, vctrl, reference[-SETTLED_CYCLES], moments[-1])
+    final_vctrl = loop_measure.mean_over(moments, vctrl, edges[-SETTLED_CYCLES], moments[-1])
     return {"settled": settled, "settle_time": settle_time, "final": final, "first": errors[0],
             "final_vctrl": final_vctrl, "vctrl_min": vctrl.min(), "vctrl_max": vctrl.max(), "cycles": len(errors),
-            "stop": moments[-1], "reference_delay": float(rises[0] - FIRST_EDGE), "reference": reference,
+            "stop": moments[-1], "reference_delay": float(rises[0] - FIRST_EDGE), "reference": edges,
             "errors": errors}
 
 
-def run_settling(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, place):
-    sim.run(settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common), "loop_settle", place,
-            leaves=LEAVES_SETTLE)
-    return judge_settling(measure.read_vectors(Path(place) / "settle.txt", SETTLE_PROBES), vdd)
+def run_settling(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, place, reference=REFERENCE):
+    sim.run(settle_deck(vdd, curve_vctrl, curve_hz, fb_delay, lock_vctrl, band, common, reference=reference),
+            "loop_settle", place, leaves=LEAVES_SETTLE)
+    return judge_settling(measure.read_vectors(Path(place) / "settle.txt", SETTLE_PROBES), vdd, reference)
 
 
 # TRANSISTOR RUN
@@ -375,7 +390,7 @@ class Start:
                 f"v(xpll.xvco.tail)={self.tail:.6g}")
 
 
-def tran_deck(vdd, band, start, reference_rises, enable, stop):
+def tran_deck(vdd, band, start, reference_rises, enable, stop, reference=REFERENCE):
     probes = " ".join(TRAN_PROBES)
     return "\n".join([
         INVERTER,
@@ -386,7 +401,7 @@ def tran_deck(vdd, band, start, reference_rises, enable, stop):
         _bits("b", band, character.BITS, vdd), _bits("i", ICP_CODE, 3, vdd), _bits("r", RSEL_CODE, 3, vdd),
         "vhold hold 0 0", "vclr clr 0 0",
         _pwl("enable", "pfd_en", [(0, 0), (1, 0)] if enable is None else [(0, 0), (enable, 0), (enable + EDGE, vdd)]),
-        _pwl("ref", "ref_source", _clock_points(reference_rises, vdd, 1 / REFERENCE)),
+        _pwl("ref", "ref_source", _clock_points(reference_rises, vdd, 1 / reference)),
         _buffer("refbuf", "ref_source", "ref"),
         "* KLU gives the same transient as the default solver here, in four fifths of the time.",
         ".options method=trap klu",
@@ -431,9 +446,9 @@ def warm_up(vdd, band, vctrl, place):
                            WARMUP_STOP / 2, WARMUP_STOP)
 
 
-def find_start(vdd, band, gain, vctrl, place, warmup=None):
+def find_start(vdd, band, gain, vctrl, place, warmup=None, target=TARGET):
     """A warm-up, unless one is given, then pre-rolls until the oscillator runs within FREQUENCY_TOLERANCE
-    of TARGET and vctrl starts at C1.
+    of target and vctrl starts at C1.
 
     The warm-up gives the running tank common mode and tail. Each pre-roll then takes them from the
     one before, its vctrl from a secant on the frequency against the mean vctrl (gain(vctrl) is the
@@ -451,14 +466,14 @@ def find_start(vdd, band, gain, vctrl, place, warmup=None):
         print(f"# pre-roll {step}: C1 {start.vctrl:.5f} V, push {start.push * 1e3:.2f} mV, "
               f"{found['frequency'] / 1e9:.6f} GHz at {found['vctrl']:.5f} V, offset {found['offset'] * 1e3:.2f} mV",
               flush=True)
-        if abs(found["frequency"] - TARGET) <= FREQUENCY_TOLERANCE and abs(found["offset"]) <= QUIET_OFFSET:
+        if abs(found["frequency"] - target) <= FREQUENCY_TOLERANCE and abs(found["offset"]) <= QUIET_OFFSET:
             return start, preroll, figures
         # A pre-roll that started far from quiet still has kicked plates in its window, so it gets
         # a step of its own on the gain but joins no later secant.
         tuning = [point for point in tuning if abs(point[2]) <= QUIET_OFFSET]
         tuning.append((found["vctrl"], found["frequency"], found["offset"]))
         pushes.append((start.push, found["offset"]))
-        start = Start(loop_measure.secant_step([point[:2] for point in tuning], TARGET, gain(found["vctrl"]),
+        start = Start(loop_measure.secant_step([point[:2] for point in tuning], target, gain(found["vctrl"]),
                                                SECANT_LARGEST, SECANT_SPAN),
                       loop_measure.secant_step(pushes, 0.0, -1.0, PUSH_LARGEST), found["common"], found["tail"])
     raise measure.MeasureError(f"no quiet start within {FREQUENCY_TOLERANCE / 1e6:g} MHz in {SECANT_STEPS} pre-rolls")
@@ -481,7 +496,7 @@ def place_reference(fb_edges, stop, period=1 / REFERENCE):
     return first, first - period / 4
 
 
-def step_response(plain, stepped, vdd, first_edge, count_from):
+def step_response(plain, stepped, vdd, first_edge, count_from, reference=REFERENCE, cycles=REFERENCE_CYCLES):
     """Counts, first error, drift and fb difference of the plain and stepped transistor runs."""
     counts = []
     for run in (plain, stepped):
@@ -491,30 +506,30 @@ def step_response(plain, stepped, vdd, first_edge, count_from):
 
     edges = []
     for run in (plain, stepped):
-        reference = measure.crossings(run["time"], run["ref"], vdd / 2)
+        rises = measure.crossings(run["time"], run["ref"], vdd / 2)
         fb = measure.crossings(run["time"], run["fb"], vdd / 2)
-        edges.append(loop_measure.pair_edges(reference, fb[fb >= first_edge - 1 / REFERENCE / 2], 1 / REFERENCE))
+        edges.append(loop_measure.pair_edges(rises, fb[fb >= first_edge - 1 / reference / 2], 1 / reference))
     (plain_reference, plain_fb), (_, step_fb) = edges
-    cycles = min(len(plain_fb), len(step_fb))
-    if cycles < REFERENCE_CYCLES - 1:
-        raise measure.MeasureError(f"{cycles} paired cycles, {REFERENCE_CYCLES - 1} needed")
+    paired = min(len(plain_fb), len(step_fb))
+    if paired < cycles - 1:
+        raise measure.MeasureError(f"{paired} paired cycles, {cycles - 1} needed")
 
     # The model starts from the filter as it stands over the nanosecond before the first edge.
     before = (plain_reference[0] - 1e-9, plain_reference[0])
-    return {"counts": counts, "drift": loop_measure.drift((plain_fb - plain_reference)[:cycles]),
-            "first_error": plain_fb[0] - plain_reference[0], "fb_difference": step_fb[:cycles] - plain_fb[:cycles],
+    return {"counts": counts, "drift": loop_measure.drift((plain_fb - plain_reference)[:paired]),
+            "first_error": plain_fb[0] - plain_reference[0], "fb_difference": step_fb[:paired] - plain_fb[:paired],
             "vctrl": loop_measure.mean_over(plain["time"], plain["vctrl"], *before),
             "c1": loop_measure.mean_over(plain["time"], plain["c1"], *before)}
 
 
-def run_transistor(vdd, band, start, preroll, static_error, delay, place):
+def run_transistor(vdd, band, start, preroll, static_error, delay, place, stimulus=Stimulus()):
     """The plain and stepped runs from the accepted start, the first reference edge at the static error."""
-    first, enable = place_reference(measure.crossings(preroll["time"], preroll["fb"], vdd / 2), PREROLL_STOP)
-    period = 1 / REFERENCE
-    plain = [first - static_error - delay + index * period for index in range(REFERENCE_CYCLES)]
-    stepped = [rise + (STEP if index >= STEP_EDGE else 0) for index, rise in enumerate(plain)]
-    stop = plain[-1] + STEP + TAIL
-    jobs = [(tran_deck(vdd, band, start, rises, enable, stop), place / name)
+    period = 1 / stimulus.reference
+    first, enable = place_reference(measure.crossings(preroll["time"], preroll["fb"], vdd / 2), PREROLL_STOP, period)
+    plain = [first - static_error - delay + index * period for index in range(stimulus.cycles)]
+    stepped = [rise + (stimulus.step if index >= STEP_EDGE else 0) for index, rise in enumerate(plain)]
+    stop = plain[-1] + stimulus.step + TAIL
+    jobs = [(tran_deck(vdd, band, start, rises, enable, stop, stimulus.reference), place / name)
             for rises, name in ((plain, "plain"), (stepped, "step"))]
     runs = sim.parallel(_tran, jobs)
     return first, enable, runs
@@ -533,7 +548,7 @@ def settling_error_pct(parameters, band, record, gain_scale=1.0):
     """Largest gap between the model and the settling run at any reference edge, in % of the first error."""
     model_times, model_errors = model_settling(parameters, band, record, gain_scale)
     return loop_measure.settling_error_pct(model_times, model_errors, record["reference_s"], record["error_s"],
-                                           1 / REFERENCE)
+                                           1 / parameters.reference_hz)
 
 
 def fitted_gain(parameters, band, record):
@@ -542,10 +557,10 @@ def fitted_gain(parameters, band, record):
                                         *GAIN_BOUNDS, GAIN_TRIALS)
 
 
-def model_difference(parameters, band, response):
+def model_difference(parameters, band, response, step=STEP):
     """fb(stepped) - fb(plain) at each reference edge of the edge model, started from the transistor run's state."""
     return edges.step_response(parameters, band, ICP_CODE, RSEL_CODE, response["vctrl"], response["c1"],
-                               response["first_error"], STEP, STEP_EDGE, len(response["fb_difference"]))
+                               response["first_error"], step, STEP_EDGE, len(response["fb_difference"]))
 
 
 # SETTLING RECORD
@@ -600,15 +615,33 @@ def compare_settling(parameters, band, record):
     sim.emit("settle_fit_off_error_pct", min(settling_error_pct(parameters, band, record, scale * off) for off in GAIN_OFF))
 
 
-def main():
+def stimulus_from(argv):
+    """The Stimulus that the command line asks for; the bench's own reference, step and cycles by default."""
+    parser = argparse.ArgumentParser(prog="python3 -m mercer.bench.loop")
+    parser.add_argument("--reference", type=float, default=REFERENCE, help="reference (Hz) whose chosen band is run")
+    parser.add_argument("--step", type=float, default=STEP, help="phase step of the reference (s)")
+    parser.add_argument("--cycles", type=int, default=REFERENCE_CYCLES, help="reference cycles of each transistor run")
+    options = parser.parse_args(argv)
+    return Stimulus(options.reference, options.step, options.cycles)
+
+
+def main(argv=()):
+    try:
+        stimulus = stimulus_from(list(argv))
+    except ValueError as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        return 2
     vdd = sim.corner().vdd
     place = sim.folder("loop")
     unmeasured = []
     try:
         found = {}
+        scope = dataclasses.replace(character.SCOPES["loop"], references=(stimulus.reference,))
         with _Timer("characterise"):
-            parameters = character.characterise(place / "character", "loop", found)
-        band = found["chosen"][REFERENCE]
+            parameters = character.characterise(place / "character", scope, found)
+        parameters = dataclasses.replace(parameters, reference_hz=stimulus.reference)
+        band = found["chosen"][stimulus.reference]
+        sim.emit("reference_mhz", stimulus.reference / 1e6)
         lock_vctrl = found["lock_vctrl_v"]
         curve_vctrl, curve_hz = (np.array(values[parameters.band_codes.index(band)])
                                  for values in (parameters.band_vctrl, parameters.band_hz))
@@ -646,7 +679,7 @@ def main():
 
         with _Timer("settle"):
             settle = run_settling(vdd, curve_vctrl, curve_hz, parameters.fb_delay_s, lock_vctrl, band,
-                                  warmup["common"], place / "settle")
+                                  warmup["common"], place / "settle", stimulus.reference)
         sim.emit("settle_stop_us", settle["stop"] * 1e6)
         sim.emit("settle_first_error_ps", settle["first"] * 1e12)
         sim.emit("settle_time_us", settle["settle_time"] * 1e6)
@@ -667,7 +700,7 @@ def main():
 
         with _Timer("preroll"):
             start, preroll, figures = find_start(vdd, band, lambda vctrl: parameters.kvco(band, vctrl),
-                                                 settle["final_vctrl"], place, warmup)
+                                                 settle["final_vctrl"], place, warmup, stimulus.reference * RATIO)
         for figure in figures:
             sim.emit("preroll_frequency_ghz", figure["frequency"] / 1e9)
         sim.emit("preroll_steps", len(figures))
@@ -677,10 +710,11 @@ def main():
         sim.emit("tran_push_mv", start.push * 1e3)
 
         with _Timer("tran"):
-            first, enable, runs = run_transistor(vdd, band, start, preroll, settle["final"], settle["reference_delay"], place)
+            first, enable, runs = run_transistor(vdd, band, start, preroll, settle["final"], settle["reference_delay"], place,
+                                                 stimulus)
         sim.emit("tran_enable_ns", enable * 1e9)
         sim.emit("tran_first_edge_ns", first * 1e9)
-        response = step_response(*runs, vdd, first, PREROLL_STOP - WINDOW)
+        response = step_response(*runs, vdd, first, PREROLL_STOP - WINDOW, stimulus.reference, stimulus.cycles)
     except (sim.SimulationError, measure.MeasureError, character.pfdcp.SearchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sim.emit("locked", 0)
@@ -695,7 +729,7 @@ def main():
 
     record = {"settled": settle["settled"], "final_error_s": settle["final"], "settled_vctrl_v": settle["final_vctrl"],
               "vdd": vdd, "counts": response["counts"], "drift_s": response["drift"],
-              "fb_difference_s": response["fb_difference"], "step_s": STEP}
+              "fb_difference_s": response["fb_difference"], "step_s": stimulus.step}
     for name, met in loop_measure.lock_conditions(record).items():
         print(f"# lock condition {name}: {'met' if met else 'missed'}")
     sim.emit("locked", loop_measure.locked(record))
@@ -703,10 +737,10 @@ def main():
     print(f"# step response start: vctrl {response['vctrl']:.6f} V, C1 {response['c1']:.6f} V, "
           f"first error {response['first_error'] * 1e12:.3f} ps")
     try:
-        modelled = model_difference(parameters, band, response)
+        modelled = model_difference(parameters, band, response, stimulus.step)
         for index, (transistors, model) in enumerate(zip(response["fb_difference"], modelled)):
             print(f"# cycle {index}: fb(step) - fb(plain) = {transistors * 1e12:.2f} ps, model {model * 1e12:.2f} ps")
-        sim.emit("model_error_pct", loop_measure.model_error_pct(modelled, response["fb_difference"], STEP))
+        sim.emit("model_error_pct", loop_measure.model_error_pct(modelled, response["fb_difference"], stimulus.step))
     except (measure.MeasureError, ValueError) as error:
         print(f"model agreement failed: {error}", file=sys.stderr)
         return 1
@@ -717,4 +751,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
