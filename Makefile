@@ -208,6 +208,7 @@ cold-step: layout
 	MERCER_JOBS=$(STEP_JOBS) signoff sim $(CONFIG) loopstep --corner ss_hot --at temp=-20 --samples 0 -j 1 \
 		--out build/sweeps/cold-step; status=$$?; \
 	echo "== loopstep at ss_hot with temp=-20: signoff sim exit $$status, $$((SECONDS - start)) s wall"; \
+	echo "== the bench's own log"; cat build/sweeps/cold-step/spec/loopstep/*/command.log || status=1; \
 	exit $$status; } 2>&1 | tee runs/cold-step.txt
 
 clean:
