@@ -20,18 +20,18 @@ cwc1 c1 vss 20f $ wire estimate
 * SEGMENT SWITCHES, CLOSED WHILE THE BIT IS LOW
 xmnr0 r0b r0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
 xmpr0 r0b r0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
-xmnsr0 n1 r0b n2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 300 ohm at mid-rail with its pmos, 6 % of a step
-xmpsr0 n1 r0 n2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2x nfet, keeps the switch flat across the window
+xmnsr0 n1 r0b n2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low-vt, so a closed gate stays under 0.4 kohm at mid-rail at ss and -20 C, where a standard-vt pair reached 6.8 kohm
+xmpsr0 n1 r0 n2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-vt at its least length, 2x nfet, keeps the gate within 0.05 to 0.35 kohm across the window at ss and -20 C
 cwr0b r0b vss 1f $ wire estimate
 xmnr1 r1b r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
 xmpr1 r1b r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
-xmnsr1 n2 r1b n3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 300 ohm at mid-rail with its pmos, 6 % of a step
-xmpsr1 n2 r1 n3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2x nfet, keeps the switch flat across the window
+xmnsr1 n2 r1b n3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low-vt, so a closed gate stays under 0.4 kohm at mid-rail at ss and -20 C, where a standard-vt pair reached 6.8 kohm
+xmpsr1 n2 r1 n3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-vt at its least length, 2x nfet, keeps the gate within 0.05 to 0.35 kohm across the window at ss and -20 C
 cwr1b r1b vss 1f $ wire estimate
 xmnr2 r2b r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
 xmpr2 r2b r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
-xmnsr2 n3 r2b c1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 300 ohm at mid-rail with its pmos, 6 % of a step
-xmpsr2 n3 r2 c1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2x nfet, keeps the switch flat across the window
+xmnsr2 n3 r2b c1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low-vt, so a closed gate stays under 0.4 kohm at mid-rail at ss and -20 C, where a standard-vt pair reached 6.8 kohm
+xmpsr2 n3 r2 c1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-vt at its least length, 2x nfet, keeps the gate within 0.05 to 0.35 kohm across the window at ss and -20 C
 cwr2b r2b vss 1f $ wire estimate
 
 * MID-RAIL PRESET
