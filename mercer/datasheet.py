@@ -199,6 +199,23 @@ def benches_by_row(paths=(LIMITS, CONFIG)):
     return found
 
 
+def crossing_rows(paths=(LIMITS, CONFIG)):
+    """Names of the rows that run at a corner moved by their own conditions (the row's at), such as slow and cold."""
+    found = set()
+    for path in paths:
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"can't read the rows of {path}: {error}") from None
+        found |= {row["name"] for row in rows if row.get("at") and "name" in row}
+    return found
+
+
+def at_crossing(where):
+    """True where values.csv names a corner moved by conditions, as 'ss_hot temp=-20.0'."""
+    return re.fullmatch(rf"({'|'.join(CORNERS)})( \w+=-?\d+(\.\d+)?(e-?\d+)?)+", where) is not None
+
+
 def pending_parts(path=PENDING):
     """Keys with no colon in signoff/pending: parts not built yet, with their reasons."""
     try:
@@ -267,7 +284,7 @@ def mismatch_rows(values):
     return found
 
 
-def section_results(rows, values, run_name, benches):
+def section_results(rows, values, run_name, benches, crossing=frozenset()):
     unknown = [row["Row"] for row in rows if row["Row"] not in benches]
     if unknown:
         raise DatasheetError(f"table.md holds rows that no configuration names: {'; '.join(unknown)}")
@@ -279,11 +296,14 @@ def section_results(rows, values, run_name, benches):
                         [[row["Row"], benches[row["Row"]], f"{row['Limit']} {row['Unit']}".strip(),
                           f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "none",
                           row["Where"] or "nowhere", row["Status"]] for row in rows])
-    strange = sorted({where for _, where, _, _, _ in values
-                      if where not in CORNERS and not re.fullmatch(rf"({'|'.join(CORNERS)}) sample \d+", where)})
+    strange = sorted({where for row, where, _, _, _ in values
+                      if where not in CORNERS and not re.fullmatch(rf"({'|'.join(CORNERS)}) sample \d+", where)
+                      and not (row in crossing and at_crossing(where))})
     if strange:
-        raise DatasheetError(f"values.csv places values at {', '.join(strange)}, neither a corner nor a corner's sample")
-    spans, units = results.by_corner(values)
+        raise DatasheetError(f"values.csv places values at {', '.join(strange)}, neither a corner, a corner's sample "
+                             "nor a crossing that a row names")
+    crossed = [value for value in values if at_crossing(value[1])]
+    spans, units = results.by_corner([value for value in values if not at_crossing(value[1])])
     samples = mismatch_rows(values)
     lines += ["", "The next table gives the least and greatest value of each row at each corner of the same run. A "
                   "mismatch row gives them at the corner where its fixed-seed samples ran, with the count of samples.",
@@ -300,7 +320,15 @@ def section_results(rows, values, run_name, benches):
             else:
                 cells.append("not run")
         table.append(cells)
-    return lines + list_table(["Row", "Unit"] + CORNERS, table)
+    lines += list_table(["Row", "Unit"] + CORNERS, table)
+    if crossed:
+        spans, units = results.by_corner(crossed)
+        lines += ["", "Some rows are held at a crossing of the corners as well, a corner's process, passives and supply at "
+                      "another temperature. The next table gives their least and greatest value there.", ""]
+        lines += list_table(["Row", "Unit", "Where", "Values"],
+                            [[row, units[row], where, _span(*spans[row][where])]
+                             for row in sorted(spans) for where in sorted(spans[row])])
+    return lines
 
 
 def _span(least, greatest):
@@ -473,7 +501,7 @@ def build(run, run_name=None, template=TEMPLATE, assumed=None, limits=LIMITS, pe
         raise DatasheetError(str(error)) from None
     sections = {"provenance": section_provenance(run_name, models),
                 "conditions": section_conditions(read_corners(limits)),
-                "results": section_results(rows, values, run_name, benches_by_row(configs)),
+                "results": section_results(rows, values, run_name, benches_by_row(configs), crossing_rows(configs)),
                 "loop": section_loop(models),
                 "loop_codes": section_loop_codes(found, bounds, made),
                 "jitter": section_jitter(models),

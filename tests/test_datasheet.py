@@ -54,6 +54,19 @@ def test_mismatch_rows_say_where_their_samples_ran():
     assert rows_of(text, "loop_bandwidth")[2:] == ["3.084 to 5.091", "2.077 to 4.735", "3.165"]
 
 
+def test_a_row_at_a_crossing_has_a_table_of_its_own():
+    text, readme = datasheet.build(RUN, "the fixture run")
+    assert rows_of(text, "slow_cold_peaking") == ["slow_cold_peaking", "dB", "ss_hot temp=-20.0", "1.434 to 2.437"]
+    assert any("| 2.437 dB | ss_hot temp=-20.0 | met on the schematic |" in line for line in readme)
+
+
+def test_a_crossing_that_no_row_names_fails(run):
+    values = run / "values.csv"
+    values.write_text(values.read_text() + "loop_bandwidth,ss_hot temp=-20.0,5.81,MHz,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.build(run, "the fixture run")
+
+
 def test_the_loop_code_table_is_that_of_the_loop_code_cases():
     text, _ = datasheet.build(RUN, "the fixture run")
     found, made = datasheet.loop_code_table(loop_codes.limits(), loop_codes.CASES)
@@ -82,6 +95,7 @@ def test_flow_figures_stand_beside_the_analog_total(run):
     lambda run: (run / "table.md").write_text("| Row | Limit |\n|---|---|\n| torn |\n"),
     lambda run: (run / "values.csv").write_text((run / "values.csv").read_text().replace("tt sample 2", "tt/2")),
     lambda run: (run / "values.csv").write_text((run / "values.csv").read_text().replace("ff_cold,3.0638", "fast,3.0638")),
+    lambda run: (run / "values.csv").write_text((run / "values.csv").read_text().replace("temp=-20.0,2.437", "temp=cold,2.437")),
 ])
 def test_a_missing_or_garbled_file_fails(run, damage):
     damage(run)

@@ -5,3 +5,4 @@
 | Closed-loop -3 dB bandwidth, each band and tuning point in use | at least 2, at most 6 | 2.0766 | MHz | ss_hot | 2.0766 | 5.091 | met on the schematic |
 | Model against the settling run from the same preset state, largest gap in fb - ref at any reference edge as a share of the 1 ns start error (DR-23) | at most 6 | 17.168 | % | tt | 10.36 | 17.168 | missed on the schematic |
 | Setup slack of the routed logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Closed-loop peaking of the sampled loop at slow and cold (ss_hot at -20 C), at every lock point and at the window's low end, middle and high end of every band in use at every reference (DR-31) | at most 2.5 | 2.437 | dB | ss_hot temp=-20.0 | 1.434 | 2.437 | met on the schematic |
