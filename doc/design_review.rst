@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and got only the requirements and the plan.
 Each fault below was shown with a failing case and recomputed, and the plan was changed without easing a requirement.
-A second reading of the plan added the cases R2-1 to R2-5, a review of the first cut added DR-11 to DR-18, a review of the model, the logic and the drawn divider added DR-19 to DR-25, and a review of the landed design added DR-26 to DR-30.
+A second reading of the plan added the cases R2-1 to R2-5, a review of the first cut added DR-11 to DR-18, a review of the model, the logic and the drawn divider added DR-19 to DR-25, a review of the landed design added DR-26 to DR-30, and a failing case at slow and cold added DR-31.
 The last column names the test or run that covers each case, and says plainly where that test is not built yet.
 
 .. list-table::
@@ -190,3 +190,8 @@ The last column names the test or run that covers each case, and says plainly wh
      - degrades margin
      - The tail gate is filtered by 2.0 Mohm into 3.6 pF (poles of 12 to 21 kHz), with a transmission-gate bypass on the vco's new settle port, which the top level drives from hold, so the gate settles during the warm-up and the band search. The estimate runs at every corner, with its kicks spaced by the deck's own period (``notes/vco-tail-filter.md``).
      - The project rows jitter_every_corner (at most 0.6 ps at every corner), free_running_phase_noise (the free-running oscillator at most -100 dBc/Hz at 1 MHz at every corner) and tail_gate_settled (the gate within 1 mV of its final value 1 us after en rises under hold, tailstart bench), with a planted fault that takes the bypass out. The model bench on commit 1ab2fe1 (schematic, estimate from .noise and the impulse sensitivity) gives 0.274, 0.364 and 0.252 ps at tt, ss_hot and ff_cold, with the bias's share into the tail 0.035, 0.028 and 0.057 ps, and the free-running oscillator -112.9, -114.0 and -111.5 dBc/Hz at 1 MHz.
+   * - DR-31
+     - At slow transistors, high passives and 1.71 V at -20 C, a corner of the specification's ranges that no bench of the loop ran, the loop peaked by 3.18 dB and reached 6.16 MHz of bandwidth on band 9 at mid-window (model bench, schematic). The whole transistor loop on the band chosen for 102.5 MHz overshot a 150 ps reference step by 31 %. Kvco (82.5 MHz/V), the charge gain and the filter resistor all peak near mid-window there, the resistor at 45.4 kohm because its standard-vt switches reach 6.8 kohm a gate near mid-rail.
+     - blocks a row
+     - The filter resistor's switches are low-vt transmission gates, at most 0.35 kohm a gate across the window at slow and cold, so R at rsel 4 holds 38.8 to 39.3 kohm there (``notes/loop-peaking-slow-cold.md``). The rows then read 2.44 dB and 5.81 MHz on the model. The edge model refitted to the transistor step needs 1.14 times the model's charge and reads 2.85 dB there (3.00 dB before the fix), so on the transistors the loop still peaks above 2.5 dB. The spread of Kvco across the window and with temperature, and the model's low charge gain (DR-29), are not mended.
+     - The project rows slow_cold_peaking and slow_cold_bandwidth (ss_hot at -20 C, every lock point and every band's window points), which read 3.18 dB and 6.160 MHz on the cells before the fix. ``make cold-step`` compares the model with the whole transistor loop there on a 150 ps step over 40 cycles (runs/cold-step.txt).

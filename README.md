@@ -95,9 +95,10 @@ Two commands do the whole set-up on a fresh machine:
 `.ci/run` calls `make test`.
 After a sign-off run, `make datasheet` writes `doc/datasheet.rst` and the table above from `build/signoff/mercer_quad/spec` (or `RUN=FOLDER`), and `make plots` draws the datasheet's plots from the same folder. Each fails, and writes nothing, on a missing or garbled input.
 `make layout` writes the drawn cells' GDS to build/gds and their merged extraction to build/merged, and `make layout-plots` renders their pictures in doc/plots.
-Four longer sweeps run outside CI and record their output, failures too, in runs/ with the command and commit at the top: `make quad-mismatch` (100 fixed-seed quadrature samples at tt, with the sigma of each phase), `make crossings` (the block benches at slow and cold, at fast and hot with low supply, and with passives against transistors), `make band-hold` (each corner's band kept across temperature and supply) and `make loop-codes` (the codes bench at tt, ss_hot and ff_cold, then the loop-code table of `doc/logic.rst` and its cases in tests/cases from those runs and the model bench's folders of a sign-off run, `MODEL_RUNS` to name others; it writes no table when a run fails or an input is missing or garbled).
+Five longer sweeps run outside CI and record their output, failures too, in runs/ with the command and commit at the top: `make quad-mismatch` (100 fixed-seed quadrature samples at tt, with the sigma of each phase), `make crossings` (the block benches at slow and cold, at fast and hot with low supply, and with passives against transistors), `make band-hold` (each corner's band kept across temperature and supply) and `make loop-codes` (the codes bench at tt, ss_hot and ff_cold, then the loop-code table of `doc/logic.rst` and its cases in tests/cases from those runs and the model bench's folders of a sign-off run, `MODEL_RUNS` to name others; it writes no table when a run fails or an input is missing or garbled) and `make cold-step` (the whole transistor loop at slow and cold on the band chosen for 102.5 MHz, a 150 ps reference step over 40 cycles against the model from the same start, about 15 minutes on two cores).
 `make logic` runs the logic's cocotb bench in Icarus, and `make registers` writes the register header, the C header and the bench's table from `rtl/registers.toml`.
 While working, one bench at one corner runs as `signoff sim signoff/mercer_quad.toml loop --corner tt`.
+The rows slow_cold_bandwidth and slow_cold_peaking hold the model bench at ss_hot's process, passives, supply and coil at -20 C, so `signoff sim` of the model bench with `--corner tt` also runs it at tt and -20 C, and `make typical` runs the model bench twice.
 
 ## Design
 
