@@ -45,6 +45,8 @@ Closed gates at the window's ends lose a little too, so the floor at ss_hot's wi
 | peaking, greatest at tt, ss_hot, ff_cold | 1.990, 2.276, 1.986 dB | 1.994, 2.276, 2.034 dB |
 | static phase error, worst, and its span at ss_hot | 18.21 ps, 21.06 ps | 18.21 ps, 21.05 ps |
 
+The .ci/run of commit 12983c9 on a clean clone read the same: slow_cold_peaking 2.44 dB and slow_cold_bandwidth 5.81 MHz, loop_bandwidth 2.2005 MHz at least (ss_hot) and crossed_bandwidth 1.943 MHz at least (ss_hot, listed).
+
 The listed crossed_bandwidth miss at ss_hot grows by 0.028 MHz (1.4 %), because the -20 C filter that it borrows was fitted at ss_hot's lock point, where the old gates still added about 0.6 kohm.
 
 ## Margin left
