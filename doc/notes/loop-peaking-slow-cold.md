@@ -11,7 +11,7 @@ The rows slow_cold_peaking and slow_cold_bandwidth now hold the model bench's lo
 | band 9, window middle (0.855 V), 102.5 MHz | 82.5 MHz/V | 303.8 uA | 45.39 kohm | 40.7 deg | 6.160 MHz | 3.18 dB |
 | band 17, lock point (0.924 V), 100 MHz | 75.4 MHz/V | 309.8 uA | 45.39 kohm | 41.9 deg | 5.888 MHz | 2.96 dB |
 
-Ten of the twenty loop points were over 2.5 dB and four over 6 MHz. The same bench run on commit a9357d4 stopped in its jitter estimate (see below) after it had printed the same loop figures.
+Ten of the twenty loop points were over 2.5 dB and four over 6 MHz. The same bench run on commit a9357d4 stopped in its jitter estimate (see below) after it had printed loop figures within 0.01 dB and 0.01 MHz of these.
 
 ## Cause
 
@@ -33,7 +33,7 @@ The six switch devices are now low-vt (nfet_01v8_lvt 20/0.15 um, pfet_01v8_lvt 4
 | tt | 35.76 to 36.17 kohm |
 | ff_cold | 30.75 to 31.19 kohm |
 
-Closed gates at the window's ends lose a little too, so the floor at ss_hot's window top moves down slightly. Model bench through `signoff sim`, schematic, icp 4 and rsel 4, MERCER_JOBS=2. Before is commit a9357d4 at tt, ss_hot and ff_cold and commit 1161550 at slow and cold, after is the cells of this fix, run on commit 42ecc55 with the switches changed as local changes:
+Closed gates at the window's ends lose a little too, so the floor at ss_hot's window top moves down slightly. Model bench through `signoff sim`, schematic, icp 4 and rsel 4, MERCER_JOBS=2. Before is commit a9357d4 at tt, ss_hot and ff_cold and commit 1161550 at slow and cold. After is the cells of commit 9593e27, run on commit 42ecc55 with its cell change as a local change (tt on the same cells with the slow and cold rows added), and the pfdcp bench the same way:
 
 | Figure | Before | After |
 |---|---|---|
@@ -43,9 +43,9 @@ Closed gates at the window's ends lose a little too, so the floor at ss_hot's wi
 | ss_hot, crossed bandwidth, least (listed miss) | 1.971 MHz | 1.943 MHz |
 | ff_cold, crossed bandwidth, greatest | 5.588 MHz | 5.456 MHz |
 | peaking, greatest at tt, ss_hot, ff_cold | 1.990, 2.276, 1.986 dB | 1.994, 2.276, 2.034 dB |
-| static phase error, worst, and its span at ss_hot | 18.21 ps, 21.06 ps | 18.21 ps, 21.05 ps |
+| static phase error, worst, and its span at ss_hot | 18.20 ps, 21.06 ps (.ci/run of commit 4394b71, same cells) | 18.21 ps, 21.05 ps |
 
-The .ci/run of commit 12983c9 on a clean clone read the same: slow_cold_peaking 2.44 dB and slow_cold_bandwidth 5.81 MHz, loop_bandwidth 2.2005 MHz at least (ss_hot) and crossed_bandwidth 1.943 MHz at least (ss_hot, listed).
+The .ci/run of commit 12983c9 on a clean clone read the same: slow_cold_peaking 2.44 dB and slow_cold_bandwidth 5.81 MHz, loop_bandwidth 2.2005 MHz at least (ss_hot) and crossed_bandwidth 1.943 MHz at least (ss_hot, listed). The loop bench's comparisons moved a little against the .ci/run of commit 4394b71: model_agreement 10.99, 11.43 and 13.38 % to 10.73, 11.13 and 13.40 % (tt, ss_hot, ff_cold), settle_model_agreement 2.27, 1.62 and 3.63 % to 2.41, 1.91 and 3.42 %, settle_filter_match 2.99, 2.16 and 7.95 % to 2.89, 2.11 and 7.64 %. We did not study why the settling comparison grew at tt and ss_hot.
 
 The listed crossed_bandwidth miss at ss_hot grows by 0.028 MHz (1.4 %), because the -20 C filter that it borrows was fitted at ss_hot's lock point, where the old gates still added about 0.6 kohm.
 
