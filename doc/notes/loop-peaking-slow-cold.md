@@ -45,7 +45,7 @@ Closed gates at the window's ends lose a little too, so the floor at ss_hot's wi
 | peaking, greatest at tt, ss_hot, ff_cold | 1.990, 2.276, 1.986 dB | 1.994, 2.276, 2.034 dB |
 | static phase error, worst, and its span at ss_hot | 18.20 ps, 21.06 ps (.ci/run of commit 4394b71, same cells) | 18.21 ps, 21.05 ps |
 
-The .ci/run of commit 12983c9 on a clean clone read the same: slow_cold_peaking 2.44 dB and slow_cold_bandwidth 5.81 MHz, loop_bandwidth 2.2005 MHz at least (ss_hot) and crossed_bandwidth 1.943 MHz at least (ss_hot, listed). The loop bench's comparisons moved a little against the .ci/run of commit 4394b71: model_agreement 10.99, 11.43 and 13.38 % to 10.73, 11.13 and 13.40 % (tt, ss_hot, ff_cold), settle_model_agreement 2.27, 1.62 and 3.63 % to 2.41, 1.91 and 3.42 %, settle_filter_match 2.99, 2.16 and 7.95 % to 2.89, 2.11 and 7.64 %. We did not study why the settling comparison grew at tt and ss_hot.
+The .ci/run of commit 12983c9 on a clean clone read the same: slow_cold_peaking 2.44 dB and slow_cold_bandwidth 5.81 MHz, loop_bandwidth 2.2005 MHz at least (ss_hot) and crossed_bandwidth 1.943 MHz at least (ss_hot, listed). The loop bench's comparisons moved a little against the .ci/run of commit 4394b71: model_agreement 10.99, 11.43 and 13.38 % to 10.73, 11.13 and 13.40 % (tt, ss_hot, ff_cold), settle_model_agreement 2.27, 1.62 and 3.63 % to 2.41, 1.91 and 3.42 %, settle_filter_match 2.99, 2.16 and 7.95 % to 2.89, 2.11 and 7.64 %. To see why the settling comparison grew at tt and ss_hot we ran the loop bench there again on commit a9357d4 (`signoff sim signoff/mercer_quad.toml loop --corner tt`, then ss_hot, MERCER_JOBS=2), which read the same 2.27 and 1.62 % as its .ci/run. The filter fitted at the lock point lost 1.18 kohm of R at tt (36.95 to 35.77 kohm) and 0.67 kohm at ss_hot, where the standard-vt gates had still added to it, and gained 0.03 to 0.04 pF of C2. The loop gain that fits the settling run best moved from 1.029 to 1.037 times the model's at tt and stayed at 1.042 and 1.041 at ss_hot, and with the model's gain off by a quarter the gap still reads 7.2 to 9.4 % at both corners against 7.4 to 9.2 % before, so the comparison still fails on the error it exists for. Which edges of the settling hold the larger gap was not studied.
 
 The listed crossed_bandwidth miss at ss_hot grows by 0.028 MHz (1.4 %), because the -20 C filter that it borrows was fitted at ss_hot's lock point, where the old gates still added about 0.6 kohm.
 
@@ -73,7 +73,7 @@ The model stays within the specification's 20 % of the step, but the transistors
 | commit 1161550 | x1.13, 3.45 % | R 40.87 kohm, 5.82 MHz, 2.64 dB | 339.5 uA, 6.31 MHz, 3.00 dB |
 | commit ad343a7 | x1.14, 3.67 % | R 39.11 kohm, 5.71 MHz, 2.48 dB | 343.8 uA, 6.23 MHz, 2.85 dB |
 
-So on the transistors the fix takes about 0.15 dB off at this lock point, where the old gates added only 1.8 kohm, and the loop there still peaks above 2.5 dB and runs above 6 MHz. The rows read the model, whose charge gain is 13 to 14 % under the transistors' at this point. The same shortfall shows at the locked corners, where the transistors correct 11 to 16 % faster than the model by the tenth cycle of the loop bench's 50 ps step (DR-29, not built). The larger drop in the rows (3.18 to 2.44 dB) is partly the single filter fit that the model bench takes at the 100 MHz lock point (0.924 V), where the old gates were near their worst; with the low-vt gates R is flat across the window, so that fit now holds at every loop point within 1.4 %.
+So on the transistors the fix takes about 0.15 dB off at this lock point, where the old gates added only 1.8 kohm, and the loop there still peaks above 2.5 dB and runs above 6 MHz. The rows read the model, whose charge gain is 13 to 14 % under the transistors' at this point. The same shortfall shows at the locked corners, where the transistors correct 11, 12 and 17 % further than the model by the tenth cycle of the loop bench's 50 ps step at tt, ss_hot and ff_cold (52.9 against 47.6 ps at tt, .ci/run of commit 12983c9; DR-29, not built). The larger drop in the rows (3.18 to 2.44 dB) is partly the single filter fit that the model bench takes at the 100 MHz lock point (0.924 V), where the old gates were near their worst; with the low-vt gates R is flat across the window, so that fit now holds at every loop point within 1.4 %.
 
 ## Jitter estimate at slow and cold
 
